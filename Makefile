@@ -1,0 +1,93 @@
+# ============================================================================
+# Makefile   build and test the Tiskew cell library
+# ============================================================================
+
+SHELL  := /bin/bash
+VENV   := .venv
+PY     := $(VENV)/bin/python
+STAMP  := $(VENV)/.installed
+
+# ---------------------------------------------------------------- cells
+# Generator of each cell, as recorded in cells/generators.md
+FALLBACK_CELLS := tiskew_invh_1 tiskew_invl_1
+LCLAYOUT_CELLS :=
+CELLS          := $(FALLBACK_CELLS) $(LCLAYOUT_CELLS)
+
+GDS       := $(CELLS:%=build/gds/%.gds)
+LEF       := $(CELLS:%=build/lef/%.lef) build/lef/tiskew_sites.lef
+EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+
+LAYOUT_SOURCES := layout/template.py layout/gdsutil.py rules/sg13g2_rules.py char/netlist.py
+
+.PHONY: all venv gds lef extract rules views test pytest signoff pending clean
+.DELETE_ON_ERROR:
+
+all: venv gds lef extract
+
+# ---------------------------------------------------------------- environment
+venv: $(STAMP)
+
+$(STAMP): requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+# ---------------------------------------------------------------- layout
+gds: $(GDS)
+
+$(FALLBACK_CELLS:%=build/gds/%.gds): build/gds/%.gds: cells/%.spice layout/fallback.py $(LAYOUT_SOURCES) $(STAMP)
+	@mkdir -p build/gds build/fallback/$*
+	$(PY) -m layout.fallback --cell $* --netlist $< --gds $@ > build/fallback/$*/run.log 2>&1 \
+	  || { cat build/fallback/$*/run.log; exit 1; }
+
+$(LCLAYOUT_CELLS:%=build/gds/%.gds): build/gds/%.gds: cells/%.spice cells/%.place.json tech/sg13g2_lclayout.py layout/lclayout_cell.py $(LAYOUT_SOURCES) $(STAMP)
+	@mkdir -p build/gds build/lclayout/$*
+	$(PY) -m layout.lclayout_cell --cell $* --netlist $< --placement cells/$*.place.json \
+	  --work build/lclayout/$* --gds $@
+
+# ---------------------------------------------------------------- abstracts
+lef: $(LEF)
+
+build/lef/%.lef: build/gds/%.gds cells/%.spice layout/lef_writer.py $(STAMP)
+	@mkdir -p build/lef
+	$(PY) -m layout.lef_writer --gds $< --netlist cells/$*.spice --lef $@
+
+build/lef/tiskew_sites.lef: layout/lef_writer.py $(STAMP)
+	@mkdir -p build/lef
+	$(PY) -m layout.lef_writer --sites --lef $@
+
+# ---------------------------------------------------------------- extraction
+extract: $(EXTRACTED)
+
+build/extracted/%.spice: build/gds/%.gds cells/%.spice signoff/tiskew.toml
+	@mkdir -p build/extracted
+	signoff extract signoff/tiskew.toml $*
+
+# ---------------------------------------------------------------- generated tables
+# Regenerates the committed rule table; tests/test_rules.py holds it to the kit's deck.
+rules: $(STAMP)
+	$(PY) rules/gen_sg13g2_rules.py
+
+# ---------------------------------------------------------------- committed views
+# Copies the built views over the committed ones; signoff's rebuilt check compares them.
+views: lef
+	cp $(LEF) lef/
+
+# ---------------------------------------------------------------- tests
+# signoff exits 1 on FAIL and 2 on ERROR; the pending list is printed either way.
+test: all pytest
+	@status=0; signoff run signoff/tiskew.toml || status=$$?; \
+	  $(MAKE) --no-print-directory pending; exit $$status
+
+pytest: $(STAMP)
+	$(PY) -m pytest -q
+
+signoff:
+	signoff run signoff/tiskew.toml
+
+pending:
+	@echo "---- signoff/pending"
+	@cat signoff/pending
+
+clean:
+	rm -rf build

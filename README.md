@@ -1,0 +1,42 @@
+# Tiskew
+
+Tiskew is an add-on cell library for the IHP SG13G2 process. It holds skewed static CMOS gates and double-height header switches that sit in the rows of sg13g2_stdcell, abut its cells and are routed by OpenROAD. A HI-skew cell (suffix h, declared skew 0.25) favours the rising output, and a LO-skew cell (suffix l, declared skew 4) favours the falling output, as in "Skewed CMOS: Noise-Immune High-Performance Low-Power Static Circuit Family", section 2.
+
+## 1. Getting started
+
+Two commands are needed on a fresh machine, from the project's root.
+
+| Command | Effect |
+|---|---|
+| `make` | installs a Python virtual environment (.venv) with lclayout, klayout and pytest from PyPI, then builds every view of every cell into build/ |
+| `make test` | runs the unit tests with pytest, then `signoff run signoff/tiskew.toml` on what was just built, and prints signoff/pending |
+
+`make -j` runs one job per cell, each in its own folder under build/. .ci/run installs what it needs and calls `make test`, printing the time of each step.
+
+## 2. Tools
+
+The following tools must be on the machine. The kit is expected at $PDK_ROOT/ihp-sg13g2.
+
+| Tool | Use |
+|---|---|
+| signoff | the project's sign-off: DRC, LVS, extraction, abutment, LEF, model and specification checks |
+| ngspice | sizing runs, characterisation and benches |
+| KLayout, Magic, Netgen | called by signoff |
+| Python 3.11 with venv | the project's generators and tests |
+
+Only the verdict SIGNOFF PASS, which is the last line of `signoff run`, means that the library is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending, which holds every cell, row, view and fault of the plan that is not built or not met yet. No release is cut while signoff/pending holds a row.
+
+## 3. Layout
+
+| Folder | Contents |
+|---|---|
+| rules/ | rule table generated from the kit's KLayout DRC deck, and its generator |
+| tech/ | lclayout technology file generated from the rule table, and its generator |
+| cells/ | transistor netlists with their declared skew, placement files, generators.md |
+| layout/ | template pass, fallback generator, lclayout runner, LEF writer |
+| lef/ | committed LEF views (`make views` copies them from build/lef) |
+| signoff/ | sign-off configuration, locked limits, pending list |
+| doc/ | design review table and studies |
+| tests/ | pytest tests, own inputs in tests/cases, planted faults in tests/faults |
+
+Layouts are built into build/gds and never committed.
