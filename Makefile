@@ -13,16 +13,20 @@ FALLBACK_CELLS := tiskew_invh_1 tiskew_invl_1
 LCLAYOUT_CELLS :=
 CELLS          := $(FALLBACK_CELLS) $(LCLAYOUT_CELLS)
 
+# Cells also drawn by lclayout for the width comparison in cells/generators.md
+PLACED_CELLS   := $(basename $(basename $(notdir $(wildcard cells/*.place.json))))
+
 GDS       := $(CELLS:%=build/gds/%.gds)
 LEF       := $(CELLS:%=build/lef/%.lef) build/lef/tiskew_sites.lef
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 
 LAYOUT_SOURCES := layout/template.py layout/gdsutil.py rules/sg13g2_rules.py char/netlist.py
+LCLAYOUT_SOURCES := tech/sg13g2_lclayout.py layout/lclayout_cell.py $(LAYOUT_SOURCES)
 
-.PHONY: all venv gds lef extract rules views test pytest signoff pending clean
+.PHONY: all venv gds lef extract lclayout rules tech views test pytest signoff pending clean
 .DELETE_ON_ERROR:
 
-all: venv gds lef extract
+all: venv gds lef extract lclayout
 
 # ---------------------------------------------------------------- environment
 venv: $(STAMP)
@@ -40,15 +44,20 @@ $(FALLBACK_CELLS:%=build/gds/%.gds): build/gds/%.gds: cells/%.spice layout/fallb
 	$(PY) -m layout.fallback --cell $* --netlist $< --gds $@ > build/fallback/$*/run.log 2>&1 \
 	  || { cat build/fallback/$*/run.log; exit 1; }
 
-$(LCLAYOUT_CELLS:%=build/gds/%.gds): build/gds/%.gds: cells/%.spice cells/%.place.json tech/sg13g2_lclayout.py layout/lclayout_cell.py $(LAYOUT_SOURCES) $(STAMP)
-	@mkdir -p build/gds build/lclayout/$*
-	$(PY) -m layout.lclayout_cell --cell $* --netlist $< --placement cells/$*.place.json \
-	  --work build/lclayout/$* --gds $@
+$(LCLAYOUT_CELLS:%=build/gds/%.gds): build/gds/%.gds: build/lclayout/%/final.gds
+	@mkdir -p build/gds
+	cp $< $@
+
+lclayout: $(PLACED_CELLS:%=build/lclayout/%/final.gds)
+
+build/lclayout/%/final.gds: cells/%.spice cells/%.place.json $(LCLAYOUT_SOURCES) $(STAMP)
+	@mkdir -p build/lclayout/$*
+	$(PY) -m layout.lclayout_cell $* --netlist $< --placement cells/$*.place.json --out build/lclayout/$*
 
 # ---------------------------------------------------------------- abstracts
 lef: $(LEF)
 
-build/lef/%.lef: build/gds/%.gds cells/%.spice layout/lef_writer.py $(STAMP)
+build/lef/%.lef: build/gds/%.gds cells/%.spice layout/lef_writer.py layout/gdsutil.py char/netlist.py $(STAMP)
 	@mkdir -p build/lef
 	$(PY) -m layout.lef_writer --gds $< --netlist cells/$*.spice --lef $@
 
@@ -64,9 +73,12 @@ build/extracted/%.spice: build/gds/%.gds cells/%.spice signoff/tiskew.toml
 	signoff extract signoff/tiskew.toml $*
 
 # ---------------------------------------------------------------- generated tables
-# Regenerates the committed rule table; tests/test_rules.py holds it to the kit's deck.
+# Regenerate the committed tables; their tests hold them to a fresh generation.
 rules: $(STAMP)
 	$(PY) rules/gen_sg13g2_rules.py
+
+tech: $(STAMP)
+	$(PY) -m tech.gen_sg13g2_lclayout
 
 # ---------------------------------------------------------------- committed views
 # Copies the built views over the committed ones; signoff's rebuilt check compares them.

@@ -56,3 +56,56 @@ The plan was reviewed once before any design work. The table below gives each fa
      - high
      - A 5 ps step, faults that rebuild one GDS, a bisection noise search, and a budget stated for 2 cores.
      - the step times that .ci/run prints on every run (built)
+
+2. Cases from the second review
+===============================
+
+A second reading of the plan raised five cases. Each was tested by the shortest simulation that could show it, where one existed, and every case held at least in part. None of the parts concerned is built yet, so each fix is written into the pending row of its part in signoff/pending, where it stays until that part is built with it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 36
+
+   * - No.
+     - Failing case
+     - Shortest run and result
+     - Fix, for the part when it is built
+   * - R1
+     - The noise bench puts gates of one skew class in every position, which is the least sensitive arrangement. In the chain a LO-skew victim drives a HI-skew affected gate against falling noise, and the NTP inverter with CLK high is hurt by a rising disturbance on a low A.
+     - Coupling noise along the skewed chain, section 3 (benches/study_noise_direction.sp, tt, schematic). The chain fails at 30 fF against 51 fF for falling noise and at 44 fF against 74 fF for rising noise.
+     - The skewed fall case uses a LO-skew victim, a HI-skew affected gate and a LO-skew succeeding gate, and the rise case the mirror. The NTP case also runs a rising aggressor on a low A and reports the worse.
+   * - R2
+     - Design and timing repair may swap a Tiskew cell for a kit cell of the same function, or buffer the chain, and DRC and LVS of the final block still pass. A header whose function is ENO = EN looks like a buffer.
+     - No simulation shows this, and the block is not built.
+     - Every logic instance and chain net of block/pipeline.v is dont_touch, a project check compares the final masters and connections with pipeline.v, and the header Liberty carries dont_use and dont_touch.
+   * - R3
+     - The wake bench gives each header its own 1 pF node, while in the block all headers feed VDD_SW, so several headers conduct at once and the peak is understated.
+     - Header wake on a shared switched rail, section 3 (benches/study_wake_shared_rail.sp, tt, schematic header models). Joining the nodes raises the chain peak of the drive-4 header from 4.19 mA to 9.75 mA and that of the drive-1 header from 10.72 mA to 11.10 mA. Every ratio stays below 1.
+     - The wake bench joins the eight switched nodes through the rail resistance, keeping 8 pF and the total leakage load, and the rows and datasheet peak come from that circuit.
+   * - R4
+     - No corner covers fast silicon at 125 C and 1.32 V, where leakage is highest, so header sleep current and the hold time of the undriven tiskew_a21oilc_1 output are understated.
+     - Leakage at fast process and high temperature, section 3 (benches/study_leakage_corners.sp, schematic). Fast-hot leakage is 37 to 42 times the worst planned corner for the header model and a kit-size inverter.
+     - A project run at ff, 1.32 V and 125 C gives header off-state leakage, cell leakage and the undriven output's hold time, and the datasheets state these worst values.
+   * - R5
+     - The plan allows exactly one poly-to-Metal1 contact on each header switch gate, only so that the hdr_gate_contact fault opens it. One open contact on a die would float the gate.
+     - No simulation is needed, because the rule weakens the design for a fault.
+     - The switch gate node carries redundant contacts, and the hdr_gate_contact patch removes all of them, so LVS still sees an open.
+
+3. Findings from the first cells
+================================
+
+Drawing the two inverters showed two departures from the plan, given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 56
+
+   * - No.
+     - Finding
+     - Fix and coverage
+   * - D1
+     - The plan's finger limits of 1.08 um (NMOS) and 1.36 um (PMOS) cannot be drawn, because pSD.i and pSD.j keep every gate 0.30 um from the pSD edges. The usable limits are 0.96 um and 1.24 um.
+     - The limits are computed once from the template and the rule table, and both the fallback generator and the netlist test use them (tests/test_netlists.py).
+   * - D2
+     - lclayout finishes both inverters cleanly, but on a 0.96 um gate pitch, so its cells are 0.48 um to 0.96 um wider than those of the fallback generator.
+     - Both inverters are drawn by the fallback generator, and `make` still builds the lclayout versions for comparison (cells/generators.md).

@@ -1,18 +1,12 @@
 #!/usr/bin/env python3
-"""Generate rules/sg13g2_rules.py from the kit's KLayout DRC deck.
-
-Values come from rule_decks/sg13g2_tech_default.json (key "drc_rules").
-Rule names and descriptions come from the output() calls in rule_decks/**/*.drc.
-Each output() call is linked to the JSON keys its block reads: the
-drc_rules['KEY'] reads between the previous output() call of the file and this
-one, plus the keys behind the #{var} names in the description.  The rule's value
-is the key named like the rule (Act.a -> Act_a, M#{met_no}.e -> Mn_e), else the
-only key its description prints, else the only key its block reads.
-The maximal deck hard-codes its numbers; such a rule is linked by name (M2.c ->
-M2_c, else Mn_c) only when the number it prints equals the JSON value.
-
-Usage: gen_sg13g2_rules.py [--kit ihp-sg13g2] [--pdk-root $PDK_ROOT] [--out FILE]
-"""
+# ============================================================================
+# gen_sg13g2_rules.py   rule table from the kit's KLayout DRC deck
+# ============================================================================
+#
+# Each output() call of the deck is linked to the drc_rules['KEY'] reads of its
+# block and to the variables its description prints. The maximal deck prints
+# fixed numbers, so one of its rules is linked by name only where the number
+# equals the JSON value.
 import argparse
 import json
 import math
@@ -249,7 +243,7 @@ def generate(pdk_root, kit="ihp-sg13g2"):
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap = argparse.ArgumentParser(description="Write the SG13G2 rule table from the kit's DRC deck.")
     ap.add_argument("--kit", default="ihp-sg13g2")
     ap.add_argument("--pdk-root", default=os.environ.get("PDK_ROOT"))
     ap.add_argument("--out", default=str(OUT))

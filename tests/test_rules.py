@@ -1,4 +1,7 @@
-"""Tests of the design-rule table rules/sg13g2_rules.py and its generator."""
+# ============================================================================
+# test_rules.py   rule table against the kit's DRC deck
+# ============================================================================
+
 import json
 import os
 import shutil

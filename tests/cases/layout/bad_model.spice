@@ -1,0 +1,5 @@
+* device of a model that the generator does not know
+.subckt bad_model Y A VDD VSS
+XN0 Y A VSS VSS nokit_nmos w=0.30u l=0.13u
+XP0 Y A VDD VDD sg13_lv_pmos w=0.80u l=0.13u
+.ends

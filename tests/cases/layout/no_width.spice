@@ -1,0 +1,5 @@
+* device without a width
+.subckt no_width Y A VDD VSS
+XN0 Y A VSS VSS sg13_lv_nmos l=0.13u
+XP0 Y A VDD VDD sg13_lv_pmos w=0.80u l=0.13u
+.ends

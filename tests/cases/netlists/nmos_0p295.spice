@@ -1,0 +1,8 @@
+* ============================================================================
+* nmos_0p295.spice   NMOS 5 nm under the smallest width
+* ============================================================================
+.subckt case_inv Y A VDD VSS
+* skew 4
+XN0 Y A VSS VSS sg13_lv_nmos w=0.295u l=0.13u ng=1 m=1
+XP0 Y A VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1 m=1
+.ends

@@ -1,0 +1,8 @@
+* ============================================================================
+* skew_garbled.spice   skew written as a word
+* ============================================================================
+.subckt case_inv Y A VDD VSS
+* skew four
+XN0 Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+XP0 Y A VDD VDD sg13_lv_pmos w=0.34u l=0.13u ng=1 m=1
+.ends

@@ -1,0 +1,9 @@
+* ============================================================================
+* skew_not_under_subckt.spice   comment between .subckt and the skew line
+* ============================================================================
+.subckt case_inv Y A VDD VSS
+* LO-skew case
+* skew 4
+XN0 Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+XP0 Y A VDD VDD sg13_lv_pmos w=0.34u l=0.13u ng=1 m=1
+.ends

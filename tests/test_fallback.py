@@ -1,0 +1,177 @@
+# ============================================================================
+# test_fallback.py   netlist-driven generator for single-height cells
+# ============================================================================
+
+from pathlib import Path
+
+import pytest
+
+from char.netlist import read_netlist
+from layout import fallback, template
+from layout.gdsutil import LayoutError, read_gds, to_um, write_gds
+from rules.sg13g2_rules import RULES
+
+CASES = Path(__file__).parent / "cases" / "layout"
+
+
+def load(path):
+    return read_netlist(path, require_skew=False)
+
+
+def inverter(tmp_path, nmos, pmos, name="tst_inv"):
+    """Netlist of an inverter with the given finger widths (um) per device type."""
+    lines = [f".subckt {name} Y A VDD VSS"]
+    for index, width in enumerate(nmos):
+        lines.append(f"XN{index} Y A VSS VSS sg13_lv_nmos w={width}u l=0.13u ng=1 m=1")
+    for index, width in enumerate(pmos):
+        lines.append(f"XP{index} Y A VDD VDD sg13_lv_pmos w={width}u l=0.13u ng=1 m=1")
+    lines.append(".ends")
+    path = tmp_path / f"{name}.spice"
+    path.write_text("\n".join(lines) + "\n")
+    return load(path)
+
+
+def built_width(subckt):
+    return to_um(fallback.CellBuilder(subckt).width)
+
+
+# ---------------------------------------------------------------- widths
+@pytest.mark.parametrize("case, width", [("inv_hi", 1.92), ("inv_lo", 1.44), ("inv_ng2", 1.92)])
+def test_width_from_netlist(case, width):
+    assert built_width(load(CASES / f"{case}.spice")) == width
+
+
+def test_more_fingers_widen_the_cell(tmp_path):
+    assert built_width(inverter(tmp_path, [0.30], [1.11, 1.11, 1.11])) == 2.40
+
+
+@pytest.mark.parametrize("content, width", [(1, 480), (480, 480), (1440, 1440), (1441, 1920)])
+def test_site_rounding(content, width):
+    assert fallback.site_width(content) == width
+
+
+def test_site_rounding_of_nothing_fails():
+    with pytest.raises(LayoutError, match="not positive"):
+        fallback.site_width(0)
+
+
+def test_device_bands_from_template():
+    builder = fallback.CellBuilder(load(CASES / "inv_lo.spice"))
+    assert builder.bands == {"nmos": (480, 1440), "pmos": (2060, 3300)}
+
+
+def test_device_bands_follow_the_rule_table():
+    builder = fallback.CellBuilder(load(CASES / "inv_lo.spice"), dict(RULES, **{"pSD.j": 0.35}))
+    assert builder.bands["nmos"] == (530, 1410)
+
+
+# ---------------------------------------------------------------- device limits
+@pytest.mark.parametrize("width, fails", [(0.96, False), (0.965, True)])
+def test_nmos_band_limit(tmp_path, width, fails):
+    subckt = inverter(tmp_path, [width], [0.50])
+    if fails:
+        with pytest.raises(LayoutError, match="does not fit the NMOS band"):
+            fallback.build(subckt)
+    else:
+        fallback.build(subckt)
+
+
+@pytest.mark.parametrize("width, fails", [(1.24, False), (1.245, True)])
+def test_pmos_band_limit(tmp_path, width, fails):
+    subckt = inverter(tmp_path, [0.30], [width])
+    if fails:
+        with pytest.raises(LayoutError, match="does not fit the PMOS band"):
+            fallback.build(subckt)
+    else:
+        fallback.build(subckt)
+
+
+@pytest.mark.parametrize("width, fails", [(0.30, False), (0.295, True)])
+def test_narrowest_finger(tmp_path, width, fails):
+    subckt = inverter(tmp_path, [width], [0.50])
+    if fails:
+        with pytest.raises(LayoutError, match="narrower than"):
+            fallback.build(subckt)
+    else:
+        fallback.build(subckt)
+
+
+def test_width_off_grid_fails(tmp_path):
+    with pytest.raises(LayoutError, match="off the 5 nm grid"):
+        fallback.build(inverter(tmp_path, [0.302], [0.50]))
+
+
+# ---------------------------------------------------------------- picks
+@pytest.mark.parametrize("order", [(0.50, 0.70), (0.70, 0.50)])
+def test_widest_nmos_finger_sets_the_input_contact(tmp_path, order):
+    builder = fallback.CellBuilder(inverter(tmp_path, list(order), [0.50, 0.50]))
+    reference = fallback.CellBuilder(inverter(tmp_path, [0.70, 0.70], [0.50, 0.50], "ref"))
+    assert builder.metal_room == reference.metal_room
+    assert builder.contact_y == reference.contact_y
+
+
+@pytest.mark.parametrize("order", [(0.60, 1.11), (1.11, 0.60)])
+def test_widest_pmos_finger_sets_the_input_contact(tmp_path, order):
+    builder = fallback.CellBuilder(inverter(tmp_path, [0.30], list(order)))
+    reference = fallback.CellBuilder(inverter(tmp_path, [0.30], [1.11, 1.11], "ref"))
+    assert builder.metal_room == reference.metal_room
+    assert builder.contact_y == reference.contact_y
+
+
+# ---------------------------------------------------------------- output
+@pytest.mark.parametrize("case", ["inv_hi", "inv_lo", "inv_ng2"])
+def test_output_follows_template(case):
+    subckt = load(CASES / f"{case}.spice")
+    layout, cell, builder = fallback.build(subckt)
+    edges = template.measure_edges(layout, cell)
+    for key, value in template.expected_edges(to_um(builder.width)).items():
+        assert edges[key] == value, key
+    assert edges["pins"] == {"A": True, "VDD": True, "VSS": True, "Y": True}
+
+
+def test_pins_on_metal1_grid():
+    layout, cell, builder = fallback.build(load(CASES / "inv_hi.spice"))
+    assert (builder.shift + builder.output_x) % fallback.SITE == 0
+    assert builder.pad_x % fallback.SITE == 0
+
+
+def test_rebuild_is_identical(tmp_path):
+    for name in ("one", "two"):
+        layout, _, _ = fallback.build(load(CASES / "inv_hi.spice"))
+        write_gds(layout, tmp_path / f"{name}.gds")
+    assert (tmp_path / "one.gds").read_bytes() == (tmp_path / "two.gds").read_bytes()
+
+
+def test_two_inputs_not_supported():
+    with pytest.raises(LayoutError, match="2 input nets"):
+        fallback.build(load(CASES / "nand2.spice"))
+
+
+# ---------------------------------------------------------------- bad netlists
+@pytest.mark.parametrize("case, cell, message", [
+    ("no_ends",    "no_ends",    "has no .ends"),
+    ("no_width",   "no_width",   "has no w"),
+    ("bad_model",  "bad_model",  "unknown device model 'nokit_nmos'"),
+    ("bad_number", "bad_number", "not a SPICE number"),
+    ("inv_hi",     "inv_other",  "no .subckt inv_other"),
+])
+def test_garbled_netlist_fails(tmp_path, capsys, case, cell, message):
+    code = fallback.main(["--cell", cell, "--netlist", str(CASES / f"{case}.spice"),
+                          "--gds", str(tmp_path / f"{cell}.gds")])
+    assert code == 1
+    assert message in capsys.readouterr().err
+    assert not (tmp_path / f"{cell}.gds").exists()
+
+
+# ---------------------------------------------------------------- command line
+def test_command_line(tmp_path, capsys):
+    gds = tmp_path / "inv_lo.gds"
+    code = fallback.main(["--cell", "inv_lo", "--netlist", str(CASES / "inv_lo.spice"),
+                          "--gds", str(gds)])
+    assert code == 0
+    assert read_gds(gds).cell("inv_lo") is not None
+
+    code = fallback.main(["--cell", "inv_lo", "--netlist", str(tmp_path / "absent.spice"),
+                          "--gds", str(gds)])
+    assert code == 1
+    assert "cannot read" in capsys.readouterr().err

@@ -1,0 +1,340 @@
+# ============================================================================
+# test_netlists.py   cell netlists, size limits and drive currents
+# ============================================================================
+
+import importlib.util
+import os
+import re
+import shutil
+import subprocess
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from char.netlist import (NetlistError, parse_netlist, parse_ports, parse_value, read_netlist,
+                          read_ports, size_problems)
+from layout import template
+
+ROOT  = Path(__file__).resolve().parents[1]
+CELLS = sorted((ROOT / "cells").glob("*.spice"))
+CASES = ROOT / "tests" / "cases" / "netlists"
+
+# case file: None for a clean netlist, else (stage, words of the expected error)
+EXPECTED = {
+    "nmos_0p295.spice":            ("size",  "narrower than 0.30 um"),
+    "nmos_0p300.spice":            None,
+    "nmos_0p302.spice":            ("size",  "off the 5 nm grid"),
+    "nmos_finger_0p960.spice":     None,
+    "nmos_finger_0p965.spice":     ("size",  "wider than the 0.96 um band"),
+    "nmos_finger_1p085.spice":     ("size",  "wider than the 0.96 um band"),
+    "pmos_finger_1p240.spice":     None,
+    "pmos_finger_1p245.spice":     ("size",  "wider than the 1.24 um band"),
+    "pmos_finger_1p365.spice":     ("size",  "wider than the 1.24 um band"),
+    "skew_missing.spice":          ("parse", "no '* skew' line"),
+    "skew_garbled.spice":          ("parse", "garbled skew value 'four'"),
+    "skew_not_under_subckt.spice": ("parse", "not directly under .subckt"),
+    "skew_twice.spice":            ("parse", "more than one skew line"),
+}
+
+INVERTER = """\
+.subckt case_inv Y A VDD VSS
+* skew 4
+XN0 Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+XP0 Y A VDD VDD sg13_lv_pmos w=0.34u l=0.13u ng=1 m=1
+.ends
+"""
+
+LIBRARY = """\
+* two cells in the style of the kit's CDL
+.SUBCKT lib_inv Y A VDD VSS
+MN0 Y A VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MP0 Y A VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
+.ENDS
+.SUBCKT lib_hdr VSS VDD
++ TVDD EN ENO
+.ENDS
+"""
+
+
+# ---------------------------------------------------------------- committed cells
+def test_cells_present():
+    assert CELLS, "no netlists in cells/"
+
+
+@pytest.mark.parametrize("path", CELLS, ids=lambda path: path.stem)
+def test_cell_netlist(path):
+    netlist = read_netlist(path)
+    assert netlist.name == path.stem
+    assert size_problems(netlist) == []
+
+
+@pytest.mark.parametrize("path", CELLS, ids=lambda path: path.stem)
+def test_cell_ports_match_signoff(path):
+    config = tomllib.loads((ROOT / "signoff" / "tiskew.toml").read_text())
+    ports = {cell["name"]: tuple(cell["ports"].split()) for cell in config.get("cell", [])}
+    assert path.stem in ports, f"{path.stem} has no [[cell]] entry in signoff/tiskew.toml"
+    assert read_netlist(path).ports == ports[path.stem]
+
+
+# ---------------------------------------------------------------- limit cases
+def test_every_case_listed():
+    assert sorted(path.name for path in CASES.glob("*.spice")) == sorted(EXPECTED)
+
+
+@pytest.mark.parametrize("name", sorted(EXPECTED))
+def test_case(name):
+    expected = EXPECTED[name]
+    if expected is None:
+        assert size_problems(read_netlist(CASES / name)) == []
+        return
+    stage, words = expected
+    if stage == "parse":
+        with pytest.raises(NetlistError, match=re.escape(words)):
+            read_netlist(CASES / name)
+    else:
+        problems = size_problems(read_netlist(CASES / name))
+        assert len(problems) == 1 and words in problems[0], problems
+
+
+# ---------------------------------------------------------------- reader
+def test_reader_fields():
+    netlist = parse_netlist(INVERTER)
+    assert (netlist.name, netlist.ports, netlist.skew) == ("case_inv", ("Y", "A", "VDD", "VSS"), 4.0)
+    nmos, pmos = netlist.devices
+    assert (nmos.kind, nmos.gate, nmos.source, nmos.w) == ("nmos", "A", "VSS", pytest.approx(0.74e-6))
+    assert (pmos.kind, pmos.drain, pmos.bulk, pmos.l) == ("pmos", "Y", "VDD", pytest.approx(0.13e-6))
+
+
+def test_reader_sizes_in_um():
+    text = INVERTER.replace("w=0.74u l=0.13u", "w=740.00n l=130.00n").replace("w=0.34u", "w=2.22u")
+    netlist = parse_netlist(text.replace("ng=1 m=1\n.ends", "ng=2 m=1\n.ends"))
+    assert [(d.kind, d.width_um, d.length_um, d.ng, d.finger_width_um) for d in netlist.devices] == [
+        ("nmos", 0.74, 0.13, 1, 0.74), ("pmos", 2.22, 0.13, 2, 1.11)]
+
+
+def test_reader_picks_the_named_cell():
+    assert parse_netlist(INVERTER, cell="case_inv").name == "case_inv"
+    with pytest.raises(NetlistError, match="no .subckt inv_other"):
+        parse_netlist(INVERTER, cell="inv_other")
+
+
+@pytest.mark.parametrize("name", sorted(name for name in EXPECTED if name.startswith("skew_")))
+def test_layout_reading_ignores_the_skew_line(name):
+    netlist = read_netlist(CASES / name, require_skew=False)
+    assert netlist.skew is None and len(netlist.devices) == 2
+
+
+def test_reader_continuation_line():
+    text = INVERTER.replace(" ng=1 m=1\nXP0", "\n+ ng=2 m=1\nXP0", 1)
+    assert parse_netlist(text).devices[0].ng == 2
+
+
+@pytest.mark.parametrize("text, value", [("740.00n", 0.74e-6), ("1.1u", 1.1e-6),
+                                         ("2.516e-13", 2.516e-13), ("1meg", 1e6), ("3", 3.0)])
+def test_spice_numbers(text, value):
+    assert parse_value(text) == pytest.approx(value)
+
+
+@pytest.mark.parametrize("text", ["", "u", "1.1x", "0.3 u", "1e"])
+def test_garbled_spice_numbers(text):
+    with pytest.raises(NetlistError):
+        parse_value(text)
+
+
+@pytest.mark.parametrize("old, new, words", [
+    ("w=0.74u", "w=0.74q",          "not a SPICE number"),
+    (" w=0.74u", "",                "has no w"),
+    ("sg13_lv_nmos", "nokit_nmos",  "unknown device model"),
+    ("ng=1 m=1\nXP0", "ng=0 m=1\nXP0", "ng=0"),
+    ("XP0 Y A VDD VDD", "XP0 Y A VDD", "four nodes and a model"),
+    ("w=0.34u", "w",                "parameter without a value"),
+    ("w=0.74u", "w=0",              "has w=0"),
+    ("w=0.74u", "w=-0.74u",         "has w=-7.4e-07"),
+    ("l=0.13u", "l=0",              "has l=0"),
+    ("case_inv Y A VDD VSS", "case_inv", ".subckt case_inv has no ports"),
+    ("Y A VDD VSS", "Y A A VDD VSS", "repeats port A"),
+    (".subckt", "+ Y\n.subckt",    "continuation without a card"),
+    (".ends", "",                   "has no .ends"),
+    (".ends", ".ends\n.subckt x Y\n.ends", "more than one .subckt"),
+    ("XP0", "MP0",                  "unexpected line"),
+    ("* skew 4", "* skew -4",       "garbled skew value"),
+    ("* skew 4", "* skew 0",        "garbled skew value"),
+    ("* skew 4", "* skew",          "garbled skew value"),
+])
+def test_garbled_netlists(old, new, words):
+    assert old in INVERTER
+    with pytest.raises(NetlistError, match=re.escape(words)):
+        parse_netlist(INVERTER.replace(old, new, 1))
+
+
+def test_missing_netlist(tmp_path):
+    with pytest.raises(NetlistError, match="cannot read"):
+        read_netlist(tmp_path / "tiskew_none.spice")
+
+
+def test_every_problem_listed():
+    text = INVERTER.replace("w=0.74u", "w=1.2u").replace("w=0.34u", "w=0.2u")
+    problems = size_problems(parse_netlist(text))
+    assert len(problems) == 2
+    assert "XN0" in problems[0] and "0.96 um band" in problems[0]
+    assert "XP0" in problems[1] and "0.30 um" in problems[1]
+
+
+@pytest.mark.parametrize("nmos, pmos", [(0.50, 0.70), (0.70, 0.50)])
+def test_finger_limits_follow_the_template(monkeypatch, nmos, pmos):
+    bands = {"nmos": template.DeviceBand(0.0, nmos), "pmos": template.DeviceBand(2.0, 2.0 + pmos)}
+    monkeypatch.setattr(template, "device_bands", lambda table=None: bands)
+    text = INVERTER.replace("w=0.74u", "w=0.60u").replace("w=0.34u", "w=0.60u")
+    problems = size_problems(parse_netlist(text))
+    kind, limit = ("XN0", nmos) if nmos < pmos else ("XP0", pmos)
+    assert len(problems) == 1 and kind in problems[0] and f"{limit:.2f} um band" in problems[0]
+
+
+# ---------------------------------------------------------------- ports only
+def test_ports_of_each_cell_in_a_library():
+    assert parse_ports(LIBRARY, "lib_inv") == ("Y", "A", "VDD", "VSS")
+    assert parse_ports(LIBRARY, "lib_hdr") == ("VSS", "VDD", "TVDD", "EN", "ENO")
+
+
+@pytest.mark.parametrize("path", CELLS, ids=lambda path: path.stem)
+def test_ports_agree_with_the_reader(path):
+    assert read_ports(path, path.stem) == read_netlist(path).ports
+
+
+def test_ports_stop_at_parameters():
+    assert parse_ports(".subckt cell A Y PARAMS: w=1u\n.ends\n", "cell") == ("A", "Y")
+    assert parse_ports(".subckt cell A Y w=1u\n.ends\n", "cell") == ("A", "Y")
+
+
+@pytest.mark.parametrize("text, words", [
+    (LIBRARY,                                  "no .subckt lib_nand2"),
+    ("garbage ( ]\n",                          "no .subckt lib_nand2"),
+    (".subckt lib_nand2\n.ends\n",              ".subckt lib_nand2 has no ports"),
+    (".subckt lib_nand2 Y A A VDD VSS\n.ends\n", "repeats port A"),
+    (".subckt lib_nand2 Y A B\n+ VDD B VSS\n.ends\n", "repeats port B"),
+])
+def test_garbled_ports(text, words):
+    with pytest.raises(NetlistError, match=re.escape(words)):
+        parse_ports(text, "lib_nand2")
+
+
+def test_ports_of_missing_netlist(tmp_path):
+    with pytest.raises(NetlistError, match="cannot read"):
+        read_ports(tmp_path / "tiskew_none.spice", "tiskew_none")
+
+
+# ---------------------------------------------------------------- sizing script
+def load_sizing():
+    spec = importlib.util.spec_from_file_location("sizing", ROOT / "cells" / "sizing" / "sizing.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_sizing_reads_figures():
+    sizing = load_sizing()
+    text = "Doing analysis at TEMP = 25.000000\ninvh_1_pd_ua = 117.1\nnmos_0.30 = 117.116\n"
+    assert sizing.read_figures(text, ["invh_1_pd_ua", "nmos_0.30"]) == {"invh_1_pd_ua": 117.1,
+                                                                         "nmos_0.30": 117.116}
+
+
+def test_sizing_missing_figure():
+    sizing = load_sizing()
+    with pytest.raises(sizing.SizingError, match="no value for nmos_0.74"):
+        sizing.read_figures("nmos_0.30 = 117.1\n", ["nmos_0.30", "nmos_0.74"])
+
+
+def test_sizing_garbled_figure():
+    sizing = load_sizing()
+    with pytest.raises(sizing.SizingError, match="garbled"):
+        sizing.read_figures("nmos_0.30 = nan(ind)x\n", ["nmos_0.30"])
+
+
+# ---------------------------------------------------------------- drive currents, second method
+# The pull-down current is read at the cell's own VSS source and the pull-up current
+# at its own VDD source, at the ends of a DC sweep of the output. The sizing deck
+# reads both at the source that holds the output instead.
+DRIVE_CELLS = ["tiskew_invh_1", "tiskew_invl_1"]
+
+# A wide LV PMOS at 1.2 V carries about 210 uA per um (237 uA for the 1.12 um of sg13g2_inv_1).
+PMOS_UA_PER_UM = 210.0
+PMOS_BAND      = 0.25
+
+DRIVE_DECK = """\
+Tiskew drive currents, second method
+.lib cornerMOSlv.lib mos_tt
+.temp 25
+{includes}
+VOUT y 0 0
+{fixtures}
+.control
+set num_threads=1
+dc vout 0 1.2 0.6
+{prints}
+.endc
+.end
+"""
+
+
+def drive_deck(cells):
+    includes, fixtures, prints = [], [], []
+    for cell in cells:
+        short = cell.removeprefix("tiskew_")
+        includes.append(f".include {cell}.spice")
+        fixtures += [f"X{short}_pd y a_{short}_pd vdd_{short}_pd vss_{short}_pd {cell}",
+                     f"VA_{short}_pd   a_{short}_pd   0 1.2",
+                     f"VDD_{short}_pd vdd_{short}_pd 0 1.2",
+                     f"VSS_{short}_pd vss_{short}_pd 0 0",
+                     f"X{short}_pu y a_{short}_pu vdd_{short}_pu vss_{short}_pu {cell}",
+                     f"VA_{short}_pu   a_{short}_pu   0 0",
+                     f"VDD_{short}_pu vdd_{short}_pu 0 1.2",
+                     f"VSS_{short}_pu vss_{short}_pu 0 0"]
+        prints += [f"let {short}_pd_ua =  i(vss_{short}_pd)[2] * 1e6",
+                   f"let {short}_pu_ua = -i(vdd_{short}_pu)[0] * 1e6",
+                   f"print {short}_pd_ua {short}_pu_ua"]
+    return DRIVE_DECK.format(includes="\n".join(includes), fixtures="\n".join(fixtures),
+                             prints="\n".join(prints))
+
+
+@pytest.fixture(scope="module")
+def drive(tmp_path_factory):
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    pdk_root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+    spiceinit = pdk_root / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
+    assert spiceinit.is_file(), f"missing {spiceinit}"
+
+    work = tmp_path_factory.mktemp("drive")
+    shutil.copy(spiceinit, work / ".spiceinit")
+    for cell in DRIVE_CELLS:
+        shutil.copy(ROOT / "cells" / f"{cell}.spice", work)
+    (work / "drive.sp").write_text(drive_deck(DRIVE_CELLS))
+
+    result = subprocess.run(["ngspice", "-b", "drive.sp"], cwd=work, capture_output=True, text=True,
+                            env=dict(os.environ, PDK_ROOT=str(pdk_root), PDK="ihp-sg13g2"), timeout=60)
+    output = result.stdout + result.stderr
+    assert result.returncode == 0 and not re.search(r"^\s*error", output, re.I | re.M), output
+    figures = dict(re.findall(r"^(\w+_p[du]_ua) = (\S+)$", result.stdout, re.M))
+    names = [f"{cell.removeprefix('tiskew_')}_{edge}_ua" for cell in DRIVE_CELLS for edge in ("pd", "pu")]
+    missing = [name for name in names if name not in figures]
+    assert not missing, f"ngspice printed no value for {', '.join(missing)}"
+    return {name: float(figures[name]) for name in names}
+
+
+@pytest.mark.parametrize("cell", DRIVE_CELLS)
+def test_drive_skew(drive, cell):
+    short = cell.removeprefix("tiskew_")
+    declared = read_netlist(ROOT / "cells" / f"{cell}.spice").skew
+    skew = drive[f"{short}_pd_ua"] / drive[f"{short}_pu_ua"]
+    assert abs(skew / declared - 1) <= 0.05, f"{cell}: skew {skew:.4f}, declared {declared:g}"
+
+
+@pytest.mark.parametrize("cell", DRIVE_CELLS)
+def test_drive_pmos_hand_figure(drive, cell):
+    short = cell.removeprefix("tiskew_")
+    netlist = read_netlist(ROOT / "cells" / f"{cell}.spice")
+    width_um = sum(device.w * device.m for device in netlist.devices if device.kind == "pmos") * 1e6
+    expected = PMOS_UA_PER_UM * width_um
+    current = drive[f"{short}_pu_ua"]
+    assert abs(current / expected - 1) <= PMOS_BAND, \
+        f"{cell}: pull-up {current:.1f} uA, hand figure {expected:.1f} uA for {width_um:.2f} um of PMOS"

@@ -1,0 +1,24 @@
+# Cell generators
+
+Single-height cells can be drawn by two generators, and both go through the template pass of layout/template.py. lclayout 0.0.18 places and routes the transistors with the technology file tech/sg13g2_lclayout.py and the cell's committed placement file. The project's own klayout.db generator, layout/fallback.py, places the transistors in the same bands on the kit's 0.48 um gate pitch. `make` builds every cell that has a placement file with lclayout into build/lclayout/CELL/final.gds, so that both results stay comparable, and the generator named below draws the cell that is signed off.
+
+## 1. Generator of each cell
+
+The table gives the generator of each cell and the widths that both generators reached. A cell uses the fallback generator where lclayout cannot finish it cleanly or where lclayout's cell is wider.
+
+| Cell | Generator | Width, fallback | Width, lclayout | Reason |
+|---|---|---|---|---|
+| tiskew_invh_1 | fallback | 1.92 um | 2.88 um | lclayout's cell is clean but 0.96 um wider |
+| tiskew_invl_1 | fallback | 1.44 um | 1.92 um | lclayout's cell is clean but 0.48 um wider, and the fallback matches sg13g2_inv_1 |
+
+Both lclayout cells finished placement, routing, lclayout's own LVS and the template pass with no failure line in build/lclayout/CELL/lclayout.log, and were clean in signoff's drc and lvs checks. Each took about 3 s. The only warning in the log is `Failed to route well-taps. ('metal1', (96, 28))`, which does not matter because the template pass draws the ties.
+
+A wider cell costs area and adds wiring capacitance on the output, which the block charges from the shared supply on every evaluation. Both inverters are therefore drawn by the fallback generator.
+
+## 2. Why lclayout cells are wider
+
+lclayout draws each diffusion 1.26 um wide around its gate. At a 0.48 um gate pitch the Activ would end 0.075 um from the cell edge, less than half of Act.b, so the technology file places gates on a 0.96 um pitch. A cell with one gate column is then 1.92 um wide and one with two columns 2.88 um. lclayout's minimum-area step also holds every Metal1 shape fixed and cannot grow a small one, so the technology generator draws the gate-contact pad 0.30 um by 0.30 um from the start to meet M1.d.
+
+## 3. Usable device bands
+
+The PMOS gate must stay 0.30 um inside the pSD edge at y = 3.60 um (pSD.i) and the NMOS gate 0.30 um from the tie's pSD at y = 0.18 um (pSD.j). Devices therefore fit in y = 0.48 um to 1.44 um (NMOS, at most 0.96 um per finger) and y = 2.06 um to 3.30 um (PMOS, at most 1.24 um per finger). The fallback generator computes these limits from the rule table and stops on a wider finger, and the technology generator keeps lclayout inside the same edges.
