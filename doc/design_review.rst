@@ -5,7 +5,7 @@ Tiskew design review findings
 1. Findings of the first review
 ===============================
 
-The plan was reviewed once before any design work. The table below gives each failing case, its severity, the fix that the design now carries and the test or run that covers it. Where the covering part is not built yet, the stage that builds it is named, and signoff/pending holds the part.
+The findings below come from the design review of the first plan, held before any design work. The table gives each failing case, its severity, the fix that the design now carries and the test or run that covers it. Where the covering part is not built yet, the stage that builds it is named, and signoff/pending holds the part.
 
 .. list-table::
    :header-rows: 1
