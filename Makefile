@@ -13,12 +13,15 @@ FALLBACK_CELLS := tiskew_invh_1 tiskew_invl_1
 LCLAYOUT_CELLS :=
 CELLS          := $(FALLBACK_CELLS) $(LCLAYOUT_CELLS)
 
+# Kit cells that the benches compare against, extracted like the Tiskew cells
+KIT_CELLS      := sg13g2_inv_1
+
 # Cells also drawn by lclayout for the width comparison in cells/generators.md
 PLACED_CELLS   := $(basename $(basename $(notdir $(wildcard cells/*.place.json))))
 
 GDS       := $(CELLS:%=build/gds/%.gds)
 LEF       := $(CELLS:%=build/lef/%.lef) build/lef/tiskew_sites.lef
-EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+EXTRACTED := $(CELLS:%=build/extracted/%.spice) $(KIT_CELLS:%=build/extracted/%.spice)
 
 LAYOUT_SOURCES := layout/template.py layout/gdsutil.py rules/sg13g2_rules.py char/netlist.py
 LCLAYOUT_SOURCES := tech/sg13g2_lclayout.py layout/lclayout_cell.py $(LAYOUT_SOURCES)
@@ -68,7 +71,11 @@ build/lef/tiskew_sites.lef: layout/lef_writer.py $(STAMP)
 # ---------------------------------------------------------------- extraction
 extract: $(EXTRACTED)
 
-build/extracted/%.spice: build/gds/%.gds cells/%.spice signoff/tiskew.toml
+$(CELLS:%=build/extracted/%.spice): build/extracted/%.spice: build/gds/%.gds cells/%.spice signoff/tiskew.toml
+	@mkdir -p build/extracted
+	signoff extract signoff/tiskew.toml $*
+
+$(KIT_CELLS:%=build/extracted/%.spice): build/extracted/%.spice: signoff/tiskew.toml
 	@mkdir -p build/extracted
 	signoff extract signoff/tiskew.toml $*
 

@@ -1,0 +1,82 @@
+# ============================================================================
+# cells.py   logic cells measured by the skew and edges benches
+# ============================================================================
+
+from dataclasses import dataclass
+from itertools import product
+from typing import Callable
+
+PREFIX = "tiskew_"
+
+
+@dataclass(frozen=True)
+class Cell:
+    name:     str
+    inputs:   tuple
+    function: Callable      # output level from input levels; None where Y floats
+    kit:      str
+    unskewed: tuple = ()    # inputs whose arcs run through strong devices on both edges
+
+    @property
+    def short(self):
+        return self.name.removeprefix(PREFIX)
+
+    def output(self, bits):
+        value = self.function(*bits)
+        return None if value is None else int(bool(value))
+
+
+@dataclass(frozen=True)
+class Arc:
+    pin:  str
+    side: tuple             # (input, level) of every other input
+
+    @property
+    def label(self):
+        levels = "".join(str(level) for _, level in self.side)
+        return self.pin.lower() + (f"_{levels}" if levels else "")
+
+
+# ---------------------------------------------------------------- cell table
+# A new cell needs a row here and fixtures in benches/skew.sp and benches/edges.sp,
+# and an inverter also needs its trip fixture in benches/trip.sp.
+CELLS = (
+    Cell("tiskew_invh_1", ("A",), lambda a: not a, kit="sg13g2_inv_1"),
+    Cell("tiskew_invl_1", ("A",), lambda a: not a, kit="sg13g2_inv_1"),
+)
+
+
+def cell_named(name):
+    for cell in CELLS:
+        if name in (cell.name, cell.short):
+            return cell
+    raise KeyError(f"no cell {name} in the bench table")
+
+
+# ---------------------------------------------------------------- vectors
+def bits_label(bits):
+    return "".join(str(bit) for bit in bits)
+
+
+def vectors(cell, network):
+    """Input vectors that turn on the pull-down ('pd') or pull-up ('pu') network."""
+    if network not in ("pd", "pu"):
+        raise ValueError(f"unknown network {network!r}")
+    level = 0 if network == "pd" else 1
+    return [bits for bits in product((0, 1), repeat=len(cell.inputs))
+            if cell.output(bits) == level]
+
+
+def arcs(cell):
+    """Skewed arcs: each input that is not unskewed, in every side state that lets it switch Y."""
+    found = []
+    for index, pin in enumerate(cell.inputs):
+        if pin in cell.unskewed:
+            continue
+        others = [other for other in cell.inputs if other != pin]
+        for side in product((0, 1), repeat=len(others)):
+            low  = cell.output(side[:index] + (0,) + side[index:])
+            high = cell.output(side[:index] + (1,) + side[index:])
+            if None not in (low, high) and low != high:
+                found.append(Arc(pin, tuple(zip(others, side))))
+    return found

@@ -1,0 +1,55 @@
+# ============================================================================
+# figures.py   figure lines printed by ngspice decks
+# ============================================================================
+
+import math
+import re
+from pathlib import Path
+
+LINE   = re.compile(r"^\s*([A-Za-z_]\w*)\s*=(.*)$")
+NUMBER = re.compile(r"^\s*[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?\s*$")
+
+
+class FigureError(ValueError):
+    pass
+
+
+def parse_figures(text, names, source="<text>"):
+    """Values of the named figures in an ngspice log, each printed as 'name = number'.
+
+    Lines of other names are left alone. A named figure that is missing, garbled,
+    not finite or printed twice with different values is an error.
+    """
+    wanted = set(names)
+    figures = {}
+    for number, line in enumerate(text.splitlines(), start=1):
+        match = LINE.match(line)
+        if not match or match.group(1) not in wanted:
+            continue
+        name, value = match.group(1), match.group(2).strip()
+        if not NUMBER.match(value) or not math.isfinite(float(value)):
+            raise FigureError(f"{source}:{number}: garbled figure line {line.strip()!r}")
+        if name in figures and figures[name] != float(value):
+            raise FigureError(f"{source}:{number}: {name} printed twice, "
+                              f"{figures[name]:g} and {float(value):g}")
+        figures[name] = float(value)
+
+    missing = [name for name in names if name not in figures]
+    if missing:
+        listed = ", ".join(f"'{name} = number'" for name in missing)
+        raise FigureError(f"{source}: no line {listed}")
+    return {name: figures[name] for name in names}
+
+
+def read_figures(path, names):
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise FigureError(f"cannot read {path}: {error.strerror}") from None
+    return parse_figures(text, names, str(path))
+
+
+def format_figures(figures):
+    width = max(len(name) for name in figures)
+    return "".join(f"{name:<{width}} = {value:.6g}\n" for name, value in figures.items())

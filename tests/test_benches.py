@@ -1,0 +1,485 @@
+# ============================================================================
+# test_benches.py   skew, trip and edges benches and their post scripts
+# ============================================================================
+
+import importlib.util
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from char import spice
+from char.cells import CELLS, Cell, arcs, cell_named, vectors
+from char.drive import DriveError, Skew, current_names, skew, worst_vector
+from char.edges import (EdgeError, Margin, delay_name, delay_names, fast_edge, margins,
+                        smallest_margin)
+from char.figures import FigureError, parse_figures
+from char.netlist import read_netlist
+
+ROOT      = Path(__file__).resolve().parents[1]
+BENCHES   = ROOT / "benches"
+EXTRACTED = ROOT / "build" / "extracted"
+
+NAND2 = Cell("tiskew_nand2h_1", ("A", "B"), lambda a, b: not (a and b), kit="sg13g2_nand2_1")
+A21OI = Cell("tiskew_a21oilc_1", ("A1", "A2", "B1"),
+             lambda a1, a2, b1: None if (a1 and not a2 and not b1) else not ((a1 and a2) or b1),
+             kit="sg13g2_a21oi_1")
+
+
+def load_script(name):
+    spec = importlib.util.spec_from_file_location(name, BENCHES / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def run_script(name, run_dir, cells_dir):
+    return subprocess.run([sys.executable, str(BENCHES / f"{name}.py"), str(run_dir),
+                           "--cells", str(cells_dir)], capture_output=True, text=True, timeout=60)
+
+
+def extracted(cell):
+    path = EXTRACTED / f"{cell}.spice"
+    assert path.is_file(), f"missing {path}, run 'make extract' first"
+    return path
+
+
+def short_of(cell):
+    return cell.removeprefix("tiskew_").removeprefix("sg13g2_")
+
+
+# ---------------------------------------------------------------- vectors and arcs
+def test_inverter_vectors_and_arc():
+    cell = cell_named("invh_1")
+    assert (vectors(cell, "pd"), vectors(cell, "pu")) == ([(1,)], [(0,)])
+    assert [arc.label for arc in arcs(cell)] == ["a"]
+
+
+def test_nand2_vectors_and_arcs():
+    assert vectors(NAND2, "pd") == [(1, 1)]
+    assert vectors(NAND2, "pu") == [(0, 0), (0, 1), (1, 0)]
+    assert [arc.label for arc in arcs(NAND2)] == ["a_1", "b_1"]
+
+
+def test_floating_vector_turns_on_neither_network():
+    assert (1, 0, 0) not in vectors(A21OI, "pd") + vectors(A21OI, "pu")
+    assert len(vectors(A21OI, "pd")) + len(vectors(A21OI, "pu")) == 7
+    assert [arc.label for arc in arcs(A21OI) if arc.pin == "B1"] == ["b1_00", "b1_01"]
+
+
+def test_unskewed_pin_has_no_arc():
+    ntp = Cell("tiskew_ntpinv_1", ("CLK", "A"), lambda clk, a: not (clk and a),
+               kit="sg13g2_nand2_1", unskewed=("CLK",))
+    assert [arc.label for arc in arcs(ntp)] == ["a_1"]
+
+
+def test_unknown_network_and_cell():
+    with pytest.raises(ValueError, match="unknown network"):
+        vectors(NAND2, "pz")
+    with pytest.raises(KeyError, match="no cell nokit_inv_1"):
+        cell_named("nokit_inv_1")
+
+
+# ---------------------------------------------------------------- pickers
+@pytest.mark.parametrize("currents, expected", [({"01": 80.0, "10": 95.0}, ("01", 80.0)),
+                                                ({"01": 95.0, "10": 80.0}, ("10", 80.0))])
+def test_worst_vector_is_the_smallest_current(currents, expected):
+    assert worst_vector(currents) == expected
+
+
+def test_worst_vector_of_nothing():
+    with pytest.raises(DriveError, match="no input vector"):
+        worst_vector({})
+
+
+@pytest.mark.parametrize("first, second, arc", [(60.0, 40.0, "b_1"), (40.0, 60.0, "a_1")])
+def test_smallest_margin_over_arcs(first, second, arc):
+    found = [Margin("nand2h_1", "a_1", 50.0, 50.0 + first), Margin("nand2h_1", "b_1", 50.0, 50.0 + second)]
+    assert smallest_margin(found).arc == arc
+
+
+def test_smallest_margin_of_nothing():
+    with pytest.raises(EdgeError, match="no skewed arc"):
+        smallest_margin([])
+
+
+# ---------------------------------------------------------------- figures at the limits
+@pytest.mark.parametrize("pd, pu, declared", [(110.25, 400.0, 0.25), (89.75, 400.0, 0.25),
+                                              (441.0, 100.0, 4.0), (359.0, 100.0, 4.0)])
+def test_skew_error_just_past_ten_percent(pd, pu, declared):
+    assert Skew("cell", "1", pd, "0", pu, declared).error_pct == pytest.approx(10.25)
+
+
+def test_skew_from_worst_vectors():
+    figures = {"nand2h_1_pd_11_ua": 100.0, "nand2h_1_pu_00_ua": 900.0,
+               "nand2h_1_pu_01_ua": 400.0, "nand2h_1_pu_10_ua": 420.0}
+    result = skew(NAND2, figures, 0.25)
+    assert (result.pu_vector, result.pu_ua, result.measured, result.error_pct) == ("01", 400.0, 0.25, 0.0)
+
+
+def test_skew_with_a_dead_network():
+    figures = {"invh_1_pd_1_ua": 117.0, "invh_1_pu_0_ua": 0.0}
+    with pytest.raises(DriveError, match="pu current 0 uA"):
+        skew(cell_named("invh_1"), figures, 0.25)
+
+
+def test_margin_just_below_zero():
+    figures = {"invh_1_a_rise_ps": 70.0, "invh_1_a_fall_ps": 69.9}
+    (margin,) = margins(cell_named("invh_1"), figures, 0.25)
+    assert margin.margin_ps == pytest.approx(-0.1)
+
+
+@pytest.mark.parametrize("declared, edge", [(0.25, "rise"), (4.0, "fall"), (0.99, "rise"), (1.01, "fall")])
+def test_fast_edge_follows_the_skew(declared, edge):
+    assert fast_edge(declared) == edge
+
+
+def test_unit_skew_has_no_fast_edge():
+    with pytest.raises(EdgeError, match="favours neither edge"):
+        fast_edge(1.0)
+
+
+# ---------------------------------------------------------------- figure lines
+def test_figure_lines():
+    text = "Doing analysis at TEMP = 25.000000\nq   =  -4.8e-15 from= 0\n  x_ua = 1.5e+02\ny_ps=-3\n"
+    assert parse_figures(text, ["x_ua", "y_ps"]) == {"x_ua": 150.0, "y_ps": -3.0}
+
+
+@pytest.mark.parametrize("text, words", [
+    ("x_ua = 1.0\n",               "no line 'y_ps = number'"),
+    ("x_ua = 1.0\ny_ps = 2.0x\n",  "garbled figure line 'y_ps = 2.0x'"),
+    ("x_ua = 1.0\ny_ps = nan\n",   "garbled figure line"),
+    ("x_ua = 1.0\ny_ps = inf\n",   "garbled figure line"),
+    ("x_ua = 1.0\ny_ps =\n",       "garbled figure line"),
+    ("x_ua = 1\ny_ps = 2\nx_ua = 3\n", "x_ua printed twice, 1 and 3"),
+])
+def test_garbled_figure_lines(text, words):
+    with pytest.raises(FigureError, match=re.escape(words)):
+        parse_figures(text, ["x_ua", "y_ps"])
+
+
+# ---------------------------------------------------------------- post scripts
+SKEW_LOG = """\
+invh_1_pd_1_ua = 117.0
+invh_1_pu_0_ua = 468.0
+invl_1_pd_1_ua = 290.0
+invl_1_pu_0_ua = 72.5
+"""
+
+EDGES_LOG = """\
+invh_1_a_fall_ps = 152.4
+invh_1_a_rise_ps = 68.5
+invl_1_a_fall_ps = 68.5
+invl_1_a_rise_ps = 144.8
+"""
+
+POSTS = {"skew_post": SKEW_LOG, "edges_post": EDGES_LOG}
+
+
+@pytest.fixture
+def cells_dir(tmp_path):
+    folder = tmp_path / "cells"
+    folder.mkdir()
+    for cell in CELLS:
+        shutil.copy(ROOT / "cells" / f"{cell.name}.spice", folder)
+    return folder
+
+
+def write_log(tmp_path, text):
+    run_dir = tmp_path / "run"
+    run_dir.mkdir()
+    (run_dir / "run.log").write_text(text)
+    return run_dir
+
+
+def test_skew_post_hand_figures(tmp_path, cells_dir):
+    result = run_script("skew_post", write_log(tmp_path, SKEW_LOG), cells_dir)
+    assert result.returncode == 0, result.stderr
+    names = ["invh_1_skew", "invh_1_error_pct", "invl_1_skew", "invl_1_error_pct"]
+    assert parse_figures(result.stdout, names) == pytest.approx(
+        {"invh_1_skew": 0.25, "invh_1_error_pct": 0.0, "invl_1_skew": 4.0, "invl_1_error_pct": 0.0})
+
+
+def test_edges_post_hand_figures(tmp_path, cells_dir):
+    result = run_script("edges_post", write_log(tmp_path, EDGES_LOG), cells_dir)
+    assert result.returncode == 0, result.stderr
+    assert parse_figures(result.stdout, ["invh_1_margin_ps", "invl_1_margin_ps"]) == pytest.approx(
+        {"invh_1_margin_ps": 83.9, "invl_1_margin_ps": 76.3})
+
+
+def test_edges_post_reads_the_fast_edge_from_the_skew_line(tmp_path, cells_dir):
+    path = cells_dir / "tiskew_invh_1.spice"
+    path.write_text(path.read_text().replace("* skew 0.25", "* skew 4"))
+    result = run_script("edges_post", write_log(tmp_path, EDGES_LOG), cells_dir)
+    assert result.returncode == 0, result.stderr
+    assert parse_figures(result.stdout, ["invh_1_margin_ps"]) == pytest.approx({"invh_1_margin_ps": -83.9})
+
+
+@pytest.mark.parametrize("script", sorted(POSTS))
+@pytest.mark.parametrize("change, words", [
+    (lambda text: text.replace("invl_1", "invx_1"),                      "no line 'invl_1_"),
+    (lambda text: re.sub(r"(invl_1_\w+ = )\S+", r"\g<1>1.2.3", text, 1), "garbled figure line"),
+    (lambda text: re.sub(r"(invl_1_\w+ = )\S+", r"\g<1>nan", text, 1),   "garbled figure line"),
+])
+def test_post_bad_figure_line(tmp_path, cells_dir, script, change, words):
+    result = run_script(script, write_log(tmp_path, change(POSTS[script])), cells_dir)
+    assert result.returncode != 0 and words in result.stderr, result.stderr
+    assert result.stdout == ""
+
+
+@pytest.mark.parametrize("script", sorted(POSTS))
+@pytest.mark.parametrize("new, words", [("", "no '* skew' line"),
+                                        ("* skew four", "garbled skew value 'four'"),
+                                        ("* skew 4\n* skew 4", "more than one skew line")])
+def test_post_bad_skew_line(tmp_path, cells_dir, script, new, words):
+    path = cells_dir / "tiskew_invl_1.spice"
+    path.write_text(path.read_text().replace("* skew 4", new, 1))
+    result = run_script(script, write_log(tmp_path, POSTS[script]), cells_dir)
+    assert result.returncode != 0 and words in result.stderr, result.stderr
+
+
+@pytest.mark.parametrize("script", sorted(POSTS))
+def test_post_without_a_log(tmp_path, cells_dir, script):
+    result = run_script(script, tmp_path, cells_dir)
+    assert result.returncode != 0 and "cannot read" in result.stderr, result.stderr
+
+
+@pytest.mark.parametrize("script", sorted(POSTS))
+def test_post_without_a_netlist(tmp_path, cells_dir, script):
+    (cells_dir / "tiskew_invh_1.spice").unlink()
+    result = run_script(script, write_log(tmp_path, POSTS[script]), cells_dir)
+    assert result.returncode != 0 and "cannot read" in result.stderr, result.stderr
+
+
+def test_posts_take_multi_input_cells(tmp_path):
+    cells_dir = tmp_path / "cells"
+    cells_dir.mkdir()
+    (cells_dir / "tiskew_nand2h_1.spice").write_text(
+        ".subckt tiskew_nand2h_1 Y A B VDD VSS\n* skew 0.25\n"
+        "XN0 Y A n VSS sg13_lv_nmos w=0.30u l=0.13u\nXN1 n B VSS VSS sg13_lv_nmos w=0.30u l=0.13u\n"
+        "XP0 Y A VDD VDD sg13_lv_pmos w=1.10u l=0.13u\nXP1 Y B VDD VDD sg13_lv_pmos w=1.10u l=0.13u\n.ends\n")
+    run_dir = write_log(tmp_path, "nand2h_1_pd_11_ua = 61.0\nnand2h_1_pu_00_ua = 470.0\n"
+                                  "nand2h_1_pu_01_ua = 244.0\nnand2h_1_pu_10_ua = 250.0\n"
+                                  "nand2h_1_a_1_fall_ps = 150.0\nnand2h_1_a_1_rise_ps = 60.0\n"
+                                  "nand2h_1_b_1_fall_ps = 140.0\nnand2h_1_b_1_rise_ps = 70.0\n")
+    skewed = load_script("skew_post").post(run_dir, cells_dir, cells=(NAND2,))
+    edges = load_script("edges_post").post(run_dir, cells_dir, cells=(NAND2,))
+    assert skewed["nand2h_1_pu_ua"] == 244.0 and skewed["nand2h_1_skew"] == pytest.approx(0.25)
+    assert edges["nand2h_1_margin_ps"] == pytest.approx(70.0)
+
+
+# ---------------------------------------------------------------- ngspice runs
+def test_bench_deck_needs_a_title():
+    with pytest.raises(spice.SpiceError, match="title line"):
+        spice.bench_deck(".param x = 1\nVDD vdd 0 {vdd}\n", [])
+
+
+def test_bench_deck_takes_the_header_under_the_title():
+    deck = spice.bench_deck("Title\nVDD vdd 0 {vdd}\n", [])
+    assert deck.splitlines()[0] == "Title" and ".param vdd=1.2" in deck.splitlines()[1:5]
+
+
+def test_failed_run_is_an_error(tmp_path):
+    deck = "Missing cell\nX1 y a vdd 0 nokit_inv_1\n.control\nset num_threads=1\nop\n.endc\n.end\n"
+    with pytest.raises(spice.SpiceError, match="ngspice failed on run.sp"):
+        spice.run(deck, tmp_path)
+
+
+# ---------------------------------------------------------------- benches at tt
+def bench_figures(tmp_path_factory, bench, cells, post=None):
+    work = tmp_path_factory.mktemp(bench)
+    deck = spice.bench_deck((BENCHES / f"{bench}.sp").read_text(), [extracted(cell) for cell in cells])
+    output = spice.run(deck, work)
+    if post is None:
+        return output
+    result = run_script(post, work, ROOT / "cells")
+    assert result.returncode == 0, result.stderr
+    return output + result.stdout
+
+
+@pytest.fixture(scope="module")
+def skew_bench(tmp_path_factory):
+    return bench_figures(tmp_path_factory, "skew", [cell.name for cell in CELLS], "skew_post")
+
+
+@pytest.fixture(scope="module")
+def trip_bench(tmp_path_factory):
+    inverters = [cell.name for cell in CELLS if len(cell.inputs) == 1]
+    kits = sorted({cell_named(name).kit for name in inverters})
+    return bench_figures(tmp_path_factory, "trip", inverters + kits)
+
+
+@pytest.fixture(scope="module")
+def edges_bench(tmp_path_factory):
+    return bench_figures(tmp_path_factory, "edges", [cell.name for cell in CELLS], "edges_post")
+
+
+def test_benches_print_every_figure(skew_bench, edges_bench):
+    parse_figures(skew_bench, current_names(CELLS) + [f"{cell.short}_error_pct" for cell in CELLS])
+    parse_figures(edges_bench, delay_names(CELLS) + [f"{cell.short}_margin_ps" for cell in CELLS])
+
+
+# ---------------------------------------------------------------- skew, second method
+# Each network current is read at the cell's own supply source at the end of a
+# DC sweep of the output, where the bench reads it at the source holding Y.
+SUPPLY_DECK = """\
+Tiskew drive currents at the supply sources
+{header}
+VOUT y 0 0
+VHIGH high 0 {vdd}
+{fixtures}
+.control
+set num_threads=1
+dc vout 0 {vdd} {step}
+{prints}
+.endc
+.end
+"""
+
+
+@pytest.fixture(scope="module")
+def supply_currents(tmp_path_factory):
+    vdd = spice.TT.vdd
+    fixtures, prints, names = [], [], []
+    for cell in CELLS:
+        for network in ("pd", "pu"):
+            for bits in vectors(cell, network):
+                name = f"{cell.short}_{network}_{''.join(map(str, bits))}"
+                nodes = " ".join("high" if bit else "0" for bit in bits)
+                fixtures += [f"X{name} y {nodes} vdd_{name} vss_{name} {cell.name}",
+                             f"VDD_{name} vdd_{name} 0 {vdd}",
+                             f"VSS_{name} vss_{name} 0 0"]
+                # pull-down at Y = VDD (last point), pull-up at Y = VSS (first point)
+                source, point, sign = ("vss", 2, 1) if network == "pd" else ("vdd", 0, -1)
+                prints.append(f"let {name}_ua = {sign} * i({source}_{name})[{point}] * 1e6")
+                prints.append(f"print {name}_ua")
+                names.append(f"{name}_ua")
+    deck = SUPPLY_DECK.format(header=spice.header(spice.TT, [extracted(cell.name) for cell in CELLS]),
+                              vdd=vdd, step=vdd / 2, fixtures="\n".join(fixtures),
+                              prints="\n".join(prints))
+    return parse_figures(spice.run(deck, tmp_path_factory.mktemp("supply")), names)
+
+
+@pytest.mark.parametrize("cell", CELLS, ids=lambda cell: cell.short)
+def test_skew_against_supply_currents(skew_bench, supply_currents, cell):
+    short = cell.short
+    bench = parse_figures(skew_bench, [f"{short}_pd_ua", f"{short}_pu_ua", f"{short}_skew",
+                                       f"{short}_error_pct"])
+    worst = {network: min(value for name, value in supply_currents.items()
+                          if name.startswith(f"{short}_{network}_")) for network in ("pd", "pu")}
+    assert bench[f"{short}_pd_ua"] == pytest.approx(worst["pd"], rel=0.005)
+    assert bench[f"{short}_pu_ua"] == pytest.approx(worst["pu"], rel=0.005)
+
+    declared = read_netlist(ROOT / "cells" / f"{cell.name}.spice").skew
+    measured = worst["pd"] / worst["pu"]
+    assert bench[f"{short}_skew"] == pytest.approx(measured, rel=0.005)
+    assert bench[f"{short}_error_pct"] == pytest.approx(100 * abs(measured / declared - 1), abs=0.1)
+
+
+# ---------------------------------------------------------------- trip, second method
+# An inverter with its input tied to its output settles at its trip point.
+@pytest.fixture(scope="module")
+def self_biased(tmp_path_factory):
+    inverters = [cell for cell in CELLS if len(cell.inputs) == 1]
+    kits = sorted({cell.kit for cell in inverters})
+    names = [cell.name for cell in inverters] + kits
+    fixtures = [f"X{short_of(name)} {short_of(name)} {short_of(name)} vdd 0 {name}" for name in names]
+    prints = [f"let {short_of(name)}_trip_mv = v({short_of(name)}) * 1000\nprint {short_of(name)}_trip_mv"
+              for name in names]
+    deck = "\n".join(["Tiskew trip points of self-biased inverters",
+                      spice.header(spice.TT, [extracted(name) for name in names]),
+                      "VDD vdd 0 {vdd}", *fixtures,
+                      ".control", "set num_threads=1", "op", *prints, ".endc", ".end", ""])
+    output = spice.run(deck, tmp_path_factory.mktemp("trip"))
+    return parse_figures(output, [f"{short_of(name)}_trip_mv" for name in names])
+
+
+@pytest.mark.parametrize("cell", [cell for cell in CELLS if len(cell.inputs) == 1], ids=lambda cell: cell.short)
+def test_trip_against_self_biased_inverters(trip_bench, self_biased, cell):
+    short, kit = cell.short, short_of(cell.kit)
+    above = cell.short.split("_")[0].endswith("h")
+    figure = f"{short}_above_kit_mv" if above else f"{short}_below_kit_mv"
+    bench = parse_figures(trip_bench, [f"{short}_trip_mv", f"{kit}_trip_mv", figure])
+    assert bench[f"{short}_trip_mv"] == pytest.approx(self_biased[f"{short}_trip_mv"], abs=1.0)
+    assert bench[f"{kit}_trip_mv"] == pytest.approx(self_biased[f"{kit}_trip_mv"], abs=1.0)
+
+    difference = self_biased[f"{short}_trip_mv"] - self_biased[f"{kit}_trip_mv"]
+    assert bench[figure] == pytest.approx(difference if above else -difference, abs=2.0)
+
+
+# ---------------------------------------------------------------- edges, second method
+# The input is a PULSE source, the input capacitance comes from the charge returned
+# on the falling swing, and the delays are interpolated here from written waveforms.
+EDGE_DECK = """\
+Tiskew arc {name}, {purpose}
+{header}
+VDD vdd 0 {vdd}
+VA a 0 PULSE(0 {vdd} 200p {ramp}p {ramp}p 1.2n 3n)
+XDUT y {inputs} vdd 0 {cell}
+CL y 0 {load}f
+.control
+set num_threads=1
+set wr_singlescale
+tran 0.5p 3n 0 0.5p
+wrdata {data} v(a) v(y) i(va)
+.endc
+.end
+"""
+
+
+def crossing(times, values, level, rising, after=0.0):
+    for index in range(1, len(times)):
+        if times[index] <= after:
+            continue
+        low, high = values[index - 1], values[index]
+        if (low < level <= high) if rising else (low > level >= high):
+            share = (level - low) / (high - low)
+            return times[index - 1] + share * (times[index] - times[index - 1])
+    raise AssertionError(f"no {'rising' if rising else 'falling'} crossing of {level} V")
+
+
+def edge_run(work, cell, arc, load_ff, purpose):
+    vdd = spice.TT.vdd
+    levels = dict(arc.side)
+    inputs = " ".join("a" if pin == arc.pin else ("vdd" if levels[pin] else "0") for pin in cell.inputs)
+    data = work / f"{purpose}.txt"
+    deck = EDGE_DECK.format(name=f"{cell.short} {arc.label}", purpose=purpose,
+                            header=spice.header(spice.TT, [extracted(cell.name)]), vdd=vdd,
+                            ramp=96.6 / 0.6, inputs=inputs, cell=cell.name, load=load_ff, data=data)
+    spice.run(deck, work, purpose)
+    rows = [[float(value) for value in line.split()] for line in data.read_text().splitlines() if line.strip()]
+    return [row[0] for row in rows], [row[1] for row in rows], [row[2] for row in rows], [row[3] for row in rows]
+
+
+@pytest.mark.parametrize("cell", CELLS, ids=lambda cell: cell.short)
+def test_edges_against_a_second_transient(tmp_path, edges_bench, cell):
+    vdd, half = spice.TT.vdd, spice.TT.vdd / 2
+    fast = "rise" if cell.short.split("_")[0].endswith("h") else "fall"
+    found = []
+    for arc in arcs(cell):
+        times, _, _, current = edge_run(tmp_path, cell, arc, 0.001, f"cin_{arc.label}")
+        # charge returned to the source from the start of the falling swing to the end
+        charge = sum(0.5 * (current[i] + current[i - 1]) * (times[i] - times[i - 1])
+                     for i in range(1, len(times)) if times[i - 1] >= 1.4e-9)
+        cin_ff = charge / vdd * 1e15
+        bench = parse_figures(edges_bench, [f"{cell.short}_{arc.label}_cin_ff"])
+        assert cin_ff == pytest.approx(bench[f"{cell.short}_{arc.label}_cin_ff"], rel=0.02)
+
+        times, a, y, _ = edge_run(tmp_path, cell, arc, 4 * cin_ff, f"delay_{arc.label}")
+        rise_in = crossing(times, a, half, True)
+        fall_in = crossing(times, a, half, False, rise_in)
+        delays = {"fall": crossing(times, y, half, False, rise_in) - rise_in,
+                  "rise": crossing(times, y, half, True, fall_in) - fall_in}
+        delays = {edge: value * 1e12 for edge, value in delays.items()}
+        for edge in ("rise", "fall"):
+            name = delay_name(cell, arc, edge)
+            assert parse_figures(edges_bench, [name])[name] == pytest.approx(delays[edge], rel=0.02, abs=0.5)
+        slow = "fall" if fast == "rise" else "rise"
+        found.append(delays[slow] - delays[fast])
+
+    margin = parse_figures(edges_bench, [f"{cell.short}_margin_ps"])[f"{cell.short}_margin_ps"]
+    assert margin > 0
+    assert margin == pytest.approx(min(found), rel=0.03, abs=1.0)

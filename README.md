@@ -34,6 +34,8 @@ Only the verdict SIGNOFF PASS, which is the last line of `signoff run`, means th
 | tech/ | lclayout technology file generated from the rule table, and its generator |
 | cells/ | transistor netlists with their declared skew, placement files, generators.md |
 | layout/ | template pass, fallback generator, lclayout runner, LEF writer |
+| char/ | netlist reader, cell table of the benches, drive and edge figures, ngspice runner |
+| benches/ | signoff benches (skew, trip, edges) with their post scripts, and design studies |
 | lef/ | committed LEF views (`make views` copies them from build/lef) |
 | signoff/ | sign-off configuration, locked limits, pending list |
 | doc/ | design review table and studies |
