@@ -1,0 +1,724 @@
+# ============================================================================
+# characterise.py   ngspice characterisation of one corner
+# ============================================================================
+
+import argparse
+import json
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from char.logic import GROUND, POWER, LogicError, cell_logic, check_netlist
+from char.netlist import NetlistError, read_netlist, read_ports
+
+# ---------------------------------------------------------------- grid of the kit's tables
+SLEWS_NS  = (0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074)
+LOADS_PF  = (0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3)
+REFERENCE = (1, 1)
+
+# ---------------------------------------------------------------- thresholds (share of VDD)
+SLEW_LOW  = 0.2
+SLEW_HIGH = 0.8
+DELAY_MID = 0.5
+
+# ---------------------------------------------------------------- transient timing
+STEP_PS          = 5
+FIRST_EDGE_NS    = 0.1
+SETTLE_NS        = 1.5
+SETTLE_NS_PER_PF = 80.0
+SETTLED_SHARE    = 0.01
+
+# ---------------------------------------------------------------- max_capacitance search
+SEARCH_CORNER = "ss"
+SEARCH_STEPS  = 14
+MAX_SLEW_NS   = SLEWS_NS[-1]
+
+# ---------------------------------------------------------------- agreement (signoff's arcs check)
+AGREE_SHARE = 0.05
+AGREE_NS    = 0.002
+
+SEED = 1
+
+DECK         = "char.sp"
+LEAKAGE_DECK = "leakage.cir"
+
+MEASUREMENT = re.compile(r"^([A-Za-z][\w:]*) =(?: (\S+))?$")
+PDK         = "ihp-sg13g2"
+
+
+class CharacterisationError(RuntimeError):
+    pass
+
+
+# ============================================================================
+# Corners and cells
+# ============================================================================
+
+@dataclass(frozen=True)
+class Corner:
+    name:    str
+    process: str
+    vdd:     float
+    temp:    float
+
+    @property
+    def models(self):
+        return f"mos_{self.process}"
+
+
+def read_corners(config):
+    config = Path(config)
+    try:
+        data = tomllib.loads(config.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise CharacterisationError(f"cannot read {config}: {error}") from None
+    entries = list(data.get("corner", []))
+    if "include" in data:
+        included = read_corners(Path(data["include"]))
+        entries += [dict(name=name, process=corner.process, vdd=corner.vdd, temp=corner.temp)
+                    for name, corner in included.items()]
+    corners = {}
+    for entry in entries:
+        try:
+            corners[entry["name"]] = Corner(entry["name"], entry["process"],
+                                            float(entry["vdd"]), float(entry["temp"]))
+        except (KeyError, TypeError, ValueError) as error:
+            raise CharacterisationError(f"{config}: corner entry {entry} is incomplete ({error})") from None
+    return corners
+
+
+@dataclass(frozen=True)
+class Cell:
+    name:      str
+    skew:      float
+    logic:     object
+    ports:     tuple
+    extracted: Path
+
+    @property
+    def slow_edge(self):
+        return "fall" if self.skew < 1 else "rise"
+
+    @property
+    def fast_edge(self):
+        return "rise" if self.skew < 1 else "fall"
+
+
+def load_cell(name, schematic_folder, extracted_folder):
+    schematic = Path(schematic_folder) / f"{name}.spice"
+    extracted = Path(extracted_folder) / f"{name}.spice"
+    try:
+        netlist = read_netlist(schematic, cell=name)
+        ports = read_ports(extracted, name)
+        logic = cell_logic(name, netlist.ports)
+        check_netlist(logic, netlist)
+    except (NetlistError, LogicError) as error:
+        raise CharacterisationError(str(error)) from None
+    if ports != netlist.ports:
+        raise CharacterisationError(f"{extracted}: ports {' '.join(ports)} differ from the "
+                                    f"schematic's {' '.join(netlist.ports)}")
+    return Cell(name, netlist.skew, logic, ports, extracted.resolve())
+
+
+# ============================================================================
+# Fixtures
+# ============================================================================
+
+@dataclass(frozen=True)
+class Fixture:
+    name:  str
+    cell:  Cell
+    arc:   object
+    state: tuple
+
+    @property
+    def label(self):
+        text = f"{self.cell.name} {self.arc.pin}->{self.arc.output}"
+        if self.state:
+            text += " with " + " ".join(f"{pin}={level}" for pin, level in self.state)
+        return text
+
+    def output_edge(self, window):
+        """Output edge in window 1 (input rises) or window 2 (input falls)."""
+        rises_first = self.arc.sense == "positive_unate"
+        return "rise" if rises_first == (window == 1) else "fall"
+
+    def window(self, edge):
+        return 1 if self.output_edge(1) == edge else 2
+
+
+@dataclass(frozen=True)
+class LeakageFixture:
+    name:   str
+    cell:   Cell
+    levels: tuple
+
+    @property
+    def state(self):
+        return " ".join(f"{pin}={level}" for pin, level in self.levels)
+
+    def sources(self):
+        """The supply and the inputs held high, whose currents are printed."""
+        return ["vdd"] + [f"vin_{pin}" for pin, level in self.levels if level]
+
+
+def fixtures_of(cells):
+    fixtures, leakage = [], []
+    for cell in cells:
+        for arc in cell.logic.arcs():
+            for state in arc.states:
+                fixtures.append(Fixture(f"f{len(fixtures)}", cell, arc, state))
+        for levels in cell.logic.vectors():
+            leakage.append(LeakageFixture(f"k{len(leakage)}", cell, tuple(levels.items())))
+    return fixtures, leakage
+
+
+def instance(name, cell, nodes):
+    return f"x_{name} " + " ".join(nodes[port] for port in cell.ports) + f" {cell.name}"
+
+
+def fixture_lines(fixture):
+    cell, arc = fixture.cell, fixture.arc
+    name = fixture.name
+    nodes = {POWER: f"vdd_{name}", GROUND: "0", arc.pin: f"in_{name}", arc.output: f"out_{name}"}
+    lines = [f"* {name}   {fixture.label}",
+             f"vdd_{name} vdd_{name} 0 {{vdd}}",
+             f"vin_{name} in_{name} 0 pwl(0 0 {{t1}} 0 {{t1+ramp}} {{vdd}} {{t2}} {{vdd}} {{t2+ramp}} 0)"]
+    for pin, level in fixture.state:
+        nodes[pin] = f"side_{name}_{pin}"
+        lines.append(f"vside_{name}_{pin} side_{name}_{pin} 0 {'{vdd}' if level else '0'}")
+    for pin in cell.logic.outputs:
+        nodes.setdefault(pin, f"open_{name}_{pin}")
+    lines += [instance(name, cell, nodes),
+              f"vld_{name} out_{name} ld_{name} 0",
+              f"cld_{name} ld_{name} 0 {{load_{name}}}"]
+    return lines
+
+
+def leakage_lines(fixture):
+    name, cell = fixture.name, fixture.cell
+    nodes = {POWER: f"vdd_{name}", GROUND: "0"}
+    lines = [f"* {name}   {cell.name} leakage at {fixture.state}",
+             f"vdd_{name} vdd_{name} 0 {{vdd}}"]
+    for pin, level in fixture.levels:
+        nodes[pin] = f"in_{pin}_{name}"
+        lines.append(f"vin_{pin}_{name} in_{pin}_{name} 0 {'{vdd}' if level else '0'}")
+    for pin in cell.logic.outputs:
+        nodes[pin] = f"open_{name}_{pin}"
+    lines.append(instance(name, cell, nodes))
+    return lines
+
+
+# ============================================================================
+# Deck
+# ============================================================================
+
+WINDOW_QUANTITIES = ("delay", "slew", "qin", "qvdd", "qload", "vend")
+
+
+def window_bounds(window):
+    return ("0", "$&t2") if window == 1 else ("$&t2", "$&tend")
+
+
+def crossing(signal, value, edge, window):
+    """A trig or targ clause. Window 2 counts its crossings from the second input edge."""
+    words = [f"v({signal})", f"val={value:.6g}", f"{edge}=1"]
+    if window == 2:
+        words.append(f"td={window_bounds(window)[0]}")
+    return " ".join(words)
+
+
+def slew_line(fixture, vdd, window):
+    name = fixture.name
+    edge = fixture.output_edge(window)
+    first, second = (SLEW_LOW, SLEW_HIGH) if edge == "rise" else (SLEW_HIGH, SLEW_LOW)
+    return (f"meas tran {name}_slew{window} trig {crossing(f'out_{name}', first * vdd, edge, window)} "
+            f"targ {crossing(f'out_{name}', second * vdd, edge, window)}")
+
+
+def measure_lines(fixture, vdd, window):
+    name = fixture.name
+    edge = fixture.output_edge(window)
+    into = "rise" if window == 1 else "fall"
+    start, end = window_bounds(window)
+    mid = DELAY_MID * vdd
+    return [
+        f"meas tran {name}_delay{window} trig {crossing(f'in_{name}', mid, into, window)} "
+        f"targ {crossing(f'out_{name}', mid, edge, window)}",
+        slew_line(fixture, vdd, window),
+        f"meas tran {name}_qin{window} integ i(vin_{name}) from={start} to={end}",
+        f"meas tran {name}_qvdd{window} integ i(vdd_{name}) from={start} to={end}",
+        f"meas tran {name}_qload{window} integ i(vld_{name}) from={start} to={end}",
+        f"meas tran {name}_vend{window} find v(out_{name}) at={end}",
+    ]
+
+
+def point_measures(fixtures, vdd):
+    lines = []
+    for fixture in fixtures:
+        lines += measure_lines(fixture, vdd, 1) + measure_lines(fixture, vdd, 2)
+    return lines
+
+
+def point_echoes(fixtures):
+    lines = ['echo "s$&i:l$&j:t2 = $&t2" >> measurements.txt',
+             'echo "s$&i:l$&j:tend = $&tend" >> measurements.txt']
+    for fixture in fixtures:
+        for window in (1, 2):
+            for quantity in WINDOW_QUANTITIES:
+                vector = f"{fixture.name}_{quantity}{window}"
+                lines.append(f'echo "s$&i:l$&j:{vector.replace("_", ":", 1)} = $&{vector}" >> measurements.txt')
+    return lines
+
+
+def timing_lines(slew, load):
+    return [f"let ramp = {slew} / 0.6",
+            f"let settle = {SETTLE_NS * 1e-9:.6g} + {load} * {SETTLE_NS_PER_PF * 1e3:.6g}",
+            "let t2 = t1 + ramp + settle",
+            "let tstop = t2 + ramp + settle",
+            # The last time point can fall short of tstop, where a find would fail.
+            "let tend = tstop - 1e-12",
+            f"alterparam slew = {slew}",
+            "alterparam t2 = $&t2"]
+
+
+def search_lines(fixtures, vdd, step):
+    """Bisection on each fixture's load for its slow edge's slew at the largest input slew."""
+    target = MAX_SLEW_NS * 1e-9
+    lines = ["* max_capacitance search",
+             *[f"let lo_{fixture.name} = {LOADS_PF[0] * 1e-12:.6g}" for fixture in fixtures],
+             *[f"let hi_{fixture.name} = {LOADS_PF[-1] * 1e-12:.6g}" for fixture in fixtures],
+             "let n = 0",
+             f"while n < {SEARCH_STEPS}",
+             *[f"  {line}" for line in timing_lines(f"{target:.6g}", f"{LOADS_PF[-1] * 1e-12:.6g}")]]
+    for fixture in fixtures:
+        lines += [f"  let mid_{fixture.name} = (lo_{fixture.name} + hi_{fixture.name}) / 2",
+                  f"  alterparam load_{fixture.name} = $&mid_{fixture.name}"]
+    lines += ["  reset", f"  tran 1e-12 $&tstop 0 {step}"]
+    for fixture in fixtures:
+        window = fixture.window(fixture.cell.slow_edge)
+        lines.append("  " + slew_line(fixture, vdd, window))
+        name = fixture.name
+        lines += [f'  echo "search:n$&n:{name}:load = $&mid_{name}" >> measurements.txt',
+                  f'  echo "search:n$&n:{name}:slew = $&{name}_slew{window}" >> measurements.txt',
+                  f'  set slew_{name} = "$&{name}_slew{window}"']
+    lines.append("  destroy all")
+    # The measured slews live in the transient's plot, which is gone now.
+    for fixture in fixtures:
+        name = fixture.name
+        lines += [f"  let slew_{name} = $slew_{name}",
+                  f"  if slew_{name} > {target:.6g}",
+                  f"    let hi_{name} = mid_{name}",
+                  "  else",
+                  f"    let lo_{name} = mid_{name}",
+                  "  end"]
+    lines += ["  let n = n + 1", "end"]
+    for fixture in fixtures:
+        name = fixture.name
+        lines += [f'echo "search:{name}:lo = $&lo_{name}" >> measurements.txt',
+                  f'echo "search:{name}:hi = $&hi_{name}" >> measurements.txt']
+    return lines
+
+
+def model_lines(cells, corner):
+    return [f".lib cornerMOSlv.lib {corner.models}",
+            *[f".include {cell.extracted}" for cell in cells],
+            "",
+            f".temp {corner.temp:g}",
+            f".param vdd = {corner.vdd:g}"]
+
+
+def leakage_text(cells, corner):
+    lines = [f"* Tiskew leakage, corner {corner.name}", "", *model_lines(cells, corner), ""]
+    for fixture in fixtures_of(cells)[1]:
+        lines += leakage_lines(fixture) + [""]
+    return "\n".join(lines + [".end", ""])
+
+
+def deck_text(cells, corner, slews, loads, step_ps, search):
+    fixtures, leakage = fixtures_of(cells)
+    step = f"{step_ps * 1e-12:.6g}"
+    lines = [f"* Tiskew characterisation, corner {corner.name}",
+             "",
+             *model_lines(cells, corner),
+             f".param slew = {slews[0] * 1e-9:.6g}",
+             f".param load = {loads[0] * 1e-12:.6g}",
+             ".param ramp = {slew / 0.6}",
+             f".param t1 = {FIRST_EDGE_NS * 1e-9:.6g}",
+             ".param t2 = {t1 + ramp + 1e-9}",
+             *[f".param load_{fixture.name} = {{load}}" for fixture in fixtures],
+             ""]
+    for fixture in fixtures:
+        lines += fixture_lines(fixture) + [""]
+
+    lines += [".control",
+              "set num_threads=1",
+              f"set rndseed={SEED}",
+              "",
+              "* grid",
+              f"let t1 = {FIRST_EDGE_NS * 1e-9:.6g}",
+              "let i = 0",
+              "foreach slew " + " ".join(f"{slew * 1e-9:.6g}" for slew in slews),
+              "  let j = 0",
+              "  foreach load " + " ".join(f"{load * 1e-12:.6g}" for load in loads),
+              *[f"    {line}" for line in timing_lines("$slew", "$load")],
+              "    alterparam load = $load",
+              "    reset",
+              f"    tran 1e-12 $&tstop 0 {step}",
+              *[f"    {line}" for line in point_measures(fixtures, corner.vdd)],
+              *[f"    {line}" for line in point_echoes(fixtures)],
+              "    destroy all",
+              "    let j = j + 1",
+              "  end",
+              "  let i = i + 1",
+              "end",
+              ""]
+    if search:
+        lines += search_lines(fixtures, corner.vdd, step) + [""]
+
+    # The leakage fixtures are a circuit of their own, so that the transients
+    # above do not carry their devices.
+    lines += ["* leakage", f"source {LEAKAGE_DECK}", "op"]
+    for fixture in leakage:
+        for source in fixture.sources():
+            vector = f"leak_{fixture.name}_{source}"
+            lines += [f"let {vector} = i({source}_{fixture.name})",
+                      f'echo "leak:{fixture.name}:{source} = $&{vector}" >> measurements.txt']
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+# ============================================================================
+# Measurements
+# ============================================================================
+
+def parse_measurements(text, source="measurements"):
+    values = {}
+    for number, line in enumerate(text.splitlines(), start=1):
+        match = MEASUREMENT.match(line.strip())
+        if not match:
+            raise CharacterisationError(f"{source}:{number}: cannot parse {line!r}")
+        name, value = match.groups()
+        if name in values:
+            raise CharacterisationError(f"{source}:{number}: {name} is printed twice")
+        if value is None:
+            values[name] = None
+            continue
+        try:
+            number_value = float(value)
+        except ValueError:
+            number_value = math.nan
+        if not math.isfinite(number_value):
+            raise CharacterisationError(f"{source}:{number}: garbled value {value!r} for {name}")
+        values[name] = number_value
+    return values
+
+
+@dataclass(frozen=True)
+class Plan:
+    corner:    Corner
+    slews:     tuple
+    loads:     tuple
+    fixtures:  tuple
+    leakage:   tuple
+    search:    bool
+    reference: tuple = REFERENCE
+
+    @property
+    def transients(self):
+        return len(self.slews) * len(self.loads) + (SEARCH_STEPS if self.search else 0)
+
+    def expected(self):
+        """Every name that the run must print, with what it belongs to."""
+        names = {}
+        for i, slew in enumerate(self.slews):
+            for j, load in enumerate(self.loads):
+                point = f"at slew {slew:g} ns, load {load:g} pF"
+                names[f"s{i}:l{j}:t2"] = f"the transient {point}"
+                names[f"s{i}:l{j}:tend"] = f"the transient {point}"
+                for fixture in self.fixtures:
+                    quantities = [f"{q}{w}" for w in (1, 2) for q in WINDOW_QUANTITIES]
+                    for quantity in quantities:
+                        names[f"s{i}:l{j}:{fixture.name}:{quantity}"] = f"{fixture.label} {point}"
+        if self.search:
+            for fixture in self.fixtures:
+                for n in range(SEARCH_STEPS):
+                    for quantity in ("load", "slew"):
+                        names[f"search:n{n}:{fixture.name}:{quantity}"] = \
+                            f"{fixture.label} in the max_capacitance search"
+                for quantity in ("lo", "hi"):
+                    names[f"search:{fixture.name}:{quantity}"] = f"{fixture.label} in the max_capacitance search"
+        for fixture in self.leakage:
+            for source in fixture.sources():
+                names[f"leak:{fixture.name}:{source}"] = f"{fixture.cell.name} leakage at {fixture.state}"
+        return names
+
+
+def check_complete(plan, values):
+    for name, owner in plan.expected().items():
+        if name not in values:
+            raise CharacterisationError(f"{plan.corner.name}: {owner}: no measurement {name}")
+        if values[name] is None:
+            raise CharacterisationError(f"{plan.corner.name}: {owner}: measurement {name} failed")
+    unknown = sorted(set(values) - set(plan.expected()))
+    if unknown:
+        raise CharacterisationError(f"{plan.corner.name}: unexpected measurement {unknown[0]}")
+
+
+# ============================================================================
+# Reduction to tables
+# ============================================================================
+
+def slowest(delays):
+    """The side state with the greatest delay. delays maps state -> delay."""
+    if not delays:
+        raise CharacterisationError("no side state to pick from")
+    for state, delay in delays.items():
+        if delay is None or not math.isfinite(delay):
+            raise CharacterisationError(f"no delay for side state {state}")
+    return max(sorted(delays), key=lambda state: delays[state])
+
+
+def least(values):
+    """Key with the smallest value. values maps key -> value."""
+    if not values:
+        raise CharacterisationError("nothing to pick the least from")
+    return min(sorted(values), key=lambda key: values[key])
+
+
+def agrees(value, reference):
+    """Within 5% or within 2 ps of the reference, the tolerance of signoff's arcs check."""
+    return abs(value - reference) <= max(AGREE_SHARE * abs(reference), AGREE_NS)
+
+
+def internal_energy(values, point, fixture, window, edge, vdd, slew_ns, leakage):
+    """Energy drawn from VDD in one window, less leakage and the load's CV^2 on a rising edge (J).
+
+    leakage gives the supply current before and after the window's edge, from the
+    operating points. Currents read in the transient itself ring under the
+    trapezoidal method and are not used.
+    """
+    prefix = f"{point}:{fixture}"
+    t1, t2, tend = FIRST_EDGE_NS * 1e-9, values[f"{point}:t2"], values[f"{point}:tend"]
+    ramp = slew_ns * 1e-9 / (SLEW_HIGH - SLEW_LOW)
+    start, end = (0.0, t2) if window == 1 else (t2, tend)
+    middle = (t1 if window == 1 else t2) + ramp / 2
+    before, after = leakage
+    # Source currents are positive into the source, so a supply that delivers reads negative.
+    charge = -values[f"{prefix}:qvdd{window}"]
+    charge -= before * (middle - start) + after * (end - middle)
+    if edge == "rise":
+        charge -= values[f"{prefix}:qload{window}"]
+    return vdd * charge
+
+
+def check_settled(plan, values):
+    vdd = plan.corner.vdd
+    for i, slew in enumerate(plan.slews):
+        for j, load in enumerate(plan.loads):
+            for fixture in plan.fixtures:
+                for window in (1, 2):
+                    level = values[f"s{i}:l{j}:{fixture.name}:vend{window}"]
+                    target = vdd if fixture.output_edge(window) == "rise" else 0.0
+                    if abs(level - target) > SETTLED_SHARE * vdd:
+                        raise CharacterisationError(
+                            f"{plan.corner.name}: {fixture.label} at slew {slew:g} ns, load {load:g} pF: "
+                            f"output at {level:.4g} V at the end of window {window}, not settled "
+                            f"within {SETTLED_SHARE:.0%} of {target:g} V")
+
+
+def supply_currents(plan, values):
+    """VDD current drawn in each input state (A), keyed by cell and the set of levels."""
+    return {(fixture.cell.name, frozenset(fixture.levels)): -values[f"leak:{fixture.name}:vdd"]
+            for fixture in plan.leakage}
+
+
+def arc_tables(plan, values, fixtures, arc, currents):
+    vdd = plan.corner.vdd
+    own = {fixture.state: fixture for fixture in fixtures if fixture.arc == arc}
+    tables = {"pin": arc.pin, "output": arc.output, "sense": arc.sense}
+    for edge in ("rise", "fall"):
+        delay, transition, energy = [], [], []
+        for i, slew in enumerate(plan.slews):
+            rows = ([], [], [])
+            for j in range(len(plan.loads)):
+                point = f"s{i}:l{j}"
+                delays = {state: values[f"{point}:{fixture.name}:delay{fixture.window(edge)}"]
+                          for state, fixture in own.items()}
+                chosen = own[slowest(delays)]
+                window = chosen.window(edge)
+                levels = [frozenset(chosen.state + ((arc.pin, level),)) for level in (0, 1)]
+                before, after = levels if window == 1 else levels[::-1]
+                leakage = (currents[(chosen.cell.name, before)], currents[(chosen.cell.name, after)])
+                rows[0].append(delays[chosen.state] * 1e9)
+                rows[1].append(values[f"{point}:{chosen.name}:slew{window}"] * 1e9)
+                rows[2].append(internal_energy(values, point, chosen.name, window, edge,
+                                               vdd, slew, leakage) * 1e12)
+            for table, row in zip((delay, transition, energy), rows):
+                table.append(row)
+        tables[f"cell_{edge}"] = delay
+        tables[f"{edge}_transition"] = transition
+        tables[f"{edge}_power"] = energy
+    return tables
+
+
+def pin_capacitance(plan, values, fixtures, pin):
+    """Charge over swing (pF): the reference point's worst state, and the range over the grid."""
+    own = [fixture for fixture in fixtures if fixture.arc.pin == pin]
+    entry = {}
+    # The source delivers charge on the rising input (negative current) and takes it back on the fall.
+    for edge, window, sign in (("rise", 1, -1), ("fall", 2, 1)):
+        grid = {(fixture.name, i, j): sign * values[f"s{i}:l{j}:{fixture.name}:qin{window}"]
+                / plan.corner.vdd * 1e12
+                for fixture in own for i in range(len(plan.slews)) for j in range(len(plan.loads))}
+        reference = {fixture.name: grid[(fixture.name, *plan.reference)] for fixture in own}
+        entry[f"{edge}_capacitance"] = max(reference.values())
+        entry[f"{edge}_capacitance_range"] = [min(grid.values()), max(grid.values())]
+    entry["capacitance"] = (entry["rise_capacitance"] + entry["fall_capacitance"]) / 2
+    return entry
+
+
+def leakage_power(plan, values, cell):
+    """Power from the supply and from every input held high, in each state (pW)."""
+    vdd, table = plan.corner.vdd, []
+    for fixture in plan.leakage:
+        if fixture.cell.name != cell.name:
+            continue
+        current = sum(values[f"leak:{fixture.name}:{source}"] for source in fixture.sources())
+        table.append({"when": cell.logic.when(dict(fixture.levels)), "value": -current * vdd * 1e12})
+    return table
+
+
+def reduce(plan, values):
+    check_settled(plan, values)
+    currents = supply_currents(plan, values)
+    cells = {fixture.cell.name: fixture.cell for fixture in plan.fixtures}
+
+    result = {}
+    for name, cell in cells.items():
+        fixtures = [fixture for fixture in plan.fixtures if fixture.cell.name == name]
+        leakage = leakage_power(plan, values, cell)
+        entry = {"skew": cell.skew, "fast_edge": cell.fast_edge, "slow_edge": cell.slow_edge,
+                 "functions": cell.logic.functions,
+                 "arcs": [arc_tables(plan, values, fixtures, arc, currents) for arc in cell.logic.arcs()],
+                 "pins": {pin: pin_capacitance(plan, values, fixtures, pin) for pin in cell.logic.inputs},
+                 "leakage": leakage,
+                 "cell_leakage_power": sum(item["value"] for item in leakage) / len(leakage)}
+
+        if plan.search:
+            limits = {}
+            for output in cell.logic.outputs:
+                found = {fixture.name: search_result(values, fixture)
+                         for fixture in fixtures if fixture.arc.output == output}
+                limits[output] = found[least(found)]
+            entry["max_capacitance"] = limits
+
+        result[name] = entry
+    return result
+
+
+def search_result(values, fixture):
+    """Largest load (pF) that keeps the slow edge within the grid's largest slew."""
+    hi = values[f"search:{fixture.name}:hi"]
+    if hi >= LOADS_PF[-1] * 1e-12:
+        return LOADS_PF[-1]
+    return values[f"search:{fixture.name}:lo"] * 1e12
+
+
+# ============================================================================
+# Run
+# ============================================================================
+
+def spice_environment():
+    pdk_root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+    spiceinit = pdk_root / PDK / "libs.tech" / "ngspice" / ".spiceinit"
+    if not spiceinit.is_file():
+        raise CharacterisationError(f"missing {spiceinit}")
+    if shutil.which("ngspice") is None:
+        raise CharacterisationError("ngspice is not on PATH")
+    return spiceinit, dict(os.environ, PDK_ROOT=str(pdk_root), PDK=PDK)
+
+
+def run_session(plan, cells, folder, step_ps=STEP_PS):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    spiceinit, environment = spice_environment()
+    shutil.copy(spiceinit, folder / ".spiceinit")
+    deck = folder / DECK
+    deck.write_text(deck_text(cells, plan.corner, plan.slews, plan.loads, step_ps, plan.search))
+    (folder / LEAKAGE_DECK).write_text(leakage_text(cells, plan.corner))
+    output = folder / "measurements.txt"
+    output.unlink(missing_ok=True)
+    log = folder / "ngspice.log"
+
+    with open(log, "w") as handle:
+        process = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
+                                 stderr=subprocess.STDOUT, env=environment)
+    text = output.read_text() if output.is_file() else ""
+    values = parse_measurements(text, str(output))
+    if process.returncode != 0:
+        missing = next((owner for name, owner in plan.expected().items() if name not in values),
+                       "every cell")
+        raise CharacterisationError(f"{plan.corner.name}: ngspice exited with {process.returncode} "
+                                    f"while measuring {missing}; see {log}")
+    check_complete(plan, values)
+    return values
+
+
+def characterise(cells, corner, folder, slews=SLEWS_NS, loads=LOADS_PF, step_ps=STEP_PS, search=None):
+    if search is None:
+        search = corner.name == SEARCH_CORNER
+    fixtures, leakage = fixtures_of(cells)
+    # A reduced grid (the step test) reads its capacitance at its first point.
+    reference = REFERENCE if len(slews) > REFERENCE[0] and len(loads) > REFERENCE[1] else (0, 0)
+    plan = Plan(corner, tuple(slews), tuple(loads), tuple(fixtures), tuple(leakage), search, reference)
+
+    started = time.monotonic()
+    values = run_session(plan, cells, folder, step_ps)
+    cells_data = reduce(plan, values)
+    return {
+        "corner": {"name": corner.name, "process": corner.process, "vdd": corner.vdd, "temp": corner.temp},
+        "slews": list(plan.slews),
+        "loads": list(plan.loads),
+        "step_ps": step_ps,
+        "transients": plan.transients,
+        "seconds": round(time.monotonic() - started, 1),
+        "cells": cells_data,
+    }
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m char.characterise",
+                                     description="Characterise the cells at one corner with ngspice.")
+    parser.add_argument("--corner", required=True)
+    parser.add_argument("--cells", nargs="+", required=True)
+    parser.add_argument("--config", default="signoff/tiskew.limits.toml")
+    parser.add_argument("--schematics", default="cells")
+    parser.add_argument("--extracted", default="build/extracted")
+    parser.add_argument("--out", required=True, help="folder of the session")
+    args = parser.parse_args(argv)
+
+    try:
+        corners = read_corners(args.config)
+        if args.corner not in corners:
+            raise CharacterisationError(f"{args.config}: no corner {args.corner}")
+        cells = [load_cell(name, args.schematics, args.extracted) for name in args.cells]
+        result = characterise(cells, corners[args.corner], args.out)
+    except CharacterisationError as error:
+        print(f"characterise: {error}", file=sys.stderr)
+        return 1
+    path = Path(args.out) / "measurements.json"
+    path.write_text(json.dumps(result, indent=1) + "\n")
+    print(f"{args.corner}: {result['transients']} transients in {result['seconds']} s")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

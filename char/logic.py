@@ -1,0 +1,247 @@
+# ============================================================================
+# logic.py   cell functions, arcs and switch-level check
+# ============================================================================
+
+import itertools
+import re
+from dataclasses import dataclass
+
+# ---------------------------------------------------------------- cell functions
+# Liberty syntax. The switch-level check holds each netlist to its entry.
+FUNCTIONS = {
+    "tiskew_invh_1": {"Y": "!(A)"},
+    "tiskew_invl_1": {"Y": "!(A)"},
+}
+
+POWER  = "VDD"
+GROUND = "VSS"
+
+TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|([!()&*|+^']))")
+
+
+class LogicError(ValueError):
+    pass
+
+
+# ============================================================================
+# Expressions
+# ============================================================================
+
+@dataclass(frozen=True)
+class Expr:
+    op:    str            # "pin", "not", "and", "or", "xor"
+    args:  tuple = ()
+    name:  str = ""
+
+    def value(self, levels):
+        if self.op == "pin":
+            if self.name not in levels:
+                raise LogicError(f"no level for pin {self.name}")
+            return levels[self.name]
+        values = [arg.value(levels) for arg in self.args]
+        if self.op == "not":
+            return 1 - values[0]
+        if self.op == "and":
+            return int(all(values))
+        if self.op == "or":
+            return int(any(values))
+        return sum(values) % 2
+
+    def pins(self):
+        if self.op == "pin":
+            return (self.name,)
+        found = []
+        for arg in self.args:
+            found += [pin for pin in arg.pins() if pin not in found]
+        return tuple(found)
+
+
+def tokenize(text):
+    tokens, position = [], 0
+    text = text.rstrip()
+    while position < len(text):
+        match = TOKEN.match(text, position)
+        if not match:
+            raise LogicError(f"garbled function {text!r} at {text[position:]!r}")
+        tokens.append(match.group(1) or match.group(2))
+        position = match.end()
+    return tokens
+
+
+def parse_function(text):
+    tokens = tokenize(text)
+    if not tokens:
+        raise LogicError("empty function")
+    position = 0
+
+    def peek():
+        return tokens[position] if position < len(tokens) else None
+
+    def take():
+        nonlocal position
+        position += 1
+        return tokens[position - 1]
+
+    def binary(operators, op, lower):
+        def parse():
+            args = [lower()]
+            while peek() in operators:
+                take()
+                args.append(lower())
+            return args[0] if len(args) == 1 else Expr(op, tuple(args))
+        return parse
+
+    def unary():
+        token = peek()
+        if token == "!":
+            take()
+            node = Expr("not", (unary(),))
+        elif token == "(":
+            take()
+            node = alternatives()
+            if take_if(")") is None:
+                raise LogicError(f"unbalanced parentheses in {text!r}")
+        elif token is not None and re.match(r"[A-Za-z_]", token):
+            node = Expr("pin", name=take())
+        else:
+            raise LogicError(f"garbled function {text!r}: unexpected {token or 'end'}")
+        while peek() == "'":
+            take()
+            node = Expr("not", (node,))
+        return node
+
+    def take_if(token):
+        return take() if peek() == token else None
+
+    exclusive    = binary(("^",), "xor", unary)
+    conjunctions = binary(("&", "*"), "and", exclusive)
+    alternatives = binary(("|", "+"), "or", conjunctions)
+
+    tree = alternatives()
+    if position != len(tokens):
+        raise LogicError(f"garbled function {text!r}: unexpected {tokens[position]!r}")
+    return tree
+
+
+# ============================================================================
+# Arcs and states
+# ============================================================================
+
+@dataclass(frozen=True)
+class Arc:
+    pin:    str
+    output: str
+    sense:  str           # "negative_unate" or "positive_unate"
+    states: tuple         # side states, each a tuple of (pin, level)
+
+
+@dataclass(frozen=True)
+class CellLogic:
+    name:      str
+    inputs:    tuple
+    outputs:   dict       # output pin -> Expr
+    functions: dict       # output pin -> Liberty text
+
+    def vectors(self):
+        for levels in itertools.product((0, 1), repeat=len(self.inputs)):
+            yield dict(zip(self.inputs, levels))
+
+    def outputs_at(self, levels):
+        return {pin: expr.value(levels) for pin, expr in self.outputs.items()}
+
+    def when(self, levels):
+        values = dict(levels, **self.outputs_at(levels))
+        return "&".join(pin if values[pin] else f"!{pin}" for pin in self.inputs + tuple(self.outputs))
+
+    def arcs(self):
+        found = []
+        for output, expr in self.outputs.items():
+            for pin in self.inputs:
+                if pin not in expr.pins():
+                    continue
+                sides = [other for other in self.inputs if other != pin]
+                states, directions = [], set()
+                for levels in itertools.product((0, 1), repeat=len(sides)):
+                    state = tuple(zip(sides, levels))
+                    low = expr.value(dict(state, **{pin: 0}))
+                    high = expr.value(dict(state, **{pin: 1}))
+                    if low != high:
+                        states.append(state)
+                        directions.add(high - low)
+                if not states:
+                    continue
+                if len(directions) > 1:
+                    raise LogicError(f"{self.name}: arc {pin} -> {output} is not unate, "
+                                     "which the characteriser does not handle")
+                sense = "positive_unate" if directions == {1} else "negative_unate"
+                found.append(Arc(pin, output, sense, tuple(states)))
+        return found
+
+
+def cell_logic(name, ports, functions=None):
+    table = FUNCTIONS if functions is None else functions
+    if name not in table:
+        raise LogicError(f"{name}: no function is listed in char/logic.py")
+    outputs = {pin: parse_function(text) for pin, text in table[name].items()}
+
+    inputs = []
+    for expr in outputs.values():
+        inputs += [pin for pin in expr.pins() if pin not in inputs]
+    for pin in list(outputs) + inputs + [POWER, GROUND]:
+        if pin not in ports:
+            raise LogicError(f"{name}: pin {pin} is not a port of the netlist ({' '.join(ports)})")
+    unused = [port for port in ports if port not in list(outputs) + inputs + [POWER, GROUND]]
+    if unused:
+        raise LogicError(f"{name}: port {', '.join(unused)} is neither an input, an output nor a supply")
+
+    ordered = tuple(port for port in ports if port in inputs)
+    return CellLogic(name, ordered, outputs, dict(table[name]))
+
+
+# ============================================================================
+# Switch-level check
+# ============================================================================
+
+def switch_level(netlist, levels):
+    """Level of each node that a conducting path ties to one rail, else None."""
+    parent = {}
+
+    def root(node):
+        parent.setdefault(node, node)
+        while parent[node] != node:
+            parent[node] = parent[parent[node]]
+            node = parent[node]
+        return node
+
+    rails = {POWER: 1, GROUND: 0}
+    for device in netlist.devices:
+        if device.gate in rails:
+            gate = rails[device.gate]
+        elif device.gate in levels:
+            gate = levels[device.gate]
+        else:
+            raise LogicError(f"{netlist.name}: gate of {device.name} is on inner net {device.gate}, "
+                             "which the switch-level check does not follow")
+        if gate == (1 if device.kind == "nmos" else 0):
+            parent[root(device.drain)] = root(device.source)
+
+    high, low = root(POWER), root(GROUND)
+    if high == low:
+        raise LogicError(f"{netlist.name}: {POWER} and {GROUND} are shorted at {levels}")
+
+    def level(node):
+        group = root(node)
+        return 1 if group == high else 0 if group == low else None
+    return level
+
+
+def check_netlist(logic, netlist):
+    for levels in logic.vectors():
+        level = switch_level(netlist, levels)
+        for pin, value in logic.outputs_at(levels).items():
+            found = level(pin)
+            if found != value:
+                state = " ".join(f"{name}={bit}" for name, bit in levels.items())
+                shown = "undriven" if found is None else found
+                raise LogicError(f"{logic.name}: {pin} is {shown} at {state}, "
+                                 f"the function {logic.functions[pin]} gives {value}")

@@ -1,0 +1,362 @@
+# ============================================================================
+# test_characterise.py   characteriser deck, parser, pickers and limits
+# ============================================================================
+
+import os
+import re
+import stat
+from pathlib import Path
+
+import pytest
+
+from char import characterise as ch
+from char.logic import LogicError, cell_logic, check_netlist, parse_function
+from char.netlist import parse_netlist, read_netlist
+
+ROOT  = Path(__file__).resolve().parents[1]
+CELLS = ["tiskew_invh_1", "tiskew_invl_1"]
+TT    = ch.Corner("tt", "tt", 1.2, 25.0)
+
+
+@pytest.fixture(scope="module")
+def cells():
+    # The schematic stands in for the extracted netlist: only its ports are read here.
+    return [ch.load_cell(name, ROOT / "cells", ROOT / "cells") for name in CELLS]
+
+
+def small_plan(cells, search=False):
+    fixtures, leakage = ch.fixtures_of(cells)
+    return ch.Plan(TT, (0.0186,), (0.001,), tuple(fixtures), tuple(leakage), search, (0, 0))
+
+
+def complete_values(plan):
+    return {name: 1e-12 for name in plan.expected()}
+
+
+# ---------------------------------------------------------------- measurement lines
+def test_parser_reads_lines():
+    text = "s0:l0:f0:delay1 = 3.29962E-11\nleak:k1:vin_A = -6.29863E-12\n"
+    assert ch.parse_measurements(text) == {"s0:l0:f0:delay1": pytest.approx(3.29962e-11),
+                                           "leak:k1:vin_A": pytest.approx(-6.29863e-12)}
+
+
+@pytest.mark.parametrize("line, words", [
+    ("s0:l0:f0:delay1 = 1.2.3",             "garbled value '1.2.3'"),
+    ("s0:l0:f0:delay1 = nan",               "garbled value 'nan'"),
+    ("s0:l0:f0:delay1 = 1e-9 targ=2e-9",    "cannot parse"),
+    ("Error: measure f0_delay1 failed",     "cannot parse"),
+    ("s0:l0:f0:delay1 1e-9",                "cannot parse"),
+])
+def test_parser_rejects_garbled_lines(line, words):
+    with pytest.raises(ch.CharacterisationError, match=re.escape(words)):
+        ch.parse_measurements("s0:l0:t2 = 1e-9\n" + line + "\n", "run/measurements.txt")
+
+
+def test_parser_rejects_a_repeated_name():
+    with pytest.raises(ch.CharacterisationError, match="printed twice"):
+        ch.parse_measurements("s0:l0:t2 = 1e-9\ns0:l0:t2 = 2e-9\n")
+
+
+def test_failed_measurement_names_cell_arc_and_corner(cells):
+    plan = small_plan(cells)
+    values = complete_values(plan)
+    values["s0:l0:f1:delay2"] = ch.parse_measurements("s0:l0:f1:delay2 =\n")["s0:l0:f1:delay2"]
+    with pytest.raises(ch.CharacterisationError,
+                       match=r"^tt: tiskew_invl_1 A->Y at slew 0.0186 ns.*s0:l0:f1:delay2 failed"):
+        ch.check_complete(plan, values)
+
+
+def test_missing_measurement_names_cell_arc_and_corner(cells):
+    plan = small_plan(cells)
+    values = complete_values(plan)
+    del values["s0:l0:f0:slew1"]
+    with pytest.raises(ch.CharacterisationError,
+                       match=r"^tt: tiskew_invh_1 A->Y at slew 0.0186 ns.*no measurement s0:l0:f0:slew1"):
+        ch.check_complete(plan, values)
+
+
+def test_missing_search_step(cells):
+    plan = small_plan(cells, search=True)
+    values = complete_values(plan)
+    del values[f"search:n{ch.SEARCH_STEPS - 1}:f1:slew"]
+    with pytest.raises(ch.CharacterisationError, match="tiskew_invl_1 A->Y in the max_capacitance search"):
+        ch.check_complete(plan, values)
+
+
+def test_unexpected_measurement(cells):
+    plan = small_plan(cells)
+    values = dict(complete_values(plan), **{"s0:l0:f9:delay1": 1e-12})
+    with pytest.raises(ch.CharacterisationError, match="unexpected measurement s0:l0:f9:delay1"):
+        ch.check_complete(plan, values)
+
+
+# ---------------------------------------------------------------- pickers
+@pytest.mark.parametrize("first, second", [(1.0e-10, 2.0e-10), (2.0e-10, 1.0e-10)])
+def test_slowest_side_state(first, second):
+    delays = {(("B", 0),): first, (("B", 1),): second}
+    expected = (("B", 0),) if first > second else (("B", 1),)
+    assert ch.slowest(delays) == expected
+
+
+def test_slowest_of_one_state():
+    assert ch.slowest({(): 5e-11}) == ()
+
+
+def test_slowest_negative_delays():
+    assert ch.slowest({(("B", 0),): -3e-11, (("B", 1),): -5e-11}) == (("B", 0),)
+
+
+@pytest.mark.parametrize("delays, words", [({}, "no side state"),
+                                            ({(("B", 0),): None}, "no delay for side state")])
+def test_slowest_without_delays(delays, words):
+    with pytest.raises(ch.CharacterisationError, match=words):
+        ch.slowest(delays)
+
+
+@pytest.mark.parametrize("first, second", [(0.193, 0.123), (0.123, 0.193)])
+def test_least_max_capacitance(first, second):
+    assert ch.least({"f0": first, "f1": second}) == ("f0" if first < second else "f1")
+
+
+def test_least_of_nothing():
+    with pytest.raises(ch.CharacterisationError, match="nothing to pick"):
+        ch.least({})
+
+
+# ---------------------------------------------------------------- settling limit
+def settle_values(plan, level_fall, level_rise):
+    values = complete_values(plan)
+    for fixture in plan.fixtures:
+        for window in (1, 2):
+            edge = fixture.output_edge(window)
+            values[f"s0:l0:{fixture.name}:vend{window}"] = level_rise if edge == "rise" else level_fall
+    return values
+
+
+@pytest.mark.parametrize("offset, settled", [(0.0099, True), (0.0101, False)])
+def test_settled_limit(cells, offset, settled):
+    plan = small_plan(cells)
+    values = settle_values(plan, offset * TT.vdd, TT.vdd)
+    if settled:
+        ch.check_settled(plan, values)
+    else:
+        with pytest.raises(ch.CharacterisationError, match="tiskew_invh_1 A->Y.*not settled"):
+            ch.check_settled(plan, values)
+
+
+def test_settled_limit_on_rising_output(cells):
+    plan = small_plan(cells)
+    with pytest.raises(ch.CharacterisationError, match="not settled within 1% of 1.2 V"):
+        ch.check_settled(plan, settle_values(plan, 0.0, TT.vdd * (1 - 0.0101)))
+
+
+# ---------------------------------------------------------------- max_capacitance search
+def test_search_keeps_the_lower_bound(cells):
+    fixture = ch.fixtures_of(cells)[0][0]
+    values = {"search:f0:lo": 0.1930e-12, "search:f0:hi": 0.1931e-12}
+    assert ch.search_result(values, fixture) == pytest.approx(0.1930)
+
+
+def test_search_that_never_passes_the_slew(cells):
+    fixture = ch.fixtures_of(cells)[0][0]
+    values = {"search:f0:lo": 0.29998e-12, "search:f0:hi": 0.3e-12}
+    assert ch.search_result(values, fixture) == ch.LOADS_PF[-1]
+
+
+def test_search_in_the_deck(cells):
+    deck = ch.deck_text(cells, TT, (0.0186,), (0.001,), 5, search=True)
+    assert f"while n < {ch.SEARCH_STEPS}" in deck
+    assert "alterparam slew = 2.5074e-09" in deck and "if slew_f1 > 2.5074e-09" in deck
+    # tiskew_invl_1's slow edge is the rising output, in window 2
+    assert "meas tran f1_slew2 trig v(out_f1) val=0.24 rise=1" in deck
+    assert "meas tran f1_slew1" not in deck.split("max_capacitance search")[1]
+
+
+# ---------------------------------------------------------------- internal energy
+def energy_values(qvdd, qload):
+    return {"s0:l0:t2": 2e-9, "s0:l0:tend": 4e-9,
+            "s0:l0:f0:qvdd1": qvdd, "s0:l0:f0:qload1": qload}
+
+
+def test_energy_of_a_rising_output_less_the_load():
+    values = energy_values(-30e-15, 24e-15)
+    energy = ch.internal_energy(values, "s0:l0", "f0", 1, "rise", 1.2, 0.0186, (0.0, 0.0))
+    assert energy == pytest.approx(1.2 * 6e-15)
+
+
+def test_energy_of_a_falling_output_keeps_the_supply_charge():
+    values = energy_values(-2e-15, -24e-15)
+    energy = ch.internal_energy(values, "s0:l0", "f0", 1, "fall", 1.2, 0.0186, (0.0, 0.0))
+    assert energy == pytest.approx(1.2 * 2e-15)
+
+
+@pytest.mark.parametrize("before, after", [(1e-9, 2e-9), (2e-9, 1e-9)])
+def test_energy_less_leakage_before_and_after_the_edge(before, after):
+    values = energy_values(-30e-15, 24e-15)
+    middle = ch.FIRST_EDGE_NS * 1e-9 + 0.0186e-9 / 0.6 / 2
+    leakage = before * middle + after * (2e-9 - middle)
+    energy = ch.internal_energy(values, "s0:l0", "f0", 1, "rise", 1.2, 0.0186, (before, after))
+    assert energy == pytest.approx(1.2 * (6e-15 - leakage))
+
+
+# ---------------------------------------------------------------- deck
+def test_deck_fixtures_and_loop(cells):
+    deck = ch.deck_text(cells, TT, ch.SLEWS_NS, ch.LOADS_PF, ch.STEP_PS, search=False)
+    assert deck.startswith("* Tiskew characterisation, corner tt")
+    assert ".lib cornerMOSlv.lib mos_tt" in deck and ".temp 25" in deck
+    assert "set num_threads=1" in deck and f"set rndseed={ch.SEED}" in deck
+    assert "tran 1e-12 $&tstop 0 5e-12" in deck
+    assert "foreach slew 1.86e-11 9.66e-11 1.74e-10 3.294e-10 6.408e-10 1.263e-09 2.5074e-09" in deck
+    assert "foreach load 1e-15 2.34e-14 3.9e-14 6.48e-14 1.08e-13 1.8e-13 3e-13" in deck
+    assert deck.count("alterparam load = $load") == 1 and deck.count("reset") == 1
+    for name in ("f0", "f1"):
+        assert re.search(rf"^vdd_{name} vdd_{name} 0 \{{vdd\}}$", deck, re.M)
+        assert re.search(rf"^cld_{name} ld_{name} 0 \{{load_{name}\}}$", deck, re.M)
+    assert "max_capacitance" not in deck
+
+
+def test_ramp_spans_the_slew_over_sixty_percent(cells):
+    deck = ch.deck_text(cells, TT, (0.0186,), (0.001,), 5, search=False)
+    assert ".param ramp = {slew / 0.6}" in deck
+    assert "pwl(0 0 {t1} 0 {t1+ramp} {vdd} {t2} {vdd} {t2+ramp} 0)" in deck
+
+
+def test_measurement_thresholds(cells):
+    deck = ch.deck_text(cells, TT, (0.0186,), (0.001,), 5, search=False)
+    # tiskew_invh_1: the output falls in window 1 and rises in window 2
+    assert "meas tran f0_delay1 trig v(in_f0) val=0.6 rise=1 targ v(out_f0) val=0.6 fall=1\n" in deck
+    assert "meas tran f0_slew1 trig v(out_f0) val=0.96 fall=1 targ v(out_f0) val=0.24 fall=1\n" in deck
+    assert ("meas tran f0_slew2 trig v(out_f0) val=0.24 rise=1 td=$&t2 "
+            "targ v(out_f0) val=0.96 rise=1 td=$&t2\n") in deck
+    assert ("meas tran f0_delay2 trig v(in_f0) val=0.6 fall=1 td=$&t2 "
+            "targ v(out_f0) val=0.6 rise=1 td=$&t2\n") in deck
+
+
+def test_leakage_deck_holds_every_state(cells):
+    text = ch.leakage_text(cells, TT)
+    assert text.count("tiskew_invh_1 leakage at A=") == 2
+    assert "vin_A_k1 in_A_k1 0 {vdd}" in text and "vin_A_k0 in_A_k0 0 0" in text
+
+
+# ---------------------------------------------------------------- corners and tools
+def test_corners_from_the_limits():
+    corners = ch.read_corners(ROOT / "signoff" / "tiskew.limits.toml")
+    assert corners["tt"] == ch.Corner("tt", "tt", 1.2, 25.0)
+    assert corners["ss"] == ch.Corner("ss", "ss", 1.08, 125.0)
+    assert corners["ff"] == ch.Corner("ff", "ff", 1.32, -40.0)
+    assert corners["ss"].models == "mos_ss"
+
+
+def test_garbled_corner(tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_text('[[corner]]\nname = "tt"\nprocess = "tt"\ntemp = 25\n')
+    with pytest.raises(ch.CharacterisationError, match="incomplete"):
+        ch.read_corners(path)
+
+
+def test_missing_config(tmp_path):
+    with pytest.raises(ch.CharacterisationError, match="cannot read"):
+        ch.read_corners(tmp_path / "none.toml")
+
+
+def test_missing_kit(monkeypatch, tmp_path):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    with pytest.raises(ch.CharacterisationError, match="missing .*nokit"):
+        ch.spice_environment()
+
+
+def test_missing_ngspice(monkeypatch, tmp_path):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(ch.CharacterisationError, match="ngspice is not on PATH"):
+        ch.spice_environment()
+
+
+def test_failed_run_names_cell_arc_and_corner(cells, monkeypatch, tmp_path):
+    # a stand-in for ngspice that stops after the first transient's times
+    tools = tmp_path / "bin"
+    tools.mkdir()
+    fake = tools / "ngspice"
+    fake.write_text("#!/bin/sh\nprintf 's0:l0:t2 = 1.7e-09\\ns0:l0:tend = 3.3e-09\\n' > measurements.txt\n"
+                    "exit 1\n")
+    fake.chmod(fake.stat().st_mode | stat.S_IEXEC)
+    monkeypatch.setenv("PATH", f"{tools}{os.pathsep}{os.environ['PATH']}")
+    plan = small_plan(cells)
+    with pytest.raises(ch.CharacterisationError,
+                       match=r"^tt: ngspice exited with 1 while measuring tiskew_invh_1 A->Y at slew 0.0186"):
+        ch.run_session(plan, cells, tmp_path / "run")
+
+
+def test_extracted_ports_must_match(tmp_path):
+    text = (ROOT / "cells" / "tiskew_invh_1.spice").read_text()
+    (tmp_path / "tiskew_invh_1.spice").write_text(text.replace("tiskew_invh_1 Y A VDD VSS",
+                                                               "tiskew_invh_1 A Y VDD VSS"))
+    with pytest.raises(ch.CharacterisationError, match="differ from the schematic's"):
+        ch.load_cell("tiskew_invh_1", ROOT / "cells", tmp_path)
+
+
+# ---------------------------------------------------------------- functions and arcs
+def test_inverter_arc():
+    logic = cell_logic("tiskew_invh_1", ("Y", "A", "VDD", "VSS"))
+    (arc,) = logic.arcs()
+    assert (arc.pin, arc.output, arc.sense, arc.states) == ("A", "Y", "negative_unate", ((),))
+    assert [logic.when(levels) for levels in logic.vectors()] == ["!A&Y", "A&!Y"]
+
+
+def test_side_states_of_a_nand():
+    logic = cell_logic("case_nand2", ("Y", "A", "B", "VDD", "VSS"), {"case_nand2": {"Y": "!(A&B)"}})
+    arcs = {arc.pin: arc for arc in logic.arcs()}
+    assert arcs["A"].states == ((("B", 1),),) and arcs["A"].sense == "negative_unate"
+    assert arcs["B"].states == ((("A", 1),),)
+
+
+def test_side_states_of_an_and_or():
+    logic = cell_logic("case_a21o", ("X", "A1", "A2", "B1", "VDD", "VSS"),
+                       {"case_a21o": {"X": "((A1*A2)+B1)"}})
+    arcs = {arc.pin: arc for arc in logic.arcs()}
+    assert arcs["B1"].states == ((("A1", 0), ("A2", 0)), (("A1", 0), ("A2", 1)), (("A1", 1), ("A2", 0)))
+    assert arcs["B1"].sense == "positive_unate"
+
+
+def test_non_unate_arc_is_refused():
+    logic = cell_logic("case_xor", ("Y", "A", "B", "VDD", "VSS"), {"case_xor": {"Y": "A^B"}})
+    with pytest.raises(LogicError, match="not unate"):
+        logic.arcs()
+
+
+@pytest.mark.parametrize("text, words", [("!(A", "unbalanced"), ("A &", "unexpected end"),
+                                         ("A $ B", "garbled function"), ("", "empty function"),
+                                         ("A B", "unexpected 'B'")])
+def test_garbled_functions(text, words):
+    with pytest.raises(LogicError, match=re.escape(words)):
+        parse_function(text)
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_netlists_switch_as_their_function(name):
+    netlist = read_netlist(ROOT / "cells" / f"{name}.spice")
+    check_netlist(cell_logic(name, netlist.ports), netlist)
+
+
+def test_switch_level_check_catches_a_wrong_function():
+    netlist = read_netlist(ROOT / "cells" / "tiskew_invl_1.spice")
+    logic = cell_logic("tiskew_invl_1", netlist.ports, {"tiskew_invl_1": {"Y": "A"}})
+    with pytest.raises(LogicError, match="Y is 1 at A=0, the function A gives 0"):
+        check_netlist(logic, netlist)
+
+
+def test_switch_level_check_sees_an_undriven_output():
+    text = (ROOT / "cells" / "tiskew_invl_1.spice").read_text()
+    netlist = parse_netlist(text.replace("XP0 Y A VDD VDD", "XP0 Y VDD VDD VDD"))
+    logic = cell_logic("tiskew_invl_1", netlist.ports)
+    with pytest.raises(LogicError, match="Y is undriven at A=0"):
+        check_netlist(logic, netlist)
+
+
+def test_unlisted_cell():
+    with pytest.raises(LogicError, match="no function is listed"):
+        cell_logic("tiskew_none_1", ("Y", "A", "VDD", "VSS"))
+
+
+def test_port_without_a_role():
+    with pytest.raises(LogicError, match="port B is neither"):
+        cell_logic("tiskew_invh_1", ("Y", "A", "B", "VDD", "VSS"))
