@@ -1,0 +1,259 @@
+# ============================================================================
+# test_liberty.py   committed Liberty views, writer and reader
+# ============================================================================
+
+import os
+import re
+from pathlib import Path
+
+import pytest
+
+from char import characterise as ch
+from char.liberty import (LibertyError, edge_violations, lef_area, library_text, parse_liberty,
+                          read_liberty, timing_table)
+from char.netlist import read_netlist
+
+ROOT    = Path(__file__).resolve().parents[1]
+CELLS   = ["tiskew_invh_1", "tiskew_invl_1"]
+CORNERS = ["tt", "ss", "ff"]
+KIT_LIB = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "lib"
+KIT_FILES = {"tt": "sg13g2_stdcell_typ_1p20V_25C.lib",
+             "ss": "sg13g2_stdcell_slow_1p08V_125C.lib",
+             "ff": "sg13g2_stdcell_fast_1p32V_m40C.lib"}
+
+HEADER_KEYS = ["delay_model", "capacitive_load_unit", "current_unit", "leakage_power_unit", "time_unit",
+               "voltage_unit", "input_threshold_pct_fall", "input_threshold_pct_rise",
+               "output_threshold_pct_fall", "output_threshold_pct_rise", "slew_derate_from_library",
+               "slew_lower_threshold_pct_fall", "slew_lower_threshold_pct_rise",
+               "slew_upper_threshold_pct_fall", "slew_upper_threshold_pct_rise", "nom_temperature",
+               "nom_voltage", "default_max_transition"]
+
+
+@pytest.fixture(scope="module")
+def libraries():
+    return {corner: read_liberty(ROOT / "lib" / f"tiskew_{corner}.lib") for corner in CORNERS}
+
+
+def fast_edge(cell):
+    return "rise" if read_netlist(ROOT / "cells" / f"{cell}.spice").skew < 1 else "fall"
+
+
+# ---------------------------------------------------------------- fast edge before slow edge
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("cell", CELLS)
+def test_fast_edge_shorter_at_every_point(libraries, corner, cell):
+    library = libraries[corner]
+    group = library.one("cell", cell)
+    arcs = [(pin.args[0], timing.attribute("related_pin"))
+            for pin in group.find("pin") for timing in pin.find("timing")]
+    assert arcs, f"{cell} has no timing arc at {corner}"
+    for output, related in arcs:
+        bad = edge_violations(library, cell, output, related, fast_edge(cell))
+        assert not bad, (f"{cell} {related}->{output} at {corner}: fast {fast_edge(cell)} not shorter at "
+                         + ", ".join(f"slew {s:g} ns, load {c:g} pF ({f:g} >= {w:g} ns)" for s, c, f, w in bad))
+
+
+def test_skew_line_sets_the_fast_edge():
+    assert (fast_edge("tiskew_invh_1"), fast_edge("tiskew_invl_1")) == ("rise", "fall")
+
+
+TWO_BY_TWO = """\
+library (case) {{
+  cell (case_inv) {{
+    pin (Y) {{
+      direction : "output";
+      timing () {{
+        related_pin : "A";
+        cell_rise (t) {{
+          index_1 ("0.0186, 0.0966");
+          index_2 ("0.001, 0.0234");
+          values ("{rise[0]}, {rise[1]}", "{rise[2]}, {rise[3]}");
+        }}
+        cell_fall (t) {{
+          index_1 ("0.0186, 0.0966");
+          index_2 ("0.001, 0.0234");
+          values ("{fall[0]}, {fall[1]}", "{fall[2]}, {fall[3]}");
+        }}
+      }}
+    }}
+  }}
+}}
+"""
+
+
+def case_library(rise, fall):
+    return parse_liberty(TWO_BY_TWO.format(rise=rise, fall=fall))
+
+
+@pytest.mark.parametrize("fast, slow", [("rise", "fall"), ("fall", "rise")])
+def test_edge_check_in_both_orders(fast, slow):
+    tables = {fast: (0.01, 0.05, 0.02, 0.06), slow: (0.03, 0.09, 0.04, 0.10)}
+    assert edge_violations(case_library(tables["rise"], tables["fall"]), "case_inv", "Y", "A", fast) == []
+    tables[fast] = (0.01, 0.05, 0.02, 0.1001)
+    bad = edge_violations(case_library(tables["rise"], tables["fall"]), "case_inv", "Y", "A", fast)
+    assert bad == [(0.0966, 0.0234, 0.1001, 0.10)]
+
+
+def test_edge_check_refuses_equal_delays():
+    library = case_library((0.01, 0.05, 0.02, 0.10), (0.03, 0.09, 0.04, 0.10))
+    assert edge_violations(library, "case_inv", "Y", "A", "rise") == [(0.0966, 0.0234, 0.10, 0.10)]
+
+
+def test_edge_check_takes_negative_fast_delays():
+    library = case_library((0.01, 0.05, -0.02, 0.06), (0.03, 0.09, 0.04, 0.10))
+    assert edge_violations(library, "case_inv", "Y", "A", "rise") == []
+
+
+def test_edge_check_without_the_slow_table():
+    text = re.sub(r"cell_fall \(t\) \{\{.*?\n        \}\}\n", "", TWO_BY_TWO, flags=re.S)
+    library = parse_liberty(text.format(rise=(0.01, 0.05, 0.02, 0.06), fall=()))
+    with pytest.raises(LibertyError, match="no cell_fall"):
+        edge_violations(library, "case_inv", "Y", "A", "rise")
+
+
+# ---------------------------------------------------------------- kit conventions
+@pytest.mark.parametrize("corner", CORNERS)
+def test_units_thresholds_and_index_follow_the_kit(libraries, corner):
+    kit = read_liberty(KIT_LIB / KIT_FILES[corner])
+    ours = libraries[corner]
+    for key in HEADER_KEYS:
+        assert ours.attribute(key) == kit.attribute(key), key
+    for kind, name in (("lu_table_template", "TIMING_DELAY_7x7ds1"), ("power_lut_template", "POWER_7x7ds1")):
+        assert ours.one(kind, name).attributes == kit.one(kind, name).attributes, name
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_corner_conditions(libraries, corner):
+    expected = ch.read_corners(ROOT / "signoff" / "tiskew.limits.toml")[corner]
+    conditions = libraries[corner].one("operating_conditions", f"tiskew_{corner}")
+    assert float(conditions.attribute("voltage")) == expected.vdd
+    assert float(conditions.attribute("temperature")) == expected.temp
+    assert libraries[corner].args == (f"tiskew_{corner}",)
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_no_pg_pins(corner):
+    assert "pg_pin" not in (ROOT / "lib" / f"tiskew_{corner}.lib").read_text()
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_generated_header(corner):
+    assert "generated by char/characterise.py" in (ROOT / "lib" / f"tiskew_{corner}.lib").read_text()[:300]
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_max_capacitance_is_the_ss_figure_everywhere(libraries, cell):
+    values = {corner: float(libraries[corner].one("cell", cell).one("pin", "Y").attribute("max_capacitance"))
+              for corner in CORNERS}
+    assert len(set(values.values())) == 1, values
+    assert 0.001 < values["ss"] < 0.3
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_max_capacitance_keeps_the_ss_slew_in_the_grid(libraries, cell):
+    """The slow edge's slew at ss crosses the largest index slew near max_capacitance."""
+    pin = libraries["ss"].one("cell", cell).one("pin", "Y")
+    limit = float(pin.attribute("max_capacitance"))
+    slow = "fall" if fast_edge(cell) == "rise" else "rise"
+    table = timing_table(libraries["ss"], cell, "Y", "A", f"{slow}_transition")
+    row = table.values[-1]
+    below = max(j for j, load in enumerate(table.index_2) if load <= limit)
+    assert row[below] <= ch.MAX_SLEW_NS < row[below + 1]
+    share = (limit - table.index_2[below]) / (table.index_2[below + 1] - table.index_2[below])
+    interpolated = row[below] + share * (row[below + 1] - row[below])
+    assert interpolated == pytest.approx(ch.MAX_SLEW_NS, rel=0.05)
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_area_from_the_lef(libraries, cell):
+    area = lef_area(ROOT / "lef" / f"{cell}.lef", cell)
+    for corner in CORNERS:
+        assert float(libraries[corner].one("cell", cell).attribute("area")) == pytest.approx(area)
+
+
+# ---------------------------------------------------------------- writer
+def measurement_data():
+    table = [[0.01, 0.02], [0.03, 0.04]]
+    arc = {"pin": "A", "output": "Y", "sense": "negative_unate",
+           **{name: table for name in ("cell_rise", "rise_transition", "rise_power",
+                                       "cell_fall", "fall_transition", "fall_power")}}
+    pin = {"capacitance": 0.004, "rise_capacitance": 0.004, "fall_capacitance": 0.004,
+           "rise_capacitance_range": [0.0039, 0.0041], "fall_capacitance_range": [0.0039, 0.0041]}
+    cell = {"functions": {"Y": "!(A)"}, "arcs": [arc], "pins": {"A": pin},
+            "leakage": [{"when": "!A&Y", "value": 40.0}, {"when": "A&!Y", "value": 110.0}],
+            "cell_leakage_power": 75.0}
+    return {"corner": {"name": "tt", "vdd": 1.2, "temp": 25.0}, "slews": [0.0186, 0.0966],
+            "loads": [0.001, 0.0234], "cells": {"tiskew_invh_1": cell}}
+
+
+def test_writer_round_trip():
+    text = library_text(measurement_data(), {"tiskew_invh_1": {"Y": 0.19}}, {"tiskew_invh_1": 7.2576},
+                        "tiskew_tt.lib")
+    library = parse_liberty(text)
+    cell = library.one("cell", "tiskew_invh_1")
+    assert cell.attribute("cell_leakage_power") == "75"
+    assert cell.attribute("cell_footprint") == "invh"
+    assert cell.one("pin", "Y").attribute("max_capacitance") == "0.19"
+    assert timing_table(library, "tiskew_invh_1", "Y", "A", "cell_fall").at(0.0966, 0.0234) == 0.04
+    assert cell.one("pin", "A").attribute("rise_capacitance_range") == ("0.0039", "0.0041")
+
+
+def test_writer_needs_max_capacitance():
+    with pytest.raises(LibertyError, match="no max_capacitance"):
+        library_text(measurement_data(), {}, {"tiskew_invh_1": 7.2576}, "tiskew_tt.lib")
+
+
+def test_writer_needs_an_area():
+    with pytest.raises(LibertyError, match="no LEF size"):
+        library_text(measurement_data(), {"tiskew_invh_1": {"Y": 0.19}}, {}, "tiskew_tt.lib")
+
+
+# ---------------------------------------------------------------- reader
+@pytest.mark.parametrize("text, words", [
+    ("library (x) {\n  cell (a) {\n", "unexpected end of file"),
+    ("library (x) {\n  area 5;\n}\n", "expected ':' or '('"),
+    ("library (x) {\n  area : 5\n}\n", "expected ';'"),
+    ("library (x) {\n}\n}\n", "unexpected '}'"),
+    ("cell (a) {\n}\n", "expected one library group, found 0"),
+    ("library (x) {\n  time_unit : \"1ns;\n}\n", "cannot read"),
+])
+def test_garbled_liberty(text, words):
+    with pytest.raises(LibertyError, match=re.escape(words)):
+        parse_liberty(text)
+
+
+def test_garbled_table_values():
+    library = case_library(("0.01", "0.0x5", "0.02", "0.06"), (0.03, 0.09, 0.04, 0.10))
+    with pytest.raises(LibertyError, match="garbled numbers"):
+        timing_table(library, "case_inv", "Y", "A", "cell_rise")
+
+
+def test_short_table_row():
+    text = TWO_BY_TWO.replace('values ("{rise[0]}, {rise[1]}"', 'values ("{rise[0]}"')
+    library = parse_liberty(text.format(rise=(0.01, 0.05, 0.02, 0.06), fall=(0.03, 0.09, 0.04, 0.10)))
+    with pytest.raises(LibertyError, match="do not match the 2 by 2 index"):
+        timing_table(library, "case_inv", "Y", "A", "cell_rise")
+
+
+def test_missing_liberty(tmp_path):
+    with pytest.raises(LibertyError, match="cannot read"):
+        read_liberty(tmp_path / "tiskew_tt.lib")
+
+
+# ---------------------------------------------------------------- LEF size
+def test_lef_area(tmp_path):
+    path = tmp_path / "case.lef"
+    path.write_text("MACRO case_inv\n  SIZE 1.92 BY 3.78 ;\nEND case_inv\n")
+    assert lef_area(path, "case_inv") == pytest.approx(7.2576)
+
+
+@pytest.mark.parametrize("text, words", [
+    ("MACRO other\n  SIZE 1.92 BY 3.78 ;\nEND other\n", "no MACRO case_inv"),
+    ("MACRO case_inv\n  CLASS CORE ;\nEND case_inv\n",   "has no SIZE"),
+    ("MACRO case_inv\n  SIZE 1.9x BY 3.78 ;\nEND case_inv\n", "garbled SIZE"),
+])
+def test_garbled_lef(tmp_path, text, words):
+    path = tmp_path / "case.lef"
+    path.write_text(text)
+    with pytest.raises(LibertyError, match=words):
+        lef_area(path, "case_inv")
