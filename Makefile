@@ -21,12 +21,21 @@ LEF       := $(CELLS:%=build/lef/%.lef) build/lef/tiskew_sites.lef
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 
 LAYOUT_SOURCES := layout/template.py layout/gdsutil.py rules/sg13g2_rules.py char/netlist.py
+
+# ---------------------------------------------------------------- corners
+# ss also finds every output's max_capacitance, which all three files carry.
+CORNERS       := tt ss ff
+SEARCH_CORNER := ss
+MEASUREMENTS  := $(CORNERS:%=build/char/%/measurements.json)
+LIBS          := $(CORNERS:%=build/lib/tiskew_%.lib)
+VERILOG       := $(CELLS:%=build/verilog/%.v)
+CHAR_SOURCES  := char/characterise.py char/logic.py char/netlist.py
 LCLAYOUT_SOURCES := tech/sg13g2_lclayout.py layout/lclayout_cell.py $(LAYOUT_SOURCES)
 
-.PHONY: all venv gds lef extract lclayout rules tech views test pytest signoff pending clean
+.PHONY: all venv gds lef extract lclayout liberty verilog rules tech views test pytest signoff pending clean
 .DELETE_ON_ERROR:
 
-all: venv gds lef extract lclayout
+all: venv gds lef extract lclayout liberty verilog
 
 # ---------------------------------------------------------------- environment
 venv: $(STAMP)
@@ -72,6 +81,30 @@ build/extracted/%.spice: build/gds/%.gds cells/%.spice signoff/tiskew.toml
 	@mkdir -p build/extracted
 	signoff extract signoff/tiskew.toml $*
 
+# ---------------------------------------------------------------- characterisation
+# One ngspice session per corner, each in its own folder.
+liberty: $(LIBS)
+
+# Kept after the build, so that a Liberty writer change does not rerun ngspice.
+.SECONDARY: $(MEASUREMENTS)
+
+build/char/%/measurements.json: $(EXTRACTED) $(CELLS:%=cells/%.spice) $(CHAR_SOURCES) signoff/tiskew.limits.toml $(STAMP)
+	@mkdir -p build/char/$*
+	$(PY) -m char.characterise --corner $* --cells $(CELLS) --out build/char/$*
+
+build/lib/tiskew_%.lib: build/char/%/measurements.json build/char/$(SEARCH_CORNER)/measurements.json \
+                        $(CELLS:%=build/lef/%.lef) char/liberty.py
+	@mkdir -p build/lib
+	$(PY) -m char.liberty --measurements $< --search build/char/$(SEARCH_CORNER)/measurements.json \
+	  --lef build/lef --out $@
+
+# The specify delays come from the committed tt Liberty, so that a rebuild gives the same file.
+verilog: $(VERILOG)
+
+build/verilog/%.v: lib/tiskew_tt.lib char/verilog.py char/liberty.py char/logic.py $(STAMP)
+	@mkdir -p build/verilog
+	$(PY) -m char.verilog --liberty lib/tiskew_tt.lib --cells $* --out build/verilog
+
 # ---------------------------------------------------------------- generated tables
 # Regenerate the committed tables; their tests hold them to a fresh generation.
 rules: $(STAMP)
@@ -82,8 +115,11 @@ tech: $(STAMP)
 
 # ---------------------------------------------------------------- committed views
 # Copies the built views over the committed ones; signoff's rebuilt check compares them.
-views: lef
+views: lef liberty
 	cp $(LEF) lef/
+	cp $(LIBS) lib/
+	$(MAKE) --no-print-directory verilog
+	cp $(VERILOG) verilog/
 
 # ---------------------------------------------------------------- tests
 # signoff exits 1 on FAIL and 2 on ERROR; the pending list is printed either way.
