@@ -34,9 +34,12 @@ Only the verdict SIGNOFF PASS, which is the last line of `signoff run`, means th
 | tech/ | lclayout technology file generated from the rule table, and its generator |
 | cells/ | transistor netlists with their declared skew, placement files, generators.md |
 | layout/ | template pass, fallback generator, lclayout runner, LEF writer |
+| char/ | netlist reader, characteriser, Liberty and Verilog writers |
 | lef/ | committed LEF views (`make views` copies them from build/lef) |
+| lib/ | committed Liberty views of the tt, ss and ff corners |
+| verilog/ | committed cell models with specify delays from lib/tiskew_tt.lib |
 | signoff/ | sign-off configuration, locked limits, pending list |
 | doc/ | design review table and studies |
 | tests/ | pytest tests, own inputs in tests/cases, planted faults in tests/faults |
 
-Layouts are built into build/gds and never committed.
+Layouts are built into build/gds and never committed. The Liberty views are characterised on the extracted netlists, one ngspice session per corner in build/char/CORNER, and `make views` copies the built LEF, Liberty and Verilog views over the committed ones.
