@@ -21,6 +21,7 @@ LEF       := $(CELLS:%=build/lef/%.lef) build/lef/tiskew_sites.lef
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 
 LAYOUT_SOURCES := layout/template.py layout/gdsutil.py rules/sg13g2_rules.py char/netlist.py
+LCLAYOUT_SOURCES := tech/sg13g2_lclayout.py layout/lclayout_cell.py $(LAYOUT_SOURCES)
 
 # ---------------------------------------------------------------- corners
 # ss also finds every output's max_capacitance, which all three files carry.
@@ -30,7 +31,6 @@ MEASUREMENTS  := $(CORNERS:%=build/char/%/measurements.json)
 LIBS          := $(CORNERS:%=build/lib/tiskew_%.lib)
 VERILOG       := $(CELLS:%=build/verilog/%.v)
 CHAR_SOURCES  := char/characterise.py char/logic.py char/netlist.py
-LCLAYOUT_SOURCES := tech/sg13g2_lclayout.py layout/lclayout_cell.py $(LAYOUT_SOURCES)
 
 .PHONY: all venv gds lef extract lclayout liberty verilog rules tech views test pytest signoff pending clean
 .DELETE_ON_ERROR:
