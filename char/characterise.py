@@ -29,7 +29,10 @@ SLEW_HIGH = 0.8
 DELAY_MID = 0.5
 
 # ---------------------------------------------------------------- transient timing
+# The step is also held to a twentieth of the input ramp. At the smallest
+# slew and load a 5 ps step puts the output transition 6% off a 1 ps run.
 STEP_PS          = 5
+RAMP_STEPS       = 20
 FIRST_EDGE_NS    = 0.1
 SETTLE_NS        = 1.5
 SETTLE_NS_PER_PF = 80.0
@@ -40,7 +43,7 @@ SEARCH_CORNER = "ss"
 SEARCH_STEPS  = 14
 MAX_SLEW_NS   = SLEWS_NS[-1]
 
-# ---------------------------------------------------------------- agreement (signoff's arcs check)
+# ---------------------------------------------------------------- step agreement
 AGREE_SHARE = 0.05
 AGREE_NS    = 0.002
 
@@ -371,7 +374,11 @@ def deck_text(cells, corner, slews, loads, step_ps, search):
               *[f"    {line}" for line in timing_lines("$slew", "$load")],
               "    alterparam load = $load",
               "    reset",
-              f"    tran 1e-12 $&tstop 0 {step}",
+              f"    let tmax = $slew / 0.6 / {RAMP_STEPS}",
+              f"    if tmax > {step}",
+              f"      let tmax = {step}",
+              "    end",
+              "    tran 1e-12 $&tstop 0 $&tmax",
               *[f"    {line}" for line in point_measures(fixtures, corner.vdd)],
               *[f"    {line}" for line in point_echoes(fixtures)],
               "    destroy all",
@@ -494,8 +501,8 @@ def least(values):
 
 
 def agrees(value, reference):
-    """Within 5% or within 2 ps of the reference, the tolerance of signoff's arcs check."""
-    return abs(value - reference) <= max(AGREE_SHARE * abs(reference), AGREE_NS)
+    """Within both 5% and 2 ps of the reference."""
+    return abs(value - reference) <= min(AGREE_SHARE * abs(reference), AGREE_NS)
 
 
 def internal_energy(values, point, fixture, window, edge, vdd, slew_ns, leakage):

@@ -350,13 +350,15 @@ def timing_table(library, cell, output, related, kind):
     return table_of(timings[0].one(kind), what)
 
 
-def edge_violations(library, cell, output, related, fast_edge):
-    """Points at which the fast edge's delay is not shorter than the slow edge's."""
+def edge_violations(library, cell, output, related, fast_edge, kind="delay"):
+    """Points at which the fast edge's delay (or transition) is not shorter than the slow edge's."""
     slow_edge = {"rise": "fall", "fall": "rise"}[fast_edge]
-    fast = timing_table(library, cell, output, related, f"cell_{fast_edge}")
-    slow = timing_table(library, cell, output, related, f"cell_{slow_edge}")
+    name = {"delay": "cell_{}", "transition": "{}_transition"}[kind]
+    fast = timing_table(library, cell, output, related, name.format(fast_edge))
+    slow = timing_table(library, cell, output, related, name.format(slow_edge))
     if (fast.index_1, fast.index_2) != (slow.index_1, slow.index_2):
-        raise LibertyError(f"{cell} {related}->{output}: cell_rise and cell_fall have other indexes")
+        raise LibertyError(f"{cell} {related}->{output}: {name.format('rise')} and "
+                           f"{name.format('fall')} have other indexes")
     return [(slew, load, fast.values[i][j], slow.values[i][j])
             for i, slew in enumerate(fast.index_1) for j, load in enumerate(fast.index_2)
             if not fast.values[i][j] < slow.values[i][j]]

@@ -53,6 +53,29 @@ def test_fast_edge_shorter_at_every_point(libraries, corner, cell):
                          + ", ".join(f"slew {s:g} ns, load {c:g} pF ({f:g} >= {w:g} ns)" for s, c, f, w in bad))
 
 
+# Listed misses: at ff, with the largest input slew and the smallest load, the
+# output transition follows the input ramp and the fast edge is not shorter.
+TRANSITION_MISSES = {("ff", "tiskew_invh_1"), ("ff", "tiskew_invl_1")}
+
+
+@pytest.mark.parametrize("corner, cell", [
+    pytest.param(corner, cell, marks=pytest.mark.xfail(
+        strict=True, reason="listed miss plan:miss:transition_fast_slow in signoff/pending"))
+    if (corner, cell) in TRANSITION_MISSES else (corner, cell)
+    for corner in CORNERS for cell in CELLS])
+def test_fast_transition_shorter_at_every_point(libraries, corner, cell):
+    library = libraries[corner]
+    group = library.one("cell", cell)
+    arcs = [(pin.args[0], timing.attribute("related_pin"))
+            for pin in group.find("pin") for timing in pin.find("timing")]
+    assert arcs, f"{cell} has no timing arc at {corner}"
+    for output, related in arcs:
+        bad = edge_violations(library, cell, output, related, fast_edge(cell), "transition")
+        assert not bad, (f"{cell} {related}->{output} at {corner}: fast {fast_edge(cell)} transition not "
+                         "shorter at " + ", ".join(f"slew {s:g} ns, load {c:g} pF ({f:g} >= {w:g} ns)"
+                                                   for s, c, f, w in bad))
+
+
 def test_skew_line_sets_the_fast_edge():
     assert (fast_edge("tiskew_invh_1"), fast_edge("tiskew_invl_1")) == ("rise", "fall")
 
@@ -92,6 +115,19 @@ def test_edge_check_in_both_orders(fast, slow):
     tables[fast] = (0.01, 0.05, 0.02, 0.1001)
     bad = edge_violations(case_library(tables["rise"], tables["fall"]), "case_inv", "Y", "A", fast)
     assert bad == [(0.0966, 0.0234, 0.1001, 0.10)]
+
+
+@pytest.mark.parametrize("fast, slow", [("rise", "fall"), ("fall", "rise")])
+def test_transition_check_in_both_orders(fast, slow):
+    text = TWO_BY_TWO.replace("cell_rise", "rise_transition").replace("cell_fall", "fall_transition")
+    tables = {fast: (0.01, 0.05, 0.02, 0.06), slow: (0.03, 0.09, 0.04, 0.10)}
+    library = parse_liberty(text.format(rise=tables["rise"], fall=tables["fall"]))
+    assert edge_violations(library, "case_inv", "Y", "A", fast, "transition") == []
+    tables[fast] = (0.01, 0.05, 0.02, 0.1001)
+    library = parse_liberty(text.format(rise=tables["rise"], fall=tables["fall"]))
+    assert edge_violations(library, "case_inv", "Y", "A", fast, "transition") == [(0.0966, 0.0234, 0.1001, 0.10)]
+    with pytest.raises(LibertyError, match="no cell_"):
+        edge_violations(library, "case_inv", "Y", "A", fast)
 
 
 def test_edge_check_refuses_equal_delays():

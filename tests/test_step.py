@@ -11,17 +11,18 @@ from char import characterise as ch
 ROOT  = Path(__file__).resolve().parents[1]
 CELLS = ["tiskew_invh_1", "tiskew_invl_1"]
 
-# The smallest slew and load give the fastest edges, where the step matters most.
-POINT = ((ch.SLEWS_NS[0],), (ch.LOADS_PF[0],))
+# The smallest slew and load give the fastest edges. The second slew is the
+# first at which the 5 ps bound, not the ramp, sets the step.
+POINT = ((ch.SLEWS_NS[0], ch.SLEWS_NS[1]), (ch.LOADS_PF[0],))
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
 
 @pytest.mark.parametrize("value, reference, agrees", [
-    (0.1049, 0.100, True), (0.1051, 0.100, False),
-    (0.0951, 0.100, True), (0.0949, 0.100, False),
-    (0.0119, 0.010, True), (0.0121, 0.010, False),
-    (0.0081, 0.010, True), (0.0079, 0.010, False),
-    (-0.0391, -0.040, True), (-0.0430, -0.040, False),
+    (0.1019, 0.100, True), (0.1021, 0.100, False),
+    (0.0981, 0.100, True), (0.0979, 0.100, False),
+    (0.01049, 0.010, True), (0.01051, 0.010, False),
+    (0.00951, 0.010, True), (0.00949, 0.010, False),
+    (-0.0381, -0.040, True), (-0.0421, -0.040, False),
 ])
 def test_tolerance_limits(value, reference, agrees):
     assert ch.agrees(value, reference) is agrees
@@ -46,8 +47,9 @@ def test_five_ps_step_agrees_with_one_ps(runs, cell):
     misses = []
     for arc_coarse, arc_fine in zip(coarse["arcs"], fine["arcs"], strict=True):
         for table in TABLES:
-            value, reference = arc_coarse[table][0][0], arc_fine[table][0][0]
-            if not ch.agrees(value, reference):
-                misses.append(f"{arc_coarse['pin']}->{arc_coarse['output']} {table}: "
-                              f"{value * 1e3:.3f} ps at 5 ps, {reference * 1e3:.3f} ps at 1 ps")
+            for row, slew in enumerate(POINT[0]):
+                value, reference = arc_coarse[table][row][0], arc_fine[table][row][0]
+                if not ch.agrees(value, reference):
+                    misses.append(f"{arc_coarse['pin']}->{arc_coarse['output']} {table} at {slew} ns: "
+                                  f"{value * 1e3:.3f} ps at 5 ps, {reference * 1e3:.3f} ps at 1 ps")
     assert not misses, f"{cell} at ss: " + "; ".join(misses)
