@@ -205,7 +205,8 @@ def test_deck_fixtures_and_loop(cells):
     assert deck.startswith("* Tiskew characterisation, corner tt")
     assert ".lib cornerMOSlv.lib mos_tt" in deck and ".temp 25" in deck
     assert "set num_threads=1" in deck and f"set rndseed={ch.SEED}" in deck
-    assert "tran 1e-12 $&tstop 0 5e-12" in deck
+    assert "let tmax = $slew / 0.6 / 20" in deck and "let tmax = 5e-12" in deck
+    assert "tran 1e-12 $&tstop 0 $&tmax" in deck
     assert "foreach slew 1.86e-11 9.66e-11 1.74e-10 3.294e-10 6.408e-10 1.263e-09 2.5074e-09" in deck
     assert "foreach load 1e-15 2.34e-14 3.9e-14 6.48e-14 1.08e-13 1.8e-13 3e-13" in deck
     assert deck.count("alterparam load = $load") == 1 and deck.count("reset") == 1
