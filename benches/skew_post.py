@@ -3,8 +3,6 @@
 # skew_post.py   measured skew of each cell from skew.sp
 # ============================================================================
 
-import argparse
-import os
 import sys
 from pathlib import Path
 
@@ -13,7 +11,7 @@ sys.path.insert(0, str(ROOT))
 
 from char.cells import CELLS                                   # noqa: E402
 from char.drive import DriveError, current_names, declared_skew, skew  # noqa: E402
-from char.figures import FigureError, format_figures, read_figures      # noqa: E402
+from char.figures import post_main, read_figures              # noqa: E402
 from char.netlist import NetlistError                          # noqa: E402
 
 
@@ -26,20 +24,8 @@ def post(run_dir, cells_dir, cells=CELLS):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="skews from the drive currents of skew.sp")
-    parser.add_argument("run_dir", nargs="?", default=os.environ.get("SIGNOFF_DIR"))
-    parser.add_argument("--cells", default=str(ROOT / "cells"), help="folder of cell netlists")
-    args = parser.parse_args(argv)
-    if not args.run_dir:
-        parser.error("no run folder given and SIGNOFF_DIR is not set")
-
-    try:
-        printed = post(args.run_dir, args.cells)
-    except (FigureError, NetlistError, DriveError) as error:
-        print(f"skew_post: {error}", file=sys.stderr)
-        return 1
-    sys.stdout.write(format_figures(printed))
-    return 0
+    return post_main("skew_post", "skews from the drive currents of skew.sp", post,
+                     (NetlistError, DriveError), ROOT / "cells", argv)
 
 
 if __name__ == "__main__":

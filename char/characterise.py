@@ -5,7 +5,6 @@
 import argparse
 import json
 import math
-import os
 import re
 import shutil
 import subprocess
@@ -15,7 +14,9 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from char import spice
 from char.logic import GROUND, POWER, LogicError, cell_logic, check_netlist
+from char.spice import Corner
 from char.netlist import NetlistError, read_netlist, read_ports
 
 # ---------------------------------------------------------------- grid of the kit's tables
@@ -53,7 +54,6 @@ DECK         = "char.sp"
 LEAKAGE_DECK = "leakage.cir"
 
 MEASUREMENT = re.compile(r"^([A-Za-z][\w:]*) =(?: (\S+))?$")
-PDK         = "ihp-sg13g2"
 
 
 class CharacterisationError(RuntimeError):
@@ -63,18 +63,6 @@ class CharacterisationError(RuntimeError):
 # ============================================================================
 # Corners and cells
 # ============================================================================
-
-@dataclass(frozen=True)
-class Corner:
-    name:    str
-    process: str
-    vdd:     float
-    temp:    float
-
-    @property
-    def models(self):
-        return f"mos_{self.process}"
-
 
 def read_corners(config):
     config = Path(config)
@@ -644,13 +632,10 @@ def search_result(values, fixture):
 # ============================================================================
 
 def spice_environment():
-    pdk_root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-    spiceinit = pdk_root / PDK / "libs.tech" / "ngspice" / ".spiceinit"
-    if not spiceinit.is_file():
-        raise CharacterisationError(f"missing {spiceinit}")
-    if shutil.which("ngspice") is None:
-        raise CharacterisationError("ngspice is not on PATH")
-    return spiceinit, dict(os.environ, PDK_ROOT=str(pdk_root), PDK=PDK)
+    try:
+        return spice.environment()
+    except spice.SpiceError as error:
+        raise CharacterisationError(str(error)) from None
 
 
 def run_session(plan, cells, folder, step_ps=STEP_PS):

@@ -2,8 +2,11 @@
 # figures.py   figure lines printed by ngspice decks
 # ============================================================================
 
+import argparse
 import math
+import os
 import re
+import sys
 from pathlib import Path
 
 LINE   = re.compile(r"^\s*([A-Za-z_]\w*)\s*=(.*)$")
@@ -53,3 +56,22 @@ def read_figures(path, names):
 def format_figures(figures):
     width = max(len(name) for name in figures)
     return "".join(f"{name:<{width}} = {value:.6g}\n" for name, value in figures.items())
+
+
+# ---------------------------------------------------------------- post scripts
+def post_main(name, description, post, errors, cells_dir, argv=None):
+    """Command line of a bench's post script: read the run folder, print the figures."""
+    parser = argparse.ArgumentParser(prog=name, description=description)
+    parser.add_argument("run_dir", nargs="?", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--cells", default=str(cells_dir), help="folder of cell netlists")
+    args = parser.parse_args(argv)
+    if not args.run_dir:
+        parser.error("no run folder given and SIGNOFF_DIR is not set")
+
+    try:
+        printed = post(args.run_dir, args.cells)
+    except (FigureError, *errors) as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        return 1
+    sys.stdout.write(format_figures(printed))
+    return 0

@@ -23,6 +23,10 @@ class Corner:
     vdd:     float
     temp:    float
 
+    @property
+    def models(self):
+        return f"mos_{self.process}"
+
 
 TT = Corner("tt", "tt", 1.2, 25)
 
@@ -48,23 +52,28 @@ def bench_deck(text, includes, corner=TT):
     return f"{title}\n{header(corner, includes)}{body}"
 
 
-def run(deck, work, name="run"):
-    """Runs one deck in batch mode in work/ and returns ngspice's output."""
+def environment():
+    """The kit's .spiceinit, to be copied beside a deck, and the environment for ngspice."""
     spiceinit = pdk_root() / KIT / "libs.tech" / "ngspice" / ".spiceinit"
     if shutil.which("ngspice") is None:
         raise SpiceError("ngspice is not on PATH")
     if not spiceinit.is_file():
         raise SpiceError(f"missing {spiceinit}")
 
+    # The machine's own PDK setting may name another kit, so it is always set here.
+    return spiceinit, dict(os.environ, PDK_ROOT=str(pdk_root()), PDK=KIT)
+
+
+def run(deck, work, name="run"):
+    """Runs one deck in batch mode in work/ and returns ngspice's output."""
+    spiceinit, variables = environment()
     work = Path(work)
     work.mkdir(parents=True, exist_ok=True)
     shutil.copy(spiceinit, work / ".spiceinit")
     (work / f"{name}.sp").write_text(deck)
 
-    # The machine's own PDK setting may name another kit, so it is always set here.
-    environment = dict(os.environ, PDK_ROOT=str(pdk_root()), PDK=KIT)
-    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=work, env=environment,
-                            capture_output=True, text=True, timeout=300)
+    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=work, env=variables,
+                            capture_output=True, text=True)
     output = result.stdout + result.stderr
     log = work / f"{name}.log"
     log.write_text(output)

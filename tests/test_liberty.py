@@ -39,18 +39,21 @@ def fast_edge(cell):
 
 
 # ---------------------------------------------------------------- fast edge before slow edge
-@pytest.mark.parametrize("corner", CORNERS)
-@pytest.mark.parametrize("cell", CELLS)
-def test_fast_edge_shorter_at_every_point(libraries, corner, cell):
-    library = libraries[corner]
+def assert_fast_edge_shorter(library, corner, cell, kind):
     group = library.one("cell", cell)
     arcs = [(pin.args[0], timing.attribute("related_pin"))
             for pin in group.find("pin") for timing in pin.find("timing")]
     assert arcs, f"{cell} has no timing arc at {corner}"
     for output, related in arcs:
-        bad = edge_violations(library, cell, output, related, fast_edge(cell))
-        assert not bad, (f"{cell} {related}->{output} at {corner}: fast {fast_edge(cell)} not shorter at "
+        bad = edge_violations(library, cell, output, related, fast_edge(cell), kind)
+        assert not bad, (f"{cell} {related}->{output} at {corner}: fast {fast_edge(cell)} {kind} not shorter at "
                          + ", ".join(f"slew {s:g} ns, load {c:g} pF ({f:g} >= {w:g} ns)" for s, c, f, w in bad))
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("cell", CELLS)
+def test_fast_edge_shorter_at_every_point(libraries, corner, cell):
+    assert_fast_edge_shorter(libraries[corner], corner, cell, "delay")
 
 
 # Listed misses: at ff, with the largest input slew and the smallest load, the
@@ -64,16 +67,7 @@ TRANSITION_MISSES = {("ff", "tiskew_invh_1"), ("ff", "tiskew_invl_1")}
     if (corner, cell) in TRANSITION_MISSES else (corner, cell)
     for corner in CORNERS for cell in CELLS])
 def test_fast_transition_shorter_at_every_point(libraries, corner, cell):
-    library = libraries[corner]
-    group = library.one("cell", cell)
-    arcs = [(pin.args[0], timing.attribute("related_pin"))
-            for pin in group.find("pin") for timing in pin.find("timing")]
-    assert arcs, f"{cell} has no timing arc at {corner}"
-    for output, related in arcs:
-        bad = edge_violations(library, cell, output, related, fast_edge(cell), "transition")
-        assert not bad, (f"{cell} {related}->{output} at {corner}: fast {fast_edge(cell)} transition not "
-                         "shorter at " + ", ".join(f"slew {s:g} ns, load {c:g} pF ({f:g} >= {w:g} ns)"
-                                                   for s, c, f, w in bad))
+    assert_fast_edge_shorter(libraries[corner], corner, cell, "transition")
 
 
 def test_skew_line_sets_the_fast_edge():

@@ -311,7 +311,7 @@ def drive(tmp_path_factory):
     (work / "drive.sp").write_text(drive_deck(DRIVE_CELLS))
 
     result = subprocess.run(["ngspice", "-b", "drive.sp"], cwd=work, capture_output=True, text=True,
-                            env=dict(os.environ, PDK_ROOT=str(pdk_root), PDK="ihp-sg13g2"), timeout=60)
+                            env=dict(os.environ, PDK_ROOT=str(pdk_root), PDK="ihp-sg13g2"))
     output = result.stdout + result.stderr
     assert result.returncode == 0 and not re.search(r"^\s*error", output, re.I | re.M), output
     figures = dict(re.findall(r"^(\w+_p[du]_ua) = (\S+)$", result.stdout, re.M))

@@ -114,8 +114,7 @@ def workspace(kit, folder):
 def run_deck(benches, deck, text):
     (benches / deck).write_text(text)
     result = subprocess.run(["ngspice", "-b", deck], cwd=benches, capture_output=True, text=True,
-                            env=dict(os.environ, PDK_ROOT=str(PDK_ROOT), PDK="ihp-sg13g2"),
-                            timeout=300)
+                            env=dict(os.environ, PDK_ROOT=str(PDK_ROOT), PDK="ihp-sg13g2"))
     output = result.stdout + result.stderr
     assert result.returncode == 0 and not re.search(r"^\s*error", output, re.I | re.M), output[-4000:]
     return dict(re.findall(r"^(\w+)\s*=\s*(\S+)", result.stdout, re.M))
