@@ -33,7 +33,7 @@ SEARCH_CORNER := ss
 MEASUREMENTS  := $(CORNERS:%=build/char/%/measurements.json)
 LIBS          := $(CORNERS:%=build/lib/tiskew_%.lib)
 VERILOG       := $(CELLS:%=build/verilog/%.v)
-CHAR_SOURCES  := char/characterise.py char/logic.py char/netlist.py
+CHAR_SOURCES  := char/characterise.py char/logic.py char/netlist.py char/spice.py
 
 .PHONY: all venv gds lef extract lclayout liberty verilog rules tech views test pytest signoff pending clean
 .DELETE_ON_ERROR:
