@@ -94,7 +94,7 @@ A second reading of the plan raised five cases. Each was tested by the shortest 
 3. Findings from the first cells
 ================================
 
-Drawing the two inverters showed two departures from the plan, given in the following table.
+Drawing and characterising the two inverters showed the departures from the plan given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -109,3 +109,9 @@ Drawing the two inverters showed two departures from the plan, given in the foll
    * - D2
      - lclayout finishes both inverters cleanly, but on a 0.96 um gate pitch, so its cells are 0.48 um to 0.96 um wider than those of the fallback generator.
      - Both inverters are drawn by the fallback generator, and `make` still builds the lclayout versions for comparison (cells/generators.md).
+   * - D3
+     - A 5 ps transient step puts invh_1's output transition at the smallest slew and load 6.1% off a 1 ps run at ss, outside the 5% bound.
+     - The step is also held to a twentieth of the input ramp (tests/test_step.py, at two slews per arc).
+   * - D4
+     - At ff, with the largest input slew and the smallest load, the fast edge's output transition is not shorter than the slow edge's (invh_1 221.3 ps against 214.2 ps, invl_1 217.9 ps against 217.4 ps). The delay tables hold at every point.
+     - No fix yet. It is a listed miss in signoff/pending and in tests/test_liberty.py.
