@@ -6,6 +6,8 @@ from dataclasses import dataclass
 from itertools import product
 from typing import Callable
 
+from char.logic import FUNCTIONS, parse_function
+
 PREFIX = "tiskew_"
 
 
@@ -38,11 +40,20 @@ class Arc:
 
 
 # ---------------------------------------------------------------- cell table
-# A new cell needs a row here and fixtures in benches/skew.sp and benches/edges.sp,
-# and an inverter also needs its trip fixture in benches/trip.sp.
+def library_cell(name, kit, unskewed=()):
+    """A cell whose inputs and function come from its Liberty function in char/logic.py."""
+    expression = parse_function(FUNCTIONS[name]["Y"])
+    inputs = expression.pins()
+    return Cell(name, inputs, lambda *bits: expression.value(dict(zip(inputs, bits))),
+                kit=kit, unskewed=unskewed)
+
+
+# A new cell needs its function in char/logic.py, a row here and fixtures in
+# benches/skew.sp and benches/edges.sp, and an inverter also needs its trip
+# fixture in benches/trip.sp.
 CELLS = (
-    Cell("tiskew_invh_1", ("A",), lambda a: not a, kit="sg13g2_inv_1"),
-    Cell("tiskew_invl_1", ("A",), lambda a: not a, kit="sg13g2_inv_1"),
+    library_cell("tiskew_invh_1", kit="sg13g2_inv_1"),
+    library_cell("tiskew_invl_1", kit="sg13g2_inv_1"),
 )
 
 

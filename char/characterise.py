@@ -15,6 +15,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from char import spice
+from char.edges import EdgeError, fast_edge
 from char.logic import GROUND, POWER, LogicError, cell_logic, check_netlist
 from char.spice import Corner
 from char.netlist import NetlistError, read_netlist, read_ports
@@ -95,11 +96,11 @@ class Cell:
 
     @property
     def slow_edge(self):
-        return "fall" if self.skew < 1 else "rise"
+        return "fall" if self.fast_edge == "rise" else "rise"
 
     @property
     def fast_edge(self):
-        return "rise" if self.skew < 1 else "fall"
+        return fast_edge(self.skew)
 
 
 def load_cell(name, schematic_folder, extracted_folder):
@@ -110,7 +111,8 @@ def load_cell(name, schematic_folder, extracted_folder):
         ports = read_ports(extracted, name)
         logic = cell_logic(name, netlist.ports)
         check_netlist(logic, netlist)
-    except (NetlistError, LogicError) as error:
+        fast_edge(netlist.skew)
+    except (NetlistError, LogicError, EdgeError) as error:
         raise CharacterisationError(str(error)) from None
     if ports != netlist.ports:
         raise CharacterisationError(f"{extracted}: ports {' '.join(ports)} differ from the "

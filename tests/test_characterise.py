@@ -295,6 +295,21 @@ def test_extracted_ports_must_match(tmp_path):
         ch.load_cell("tiskew_invh_1", ROOT / "cells", tmp_path)
 
 
+@pytest.mark.parametrize("declared, edge", [("0.99", "rise"), ("1.01", "fall")])
+def test_declared_skew_sets_the_fast_edge(tmp_path, declared, edge):
+    text = (ROOT / "cells" / "tiskew_invh_1.spice").read_text()
+    (tmp_path / "tiskew_invh_1.spice").write_text(text.replace("* skew 0.25", f"* skew {declared}"))
+    cell = ch.load_cell("tiskew_invh_1", tmp_path, ROOT / "cells")
+    assert (cell.fast_edge, cell.slow_edge) == (edge, {"rise": "fall", "fall": "rise"}[edge])
+
+
+def test_unskewed_cell_is_refused(tmp_path):
+    text = (ROOT / "cells" / "tiskew_invh_1.spice").read_text()
+    (tmp_path / "tiskew_invh_1.spice").write_text(text.replace("* skew 0.25", "* skew 1"))
+    with pytest.raises(ch.CharacterisationError, match="favours neither edge"):
+        ch.load_cell("tiskew_invh_1", tmp_path, ROOT / "cells")
+
+
 # ---------------------------------------------------------------- functions and arcs
 def test_inverter_arc():
     logic = cell_logic("tiskew_invh_1", ("Y", "A", "VDD", "VSS"))

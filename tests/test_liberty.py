@@ -9,6 +9,7 @@ from pathlib import Path
 import pytest
 
 from char import characterise as ch
+from char import edges
 from char.liberty import (LibertyError, edge_violations, lef_area, library_text, parse_liberty,
                           read_liberty, timing_table)
 from char.netlist import read_netlist
@@ -35,7 +36,7 @@ def libraries():
 
 
 def fast_edge(cell):
-    return "rise" if read_netlist(ROOT / "cells" / f"{cell}.spice").skew < 1 else "fall"
+    return edges.fast_edge(read_netlist(ROOT / "cells" / f"{cell}.spice").skew)
 
 
 # ---------------------------------------------------------------- fast edge before slow edge
