@@ -11,6 +11,8 @@ from dataclasses import dataclass
 FUNCTIONS = {
     "tiskew_invh_1": {"Y": "!(A)"},
     "tiskew_invl_1": {"Y": "!(A)"},
+    "tiskew_nand2h_1": {"Y": "!(A&B)"},
+    "tiskew_nor2l_1": {"Y": "!(A|B)"},
 }
 
 POWER  = "VDD"

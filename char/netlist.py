@@ -9,10 +9,6 @@ from pathlib import Path
 # ---------------------------------------------------------------- kit devices
 MODELS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
 
-# ---------------------------------------------------------------- size limits (metres)
-MIN_WIDTH  = 0.30e-6
-WIDTH_GRID = 5e-9
-
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3,
             "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
@@ -243,25 +239,3 @@ def parse_ports(text, cell, source="<text>"):
 
 def read_ports(path, cell):
     return parse_ports(read_text(path), cell, str(path))
-
-
-# ---------------------------------------------------------------- size check
-def size_problems(netlist):
-    # Imported here because layout.template reads its netlists through this module.
-    from layout.template import device_bands
-
-    limits = {kind: band.max_finger for kind, band in device_bands().items()}
-    problems = []
-    for device in netlist.devices:
-        finger = device.finger_width
-        finger_nm = round(finger * 1e9, 6)
-        label = f"{netlist.name} {device.name}: {device.kind.upper()} finger {finger_nm / 1000:g} um"
-        if finger_nm < round(MIN_WIDTH * 1e9, 6):
-            problems.append(f"{label} is narrower than {MIN_WIDTH * 1e6:.2f} um")
-        limit_um = limits[device.kind]
-        if finger_nm > round(limit_um * 1000, 6):
-            problems.append(f"{label} is wider than the {limit_um:.2f} um band")
-        steps = finger_nm / (WIDTH_GRID * 1e9)
-        if abs(steps - round(steps)) > 1e-6:
-            problems.append(f"{label} is off the {WIDTH_GRID * 1e9:g} nm grid")
-    return problems

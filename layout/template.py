@@ -44,6 +44,11 @@ TEXT_LAYERS  = ("Metal1", "Metal1.pin", "Metal1.text")
 RAIL_PINS = {"VSS": VSS_RAIL, "VDD": VDD_RAIL}
 
 
+# ---------------------------------------------------------------- device sizes (metres)
+MIN_WIDTH  = 0.30e-6
+WIDTH_GRID = 5e-9
+
+
 # ---------------------------------------------------------------- device bands
 @dataclass(frozen=True)
 class DeviceBand:
@@ -88,6 +93,26 @@ def device_bands(table=None):
                               f"({to_um(low)} to {to_um(high)} um)")
         bands[kind] = DeviceBand(to_um(low), to_um(high))
     return bands
+
+
+# ---------------------------------------------------------------- size check
+def size_problems(netlist, table=None):
+    """Fingers under the contactable width, wider than their band or off the grid."""
+    limits = {kind: band.max_finger for kind, band in device_bands(table).items()}
+    problems = []
+    for device in netlist.devices:
+        finger = device.finger_width
+        finger_nm = round(finger * 1e9, 6)
+        label = f"{netlist.name} {device.name}: {device.kind.upper()} finger {finger_nm / 1000:g} um"
+        if finger_nm < round(MIN_WIDTH * 1e9, 6):
+            problems.append(f"{label} is narrower than {MIN_WIDTH * 1e6:.2f} um")
+        limit_um = limits[device.kind]
+        if finger_nm > round(limit_um * 1000, 6):
+            problems.append(f"{label} is wider than the {limit_um:.2f} um band")
+        steps = finger_nm / (WIDTH_GRID * 1e9)
+        if abs(steps - round(steps)) > 1e-6:
+            problems.append(f"{label} is off the {WIDTH_GRID * 1e9:g} nm grid")
+    return problems
 
 
 def site_count(width_um):

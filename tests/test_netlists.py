@@ -13,8 +13,9 @@ from pathlib import Path
 import pytest
 
 from char.netlist import (NetlistError, parse_netlist, parse_ports, parse_value, read_netlist,
-                          read_ports, size_problems)
+                          read_ports)
 from layout import template
+from layout.template import size_problems
 
 ROOT  = Path(__file__).resolve().parents[1]
 CELLS = sorted((ROOT / "cells").glob("*.spice"))
@@ -338,3 +339,10 @@ def test_drive_pmos_hand_figure(drive, cell):
     current = drive[f"{short}_pu_ua"]
     assert abs(current / expected - 1) <= PMOS_BAND, \
         f"{cell}: pull-up {current:.1f} uA, hand figure {expected:.1f} uA for {width_um:.2f} um of PMOS"
+
+
+def test_netlist_reader_imports_no_layout_module():
+    source = (ROOT / "char" / "netlist.py").read_text()
+    assert "layout" not in {line.split()[1].split(".")[0] for line in source.splitlines()
+                            if line.startswith(("import ", "from "))}
+    assert "import layout" not in source and "from layout" not in source
