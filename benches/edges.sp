@@ -15,6 +15,15 @@ VDD vdd 0 {vdd}
 * loads, replaced once the input capacitance is known
 .param cl_invh_1_a = 1f
 .param cl_invl_1_a = 1f
+.param cl_nand2h_1_a_1 = 1f
+.param cl_nand2h_1_b_1 = 1f
+.param cl_nor2l_1_a_0 = 1f
+.param cl_nor2l_1_b_0 = 1f
+.param cl_inv_1_a = 1f
+.param cl_nand2_1_a_1 = 1f
+.param cl_nand2_1_b_1 = 1f
+.param cl_nor2_1_a_0 = 1f
+.param cl_nor2_1_b_0 = 1f
 
 * ---------------------------------------------------------------- invh_1
 VA_INVH_1_A a_invh_1_a 0 PWL(0 0 {up} 0 {up + ramp} {vdd} {down} {vdd} {down + ramp} 0)
@@ -26,6 +35,46 @@ VA_INVL_1_A a_invl_1_a 0 PWL(0 0 {up} 0 {up + ramp} {vdd} {down} {vdd} {down + r
 XINVL_1_A   y_invl_1_a a_invl_1_a vdd 0 tiskew_invl_1
 CL_INVL_1_A y_invl_1_a 0 {cl_invl_1_a}
 
+* ---------------------------------------------------------------- nand2h_1
+VA_NAND2H_1_A_1 a_nand2h_1_a_1 0 PWL(0 0 {up} 0 {up + ramp} {vdd} {down} {vdd} {down + ramp} 0)
+XNAND2H_1_A_1   y_nand2h_1_a_1 a_nand2h_1_a_1 vdd vdd 0 tiskew_nand2h_1
+CL_NAND2H_1_A_1 y_nand2h_1_a_1 0 {cl_nand2h_1_a_1}
+VA_NAND2H_1_B_1 a_nand2h_1_b_1 0 PWL(0 0 {up} 0 {up + ramp} {vdd} {down} {vdd} {down + ramp} 0)
+XNAND2H_1_B_1   y_nand2h_1_b_1 vdd a_nand2h_1_b_1 vdd 0 tiskew_nand2h_1
+CL_NAND2H_1_B_1 y_nand2h_1_b_1 0 {cl_nand2h_1_b_1}
+
+* ---------------------------------------------------------------- nor2l_1
+VA_NOR2L_1_A_0 a_nor2l_1_a_0 0 PWL(0 0 {up} 0 {up + ramp} {vdd} {down} {vdd} {down + ramp} 0)
+XNOR2L_1_A_0   y_nor2l_1_a_0 a_nor2l_1_a_0 0 vdd 0 tiskew_nor2l_1
+CL_NOR2L_1_A_0 y_nor2l_1_a_0 0 {cl_nor2l_1_a_0}
+VA_NOR2L_1_B_0 a_nor2l_1_b_0 0 PWL(0 0 {up} 0 {up + ramp} {vdd} {down} {vdd} {down + ramp} 0)
+XNOR2L_1_B_0   y_nor2l_1_b_0 0 a_nor2l_1_b_0 vdd 0 tiskew_nor2l_1
+CL_NOR2L_1_B_0 y_nor2l_1_b_0 0 {cl_nor2l_1_b_0}
+
+* ---------------------------------------------------------------- kit cells
+* The nearest kit cells, on the same arcs and loads, printed for comparison only
+
+* ---------------------------------------------------------------- inv_1
+VA_INV_1_A a_inv_1_a 0 PWL(0 0 {up} 0 {up + ramp} {vdd} {down} {vdd} {down + ramp} 0)
+XINV_1_A   y_inv_1_a a_inv_1_a vdd 0 sg13g2_inv_1
+CL_INV_1_A y_inv_1_a 0 {cl_inv_1_a}
+
+* ---------------------------------------------------------------- nand2_1
+VA_NAND2_1_A_1 a_nand2_1_a_1 0 PWL(0 0 {up} 0 {up + ramp} {vdd} {down} {vdd} {down + ramp} 0)
+XNAND2_1_A_1   y_nand2_1_a_1 a_nand2_1_a_1 vdd vdd 0 sg13g2_nand2_1
+CL_NAND2_1_A_1 y_nand2_1_a_1 0 {cl_nand2_1_a_1}
+VA_NAND2_1_B_1 a_nand2_1_b_1 0 PWL(0 0 {up} 0 {up + ramp} {vdd} {down} {vdd} {down + ramp} 0)
+XNAND2_1_B_1   y_nand2_1_b_1 vdd a_nand2_1_b_1 vdd 0 sg13g2_nand2_1
+CL_NAND2_1_B_1 y_nand2_1_b_1 0 {cl_nand2_1_b_1}
+
+* ---------------------------------------------------------------- nor2_1
+VA_NOR2_1_A_0 a_nor2_1_a_0 0 PWL(0 0 {up} 0 {up + ramp} {vdd} {down} {vdd} {down + ramp} 0)
+XNOR2_1_A_0   y_nor2_1_a_0 a_nor2_1_a_0 0 vdd 0 sg13g2_nor2_1
+CL_NOR2_1_A_0 y_nor2_1_a_0 0 {cl_nor2_1_a_0}
+VA_NOR2_1_B_0 a_nor2_1_b_0 0 PWL(0 0 {up} 0 {up + ramp} {vdd} {down} {vdd} {down + ramp} 0)
+XNOR2_1_B_0   y_nor2_1_b_0 0 a_nor2_1_b_0 vdd 0 sg13g2_nor2_1
+CL_NOR2_1_B_0 y_nor2_1_b_0 0 {cl_nor2_1_b_0}
+
 .control
 set num_threads=1
 
@@ -36,18 +85,72 @@ tran 1p 1n 0 1p
 let supply = v(vdd)[0]
 meas tran q_invh_1_a integ i(va_invh_1_a) from=0 to=1n
 meas tran q_invl_1_a integ i(va_invl_1_a) from=0 to=1n
+meas tran q_nand2h_1_a_1 integ i(va_nand2h_1_a_1) from=0 to=1n
+meas tran q_nand2h_1_b_1 integ i(va_nand2h_1_b_1) from=0 to=1n
+meas tran q_nor2l_1_a_0 integ i(va_nor2l_1_a_0) from=0 to=1n
+meas tran q_nor2l_1_b_0 integ i(va_nor2l_1_b_0) from=0 to=1n
+meas tran q_inv_1_a integ i(va_inv_1_a) from=0 to=1n
+meas tran q_nand2_1_a_1 integ i(va_nand2_1_a_1) from=0 to=1n
+meas tran q_nand2_1_b_1 integ i(va_nand2_1_b_1) from=0 to=1n
+meas tran q_nor2_1_a_0 integ i(va_nor2_1_a_0) from=0 to=1n
+meas tran q_nor2_1_b_0 integ i(va_nor2_1_b_0) from=0 to=1n
 
 let invh_1_a_cin_ff  = -q_invh_1_a / supply * 1e15
 let invl_1_a_cin_ff  = -q_invl_1_a / supply * 1e15
 let invh_1_a_load_ff = 4 * invh_1_a_cin_ff
 let invl_1_a_load_ff = 4 * invl_1_a_cin_ff
 print invh_1_a_cin_ff invh_1_a_load_ff invl_1_a_cin_ff invl_1_a_load_ff
+let nand2h_1_a_1_cin_ff  = -q_nand2h_1_a_1 / supply * 1e15
+let nand2h_1_a_1_load_ff = 4 * nand2h_1_a_1_cin_ff
+print nand2h_1_a_1_cin_ff nand2h_1_a_1_load_ff
+let nand2h_1_b_1_cin_ff  = -q_nand2h_1_b_1 / supply * 1e15
+let nand2h_1_b_1_load_ff = 4 * nand2h_1_b_1_cin_ff
+print nand2h_1_b_1_cin_ff nand2h_1_b_1_load_ff
+let nor2l_1_a_0_cin_ff  = -q_nor2l_1_a_0 / supply * 1e15
+let nor2l_1_a_0_load_ff = 4 * nor2l_1_a_0_cin_ff
+print nor2l_1_a_0_cin_ff nor2l_1_a_0_load_ff
+let nor2l_1_b_0_cin_ff  = -q_nor2l_1_b_0 / supply * 1e15
+let nor2l_1_b_0_load_ff = 4 * nor2l_1_b_0_cin_ff
+print nor2l_1_b_0_cin_ff nor2l_1_b_0_load_ff
+let inv_1_a_cin_ff  = -q_inv_1_a / supply * 1e15
+let inv_1_a_load_ff = 4 * inv_1_a_cin_ff
+print inv_1_a_cin_ff inv_1_a_load_ff
+let nand2_1_a_1_cin_ff  = -q_nand2_1_a_1 / supply * 1e15
+let nand2_1_a_1_load_ff = 4 * nand2_1_a_1_cin_ff
+print nand2_1_a_1_cin_ff nand2_1_a_1_load_ff
+let nand2_1_b_1_cin_ff  = -q_nand2_1_b_1 / supply * 1e15
+let nand2_1_b_1_load_ff = 4 * nand2_1_b_1_cin_ff
+print nand2_1_b_1_cin_ff nand2_1_b_1_load_ff
+let nor2_1_a_0_cin_ff  = -q_nor2_1_a_0 / supply * 1e15
+let nor2_1_a_0_load_ff = 4 * nor2_1_a_0_cin_ff
+print nor2_1_a_0_cin_ff nor2_1_a_0_load_ff
+let nor2_1_b_0_cin_ff  = -q_nor2_1_b_0 / supply * 1e15
+let nor2_1_b_0_load_ff = 4 * nor2_1_b_0_cin_ff
+print nor2_1_b_0_cin_ff nor2_1_b_0_load_ff
 
 * ---------------------------------------------------------------- fanout-of-four loads
 let load = invh_1_a_load_ff * 1e-15
 alterparam cl_invh_1_a = $&load
 let load = invl_1_a_load_ff * 1e-15
 alterparam cl_invl_1_a = $&load
+let load = nand2h_1_a_1_load_ff * 1e-15
+alterparam cl_nand2h_1_a_1 = $&load
+let load = nand2h_1_b_1_load_ff * 1e-15
+alterparam cl_nand2h_1_b_1 = $&load
+let load = nor2l_1_a_0_load_ff * 1e-15
+alterparam cl_nor2l_1_a_0 = $&load
+let load = nor2l_1_b_0_load_ff * 1e-15
+alterparam cl_nor2l_1_b_0 = $&load
+let load = inv_1_a_load_ff * 1e-15
+alterparam cl_inv_1_a = $&load
+let load = nand2_1_a_1_load_ff * 1e-15
+alterparam cl_nand2_1_a_1 = $&load
+let load = nand2_1_b_1_load_ff * 1e-15
+alterparam cl_nand2_1_b_1 = $&load
+let load = nor2_1_a_0_load_ff * 1e-15
+alterparam cl_nor2_1_a_0 = $&load
+let load = nor2_1_b_0_load_ff * 1e-15
+alterparam cl_nor2_1_b_0 = $&load
 
 * ---------------------------------------------------------------- delays
 * Vectors of the first transient stay in its plot, so the threshold is taken
@@ -60,11 +163,56 @@ meas tran t_invh_1_a_fall trig v(a_invh_1_a) val=$&half rise=1 targ v(y_invh_1_a
 meas tran t_invh_1_a_rise trig v(a_invh_1_a) val=$&half fall=1 targ v(y_invh_1_a) val=$&half rise=1
 meas tran t_invl_1_a_fall trig v(a_invl_1_a) val=$&half rise=1 targ v(y_invl_1_a) val=$&half fall=1
 meas tran t_invl_1_a_rise trig v(a_invl_1_a) val=$&half fall=1 targ v(y_invl_1_a) val=$&half rise=1
+meas tran t_nand2h_1_a_1_fall trig v(a_nand2h_1_a_1) val=$&half rise=1 targ v(y_nand2h_1_a_1) val=$&half fall=1
+meas tran t_nand2h_1_a_1_rise trig v(a_nand2h_1_a_1) val=$&half fall=1 targ v(y_nand2h_1_a_1) val=$&half rise=1
+meas tran t_nand2h_1_b_1_fall trig v(a_nand2h_1_b_1) val=$&half rise=1 targ v(y_nand2h_1_b_1) val=$&half fall=1
+meas tran t_nand2h_1_b_1_rise trig v(a_nand2h_1_b_1) val=$&half fall=1 targ v(y_nand2h_1_b_1) val=$&half rise=1
+meas tran t_nor2l_1_a_0_fall trig v(a_nor2l_1_a_0) val=$&half rise=1 targ v(y_nor2l_1_a_0) val=$&half fall=1
+meas tran t_nor2l_1_a_0_rise trig v(a_nor2l_1_a_0) val=$&half fall=1 targ v(y_nor2l_1_a_0) val=$&half rise=1
+meas tran t_nor2l_1_b_0_fall trig v(a_nor2l_1_b_0) val=$&half rise=1 targ v(y_nor2l_1_b_0) val=$&half fall=1
+meas tran t_nor2l_1_b_0_rise trig v(a_nor2l_1_b_0) val=$&half fall=1 targ v(y_nor2l_1_b_0) val=$&half rise=1
+meas tran t_inv_1_a_fall trig v(a_inv_1_a) val=$&half rise=1 targ v(y_inv_1_a) val=$&half fall=1
+meas tran t_inv_1_a_rise trig v(a_inv_1_a) val=$&half fall=1 targ v(y_inv_1_a) val=$&half rise=1
+meas tran t_nand2_1_a_1_fall trig v(a_nand2_1_a_1) val=$&half rise=1 targ v(y_nand2_1_a_1) val=$&half fall=1
+meas tran t_nand2_1_a_1_rise trig v(a_nand2_1_a_1) val=$&half fall=1 targ v(y_nand2_1_a_1) val=$&half rise=1
+meas tran t_nand2_1_b_1_fall trig v(a_nand2_1_b_1) val=$&half rise=1 targ v(y_nand2_1_b_1) val=$&half fall=1
+meas tran t_nand2_1_b_1_rise trig v(a_nand2_1_b_1) val=$&half fall=1 targ v(y_nand2_1_b_1) val=$&half rise=1
+meas tran t_nor2_1_a_0_fall trig v(a_nor2_1_a_0) val=$&half rise=1 targ v(y_nor2_1_a_0) val=$&half fall=1
+meas tran t_nor2_1_a_0_rise trig v(a_nor2_1_a_0) val=$&half fall=1 targ v(y_nor2_1_a_0) val=$&half rise=1
+meas tran t_nor2_1_b_0_fall trig v(a_nor2_1_b_0) val=$&half rise=1 targ v(y_nor2_1_b_0) val=$&half fall=1
+meas tran t_nor2_1_b_0_rise trig v(a_nor2_1_b_0) val=$&half fall=1 targ v(y_nor2_1_b_0) val=$&half rise=1
 
 let invh_1_a_fall_ps = t_invh_1_a_fall * 1e12
 let invh_1_a_rise_ps = t_invh_1_a_rise * 1e12
 let invl_1_a_fall_ps = t_invl_1_a_fall * 1e12
 let invl_1_a_rise_ps = t_invl_1_a_rise * 1e12
 print invh_1_a_fall_ps invh_1_a_rise_ps invl_1_a_fall_ps invl_1_a_rise_ps
+let nand2h_1_a_1_fall_ps = t_nand2h_1_a_1_fall * 1e12
+let nand2h_1_a_1_rise_ps = t_nand2h_1_a_1_rise * 1e12
+print nand2h_1_a_1_fall_ps nand2h_1_a_1_rise_ps
+let nand2h_1_b_1_fall_ps = t_nand2h_1_b_1_fall * 1e12
+let nand2h_1_b_1_rise_ps = t_nand2h_1_b_1_rise * 1e12
+print nand2h_1_b_1_fall_ps nand2h_1_b_1_rise_ps
+let nor2l_1_a_0_fall_ps = t_nor2l_1_a_0_fall * 1e12
+let nor2l_1_a_0_rise_ps = t_nor2l_1_a_0_rise * 1e12
+print nor2l_1_a_0_fall_ps nor2l_1_a_0_rise_ps
+let nor2l_1_b_0_fall_ps = t_nor2l_1_b_0_fall * 1e12
+let nor2l_1_b_0_rise_ps = t_nor2l_1_b_0_rise * 1e12
+print nor2l_1_b_0_fall_ps nor2l_1_b_0_rise_ps
+let inv_1_a_fall_ps = t_inv_1_a_fall * 1e12
+let inv_1_a_rise_ps = t_inv_1_a_rise * 1e12
+print inv_1_a_fall_ps inv_1_a_rise_ps
+let nand2_1_a_1_fall_ps = t_nand2_1_a_1_fall * 1e12
+let nand2_1_a_1_rise_ps = t_nand2_1_a_1_rise * 1e12
+print nand2_1_a_1_fall_ps nand2_1_a_1_rise_ps
+let nand2_1_b_1_fall_ps = t_nand2_1_b_1_fall * 1e12
+let nand2_1_b_1_rise_ps = t_nand2_1_b_1_rise * 1e12
+print nand2_1_b_1_fall_ps nand2_1_b_1_rise_ps
+let nor2_1_a_0_fall_ps = t_nor2_1_a_0_fall * 1e12
+let nor2_1_a_0_rise_ps = t_nor2_1_a_0_rise * 1e12
+print nor2_1_a_0_fall_ps nor2_1_a_0_rise_ps
+let nor2_1_b_0_fall_ps = t_nor2_1_b_0_fall * 1e12
+let nor2_1_b_0_rise_ps = t_nor2_1_b_0_rise * 1e12
+print nor2_1_b_0_fall_ps nor2_1_b_0_rise_ps
 .endc
 .end

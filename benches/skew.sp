@@ -20,6 +20,42 @@ VINVL_1_PD_1  invl_1_pd_1 0   {vdd}
 XINVL_1_PU_0  invl_1_pu_0 0   vdd 0 tiskew_invl_1
 VINVL_1_PU_0  invl_1_pu_0 0   0
 
+* ---------------------------------------------------------------- nand2h_1
+XNAND2H_1_PD_11 nand2h_1_pd_11 vdd vdd vdd 0 tiskew_nand2h_1
+VNAND2H_1_PD_11 nand2h_1_pd_11 0   {vdd}
+XNAND2H_1_PU_00 nand2h_1_pu_00 0   0   vdd 0 tiskew_nand2h_1
+VNAND2H_1_PU_00 nand2h_1_pu_00 0   0
+XNAND2H_1_PU_01 nand2h_1_pu_01 0   vdd vdd 0 tiskew_nand2h_1
+VNAND2H_1_PU_01 nand2h_1_pu_01 0   0
+XNAND2H_1_PU_10 nand2h_1_pu_10 vdd 0   vdd 0 tiskew_nand2h_1
+VNAND2H_1_PU_10 nand2h_1_pu_10 0   0
+
+* ---------------------------------------------------------------- nor2l_1
+XNOR2L_1_PD_01  nor2l_1_pd_01  0   vdd vdd 0 tiskew_nor2l_1
+VNOR2L_1_PD_01  nor2l_1_pd_01  0   {vdd}
+XNOR2L_1_PD_10  nor2l_1_pd_10  vdd 0   vdd 0 tiskew_nor2l_1
+VNOR2L_1_PD_10  nor2l_1_pd_10  0   {vdd}
+XNOR2L_1_PD_11  nor2l_1_pd_11  vdd vdd vdd 0 tiskew_nor2l_1
+VNOR2L_1_PD_11  nor2l_1_pd_11  0   {vdd}
+XNOR2L_1_PU_00  nor2l_1_pu_00  0   0   vdd 0 tiskew_nor2l_1
+VNOR2L_1_PU_00  nor2l_1_pu_00  0   0
+
+* ---------------------------------------------------------------- kit cells
+* One vector of each network of the nearest kit cells, the series stack
+* where there is one, printed for comparison only
+XINV_1_PD_1     inv_1_pd_1     vdd vdd 0 sg13g2_inv_1
+VINV_1_PD_1     inv_1_pd_1     0   {vdd}
+XINV_1_PU_0     inv_1_pu_0     0   vdd 0 sg13g2_inv_1
+VINV_1_PU_0     inv_1_pu_0     0   0
+XNAND2_1_PD_11  nand2_1_pd_11  vdd vdd vdd 0 sg13g2_nand2_1
+VNAND2_1_PD_11  nand2_1_pd_11  0   {vdd}
+XNAND2_1_PU_01  nand2_1_pu_01  0   vdd vdd 0 sg13g2_nand2_1
+VNAND2_1_PU_01  nand2_1_pu_01  0   0
+XNOR2_1_PD_01   nor2_1_pd_01   0   vdd vdd 0 sg13g2_nor2_1
+VNOR2_1_PD_01   nor2_1_pd_01   0   {vdd}
+XNOR2_1_PU_00   nor2_1_pu_00   0   0   vdd 0 sg13g2_nor2_1
+VNOR2_1_PU_00   nor2_1_pu_00   0   0
+
 .control
 set num_threads=1
 op
@@ -30,8 +66,32 @@ let invh_1_pd_1_ua = -i(vinvh_1_pd_1) * 1e6
 let invh_1_pu_0_ua =  i(vinvh_1_pu_0) * 1e6
 let invl_1_pd_1_ua = -i(vinvl_1_pd_1) * 1e6
 let invl_1_pu_0_ua =  i(vinvl_1_pu_0) * 1e6
+let nand2h_1_pd_11_ua = -i(vnand2h_1_pd_11) * 1e6
+let nand2h_1_pu_00_ua =  i(vnand2h_1_pu_00) * 1e6
+let nand2h_1_pu_01_ua =  i(vnand2h_1_pu_01) * 1e6
+let nand2h_1_pu_10_ua =  i(vnand2h_1_pu_10) * 1e6
+let nor2l_1_pd_01_ua  = -i(vnor2l_1_pd_01) * 1e6
+let nor2l_1_pd_10_ua  = -i(vnor2l_1_pd_10) * 1e6
+let nor2l_1_pd_11_ua  = -i(vnor2l_1_pd_11) * 1e6
+let nor2l_1_pu_00_ua  =  i(vnor2l_1_pu_00) * 1e6
+let inv_1_pd_1_ua     = -i(vinv_1_pd_1) * 1e6
+let inv_1_pu_0_ua     =  i(vinv_1_pu_0) * 1e6
+let nand2_1_pd_11_ua  = -i(vnand2_1_pd_11) * 1e6
+let nand2_1_pu_01_ua  =  i(vnand2_1_pu_01) * 1e6
+let nor2_1_pd_01_ua   = -i(vnor2_1_pd_01) * 1e6
+let nor2_1_pu_00_ua   =  i(vnor2_1_pu_00) * 1e6
 
 print invh_1_pd_1_ua invh_1_pu_0_ua
 print invl_1_pd_1_ua invl_1_pu_0_ua
+print nand2h_1_pd_11_ua nand2h_1_pu_00_ua nand2h_1_pu_01_ua nand2h_1_pu_10_ua
+print nor2l_1_pd_01_ua nor2l_1_pd_10_ua nor2l_1_pd_11_ua nor2l_1_pu_00_ua
+
+* ---------------------------------------------------------------- kit skews
+let inv_1_skew   = inv_1_pd_1_ua / inv_1_pu_0_ua
+let nand2_1_skew = nand2_1_pd_11_ua / nand2_1_pu_01_ua
+let nor2_1_skew  = nor2_1_pd_01_ua / nor2_1_pu_00_ua
+print inv_1_pd_1_ua inv_1_pu_0_ua inv_1_skew
+print nand2_1_pd_11_ua nand2_1_pu_01_ua nand2_1_skew
+print nor2_1_pd_01_ua nor2_1_pu_00_ua nor2_1_skew
 .endc
 .end

@@ -54,6 +54,8 @@ def library_cell(name, kit, unskewed=()):
 CELLS = (
     library_cell("tiskew_invh_1", kit="sg13g2_inv_1"),
     library_cell("tiskew_invl_1", kit="sg13g2_inv_1"),
+    library_cell("tiskew_nand2h_1", kit="sg13g2_nand2_1"),
+    library_cell("tiskew_nor2l_1", kit="sg13g2_nor2_1"),
 )
 
 

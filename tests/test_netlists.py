@@ -15,6 +15,7 @@ import pytest
 from char.netlist import (NetlistError, parse_netlist, parse_ports, parse_value, read_netlist,
                           read_ports)
 from layout import template
+from char.cells import CELLS as BENCH_CELLS, vectors
 from layout.template import size_problems
 
 ROOT  = Path(__file__).resolve().parents[1]
@@ -256,7 +257,7 @@ def test_sizing_garbled_figure():
 # The pull-down current is read at the cell's own VSS source and the pull-up current
 # at its own VDD source, at the ends of a DC sweep of the output. The sizing deck
 # reads both at the source that holds the output instead.
-DRIVE_CELLS = ["tiskew_invh_1", "tiskew_invl_1"]
+DRIVE_CELLS = [cell.name for cell in BENCH_CELLS]
 
 # A wide LV PMOS at 1.2 V carries about 210 uA per um (237 uA for the 1.12 um of sg13g2_inv_1).
 PMOS_UA_PER_UM = 210.0
@@ -268,6 +269,7 @@ Tiskew drive currents, second method
 .temp 25
 {includes}
 VOUT y 0 0
+VHIGH high 0 1.2
 {fixtures}
 .control
 set num_threads=1
@@ -278,28 +280,55 @@ dc vout 0 1.2 0.6
 """
 
 
-def drive_deck(cells):
+def drive_name(cell, network, bits):
+    return f"{cell.short}_{network}_{''.join(map(str, bits))}_ua"
+
+
+def stack_width(cell, kind):
+    """Width (um) of the equal devices of a two-high stack."""
+    netlist = read_netlist(ROOT / "cells" / f"{cell}.spice")
+    (width,) = {device.w for device in netlist.devices if device.kind == kind}
+    return round(width * 1e6, 3)
+
+
+def single_name(kind, width):
+    return f"one_{kind}_{width:.2f}".replace(".", "p")
+
+
+def drive_deck(cells, singles=()):
     includes, fixtures, prints = [], [], []
+
+    # one device on, drain held at the opposite rail
+    for kind, width in singles:
+        name = single_name(kind, width)
+        if kind == "nmos":
+            fixtures += [f"X{name} d_{name} high 0 0 sg13_lv_nmos w={width}u l=0.13u ng=1 m=1",
+                         f"VD_{name} d_{name} 0 1.2"]
+            prints += [f"let {name}_ua = -i(vd_{name})[0] * 1e6", f"print {name}_ua"]
+        else:
+            fixtures += [f"X{name} d_{name} 0 high high sg13_lv_pmos w={width}u l=0.13u ng=1 m=1",
+                         f"VD_{name} d_{name} 0 0"]
+            prints += [f"let {name}_ua = i(vd_{name})[0] * 1e6", f"print {name}_ua"]
+
     for cell in cells:
-        short = cell.removeprefix("tiskew_")
-        includes.append(f".include {cell}.spice")
-        fixtures += [f"X{short}_pd y a_{short}_pd vdd_{short}_pd vss_{short}_pd {cell}",
-                     f"VA_{short}_pd   a_{short}_pd   0 1.2",
-                     f"VDD_{short}_pd vdd_{short}_pd 0 1.2",
-                     f"VSS_{short}_pd vss_{short}_pd 0 0",
-                     f"X{short}_pu y a_{short}_pu vdd_{short}_pu vss_{short}_pu {cell}",
-                     f"VA_{short}_pu   a_{short}_pu   0 0",
-                     f"VDD_{short}_pu vdd_{short}_pu 0 1.2",
-                     f"VSS_{short}_pu vss_{short}_pu 0 0"]
-        prints += [f"let {short}_pd_ua =  i(vss_{short}_pd)[2] * 1e6",
-                   f"let {short}_pu_ua = -i(vdd_{short}_pu)[0] * 1e6",
-                   f"print {short}_pd_ua {short}_pu_ua"]
+        includes.append(f".include {cell.name}.spice")
+        for network in ("pd", "pu"):
+            for bits in vectors(cell, network):
+                name = drive_name(cell, network, bits).removesuffix("_ua")
+                nodes = " ".join("high" if bit else "0" for bit in bits)
+                fixtures += [f"X{name} y {nodes} vdd_{name} vss_{name} {cell.name}",
+                             f"VDD_{name} vdd_{name} 0 1.2",
+                             f"VSS_{name} vss_{name} 0 0"]
+                # pull-down at Y = VDD (last point), pull-up at Y = VSS (first point)
+                current = f"i(vss_{name})[2]" if network == "pd" else f"-i(vdd_{name})[0]"
+                prints += [f"let {name}_ua = {current} * 1e6", f"print {name}_ua"]
     return DRIVE_DECK.format(includes="\n".join(includes), fixtures="\n".join(fixtures),
                              prints="\n".join(prints))
 
 
 @pytest.fixture(scope="module")
 def drive(tmp_path_factory):
+    """Worst-case current of each network (uA), keyed by short name and network."""
     assert shutil.which("ngspice"), "ngspice is not on PATH"
     pdk_root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
     spiceinit = pdk_root / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
@@ -307,19 +336,32 @@ def drive(tmp_path_factory):
 
     work = tmp_path_factory.mktemp("drive")
     shutil.copy(spiceinit, work / ".spiceinit")
-    for cell in DRIVE_CELLS:
-        shutil.copy(ROOT / "cells" / f"{cell}.spice", work)
-    (work / "drive.sp").write_text(drive_deck(DRIVE_CELLS))
+    for cell in BENCH_CELLS:
+        shutil.copy(ROOT / "cells" / f"{cell.name}.spice", work)
+    singles = [(kind, stack_width(cell, kind)) for cell, kind in STACKS.values()]
+    (work / "drive.sp").write_text(drive_deck(BENCH_CELLS, singles))
 
     result = subprocess.run(["ngspice", "-b", "drive.sp"], cwd=work, capture_output=True, text=True,
                             env=dict(os.environ, PDK_ROOT=str(pdk_root), PDK="ihp-sg13g2"))
     output = result.stdout + result.stderr
     assert result.returncode == 0 and not re.search(r"^\s*error", output, re.I | re.M), output
-    figures = dict(re.findall(r"^(\w+_p[du]_ua) = (\S+)$", result.stdout, re.M))
-    names = [f"{cell.removeprefix('tiskew_')}_{edge}_ua" for cell in DRIVE_CELLS for edge in ("pd", "pu")]
-    missing = [name for name in names if name not in figures]
-    assert not missing, f"ngspice printed no value for {', '.join(missing)}"
-    return {name: float(figures[name]) for name in names}
+    figures = dict(re.findall(r"^(\w+_ua) = (\S+)$", result.stdout, re.M))
+    worst = {}
+    for cell in BENCH_CELLS:
+        for network in ("pd", "pu"):
+            names = [drive_name(cell, network, bits) for bits in vectors(cell, network)]
+            missing = [name for name in names if name not in figures]
+            assert not missing, f"ngspice printed no value for {', '.join(missing)}"
+            worst[f"{cell.short}_{network}_ua"] = min(float(figures[name]) for name in names)
+    for kind, width in singles:
+        name = f"{single_name(kind, width)}_ua"
+        assert name in figures, f"ngspice printed no value for {name}"
+        worst[name] = float(figures[name])
+    return worst
+
+
+def test_every_netlist_has_a_bench_row():
+    assert sorted(DRIVE_CELLS) == sorted(path.stem for path in CELLS)
 
 
 @pytest.mark.parametrize("cell", DRIVE_CELLS)
@@ -330,15 +372,35 @@ def test_drive_skew(drive, cell):
     assert abs(skew / declared - 1) <= 0.05, f"{cell}: skew {skew:.4f}, declared {declared:g}"
 
 
-@pytest.mark.parametrize("cell", DRIVE_CELLS)
+# The worst pull-up of these cells is one PMOS, or parallel fingers of one input.
+SINGLE_PMOS = {"tiskew_invh_1": 2, "tiskew_invl_1": 1, "tiskew_nand2h_1": 1}
+
+
+@pytest.mark.parametrize("cell", sorted(SINGLE_PMOS))
 def test_drive_pmos_hand_figure(drive, cell):
     short = cell.removeprefix("tiskew_")
     netlist = read_netlist(ROOT / "cells" / f"{cell}.spice")
-    width_um = sum(device.w * device.m for device in netlist.devices if device.kind == "pmos") * 1e6
+    widths = [device.w * device.m for device in netlist.devices if device.kind == "pmos"]
+    width_um = max(widths) * SINGLE_PMOS[cell] * 1e6
     expected = PMOS_UA_PER_UM * width_um
     current = drive[f"{short}_pu_ua"]
     assert abs(current / expected - 1) <= PMOS_BAND, \
         f"{cell}: pull-up {current:.1f} uA, hand figure {expected:.1f} uA for {width_um:.2f} um of PMOS"
+
+
+# Two equal devices in series carry about half of one, a little more because
+# the lower device's drain voltage stays small.
+STACKS      = {"nand2h_1": ("tiskew_nand2h_1", "nmos"), "nor2l_1": ("tiskew_nor2l_1", "pmos")}
+STACK_SHARE = (0.45, 0.62)
+
+
+@pytest.mark.parametrize("short", sorted(STACKS))
+def test_drive_stack_hand_figure(drive, short):
+    cell, kind = STACKS[short]
+    network = "pd" if kind == "nmos" else "pu"
+    one = drive[f"{single_name(kind, stack_width(cell, kind))}_ua"]
+    share = drive[f"{short}_{network}_ua"] / one
+    assert STACK_SHARE[0] <= share <= STACK_SHARE[1], f"{cell}: stack carries {share:.2f} of one device"
 
 
 def test_netlist_reader_imports_no_layout_module():
