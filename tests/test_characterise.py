@@ -10,11 +10,12 @@ from pathlib import Path
 import pytest
 
 from char import characterise as ch
+from char.cells import CELLS as LOGIC_CELLS
 from char.logic import LogicError, cell_logic, check_netlist, parse_function
 from char.netlist import parse_netlist, read_netlist
 
 ROOT  = Path(__file__).resolve().parents[1]
-CELLS = ["tiskew_invh_1", "tiskew_invl_1"]
+CELLS = [cell.name for cell in LOGIC_CELLS]
 TT    = ch.Corner("tt", "tt", 1.2, 25.0)
 
 

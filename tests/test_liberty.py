@@ -10,12 +10,13 @@ import pytest
 
 from char import characterise as ch
 from char import edges
+from char.cells import CELLS as LOGIC_CELLS
 from char.liberty import (LibertyError, edge_violations, lef_area, library_text, parse_liberty,
                           read_liberty, timing_table)
 from char.netlist import read_netlist
 
 ROOT    = Path(__file__).resolve().parents[1]
-CELLS   = ["tiskew_invh_1", "tiskew_invl_1"]
+CELLS   = [cell.name for cell in LOGIC_CELLS]
 CORNERS = ["tt", "ss", "ff"]
 KIT_LIB = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "lib"
 KIT_FILES = {"tt": "sg13g2_stdcell_typ_1p20V_25C.lib",

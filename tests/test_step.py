@@ -7,9 +7,10 @@ from pathlib import Path
 import pytest
 
 from char import characterise as ch
+from char.cells import CELLS as LOGIC_CELLS
 
 ROOT  = Path(__file__).resolve().parents[1]
-CELLS = ["tiskew_invh_1", "tiskew_invl_1"]
+CELLS = [cell.name for cell in LOGIC_CELLS]
 
 # The smallest slew and load give the fastest edges. The second slew is the
 # first at which the 5 ps bound, not the ramp, sets the step.

@@ -7,13 +7,14 @@ from pathlib import Path
 
 import pytest
 
+from char.cells import CELLS as LOGIC_CELLS
 from char.liberty import LibertyError, parse_liberty, read_liberty, timing_table
 from char.logic import parse_function
 from char.verilog import (REFERENCE_LOAD_PF, REFERENCE_SLEW_NS, VerilogError, gates, module_text,
                           specify_delays)
 
 ROOT   = Path(__file__).resolve().parents[1]
-CELLS  = ["tiskew_invh_1", "tiskew_invl_1"]
+CELLS  = [cell.name for cell in LOGIC_CELLS]
 SOURCE = "lib/tiskew_tt.lib"
 PATH   = re.compile(r"^\s*\((posedge|negedge) (\w+) => \((\w+) : \w+\)\) = \(([^,]+),([^)]+)\);$", re.M)
 
