@@ -44,3 +44,7 @@ Only the verdict SIGNOFF PASS, which is the last line of `signoff run`, means th
 | tests/ | pytest tests, own inputs in tests/cases, planted faults in tests/faults |
 
 Layouts are built into build/gds and never committed. The Liberty views are characterised on the extracted netlists, one ngspice session per corner in build/char/CORNER, and `make views` copies the built LEF, Liberty and Verilog views over the committed ones.
+
+## 4. Liberty views
+
+The internal energy tables hold the energy drawn from VDD during an output edge, less leakage, and rise_power also leaves out the load's C V^2. A fall_power value can therefore be negative, as in tiskew_invh_1, whose fall_power in lib/tiskew_tt.lib is -0.00130546 pJ (about -1.3 fJ) at input slew 0.0966 ns and load 0.0234 pF, because the rising input returns gate charge to VDD through the overlap and channel capacitance of the PMOS on its VDD side while the output is still high.
