@@ -214,5 +214,79 @@ print nor2_1_a_0_fall_ps nor2_1_a_0_rise_ps
 let nor2_1_b_0_fall_ps = t_nor2_1_b_0_fall * 1e12
 let nor2_1_b_0_rise_ps = t_nor2_1_b_0_rise * 1e12
 print nor2_1_b_0_fall_ps nor2_1_b_0_rise_ps
+
+* ---------------------------------------------------------------- reference load
+* Every arc again at the Liberty reference point (96.6 ps, 23.4 fF), printed
+* beside the kit cells for the datasheets; no row binds these figures.
+alterparam cl_invh_1_a = 23.4f
+alterparam cl_invl_1_a = 23.4f
+alterparam cl_nand2h_1_a_1 = 23.4f
+alterparam cl_nand2h_1_b_1 = 23.4f
+alterparam cl_nor2l_1_a_0 = 23.4f
+alterparam cl_nor2l_1_b_0 = 23.4f
+alterparam cl_inv_1_a = 23.4f
+alterparam cl_nand2_1_a_1 = 23.4f
+alterparam cl_nand2_1_b_1 = 23.4f
+alterparam cl_nor2_1_a_0 = 23.4f
+alterparam cl_nor2_1_b_0 = 23.4f
+reset
+tran 1p 2.2n 0 1p
+let half = v(vdd)[0] / 2
+meas tran r_invh_1_a_fall trig v(a_invh_1_a) val=$&half rise=1 targ v(y_invh_1_a) val=$&half fall=1
+meas tran r_invh_1_a_rise trig v(a_invh_1_a) val=$&half fall=1 targ v(y_invh_1_a) val=$&half rise=1
+meas tran r_invl_1_a_fall trig v(a_invl_1_a) val=$&half rise=1 targ v(y_invl_1_a) val=$&half fall=1
+meas tran r_invl_1_a_rise trig v(a_invl_1_a) val=$&half fall=1 targ v(y_invl_1_a) val=$&half rise=1
+meas tran r_nand2h_1_a_1_fall trig v(a_nand2h_1_a_1) val=$&half rise=1 targ v(y_nand2h_1_a_1) val=$&half fall=1
+meas tran r_nand2h_1_a_1_rise trig v(a_nand2h_1_a_1) val=$&half fall=1 targ v(y_nand2h_1_a_1) val=$&half rise=1
+meas tran r_nand2h_1_b_1_fall trig v(a_nand2h_1_b_1) val=$&half rise=1 targ v(y_nand2h_1_b_1) val=$&half fall=1
+meas tran r_nand2h_1_b_1_rise trig v(a_nand2h_1_b_1) val=$&half fall=1 targ v(y_nand2h_1_b_1) val=$&half rise=1
+meas tran r_nor2l_1_a_0_fall trig v(a_nor2l_1_a_0) val=$&half rise=1 targ v(y_nor2l_1_a_0) val=$&half fall=1
+meas tran r_nor2l_1_a_0_rise trig v(a_nor2l_1_a_0) val=$&half fall=1 targ v(y_nor2l_1_a_0) val=$&half rise=1
+meas tran r_nor2l_1_b_0_fall trig v(a_nor2l_1_b_0) val=$&half rise=1 targ v(y_nor2l_1_b_0) val=$&half fall=1
+meas tran r_nor2l_1_b_0_rise trig v(a_nor2l_1_b_0) val=$&half fall=1 targ v(y_nor2l_1_b_0) val=$&half rise=1
+meas tran r_inv_1_a_fall trig v(a_inv_1_a) val=$&half rise=1 targ v(y_inv_1_a) val=$&half fall=1
+meas tran r_inv_1_a_rise trig v(a_inv_1_a) val=$&half fall=1 targ v(y_inv_1_a) val=$&half rise=1
+meas tran r_nand2_1_a_1_fall trig v(a_nand2_1_a_1) val=$&half rise=1 targ v(y_nand2_1_a_1) val=$&half fall=1
+meas tran r_nand2_1_a_1_rise trig v(a_nand2_1_a_1) val=$&half fall=1 targ v(y_nand2_1_a_1) val=$&half rise=1
+meas tran r_nand2_1_b_1_fall trig v(a_nand2_1_b_1) val=$&half rise=1 targ v(y_nand2_1_b_1) val=$&half fall=1
+meas tran r_nand2_1_b_1_rise trig v(a_nand2_1_b_1) val=$&half fall=1 targ v(y_nand2_1_b_1) val=$&half rise=1
+meas tran r_nor2_1_a_0_fall trig v(a_nor2_1_a_0) val=$&half rise=1 targ v(y_nor2_1_a_0) val=$&half fall=1
+meas tran r_nor2_1_a_0_rise trig v(a_nor2_1_a_0) val=$&half fall=1 targ v(y_nor2_1_a_0) val=$&half rise=1
+meas tran r_nor2_1_b_0_fall trig v(a_nor2_1_b_0) val=$&half rise=1 targ v(y_nor2_1_b_0) val=$&half fall=1
+meas tran r_nor2_1_b_0_rise trig v(a_nor2_1_b_0) val=$&half fall=1 targ v(y_nor2_1_b_0) val=$&half rise=1
+
+let invh_1_a_ref_fall_ps = r_invh_1_a_fall * 1e12
+let invh_1_a_ref_rise_ps = r_invh_1_a_rise * 1e12
+print invh_1_a_ref_fall_ps invh_1_a_ref_rise_ps
+let invl_1_a_ref_fall_ps = r_invl_1_a_fall * 1e12
+let invl_1_a_ref_rise_ps = r_invl_1_a_rise * 1e12
+print invl_1_a_ref_fall_ps invl_1_a_ref_rise_ps
+let nand2h_1_a_1_ref_fall_ps = r_nand2h_1_a_1_fall * 1e12
+let nand2h_1_a_1_ref_rise_ps = r_nand2h_1_a_1_rise * 1e12
+print nand2h_1_a_1_ref_fall_ps nand2h_1_a_1_ref_rise_ps
+let nand2h_1_b_1_ref_fall_ps = r_nand2h_1_b_1_fall * 1e12
+let nand2h_1_b_1_ref_rise_ps = r_nand2h_1_b_1_rise * 1e12
+print nand2h_1_b_1_ref_fall_ps nand2h_1_b_1_ref_rise_ps
+let nor2l_1_a_0_ref_fall_ps = r_nor2l_1_a_0_fall * 1e12
+let nor2l_1_a_0_ref_rise_ps = r_nor2l_1_a_0_rise * 1e12
+print nor2l_1_a_0_ref_fall_ps nor2l_1_a_0_ref_rise_ps
+let nor2l_1_b_0_ref_fall_ps = r_nor2l_1_b_0_fall * 1e12
+let nor2l_1_b_0_ref_rise_ps = r_nor2l_1_b_0_rise * 1e12
+print nor2l_1_b_0_ref_fall_ps nor2l_1_b_0_ref_rise_ps
+let inv_1_a_ref_fall_ps = r_inv_1_a_fall * 1e12
+let inv_1_a_ref_rise_ps = r_inv_1_a_rise * 1e12
+print inv_1_a_ref_fall_ps inv_1_a_ref_rise_ps
+let nand2_1_a_1_ref_fall_ps = r_nand2_1_a_1_fall * 1e12
+let nand2_1_a_1_ref_rise_ps = r_nand2_1_a_1_rise * 1e12
+print nand2_1_a_1_ref_fall_ps nand2_1_a_1_ref_rise_ps
+let nand2_1_b_1_ref_fall_ps = r_nand2_1_b_1_fall * 1e12
+let nand2_1_b_1_ref_rise_ps = r_nand2_1_b_1_rise * 1e12
+print nand2_1_b_1_ref_fall_ps nand2_1_b_1_ref_rise_ps
+let nor2_1_a_0_ref_fall_ps = r_nor2_1_a_0_fall * 1e12
+let nor2_1_a_0_ref_rise_ps = r_nor2_1_a_0_rise * 1e12
+print nor2_1_a_0_ref_fall_ps nor2_1_a_0_ref_rise_ps
+let nor2_1_b_0_ref_fall_ps = r_nor2_1_b_0_fall * 1e12
+let nor2_1_b_0_ref_rise_ps = r_nor2_1_b_0_rise * 1e12
+print nor2_1_b_0_ref_fall_ps nor2_1_b_0_ref_rise_ps
 .endc
 .end

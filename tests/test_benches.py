@@ -17,6 +17,7 @@ from char.drive import DriveError, Skew, current_names, skew, worst_vector
 from char.edges import (EdgeError, Margin, delay_name, delay_names, fast_edge, margins,
                         smallest_margin)
 from char.figures import FigureError, parse_figures
+from char.liberty import read_liberty, timing_table
 from char.netlist import read_netlist
 
 ROOT      = Path(__file__).resolve().parents[1]
@@ -483,3 +484,22 @@ def test_edges_against_a_second_transient(tmp_path, edges_bench, cell):
     margin = parse_figures(edges_bench, [f"{cell.short}_margin_ps"])[f"{cell.short}_margin_ps"]
     assert margin > 0
     assert margin == pytest.approx(min(found), rel=0.03, abs=1.0)
+
+
+# ---------------------------------------------------------------- reference delays, second method
+# The characteriser's tt tables hold the same arcs at the reference point, from
+# a session of its own with the side inputs as sources.
+REFERENCE_SLEW_NS = 0.0966
+REFERENCE_LOAD_PF = 0.0234
+
+
+@pytest.mark.parametrize("cell", CELLS, ids=lambda cell: cell.short)
+def test_reference_delays_against_the_tt_liberty(edges_bench, cell):
+    library = read_liberty(ROOT / "lib" / "tiskew_tt.lib")
+    for arc in arcs(cell):
+        for edge in ("rise", "fall"):
+            name = f"{cell.short}_{arc.label}_ref_{edge}_ps"
+            bench = parse_figures(edges_bench, [name])[name]
+            table = timing_table(library, cell.name, "Y", arc.pin, f"cell_{edge}")
+            expected = table.at(REFERENCE_SLEW_NS, REFERENCE_LOAD_PF) * 1e3
+            assert bench == pytest.approx(expected, rel=0.02, abs=1.0), f"{name}: Liberty {expected:.1f} ps"
