@@ -5,7 +5,7 @@
 import argparse
 import sys
 from dataclasses import dataclass
-from decimal import Decimal
+from decimal import ROUND_DOWN, Decimal
 from pathlib import Path
 
 import klayout.db as db
@@ -39,6 +39,15 @@ UNSUPPORTED = (
     ("TopMetal2", (134, 0)),
 )
 
+# ---------------------------------------------------------------- devices
+ACTIV       = (1, 0)
+GATPOLY     = (5, 0)
+CONT        = (6, 0)
+THICK_OXIDE = (44, 0)
+
+OXIDE_MODEL  = "OXIDE1"
+ANTENNA_STEP = Decimal("0.0001")
+
 # ---------------------------------------------------------------- sites
 @dataclass(frozen=True)
 class Site:
@@ -53,7 +62,7 @@ HDR_SITE  = Site("TiskewHdrSite", Decimal("0.48"), Decimal("7.56"), "X Y")
 SITES     = (CORE_SITE, HDR_SITE)
 
 # ---------------------------------------------------------------- pins
-OUTPUTS  = {"Y", "ENO"}
+OUTPUTS  = {"Y", "X", "ENO"}
 SUPPLIES = {"VDD": "POWER", "VSS": "GROUND", "TVDD": "POWER"}
 RAILS    = {"VDD", "VSS"}
 
@@ -230,6 +239,116 @@ def pin_pieces(geometry, ports):
     return pieces, obstructions
 
 
+# ============================================================================
+# Antenna figures
+# ============================================================================
+
+@dataclass
+class Antenna:
+    gate: int = 0
+    diffusion: int = 0
+
+
+def check_oxide(geometry):
+    gates = geometry.region(ACTIV) & geometry.region(GATPOLY)
+    thick = gates & geometry.region(THICK_OXIDE)
+    if not thick.is_empty():
+        corner = thick.bbox().p1
+        raise LefError(
+            f"gate under ThickGateOx ({THICK_OXIDE[0]}/{THICK_OXIDE[1]}) near"
+            f" ({geometry.um(corner.x)}, {geometry.um(corner.y)}) um, and the abstract"
+            f" declares {OXIDE_MODEL} only")
+
+
+def antenna_areas(geometry, pieces):
+    layout = geometry.layout
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, geometry.top, []))
+
+    def layer(spec, name):
+        return l2n.make_layer(layout.layer(*spec), name)
+
+    # Gates and source/drain pieces, split as the kit counts them
+    activ = layer(ACTIV, "activ")
+    poly = layer(GATPOLY, "poly")
+    contact = layer(CONT, "cont")
+    gate = activ & poly
+    diffusion = activ - poly
+    l2n.register(gate, "gate")
+    l2n.register(diffusion, "diffusion")
+
+    # Conductor stack
+    metals = {}
+    for name, drawing, pin, _ in METALS:
+        metals[name] = (layer(drawing, name), layer(pin, f"{name}.pin"))
+    via1 = layer(dict(CUTS)["Via1"], "Via1")
+    metal1 = metals["Metal1"][0]
+    metal2 = metals["Metal2"][0]
+
+    for conductor in (gate, diffusion, poly, contact, via1):
+        l2n.connect(conductor)
+    for drawing, pin in metals.values():
+        l2n.connect(drawing)
+        l2n.connect(pin)
+        l2n.connect(drawing, pin)
+    l2n.connect(gate, poly)
+    l2n.connect(contact, poly)
+    l2n.connect(contact, diffusion)
+    l2n.connect(contact, metal1)
+    l2n.connect(via1, metal1)
+    l2n.connect(via1, metal2)
+    l2n.extract_netlist()
+
+    figures = {port: Antenna() for port in pieces}
+    circuit = l2n.netlist().circuit_by_name(geometry.top.name)
+    nets = list(circuit.each_net()) if circuit else []
+    for net in nets:
+        owners = set()
+        for port, layers in pieces.items():
+            for name, piece in layers.items():
+                drawing, pin = metals[name]
+                shapes = l2n.shapes_of_net(net, drawing, True) + l2n.shapes_of_net(net, pin, True)
+                if not shapes.interacting(piece).is_empty():
+                    owners.add(port)
+        if len(owners) > 1:
+            raise LefError(f"ports {' and '.join(sorted(owners))} are joined"
+                           " through the device layers")
+        if owners:
+            figure = figures[owners.pop()]
+            figure.gate += l2n.shapes_of_net(net, gate, True).area()
+            figure.diffusion += l2n.shapes_of_net(net, diffusion, True).area()
+    return figures
+
+
+def square_um(geometry, area):
+    # Rounded down, so that neither figure lends a pin more margin than it was drawn with
+    value = (Decimal(area) * geometry.scale * geometry.scale).quantize(ANTENNA_STEP, ROUND_DOWN)
+    if value == 0:
+        raise LefError(f"antenna area of {area} square database units rounds to 0")
+    return format(value.normalize(), "f")
+
+
+def antenna_lines(geometry, port, figure, layers):
+    if port in SUPPLIES:
+        return []
+
+    direction, _ = pin_kind(port)
+    if direction == "INPUT" and figure.gate == 0:
+        raise LefError(f"input {port} reaches no gate (GatPoly over Activ)")
+    if direction == "OUTPUT" and figure.diffusion == 0:
+        raise LefError(f"output {port} reaches no diffusion (Activ)")
+
+    names = [entry[0] for entry in METALS if entry[0] in layers]
+    lines = []
+    if figure.diffusion:
+        area = square_um(geometry, figure.diffusion)
+        lines += [f"    ANTENNADIFFAREA {area} LAYER {name} ;" for name in names]
+    if figure.gate:
+        area = square_um(geometry, figure.gate)
+        lines.append(f"    ANTENNAMODEL {OXIDE_MODEL} ;")
+        lines += [f"      ANTENNAGATEAREA {area} LAYER {name} ;" for name in names]
+    return lines
+
+
 def layer_lines(geometry, layers, indent):
     lines = []
     for name in [entry[0] for entry in METALS + CUTS]:
@@ -257,6 +376,8 @@ def macro_text(gds, netlist, cell=None):
     box, site = boundary(geometry)
     check_layers(geometry)
     pieces, obstructions = pin_pieces(geometry, ports)
+    check_oxide(geometry)
+    figures = antenna_areas(geometry, pieces)
 
     lines = header(f"{cell}.lef", "abstract generated by layout/lef_writer.py")
     lines += [
@@ -274,6 +395,7 @@ def macro_text(gds, netlist, cell=None):
         lines += [f"  PIN {port}", f"    DIRECTION {direction} ;", f"    USE {use} ;"]
         if port in RAILS:
             lines.append("    SHAPE ABUTMENT ;")
+        lines += antenna_lines(geometry, port, figures[port], pieces[port])
         lines.append("    PORT")
         lines += layer_lines(geometry, pieces[port], "      ")
         lines += ["    END", f"  END {port}"]

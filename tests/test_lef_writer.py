@@ -3,12 +3,16 @@
 # ============================================================================
 
 import os
+from decimal import Decimal
 from pathlib import Path
+from types import SimpleNamespace
 
 import klayout.db as db
 import pytest
 
-from layout import lef_writer
+from char.netlist import read_netlist
+from layout import fallback, lef_writer
+from layout.gdsutil import write_gds
 from layout.lef_writer import LefError
 from tests.cases.lef import cells
 
@@ -60,8 +64,10 @@ def parse_lef(text):
         elif key == "PIN":
             pin = {"layers": {}}
             macro["pins"][words[1]] = pin
-        elif key in ("DIRECTION", "USE", "SHAPE") and pin is not None:
+        elif key in ("DIRECTION", "USE", "SHAPE", "ANTENNAMODEL") and pin is not None:
             pin[key] = words[1]
+        elif key in ("ANTENNAGATEAREA", "ANTENNADIFFAREA") and pin is not None:
+            pin.setdefault(key, {})[words[3]] = float(words[1])
         elif key == "PORT":
             target = pin["layers"]
         elif key == "OBS":
@@ -217,6 +223,136 @@ def test_pin_areas_match_gds(tmp_path, drawing, netlist):
     layout.read(str(gds))
     vias = db.Region(layout.top_cell().begin_shapes_rec(layout.layer(*cells.VIA1)))
     assert (to_region(macro["obs"].get("Via1", [])) ^ vias).is_empty()
+
+
+# ============================================================================
+# Antenna figures
+# ============================================================================
+
+def antenna(pin):
+    return {key: pin[key] for key in ("ANTENNAMODEL", "ANTENNAGATEAREA", "ANTENNADIFFAREA")
+            if key in pin}
+
+
+def test_inverter_antenna_figures(tmp_path):
+    pins = parse_lef(abstract(tmp_path, cells.inverter()))["pins"]
+
+    assert antenna(pins["A"]) == {"ANTENNAMODEL": "OXIDE1", "ANTENNAGATEAREA": {"Metal1": 0.325}}
+    assert antenna(pins["Y"]) == {"ANTENNADIFFAREA": {"Metal1": 0.497}}
+    assert antenna(pins["VDD"]) == antenna(pins["VSS"]) == {}
+
+
+def test_antenna_statements_sit_as_in_the_kit(tmp_path):
+    text = abstract(tmp_path, cells.inverter())
+
+    assert ("  PIN Y\n    DIRECTION OUTPUT ;\n    USE SIGNAL ;\n"
+            "    ANTENNADIFFAREA 0.497 LAYER Metal1 ;\n    PORT\n") in text
+    assert ("  PIN A\n    DIRECTION INPUT ;\n    USE SIGNAL ;\n    ANTENNAMODEL OXIDE1 ;\n"
+            "      ANTENNAGATEAREA 0.325 LAYER Metal1 ;\n    PORT\n") in text
+
+
+def test_two_input_cell(tmp_path):
+    pins = parse_lef(abstract(tmp_path, cells.nor2(), cells.NOR2_NETLIST))["pins"]
+
+    assert antenna(pins["A"]) == {"ANTENNAMODEL": "OXIDE1", "ANTENNAGATEAREA": {"Metal1": 0.182}}
+    assert antenna(pins["B"]) == {"ANTENNAMODEL": "OXIDE1", "ANTENNAGATEAREA": {"Metal1": 0.21}}
+    assert antenna(pins["Y"]) == {"ANTENNADIFFAREA": {"Metal1": 0.678}}
+
+
+def test_header_antenna_figures(tmp_path):
+    pins = parse_lef(abstract(tmp_path, cells.header(), cells.HEADER_NETLIST))["pins"]
+
+    assert antenna(pins["EN"]) == {"ANTENNAMODEL": "OXIDE1", "ANTENNAGATEAREA": {"Metal1": 0.065}}
+    assert antenna(pins["ENO"]) == {"ANTENNADIFFAREA": {"Metal1": 0.1}}
+    for supply in ("VDD", "VSS", "TVDD"):
+        assert antenna(pins[supply]) == {}, supply
+
+
+def test_figure_on_every_pin_layer(tmp_path):
+    drawing = cells.inverter()
+    drawing.box(cells.VIA1, 0.3, 1.6, 0.49, 1.79)
+    drawing.box(cells.METAL2, 0.2, 1.5, 0.8, 1.9)
+    drawing.box(cells.M2_PIN, 0.2, 1.5, 0.8, 1.9)
+    drawing.label(cells.M2_LABEL, "A", 0.7, 1.7)
+    pins = parse_lef(abstract(tmp_path, drawing))["pins"]
+
+    assert pins["A"]["ANTENNAGATEAREA"] == {"Metal1": 0.325, "Metal2": 0.325}
+
+
+def test_input_without_gate(tmp_path):
+    drawing = cells.inverter(contacts=("Y", "VDD", "VSS"))
+    with pytest.raises(LefError, match=r"input A reaches no gate \(GatPoly over Activ\)"):
+        abstract(tmp_path, drawing)
+
+
+def test_output_without_diffusion(tmp_path):
+    drawing = cells.inverter(contacts=("A", "VDD", "VSS"))
+    with pytest.raises(LefError, match=r"output Y reaches no diffusion \(Activ\)"):
+        abstract(tmp_path, drawing)
+
+
+def test_ports_joined_through_poly(tmp_path):
+    drawing = cells.inverter()
+    drawing.box(cells.GATPOLY, 0.68, 1.55, 1.12, 1.82)
+    drawing.contact(0.94, 1.6)
+    with pytest.raises(LefError, match="ports A and Y are joined through the device layers"):
+        abstract(tmp_path, drawing)
+
+
+def test_thick_oxide_gate_refused(tmp_path):
+    drawing = cells.inverter()
+    drawing.box(cells.THICK_OX, 0.4, 0.5, 0.9, 1.2)
+    with pytest.raises(LefError, match=r"gate under ThickGateOx \(44/0\) near \(0\.55, 0\.7\) um"):
+        abstract(tmp_path, drawing)
+
+
+@pytest.mark.parametrize("area, written", [(100, "0.0001"), (39650, "0.0396"), (242000, "0.242")])
+def test_area_rounding(area, written):
+    geometry = SimpleNamespace(scale=Decimal("0.001"))
+    assert lef_writer.square_um(geometry, area) == written
+
+
+def test_area_below_step_fails():
+    with pytest.raises(LefError, match="antenna area of 99 square database units rounds to 0"):
+        lef_writer.square_um(SimpleNamespace(scale=Decimal("0.001")), 99)
+
+
+# ---------------------------------------------------------------- Tiskew cells
+# Y diffusion by hand from the drawn cells: drain length beside the NMOS gate
+# times its width, plus the PMOS drain length times its width. In tiskew_invh_1
+# the drain between the two PMOS fingers is 0.38 um long and shared.
+DRAWN_DIFFUSION = {
+    "tiskew_invh_1": 0.34 * 0.30 + 0.38 * 1.11,
+    "tiskew_invl_1": 0.34 * 0.74 + 0.34 * 0.34,
+}
+
+
+def gate_area(cell):
+    netlist = read_netlist(ROOT / "cells" / f"{cell}.spice")
+    return sum(device.width_um * device.length_um * device.m
+               for device in netlist.devices if device.gate == "A")
+
+
+def drawn_abstract(tmp_path, cell):
+    spice = ROOT / "cells" / f"{cell}.spice"
+    layout, _, _ = fallback.build(read_netlist(spice))
+    gds = tmp_path / f"{cell}.gds"
+    write_gds(layout, gds)
+    return lef_writer.macro_text(gds, spice)
+
+
+@pytest.mark.parametrize("cell", sorted(DRAWN_DIFFUSION))
+@pytest.mark.parametrize("source", ["drawn", "committed"])
+def test_tiskew_inverter_figures(tmp_path, cell, source):
+    if source == "drawn":
+        text = drawn_abstract(tmp_path, cell)
+    else:
+        text = (ROOT / "lef" / f"{cell}.lef").read_text()
+    pins = parse_lef(text)["pins"]
+
+    assert pins["A"]["ANTENNAGATEAREA"]["Metal1"] == pytest.approx(gate_area(cell), abs=1e-4)
+    assert pins["Y"]["ANTENNADIFFAREA"]["Metal1"] == pytest.approx(DRAWN_DIFFUSION[cell],
+                                                                   abs=1e-4)
 
 
 # ============================================================================
@@ -434,3 +570,6 @@ def test_kit_cells_match_kit_lef(cell):
         assert (written ^ to_region(pin["layers"]["Metal1"])).is_empty(), name
     obstruction = to_region(ours["obs"].get("Metal1", []))
     assert (obstruction ^ to_region(kit["obs"].get("Metal1", []))).is_empty()
+
+    for name, pin in kit["pins"].items():
+        assert antenna(ours["pins"][name]) == antenna(pin), name
