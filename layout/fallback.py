@@ -3,7 +3,9 @@
 # ============================================================================
 
 import argparse
+import itertools
 import sys
+from collections import Counter
 from dataclasses import dataclass
 
 import klayout.db as db
@@ -13,11 +15,17 @@ from layout import template
 from layout.gdsutil import (DBU, LayoutError, SUPPLY_NETS, layer_index, new_layout,
                             rule, to_dbu, to_um, write_gds)
 
-GRID        = 5            # manufacturing grid, dbu
-MAX_SITES   = 64
-SITE        = to_dbu(template.SITE_WIDTH)
-RAIL_NET    = {"nmos": "VSS", "pmos": "VDD"}
-PAD_HEIGHT  = 500          # input pad, dbu
+GRID         = 5           # manufacturing grid, dbu
+MAX_SITES    = 64
+SITE         = to_dbu(template.SITE_WIDTH)
+GATE_PITCH   = 480         # kit gate pitch, dbu
+RAIL_NET     = {"nmos": "VSS", "pmos": "VDD"}
+PAD_HEIGHT   = 500         # input pad, dbu
+LONG_RUN     = 1000        # parallel run beyond which M1.e applies, dbu
+ORDER_STEPS  = 100000      # finger order search, steps per row
+ORDER_TRIES  = 8           # gate orders planned before giving up
+PAD_CHOICES  = 4           # pad positions tried per input
+FAR          = 10 ** 9
 
 
 # ---------------------------------------------------------------- rules (dbu)
@@ -35,6 +43,7 @@ class Rules:
     activ_space:        int
     metal_width:        int
     metal_space:        int
+    metal_space_long:   int
     metal_endcap:       int
     psd_activ:          int
     nwell_pactiv:       int
@@ -47,8 +56,8 @@ class Rules:
             "contact_in_poly": "Cnt.d", "poly_contact_activ": "Cnt.e",
             "contact_gate": "Cnt.f", "poly_space": "Gat.b", "poly_endcap": "Gat.c",
             "poly_activ": "Gat.d", "activ_space": "Act.b", "metal_width": "M1.a",
-            "metal_space": "M1.b", "metal_endcap": "M1.c1", "psd_activ": "pSD.c",
-            "nwell_pactiv": "NW.c", "source_extension": "Act.c",
+            "metal_space": "M1.b", "metal_space_long": "M1.e", "metal_endcap": "M1.c1",
+            "psd_activ": "pSD.c", "nwell_pactiv": "NW.c", "source_extension": "Act.c",
         }
         return cls(**{field: to_dbu(rule(name, table)) for field, name in names.items()})
 
@@ -68,8 +77,8 @@ def site_width(content):
     return -(-content // SITE) * SITE
 
 
-# ---------------------------------------------------------------- diffusion rows
-@dataclass
+# ---------------------------------------------------------------- fingers
+@dataclass(frozen=True)
 class Finger:
     device: str
     left: str
@@ -77,6 +86,13 @@ class Finger:
     right: str
     width: int
     length: int
+
+    def flipped(self):
+        return Finger(self.device, self.right, self.gate, self.left, self.width, self.length)
+
+    @property
+    def key(self):
+        return (self.left, self.gate, self.right, self.width, self.length)
 
 
 def fingers_of(devices, kind, bands, rules):
@@ -107,25 +123,112 @@ def fingers_of(devices, kind, bands, rules):
     return fingers
 
 
-def chain(fingers, start):
-    """Order the fingers so that neighbours share a diffusion net."""
-    pending = list(fingers)
-    ordered = []
-    net = start
-    while pending:
+# ---------------------------------------------------------------- gate order
+def chains(fingers, kind, name):
+    """Every order of a row's fingers in which neighbours share a diffusion net.
+
+    Fingers with the same nets and size are interchangeable, so only the
+    first of them is tried at each step.
+    """
+    found = []
+    steps = 0
+
+    def extend(order, pending):
+        nonlocal steps
+        steps += 1
+        if steps > ORDER_STEPS:
+            raise LayoutError(f"{name}: {kind.upper()} finger order search stopped after "
+                              f"{ORDER_STEPS} steps")
+        if not pending:
+            found.append(tuple(order))
+            return
+        tried = set()
         for index, finger in enumerate(pending):
-            if net in (finger.left, finger.right):
-                break
-        else:
-            raise LayoutError(f"no finger continues the diffusion at net {net}; "
-                              f"a diffusion break is not supported")
-        finger = pending.pop(index)
-        if finger.left != net:
-            finger = Finger(finger.device, finger.right, finger.gate, finger.left,
-                            finger.width, finger.length)
-        ordered.append(finger)
-        net = finger.right
-    return ordered
+            for candidate in (finger, finger.flipped()):
+                if candidate.key in tried or (order and candidate.left != order[-1].right):
+                    continue
+                tried.add(candidate.key)
+                extend(order + [candidate], pending[:index] + pending[index + 1:])
+
+    extend([], list(fingers))
+    if not found:
+        raise LayoutError(f"{name}: the {kind.upper()} fingers do not form one diffusion; "
+                          f"a diffusion break is not supported")
+    return found
+
+
+@dataclass(frozen=True)
+class Arrangement:
+    rows: dict          # fingers by device type, left to right
+    offsets: dict       # first gate position of each row
+    gates: tuple        # gate net and length at each position
+
+
+def common_orders(rows, name):
+    """Row orders whose gates agree, net and length, wherever both rows have one.
+
+    Every input must also hold adjacent positions, so that one poly strap
+    joins its gates without crossing another input's gate.
+    """
+    found = []
+    for nmos, pmos in itertools.product(chains(rows["nmos"], "nmos", name),
+                                        chains(rows["pmos"], "pmos", name)):
+        span = max(len(nmos), len(pmos))
+        for n_offset in range(span - len(nmos) + 1):
+            for p_offset in range(span - len(pmos) + 1):
+                gates = [None] * span
+                agree = True
+                for order, offset in ((nmos, n_offset), (pmos, p_offset)):
+                    for index, finger in enumerate(order):
+                        gate = (finger.gate, finger.length)
+                        if gates[offset + index] not in (None, gate):
+                            agree = False
+                        gates[offset + index] = gate
+                nets = [gate[0] for gate in gates]
+                if agree and all(adjacent(nets, net) for net in set(nets)):
+                    found.append(Arrangement({"nmos": nmos, "pmos": pmos},
+                                             {"nmos": n_offset, "pmos": p_offset},
+                                             tuple(gates)))
+    return found
+
+
+def adjacent(nets, net):
+    positions = [index for index, name in enumerate(nets) if name == net]
+    return positions[-1] - positions[0] + 1 == len(positions)
+
+
+def slot_nets(arrangement):
+    """Diffusion net at each slot of each row; slot k lies left of gate position k."""
+    found = {}
+    for kind, row in arrangement.rows.items():
+        offset = arrangement.offsets[kind]
+        nets = [row[0].left] + [finger.right for finger in row]
+        found[kind] = {offset + index: net for index, net in enumerate(nets)}
+    return found
+
+
+def contacted_nets(slots, ports):
+    uses = Counter(net for row in slots.values() for net in row.values())
+    return {net for net in uses if net in ports or uses[net] > 1}
+
+
+def order_cost(arrangement, ports):
+    """Fewer and shorter joins first, then fewer contacts, then rails on the left."""
+    slots = slot_nets(arrangement)
+    contacted = contacted_nets(slots, ports)
+    places = {}
+    for row in slots.values():
+        for slot, net in row.items():
+            if net in contacted:
+                places.setdefault(net, set()).add(slot)
+    spread = [sorted(found) for net, found in places.items()
+              if net not in SUPPLY_NETS and len(found) > 1]
+    rails_right = sum(slots[kind][arrangement.offsets[kind]] != RAIL_NET[kind]
+                      for kind in slots)
+    return (len(spread), sum(found[-1] - found[0] for found in spread),
+            sum(len(found) for found in places.values()), rails_right,
+            sum(arrangement.offsets.values()),
+            [[finger.key for finger in row] for row in arrangement.rows.values()])
 
 
 @dataclass
@@ -134,6 +237,33 @@ class Column:
     net: str
     contacts: list
     bar: tuple = None
+
+
+# ---------------------------------------------------------------- Metal1 spacing
+def metal_clear(first, second, rules):
+    """True where two Metal1 boxes of different nets keep M1.b, or M1.e on a long run."""
+    dx = max(first.left - second.right, second.left - first.right)
+    dy = max(first.bottom - second.top, second.bottom - first.top)
+    if dx < 0 and dy < 0:
+        return False
+    if dx >= 0 and dy >= 0:
+        return dx * dx + dy * dy >= rules.metal_space ** 2
+    gap, run = (dx, -dy) if dx >= 0 else (dy, -dx)
+    return gap >= (rules.metal_space_long if run > LONG_RUN else rules.metal_space)
+
+
+def subtract(intervals, low, high):
+    """Closed intervals less the open interval (low, high)."""
+    result = []
+    for start, end in intervals:
+        if end <= low or start >= high:
+            result.append((start, end))
+            continue
+        if start <= low:
+            result.append((start, low))
+        if end >= high:
+            result.append((high, end))
+    return result
 
 
 # ---------------------------------------------------------------- cell
@@ -148,43 +278,77 @@ class CellBuilder:
             if supply not in subckt.ports:
                 raise LayoutError(f"{subckt.name}: port {supply} is missing")
 
-        self.rows = {}
+        rows = {}
         for kind in ("nmos", "pmos"):
-            fingers = fingers_of(subckt.devices, kind, self.bands, self.rules)
-            if not fingers:
+            rows[kind] = fingers_of(subckt.devices, kind, self.bands, self.rules)
+            if not rows[kind]:
                 raise LayoutError(f"{subckt.name}: no {kind.upper()} device")
-            self.rows[kind] = chain(fingers, RAIL_NET[kind])
 
-        inputs = sorted({f.gate for row in self.rows.values() for f in row})
-        if len(inputs) != 1:
-            raise LayoutError(f"{subckt.name}: {len(inputs)} input nets; "
-                              f"only single-input cells are supported")
-        self.input = inputs[0]
-        if self.input not in subckt.ports:
-            raise LayoutError(f"{subckt.name}: gate net {self.input} is not a port")
+        self.inputs = sorted({f.gate for row in rows.values() for f in row})
+        diffusion = {net for row in rows.values() for f in row for net in (f.left, f.right)}
+        for net in self.inputs:
+            if net not in subckt.ports:
+                raise LayoutError(f"{subckt.name}: gate net {net} is not a port")
+            if net in diffusion:
+                raise LayoutError(f"{subckt.name}: net {net} is both a gate and a "
+                                  f"diffusion net, which is not supported")
+        unused = [port for port in subckt.ports
+                  if port not in diffusion and port not in self.inputs]
+        if unused:
+            raise LayoutError(f"{subckt.name}: port {', '.join(unused)} reaches no device")
 
+        orders = sorted(common_orders(rows, subckt.name), key=lambda a: order_cost(a, subckt.ports))
+        if not orders:
+            raise LayoutError(f"{subckt.name}: no gate order is common to the NMOS and "
+                              f"PMOS rows (nets and lengths by position)")
+
+        # The cheapest order that can be drawn wins; its error is kept.
+        first_error = None
+        for arrangement in orders[:ORDER_TRIES]:
+            try:
+                self._plan(arrangement)
+                return
+            except LayoutError as error:
+                first_error = first_error or error
+        raise first_error
+
+    def _plan(self, arrangement):
+        self.rows = arrangement.rows
+        self.offsets = arrangement.offsets
+        self.order = tuple(net for net, _ in arrangement.gates)
+        self.lengths = [length for _, length in arrangement.gates]
+        self.slot_nets = slot_nets(arrangement)
+        self.contacted = contacted_nets(self.slot_nets, self.subckt.ports)
         self._place_columns()
         self._place_rows()
-        self._plan_routes()
+        self._plan_metal()
+        self._plan_pads()
         self._place_in_cell()
 
     # -------------------------------------------------------------- x, relative to slot 0
     def _place_columns(self):
         r = self.rules
-        gates = max(len(row) for row in self.rows.values())
-        lengths = []
-        for position in range(gates):
-            found = {row[position].length for row in self.rows.values() if position < len(row)}
-            if len(found) != 1:
-                raise LayoutError(f"{self.subckt.name}: gate {position} has different lengths "
-                                  f"in the two rows")
-            lengths.append(found.pop())
-        self.lengths = lengths
+        half = r.contact // 2
+        contacted = {slot for row in self.slot_nets.values()
+                     for slot, net in row.items() if net in self.contacted}
 
         self.slots = [0]
-        for length in lengths:
-            self.slots.append(self.slots[-1] + r.contact + 2 * r.contact_gate + length)
-        self.gates = [(self.slots[i] + self.slots[i + 1]) // 2 for i in range(gates)]
+        self.gate_lefts = [half + r.contact_gate]
+        for position in range(1, len(self.lengths)):
+            right = self.gate_lefts[-1] + self.lengths[position - 1]
+            if position in contacted:
+                slot = right + r.contact_gate + half
+                left = slot + r.contact - half + r.contact_gate
+            else:
+                # series gates over uncontacted diffusion
+                lengths = (self.lengths[position - 1] + self.lengths[position]) // 2
+                gap = up(max(GATE_PITCH - lengths, r.poly_space))
+                slot = right + down(gap // 2)
+                left = right + gap
+            self.slots.append(slot)
+            self.gate_lefts.append(left)
+        self.slots.append(self.gate_lefts[-1] + self.lengths[-1] + r.contact_gate + half)
+        self.gates = [left + length // 2 for left, length in zip(self.gate_lefts, self.lengths)]
 
     # -------------------------------------------------------------- y, device rows
     def _place_rows(self):
@@ -193,17 +357,22 @@ class CellBuilder:
         self.columns = {}
         for kind, row in self.rows.items():
             low, high = self.bands[kind]
-            spans = []
-            for finger in row:
-                spans.append((low, low + finger.width) if kind == "nmos"
-                             else (high - finger.width, high))
+            spans = [(low, low + finger.width) if kind == "nmos" else (high - finger.width, high)
+                     for finger in row]
             self.activ[kind] = spans
 
-            nets = [row[0].left] + [finger.right for finger in row]
             columns = []
-            for slot, net in enumerate(nets):
+            for index, (slot, net) in enumerate(sorted(self.slot_nets[kind].items())):
+                if net in SUPPLY_NETS and net != RAIL_NET[kind]:
+                    raise LayoutError(f"{self.subckt.name}: {net} on {kind.upper()} diffusion "
+                                      f"is not supported")
+                column = Column(self.slots[slot], net, [])
+                columns.append(column)
+                if net not in self.contacted:
+                    continue
+
                 # Contacts shared by two fingers of unequal width stay on the narrower.
-                near = [spans[i] for i in (slot - 1, slot) if 0 <= i < len(row)]
+                near = [spans[i] for i in (index - 1, index) if 0 <= i < len(row)]
                 bottom = max(s[0] for s in near) + r.contact_in_activ
                 top = min(s[1] for s in near) - r.contact_in_activ
                 count = (top - bottom - r.contact) // (r.contact + r.contact_space) + 1
@@ -212,35 +381,112 @@ class CellBuilder:
                                       f"{slot} is too narrow for a contact")
                 used = count * r.contact + (count - 1) * r.contact_space
                 first = bottom + down((top - bottom - used) // 2)
-                contacts = [first + i * (r.contact + r.contact_space) for i in range(count)]
-                columns.append(Column(self.slots[slot], net, contacts))
+                column.contacts = [first + i * (r.contact + r.contact_space) for i in range(count)]
+                column.bar = (column.contacts[0] - r.metal_endcap,
+                              column.contacts[-1] + r.contact + r.metal_endcap)
             self.columns[kind] = columns
 
-        for kind, columns in self.columns.items():
-            for column in columns:
-                if not self._needs_contact(column.net):
-                    column.contacts = []
-                    continue
-                bottom = column.contacts[0] - r.metal_endcap
-                top = column.contacts[-1] + r.contact + r.metal_endcap
-                column.bar = (bottom, top)
-
-    def _needs_contact(self, net):
-        if net in self.subckt.ports:
-            return True
-        uses = sum(column.net == net for columns in self.columns.values() for column in columns)
-        return uses > 1
-
-    # -------------------------------------------------------------- mid region
-    def _plan_routes(self):
+    # -------------------------------------------------------------- Metal1 of the rows
+    def _plan_metal(self):
         r = self.rules
-        n_activ = max(span[1] for span in self.activ["nmos"])
-        p_activ = min(span[0] for span in self.activ["pmos"])
+        half_bar = r.contact // 2 + r.metal_endcap
+        for kind, columns in self.columns.items():
+            if not any(column.bar for column in columns):
+                raise LayoutError(f"{self.subckt.name}: no contact on the {kind.upper()} diffusion")
         n_metal = max(c.bar[1] for c in self.columns["nmos"] if c.bar)
         p_metal = min(c.bar[0] for c in self.columns["pmos"] if c.bar)
         self.metal_room = (n_metal + r.metal_space, p_metal - r.metal_space)
 
-        # input contact: poly pad and Metal1 pad
+        # bars, supplies to their rails
+        self.metal = {}
+        places = {}
+        for kind, columns in self.columns.items():
+            for column in columns:
+                if not column.bar:
+                    continue
+                bottom, top = column.bar
+                if column.net == "VSS":
+                    bottom = 0
+                elif column.net == "VDD":
+                    top = to_dbu(template.CELL_HEIGHT)
+                else:
+                    places.setdefault(column.net, []).append((kind, column))
+                self.metal.setdefault(column.net, []).append(
+                    db.Box(column.x - half_bar, bottom, column.x + half_bar, top))
+
+        # joins of each signal net
+        self.levels = {}
+        for net in sorted(places):
+            kinds = {kind for kind, _ in places[net]}
+            xs = {column.x for _, column in places[net]}
+            if len(xs) == 1 and len(kinds) == 1:
+                continue
+            if len(xs) == 1:
+                levels = ["straight"]
+            else:
+                levels = [kind for kind in ("nmos", "pmos") if kind in kinds] + ["middle"]
+            for level in levels:
+                boxes = self._join(places[net], level)
+                foreign = [box for other, found in self.metal.items() if other != net
+                           for box in found]
+                if all(metal_clear(box, other, r) for box in boxes for other in foreign):
+                    self.metal[net] = boxes
+                    self.levels[net] = level
+                    break
+            else:
+                raise LayoutError(f"{self.subckt.name}: no room for a Metal1 track that "
+                                  f"joins the columns of net {net}")
+
+        # labels of the diffusion ports
+        self.label_y = down((self.metal_room[0] + self.metal_room[1]) // 2)
+        self.labels = {}
+        for net in sorted(places):
+            if net not in self.subckt.ports:
+                continue
+            crossing = sorted(box.center().x for box in self.metal[net]
+                              if box.bottom < self.label_y < box.top and box.width() <= 2 * half_bar)
+            if crossing:
+                self.labels[net] = (crossing[0], self.label_y)
+            else:
+                box = self.metal[net][0]
+                self.labels[net] = (box.center().x, box.center().y)
+        if not self.labels:
+            raise LayoutError(f"{self.subckt.name}: no output net on the diffusion")
+        self.output = sorted(self.labels)[0]
+        self.output_x = self.labels[self.output][0]
+
+    def _join(self, places, level):
+        """Metal1 of one net's columns, joined straight or along a track at one level."""
+        r = self.rules
+        half_bar = r.contact // 2 + r.metal_endcap
+        height = r.contact + 2 * r.metal_endcap
+        bars = [column.bar for _, column in places]
+        xs = [column.x for _, column in places]
+        if level == "straight":
+            low, high = min(b[0] for b in bars), max(b[1] for b in bars)
+        elif level == "nmos":
+            high = min(column.bar[1] for kind, column in places if kind == "nmos")
+            low = high - height
+        elif level == "pmos":
+            low = max(column.bar[0] for kind, column in places if kind == "pmos")
+            high = low + height
+        else:
+            room = self.metal_room[1] - self.metal_room[0]
+            height = min(height, down(room))
+            if height < r.metal_width:
+                raise LayoutError(f"{self.subckt.name}: no room between the rows for a track")
+            middle = down((self.metal_room[0] + self.metal_room[1]) // 2)
+            low, high = middle - height // 2, middle - height // 2 + height
+        boxes = [db.Box(x - half_bar, min(bar[0], low), x + half_bar, max(bar[1], high))
+                 for x, bar in zip(xs, bars)]
+        boxes.append(db.Box(min(xs) - half_bar, low, max(xs) + half_bar, high))
+        return boxes
+
+    # -------------------------------------------------------------- input contacts
+    def _plan_pads(self):
+        r = self.rules
+        n_activ = max(span[1] for span in self.activ["nmos"])
+        p_activ = min(span[0] for span in self.activ["pmos"])
         self.poly_half = r.contact // 2 + r.contact_in_poly
         self.pad_half = r.contact // 2 + r.metal_endcap
         self.pad_x_half = self.poly_half
@@ -252,178 +498,36 @@ class CellBuilder:
                    self.metal_room[1] - self.pad_half)
         if low > high:
             raise LayoutError(f"{self.subckt.name}: no room between the rows for the "
-                              f"input contact ({to_um(low)} > {to_um(high)} um)")
+                              f"input contacts ({to_um(low)} > {to_um(high)} um)")
         self.contact_y = down((low + high) // 2)
+        self.pad_span = self._pad_span()
 
-        # output and other diffusion nets
-        self.nets = {}
-        for kind, columns in self.columns.items():
-            for column in columns:
-                if column.bar and column.net not in SUPPLY_NETS:
-                    self.nets.setdefault(column.net, []).append((kind, column))
-        spread = [net for net, places in self.nets.items()
-                  if len({column.x for _, column in places}) > 1]
-        if len(spread) > 1:
-            raise LayoutError(f"{self.subckt.name}: nets {', '.join(sorted(spread))} all need "
-                              f"the track between the rows")
-        self.track = None
-        if spread:
-            room = self.metal_room[1] - self.metal_room[0]
-            height = min(r.contact + 2 * r.metal_endcap, down(room))
-            if height < r.metal_width:
-                raise LayoutError(f"{self.subckt.name}: no room between the rows for "
-                                  f"the {spread[0]} track")
-            middle = down((self.metal_room[0] + self.metal_room[1]) // 2)
-            self.track = (spread[0], middle - height // 2, middle - height // 2 + height)
-
-        outputs = [net for net in self.nets if net in self.subckt.ports]
-        if not outputs:
-            raise LayoutError(f"{self.subckt.name}: no output net on the diffusion")
-        self.output = sorted(outputs)[0]
-        self.output_x = min(column.x for _, column in self.nets[self.output])
-
-        # The input pad sits left of every wire that crosses between the rows.
-        half_bar = r.contact // 2 + r.metal_endcap
-        crossing = min(column.x for places in self.nets.values() for _, column in places)
-        self.pad_x_max = crossing - half_bar - r.metal_space - self.pad_x_half
-
-    # -------------------------------------------------------------- x, in the cell
-    def _extent(self, shift, pad_x):
-        """Leftmost and rightmost clearances needed, as (left, right) edges in dbu."""
-        r = self.rules
-        half_bar = r.contact // 2 + r.metal_endcap
-        activ_margin = max(up((r.activ_space + 1) // 2),
-                           r.psd_activ - to_dbu(template.PSD_OVERHANG),
-                           r.nwell_pactiv - to_dbu(template.NWELL_OVERHANG))
-        metal_margin = up(r.metal_space // 2)
-        poly_margin = up(r.poly_space // 2)
-        overhang = r.contact // 2 + r.contact_in_activ
-        lefts = [shift - overhang - activ_margin,
-                 shift - half_bar - metal_margin,
-                 pad_x - self.pad_x_half - max(metal_margin, poly_margin)]
-        rights = [shift + self.slots[len(row)] + overhang + activ_margin
-                  for row in self.rows.values()]
-        rights += [shift + self.slots[len(row)] + half_bar + metal_margin
-                   for row in self.rows.values()]
-        return min(lefts), max(rights)
-
-    def _place_in_cell(self):
-        for sites in range(1, MAX_SITES + 1):
-            width = sites * SITE
-
-            # pins on the Metal1 grid where they fit
-            for track in range(1, sites * 2 + 1):
-                shift = track * SITE - self.output_x
-                pad_x = down((shift + self.pad_x_max) // SITE * SITE)
-                left, right = self._extent(shift, pad_x)
-                if left >= 0 and right <= width:
-                    self.width, self.shift, self.pad_x = width, shift, pad_x
-                    return
-
-            # otherwise centred
-            left, right = self._extent(0, min(0, self.pad_x_max))
-            if right - left <= width:
-                shift = down((width - (right - left)) // 2) - left
-                self.width, self.shift = width, shift
-                self.pad_x = shift + min(0, self.pad_x_max)
-                return
-        raise LayoutError(f"{self.subckt.name}: does not fit {MAX_SITES} sites")
-
-    # -------------------------------------------------------------- drawing
-    def draw(self, layout):
-        r = self.rules
-        cell = layout.create_cell(self.subckt.name)
-        shapes = {name: cell.shapes(layer_index(layout, name))
-                  for name in ("Activ", "GatPoly", "Cont", "Metal1", "Metal1.text")}
-        x0 = self.shift
-        half = r.contact // 2
-        half_bar = half + r.metal_endcap
-        overhang = half + r.contact_in_activ
-        metal = db.Region()
-
-        # diffusion
-        for kind, row in self.rows.items():
-            spans = self.activ[kind]
-            for position, (bottom, top) in enumerate(spans):
-                left = self._overhang(spans, position, position - 1)
-                right = self._overhang(spans, position, position + 1)
-                shapes["Activ"].insert(db.Box(x0 + self.slots[position] - left, bottom,
-                                              x0 + self.slots[position + 1] + right, top))
-
-        # diffusion contacts and their bars
-        for kind, columns in self.columns.items():
-            for column in columns:
-                x = x0 + column.x
-                for y in column.contacts:
-                    shapes["Cont"].insert(db.Box(x - half, y, x + half, y + r.contact))
-                if not column.bar:
-                    continue
-                bottom, top = column.bar
-                if column.net == "VSS":
-                    bottom = 0
-                elif column.net == "VDD":
-                    top = to_dbu(template.CELL_HEIGHT)
-                elif self.track and column.net == self.track[0]:
-                    bottom = min(bottom, self.track[1])
-                    top = max(top, self.track[2])
-                metal.insert(db.Box(x - half_bar, bottom, x + half_bar, top))
-
-        # joins between the rows
-        for net, places in self.nets.items():
-            xs = sorted({column.x for _, column in places})
-            if self.track and net == self.track[0]:
-                metal.insert(db.Box(x0 + xs[0] - half_bar, self.track[1],
-                                    x0 + xs[-1] + half_bar, self.track[2]))
-            else:
-                bottom = min(column.bar[0] for _, column in places)
-                top = max(column.bar[1] for _, column in places)
-                metal.insert(db.Box(x0 + xs[0] - half_bar, bottom, x0 + xs[0] + half_bar, top))
-
-        # gates
-        y = self.contact_y
-        strap = (y - self.poly_half, y + self.poly_half)
-        poly = db.Region()
-        for position, gate_x in enumerate(self.gates):
-            spans = [self.activ[kind][position] for kind in ("nmos", "pmos")
-                     if position < len(self.rows[kind])]
-            bottom = min([s[0] - r.poly_endcap for s in spans] + [strap[0]])
-            top = max([s[1] + r.poly_endcap for s in spans] + [strap[1]])
-            length = self.lengths[position]
-            poly.insert(db.Box(x0 + gate_x - length // 2, bottom,
-                               x0 + gate_x - length // 2 + length, top))
-        last = x0 + self.gates[-1] + self.lengths[-1] - self.lengths[-1] // 2
-        poly.insert(db.Box(self.pad_x - self.poly_half, strap[0], last, strap[1]))
-        shapes["GatPoly"].insert(poly.merged())
-
-        # input contact and pad
-        shapes["Cont"].insert(db.Box(self.pad_x - half, y - half, self.pad_x + half, y + half))
-        pad_bottom, pad_top = self._pad_span()
-        metal.insert(db.Box(self.pad_x - self.pad_x_half, pad_bottom,
-                            self.pad_x + self.pad_x_half, pad_top))
-        shapes["Metal1"].insert(metal.merged())
-
-        # labels
-        shapes["Metal1.text"].insert(db.Text(self.input, db.Trans(self.pad_x, y)))
-        label_y = down((self.metal_room[0] + self.metal_room[1]) // 2)
-        shapes["Metal1.text"].insert(db.Text(self.output,
-                                             db.Trans(x0 + self.output_x, label_y)))
-        return cell
-
-    def _overhang(self, spans, position, neighbour):
-        """Diffusion past a slot centre on the side of the neighbouring finger.
-
-        Where a finger is wider than its neighbour, its extra part stops just
-        past the shared slot (Act.c from its gate), which keeps the step in
-        the diffusion clear of the neighbour's gate end cap (Gat.d).
-        """
-        r = self.rules
-        full = r.contact // 2 + r.contact_in_activ
-        if not 0 <= neighbour < len(spans):
-            return full
-        own, other = spans[position], spans[neighbour]
-        if own[1] - own[0] <= other[1] - other[0]:
-            return full
-        return max(0, up(r.source_extension - r.contact // 2 - r.contact_gate))
+        # Each pad keeps to its own gates' gap in the poly and clear of wires
+        # that cross between the rows.
+        self.gate_spans = {}
+        for position, net in enumerate(self.order):
+            left = self.gate_lefts[position]
+            right = left + self.lengths[position]
+            found = self.gate_spans.get(net, (left, right))
+            self.gate_spans[net] = (min(found[0], left), max(found[1], right))
+        pad_low, pad_high = self.pad_span
+        self.pad_room = {}
+        for net in self.inputs:
+            own = self.gate_spans[net]
+            lefts = [right for other, (_, right) in self.gate_spans.items()
+                     if other != net and right <= own[0]]
+            rights = [left for other, (left, _) in self.gate_spans.items()
+                      if other != net and left >= own[1]]
+            margin = r.poly_space + self.poly_half
+            room = [(max(lefts, default=-FAR) + margin, min(rights, default=FAR) - margin)]
+            for box in (box for found in self.metal.values() for box in found):
+                if box.bottom < pad_high + r.metal_space and box.top > pad_low - r.metal_space:
+                    room = subtract(room, box.left - r.metal_space - self.pad_x_half,
+                                    box.right + r.metal_space + self.pad_x_half)
+            room = [(start, end) for start, end in room if start <= end]
+            if not room:
+                raise LayoutError(f"{self.subckt.name}: no room for the contact of input {net}")
+            self.pad_room[net] = room
 
     def _pad_span(self):
         """Input pad, one track pitch tall where the rows leave room for it.
@@ -438,6 +542,184 @@ class CellBuilder:
         bottom = min(bottom, self.contact_y - self.pad_half)
         top = max(bottom + height, self.contact_y + self.pad_half)
         return bottom, top
+
+    def _pad_choices(self, shift, width):
+        """Pad centres of every input in cell x, nearest to its own gates first.
+
+        With a width the pads sit on the site grid inside the cell, without
+        one they sit at the nearest free point.
+        """
+        choices = []
+        for net in self.inputs:
+            centres = [shift + self.gates[p] for p, name in enumerate(self.order) if name == net]
+            found = set()
+            for start, end in self.pad_room[net]:
+                start, end = start + shift, end + shift
+                for centre in centres:
+                    nearest = min(max(centre, start), end)
+                    if width is None:
+                        found.add(down(nearest) if down(nearest) >= start else up(nearest))
+                        continue
+                    for x in (nearest // SITE * SITE, -(-nearest // SITE) * SITE):
+                        if max(start, 0) <= x <= min(end, width):
+                            found.add(x)
+            ranked = sorted(found, key=lambda x: (min(abs(x - c) for c in centres), x))
+            if not ranked:
+                return []
+            choices.append([(x, min(abs(x - c) for c in centres)) for x in ranked[:PAD_CHOICES]])
+
+        combos = sorted(itertools.product(*choices),
+                        key=lambda combo: (sum(d for _, d in combo), [x for x, _ in combo]))
+        return [dict(zip(self.inputs, (x for x, _ in combo))) for combo in combos
+                if self._pads_apart(shift, {n: x for n, (x, _) in zip(self.inputs, combo)})]
+
+    def _pads_apart(self, shift, pads):
+        """Pads a site apart, so that a router reaches each, and straps Gat.b apart."""
+        r = self.rules
+        straps = {net: self._strap(net, x - shift) for net, x in pads.items()}
+        for first, second in itertools.combinations(pads, 2):
+            if abs(pads[first] - pads[second]) < max(SITE, 2 * self.pad_x_half + r.metal_space):
+                return False
+            (a, b), (c, d) = straps[first], straps[second]
+            if max(a - d, c - b) < r.poly_space:
+                return False
+        return True
+
+    def _strap(self, net, pad_x):
+        left, right = self.gate_spans[net]
+        return min(pad_x - self.poly_half, left), max(pad_x + self.poly_half, right)
+
+    # -------------------------------------------------------------- x, in the cell
+    def _extent(self, shift, pads):
+        """Leftmost and rightmost clearances needed, as (left, right) edges in dbu."""
+        r = self.rules
+        activ_margin = max(up((r.activ_space + 1) // 2),
+                           r.psd_activ - to_dbu(template.PSD_OVERHANG),
+                           r.nwell_pactiv - to_dbu(template.NWELL_OVERHANG))
+        metal_margin = up(r.metal_space // 2)
+        poly_margin = up(r.poly_space // 2)
+        overhang = r.contact // 2 + r.contact_in_activ
+        boxes = [box for found in self.metal.values() for box in found]
+        lefts = [shift + self.slots[self.offsets[kind]] - overhang - activ_margin
+                 for kind in self.rows]
+        lefts += [shift + box.left - metal_margin for box in boxes]
+        lefts += [x - self.pad_x_half - max(metal_margin, poly_margin) for x in pads.values()]
+        rights = [shift + self.slots[self.offsets[kind] + len(row)] + overhang + activ_margin
+                  for kind, row in self.rows.items()]
+        rights += [shift + box.right + metal_margin for box in boxes]
+        rights += [x + self.pad_x_half + max(metal_margin, poly_margin) for x in pads.values()]
+        return min(lefts), max(rights)
+
+    def _place_in_cell(self):
+        for sites in range(1, MAX_SITES + 1):
+            width = sites * SITE
+
+            # pins on the Metal1 grid where they fit
+            for track in range(1, sites * 2 + 1):
+                shift = track * SITE - self.output_x
+                for pads in self._pad_choices(shift, width):
+                    left, right = self._extent(shift, pads)
+                    if left >= 0 and right <= width:
+                        self.width, self.shift, self.pads = width, shift, pads
+                        return
+
+            # otherwise centred
+            for pads in self._pad_choices(0, None):
+                left, right = self._extent(0, pads)
+                if right - left <= width:
+                    shift = down((width - (right - left)) // 2) - left
+                    self.width, self.shift = width, shift
+                    self.pads = {net: x + shift for net, x in pads.items()}
+                    return
+        raise LayoutError(f"{self.subckt.name}: does not fit {MAX_SITES} sites")
+
+    # -------------------------------------------------------------- drawing
+    def draw(self, layout):
+        r = self.rules
+        cell = layout.create_cell(self.subckt.name)
+        shapes = {name: cell.shapes(layer_index(layout, name))
+                  for name in ("Activ", "GatPoly", "Cont", "Metal1", "Metal1.text")}
+        x0 = self.shift
+        half = r.contact // 2
+        metal = db.Region()
+
+        # diffusion
+        for kind, row in self.rows.items():
+            spans = self.activ[kind]
+            offset = self.offsets[kind]
+            for index, (bottom, top) in enumerate(spans):
+                position = offset + index
+                left = self._overhang(spans, index, index - 1, position)
+                right = self._overhang(spans, index, index + 1, position + 1)
+                shapes["Activ"].insert(db.Box(x0 + self.slots[position] - left, bottom,
+                                              x0 + self.slots[position + 1] + right, top))
+
+        # diffusion contacts and wires
+        for columns in self.columns.values():
+            for column in columns:
+                x = x0 + column.x
+                for y in column.contacts:
+                    shapes["Cont"].insert(db.Box(x - half, y, x + half, y + r.contact))
+        for boxes in self.metal.values():
+            for box in boxes:
+                metal.insert(box.moved(x0, 0))
+
+        # gates
+        y = self.contact_y
+        strap = (y - self.poly_half, y + self.poly_half)
+        poly = db.Region()
+        for position, left in enumerate(self.gate_lefts):
+            spans = [self.activ[kind][position - self.offsets[kind]] for kind in ("nmos", "pmos")
+                     if 0 <= position - self.offsets[kind] < len(self.rows[kind])]
+            bottom = min([s[0] - r.poly_endcap for s in spans] + [strap[0]])
+            top = max([s[1] + r.poly_endcap for s in spans] + [strap[1]])
+            poly.insert(db.Box(x0 + left, bottom, x0 + left + self.lengths[position], top))
+
+        # input contacts, straps and pads
+        pad_bottom, pad_top = self.pad_span
+        for net, pad_x in self.pads.items():
+            low, high = self._strap(net, pad_x - x0)
+            poly.insert(db.Box(x0 + low, strap[0], x0 + high, strap[1]))
+            shapes["Cont"].insert(db.Box(pad_x - half, y - half, pad_x + half, y + half))
+            metal.insert(db.Box(pad_x - self.pad_x_half, pad_bottom,
+                                pad_x + self.pad_x_half, pad_top))
+        shapes["GatPoly"].insert(poly.merged())
+        shapes["Metal1"].insert(metal.merged())
+
+        # labels
+        for net, pad_x in self.pads.items():
+            shapes["Metal1.text"].insert(db.Text(net, db.Trans(pad_x, y)))
+        for net, (x, label_y) in self.labels.items():
+            shapes["Metal1.text"].insert(db.Text(net, db.Trans(x0 + x, label_y)))
+        return cell
+
+    def _overhang(self, spans, index, neighbour, slot):
+        """Diffusion past a slot centre on the side of the neighbouring finger.
+
+        Where a finger is wider than its neighbour, its extra part stops just
+        past the shared slot (Act.c from its gate), which keeps the step in
+        the diffusion clear of the neighbour's gate end cap (Gat.d).
+        """
+        r = self.rules
+        full = r.contact // 2 + r.contact_in_activ
+        if not 0 <= neighbour < len(spans):
+            return full
+        own, other = spans[index], spans[neighbour]
+        if own[1] - own[0] <= other[1] - other[0]:
+            return full
+        position = slot - 1 if neighbour > index else slot
+        if neighbour > index:
+            own_edge = self.gate_lefts[position] + self.lengths[position]
+            other_edge = self.gate_lefts[position + 1]
+        else:
+            own_edge = self.gate_lefts[position]
+            other_edge = self.gate_lefts[position - 1] + self.lengths[position - 1]
+        reach = abs(self.slots[slot] - own_edge)
+        extension = max(0, up(r.source_extension - reach))
+        if abs(other_edge - self.slots[slot]) - extension < r.poly_activ:
+            raise LayoutError(f"{self.subckt.name}: the step between fingers of unequal "
+                              f"width at slot {slot} comes too close to a gate")
+        return extension
 
 
 def build(subckt, table=None):

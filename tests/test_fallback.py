@@ -12,6 +12,7 @@ from layout.gdsutil import LayoutError, read_gds, to_um, write_gds
 from rules.sg13g2_rules import RULES
 
 CASES = Path(__file__).parent / "cases" / "layout"
+CELLS = Path(__file__).parent.parent / "cells"
 
 
 def load(path):
@@ -129,10 +130,12 @@ def test_output_follows_template(case):
     assert edges["pins"] == {"A": True, "VDD": True, "VSS": True, "Y": True}
 
 
-def test_pins_on_metal1_grid():
-    layout, cell, builder = fallback.build(load(CASES / "inv_hi.spice"))
+@pytest.mark.parametrize("netlist", [CASES / "inv_hi.spice", CELLS / "tiskew_nand2h_1.spice",
+                                     CELLS / "tiskew_nor2l_1.spice"])
+def test_pins_on_metal1_grid(netlist):
+    layout, cell, builder = fallback.build(load(netlist))
     assert (builder.shift + builder.output_x) % fallback.SITE == 0
-    assert builder.pad_x % fallback.SITE == 0
+    assert all(x % fallback.SITE == 0 for x in builder.pads.values())
 
 
 def test_rebuild_is_identical(tmp_path):
@@ -142,9 +145,69 @@ def test_rebuild_is_identical(tmp_path):
     assert (tmp_path / "one.gds").read_bytes() == (tmp_path / "two.gds").read_bytes()
 
 
-def test_two_inputs_not_supported():
-    with pytest.raises(LayoutError, match="2 input nets"):
-        fallback.build(load(CASES / "nand2.spice"))
+# ---------------------------------------------------------------- two-input cells
+@pytest.mark.parametrize("cell, width, order, level", [
+    ("tiskew_nand2h_1", 1.92, ("B", "A"), "nmos"),
+    ("tiskew_nor2l_1",  1.92, ("A", "B"), "pmos"),
+])
+def test_two_input_cells(cell, width, order, level):
+    layout, drawn, builder = fallback.build(load(CELLS / f"{cell}.spice"))
+    assert to_um(builder.width) == width
+    assert builder.order == order
+    assert builder.levels == {"Y": level}
+    edges = template.measure_edges(layout, drawn)
+    for key, value in template.expected_edges(width).items():
+        assert edges[key] == value, key
+    assert edges["pins"] == {"A": True, "B": True, "VDD": True, "VSS": True, "Y": True}
+
+
+@pytest.mark.parametrize("cell", ["tiskew_nand2h_1", "tiskew_nor2l_1"])
+def test_inputs_a_site_apart_and_clear_of_the_output(cell):
+    builder = fallback.CellBuilder(load(CELLS / f"{cell}.spice"))
+    pads = sorted(builder.pads.values())
+    output = builder.shift + builder.output_x
+    assert pads[1] - pads[0] >= 2 * fallback.SITE
+    assert pads[0] < output < pads[1]
+
+
+def test_series_gates_on_the_kit_pitch():
+    builder = fallback.CellBuilder(load(CASES / "stack2.spice"))
+    assert builder.gates[1] - builder.gates[0] == fallback.GATE_PITCH
+
+
+def test_contacted_gates_keep_the_contact_rules():
+    builder = fallback.CellBuilder(load(CELLS / "tiskew_nand2h_1.spice"))
+    r = builder.rules
+    assert builder.gate_lefts[1] - (builder.gate_lefts[0] + builder.lengths[0]) \
+        == r.contact + 2 * r.contact_gate
+
+
+def test_device_order_in_the_netlist_does_not_matter(tmp_path):
+    for name in ("nand2", "nand2_reversed"):
+        layout, _, _ = fallback.build(load(CASES / f"{name}.spice"))
+        write_gds(layout, tmp_path / f"{name}.gds")
+    assert (tmp_path / "nand2.gds").read_bytes() == (tmp_path / "nand2_reversed.gds").read_bytes()
+
+
+@pytest.mark.parametrize("case, message", [
+    ("no_common_order", "no gate order is common to the NMOS and PMOS rows"),
+    ("split_gate",      "no gate order is common to the NMOS and PMOS rows"),
+    ("diffusion_break", "NMOS fingers do not form one diffusion"),
+])
+def test_undrawable_netlist_fails(case, message):
+    with pytest.raises(LayoutError, match=message):
+        fallback.build(load(CASES / f"{case}.spice"))
+
+
+@pytest.mark.parametrize("steps, fails", [(9, False), (8, True)])
+def test_order_search_step_limit(monkeypatch, steps, fails):
+    monkeypatch.setattr(fallback, "ORDER_STEPS", steps)
+    subckt = load(CELLS / "tiskew_nand2h_1.spice")
+    if fails:
+        with pytest.raises(LayoutError, match="search stopped after 8 steps"):
+            fallback.CellBuilder(subckt)
+    else:
+        fallback.CellBuilder(subckt)
 
 
 # ---------------------------------------------------------------- bad netlists
@@ -154,6 +217,7 @@ def test_two_inputs_not_supported():
     ("bad_model",  "bad_model",  "unknown device model 'nokit_nmos'"),
     ("bad_number", "bad_number", "not a SPICE number"),
     ("inv_hi",     "inv_other",  "no .subckt inv_other"),
+    ("nand2_short_device", "nand2_short_device", "a device needs four nodes"),
 ])
 def test_garbled_netlist_fails(tmp_path, capsys, case, cell, message):
     code = fallback.main(["--cell", cell, "--netlist", str(CASES / f"{case}.spice"),
@@ -175,3 +239,12 @@ def test_command_line(tmp_path, capsys):
                           "--gds", str(gds)])
     assert code == 1
     assert "cannot read" in capsys.readouterr().err
+
+
+def test_missing_two_input_netlist_fails(tmp_path, capsys):
+    gds = tmp_path / "tiskew_nand2h_1.gds"
+    code = fallback.main(["--cell", "tiskew_nand2h_1", "--netlist",
+                          str(tmp_path / "tiskew_nand2h_1.spice"), "--gds", str(gds)])
+    assert code == 1
+    assert "cannot read" in capsys.readouterr().err
+    assert not gds.exists()

@@ -1,4 +1,4 @@
-* two-input NAND, which the generator does not draw yet
+* two-input NAND at the kit's sizes, devices in netlist order
 .subckt nand2 Y A B VDD VSS
 XN0 n1 A VSS VSS sg13_lv_nmos w=0.74u l=0.13u
 XN1 Y B n1 VSS sg13_lv_nmos w=0.74u l=0.13u

@@ -1,6 +1,6 @@
 # Cell generators
 
-Single-height cells can be drawn by two generators, and both go through the template pass of layout/template.py. lclayout 0.0.18 places and routes the transistors with the technology file tech/sg13g2_lclayout.py and the cell's committed placement file. The project's own klayout.db generator, layout/fallback.py, places the transistors in the same bands on the kit's 0.48 um gate pitch. `make` builds every cell that has a placement file with lclayout into build/lclayout/CELL/final.gds, so that both results stay comparable, and the generator named below draws the cell that is signed off.
+Single-height cells can be drawn by two generators, and both go through the template pass of layout/template.py. lclayout 0.0.18 places and routes the transistors with the technology file tech/sg13g2_lclayout.py and the cell's committed placement file. The project's own klayout.db generator, layout/fallback.py, places the transistors in the same bands, with gates 0.48 um apart over uncontacted diffusion and 0.51 um apart across a contact (section 4). `make` builds every cell that has a placement file with lclayout into build/lclayout/CELL/final.gds, so that both results stay comparable, and the generator named below draws the cell that is signed off.
 
 ## 1. Generator of each cell
 
@@ -10,6 +10,8 @@ The table gives the generator of each cell and the widths that both generators r
 |---|---|---|---|---|
 | tiskew_invh_1 | fallback | 1.92 um | 2.88 um | lclayout's cell is clean but 0.96 um wider |
 | tiskew_invl_1 | fallback | 1.44 um | 1.92 um | lclayout's cell is clean but 0.48 um wider, and the fallback matches sg13g2_inv_1 |
+| tiskew_nand2h_1 | fallback | 1.92 um | not drawn | no placement file, and two gate columns at lclayout's pitch need 2.88 um (section 2) |
+| tiskew_nor2l_1 | fallback | 1.92 um | not drawn | no placement file, and two gate columns at lclayout's pitch need 2.88 um (section 2) |
 
 Both lclayout cells finished placement, routing, lclayout's own LVS and the template pass with no failure line in build/lclayout/CELL/lclayout.log, and were clean in signoff's drc and lvs checks. Each took about 3 s. The only warning in the log is `Failed to route well-taps. ('metal1', (96, 28))`, which does not matter because the template pass draws the ties.
 
@@ -22,3 +24,18 @@ lclayout draws each diffusion 1.26 um wide around its gate. At a 0.48 um gate pi
 ## 3. Usable device bands
 
 The PMOS gate must stay 0.30 um inside the pSD edge at y = 3.60 um (pSD.i) and the NMOS gate 0.30 um from the tie's pSD at y = 0.18 um (pSD.j). Devices therefore fit in y = 0.48 um to 1.44 um (NMOS, at most 0.96 um per finger) and y = 2.06 um to 3.30 um (PMOS, at most 1.24 um per finger). The fallback generator computes these limits from the rule table and stops on a wider finger, and the technology generator keeps lclayout inside the same edges.
+
+## 4. Multi-input cells
+
+The fallback generator draws each device type as one unbroken diffusion row. It searches every finger order of each row in which neighbouring fingers share a diffusion net, and keeps the pairs of orders whose gate nets and lengths agree at every position. Every input must hold adjacent positions, so that one poly strap joins its gates to its single poly contact. Among the orders that agree, the generator takes the one with the fewest and shortest joins between columns at different x, then the fewest contacts, then the rails at the left ends. A netlist with no common order, with a diffusion break or with an input split by another input stops with a LayoutError.
+
+A slot between two gates is contacted only where its net is a port or appears in more than one column. An uncontacted slot between series gates puts the gates on the kit's 0.48 um pitch, and a contacted slot needs 0.51 um (Cnt.a plus twice Cnt.f plus the gate length). Both two-input cells have a contacted slot between their gates in one row, so their gates are 0.51 um apart.
+
+A signal net whose columns sit at different x is joined by a horizontal Metal1 track. The track runs at the contact height of the NMOS row, else of the PMOS row, else midway between the rows, whichever first keeps M1.b (M1.e on runs over 1.0 um) to every other net. Each input pad sits in the gap of its own gates in the poly, clear of every wire that crosses between the rows, on the 0.48 um grid where the cell allows, and at least one site from the next input.
+
+The following table gives the result for the two-input cells.
+
+| Cell | Gate order | Output track | Pins (x) |
+|---|---|---|---|
+| tiskew_nand2h_1 | B, A | NMOS row, from the NMOS stack's end to the PMOS middle | B 0.48 um, Y 0.96 um, A 1.44 um |
+| tiskew_nor2l_1 | A, B | PMOS row, from the PMOS stack's end to the NMOS middle | A 0.48 um, Y 0.96 um, B 1.44 um |
