@@ -15,7 +15,7 @@ from tech import gen_sg13g2_lclayout as gen
 
 ROOT = Path(__file__).resolve().parents[1]
 TECH = ROOT / "tech" / "sg13g2_lclayout.py"
-CELLS = ("tiskew_invh_1", "tiskew_invl_1")
+CELLS = ("tiskew_invh_1", "tiskew_invl_1", "tiskew_nand2h_1", "tiskew_nor2l_1")
 
 
 def rules(**changes):
@@ -266,12 +266,18 @@ def test_build_needs_a_readable_netlist(tmp_path):
 
 
 # ---------------------------------------------------------------- placements
+# lclayout reads every net name in upper case, so a placement file must name
+# internal nets that way (n1 in the netlist is N1 in the placement).
+def netlist_devices(cell):
+    adapted = lclayout_cell.adapt_netlist((ROOT / "cells" / f"{cell}.spice").read_text(), cell)
+    return {line.split()[0][1:]: [net.upper() for net in line.split()[1:4]]
+            for line in adapted.splitlines() if line.startswith("M")}
+
+
 @pytest.mark.parametrize("cell", CELLS)
 def test_placement_names_every_device(cell):
     placement = json.loads((ROOT / "cells" / f"{cell}.place.json").read_text())
-    adapted = lclayout_cell.adapt_netlist((ROOT / "cells" / f"{cell}.spice").read_text(), cell)
-    devices = {line.split()[0][1:]: line.split()[1:4] for line in adapted.splitlines()
-               if line.startswith("M")}
+    devices = netlist_devices(cell)
     assert placement["cell_name"] == cell
     assert set(placement["transistor_locations"]) == set(devices)
     for name, (source, gate, drain) in placement["transistor_nets"].items():
@@ -280,10 +286,24 @@ def test_placement_names_every_device(cell):
         assert {source, drain} == {source_net, drain_net}
 
 
-def test_lclayout_routes_an_inverter(tmp_path):
+@pytest.mark.parametrize("cell", CELLS)
+def test_lclayout_routes_each_placed_cell(cell, tmp_path):
     result, times = lclayout_cell.build(
-        "tiskew_invl_1", ROOT / "cells" / "tiskew_invl_1.spice",
-        ROOT / "cells" / "tiskew_invl_1.place.json", tmp_path,
+        cell, ROOT / "cells" / f"{cell}.spice", ROOT / "cells" / f"{cell}.place.json", tmp_path,
         lclayout_cell.PLACE_MAX_CANDIDATES, lclayout_cell.ROUTE_MAX_ITER, template=False)
     assert result.exists() and "lclayout" in times
     assert "LVS result: SUCCESS" in (tmp_path / "lclayout.log").read_text()
+
+
+def test_lower_case_internal_net_in_placement_fails(tmp_path):
+    cell = "tiskew_nand2h_1"
+    data = json.loads((ROOT / "cells" / f"{cell}.place.json").read_text())
+    data["transistor_nets"] = {name: [net if net != "N1" else "n1" for net in nets]
+                               for name, nets in data["transistor_nets"].items()}
+    assert data["transistor_nets"]["N0"] == ["Y", "A", "n1"]
+    placement = tmp_path / f"{cell}.place.json"
+    placement.write_text(json.dumps(data))
+    with pytest.raises(lclayout_cell.CellError, match="net mismatch in transistor N0"):
+        lclayout_cell.build(cell, ROOT / "cells" / f"{cell}.spice", placement,
+                            tmp_path / "work", lclayout_cell.PLACE_MAX_CANDIDATES,
+                            lclayout_cell.ROUTE_MAX_ITER, template=False)

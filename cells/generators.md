@@ -10,8 +10,14 @@ The table gives the generator of each cell and the widths that both generators r
 |---|---|---|---|---|
 | tiskew_invh_1 | fallback | 1.92 um | 2.88 um | lclayout's cell is clean but 0.96 um wider |
 | tiskew_invl_1 | fallback | 1.44 um | 1.92 um | lclayout's cell is clean but 0.48 um wider, and the fallback matches sg13g2_inv_1 |
+| tiskew_nand2h_1 | pending | pending | 2.88 um | pending fallback width |
+| tiskew_nor2l_1 | pending | pending | 2.88 um | pending fallback width |
 
-Both lclayout cells finished placement, routing, lclayout's own LVS and the template pass with no failure line in build/lclayout/CELL/lclayout.log, and were clean in signoff's drc and lvs checks. Each took about 3 s. The only warning in the log is `Failed to route well-taps. ('metal1', (96, 28))`, which does not matter because the template pass draws the ties.
+All four lclayout cells finished placement, routing, lclayout's own LVS and the template pass with no failure line in build/lclayout/CELL/lclayout.log, and were clean in signoff's drc and lvs checks. Each cell took 2 s to 4 s for lclayout and the template pass together. The only warning in the log is `Failed to route well-taps.` with a Metal1 point, which does not matter because the template pass draws the ties.
+
+The placement files of the two-input cells put gate A in the first column and gate B in the second, so that each network is one diffusion and the stack node between the series devices needs no contact. lclayout reads net names in upper case, so a placement file names the internal nets N1 and P1 and fails with `Source/drain net mismatch` on n1.
+
+lclayout 0.0.18 does not route the two-input cells identically on every run, even with the placement fixed. It picks among electrically equal Metal1 routes (the output strap and which supply contact reaches the rail), and three NAND2 and two NOR2 variants came out of repeated builds. Every variant was clean in signoff's drc and lvs checks, but a rebuild of these cells can differ from the last one.
 
 A wider cell costs area and adds wiring capacitance on the output, which the block charges from the shared supply on every evaluation. Both inverters are therefore drawn by the fallback generator.
 
