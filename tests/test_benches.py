@@ -168,6 +168,14 @@ invh_1_pd_1_ua = 117.0
 invh_1_pu_0_ua = 468.0
 invl_1_pd_1_ua = 290.0
 invl_1_pu_0_ua = 72.5
+nand2h_1_pd_11_ua = 61.0
+nand2h_1_pu_00_ua = 490.0
+nand2h_1_pu_01_ua = 244.0
+nand2h_1_pu_10_ua = 245.0
+nor2l_1_pd_01_ua = 290.0
+nor2l_1_pd_10_ua = 291.0
+nor2l_1_pd_11_ua = 580.0
+nor2l_1_pu_00_ua = 72.5
 """
 
 EDGES_LOG = """\
@@ -175,6 +183,14 @@ invh_1_a_fall_ps = 152.4
 invh_1_a_rise_ps = 68.5
 invl_1_a_fall_ps = 68.5
 invl_1_a_rise_ps = 144.8
+nand2h_1_a_1_fall_ps = 191.7
+nand2h_1_a_1_rise_ps = 81.7
+nand2h_1_b_1_fall_ps = 196.6
+nand2h_1_b_1_rise_ps = 83.0
+nor2l_1_a_0_fall_ps = 80.5
+nor2l_1_a_0_rise_ps = 172.5
+nor2l_1_b_0_fall_ps = 79.0
+nor2l_1_b_0_rise_ps = 170.6
 """
 
 POSTS = {"skew_post": SKEW_LOG, "edges_post": EDGES_LOG}
@@ -199,16 +215,20 @@ def write_log(tmp_path, text):
 def test_skew_post_hand_figures(tmp_path, cells_dir):
     result = run_script("skew_post", write_log(tmp_path, SKEW_LOG), cells_dir)
     assert result.returncode == 0, result.stderr
-    names = ["invh_1_skew", "invh_1_error_pct", "invl_1_skew", "invl_1_error_pct"]
+    names = ["invh_1_skew", "invh_1_error_pct", "invl_1_skew", "invl_1_error_pct",
+             "nand2h_1_pu_ua", "nand2h_1_skew", "nor2l_1_pd_ua", "nor2l_1_error_pct"]
     assert parse_figures(result.stdout, names) == pytest.approx(
-        {"invh_1_skew": 0.25, "invh_1_error_pct": 0.0, "invl_1_skew": 4.0, "invl_1_error_pct": 0.0})
+        {"invh_1_skew": 0.25, "invh_1_error_pct": 0.0, "invl_1_skew": 4.0, "invl_1_error_pct": 0.0,
+         "nand2h_1_pu_ua": 244.0, "nand2h_1_skew": 0.25, "nor2l_1_pd_ua": 290.0, "nor2l_1_error_pct": 0.0})
 
 
 def test_edges_post_hand_figures(tmp_path, cells_dir):
     result = run_script("edges_post", write_log(tmp_path, EDGES_LOG), cells_dir)
     assert result.returncode == 0, result.stderr
-    assert parse_figures(result.stdout, ["invh_1_margin_ps", "invl_1_margin_ps"]) == pytest.approx(
-        {"invh_1_margin_ps": 83.9, "invl_1_margin_ps": 76.3})
+    names = ["invh_1_margin_ps", "invl_1_margin_ps", "nand2h_1_margin_ps", "nor2l_1_margin_ps"]
+    assert parse_figures(result.stdout, names) == pytest.approx(
+        {"invh_1_margin_ps": 83.9, "invl_1_margin_ps": 76.3, "nand2h_1_margin_ps": 110.0,
+         "nor2l_1_margin_ps": 91.6})
 
 
 def test_edges_post_reads_the_fast_edge_from_the_skew_line(tmp_path, cells_dir):
@@ -301,9 +321,14 @@ def bench_figures(tmp_path_factory, bench, cells, post=None):
     return output + result.stdout
 
 
+def bench_cells():
+    """Every cell of the table and its nearest kit cell, which the benches print beside it."""
+    return [cell.name for cell in CELLS] + sorted({cell.kit for cell in CELLS})
+
+
 @pytest.fixture(scope="module")
 def skew_bench(tmp_path_factory):
-    return bench_figures(tmp_path_factory, "skew", [cell.name for cell in CELLS], "skew_post")
+    return bench_figures(tmp_path_factory, "skew", bench_cells(), "skew_post")
 
 
 @pytest.fixture(scope="module")
@@ -315,7 +340,7 @@ def trip_bench(tmp_path_factory):
 
 @pytest.fixture(scope="module")
 def edges_bench(tmp_path_factory):
-    return bench_figures(tmp_path_factory, "edges", [cell.name for cell in CELLS], "edges_post")
+    return bench_figures(tmp_path_factory, "edges", bench_cells(), "edges_post")
 
 
 def test_benches_print_every_figure(skew_bench, edges_bench):
