@@ -115,3 +115,28 @@ Drawing and characterising the two inverters showed the departures from the plan
    * - D4
      - At ff, with the largest input slew and the smallest load, the fast edge's output transition is not shorter than the slow edge's (invh_1 221.3 ps against 214.2 ps, invl_1 217.9 ps against 217.4 ps). The delay tables hold at every point.
      - No fix yet. It is a listed miss in signoff/pending and in tests/test_liberty.py.
+
+4. Findings from the two-input cells
+====================================
+
+Drawing and characterising tiskew_nand2h_1 and tiskew_nor2l_1 showed the departures from the plan given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 56
+
+   * - No.
+     - Finding
+     - Fix and coverage
+   * - D5
+     - The plan names lclayout as the generator of both cells. lclayout finishes both cleanly, but at 2.88 um, against 1.92 um from the fallback generator and for the kit cells.
+     - Both cells are drawn by the fallback generator, which now takes multi-input cells (cells/generators.md, tests/test_fallback.py).
+   * - D6
+     - lclayout 0.0.18 does not route the two-input cells identically on every run, even with a fixed placement, so the plan's claim that a committed placement makes a rebuild identical holds only for the inverters.
+     - No fix, because the lclayout cells are built for comparison only and none is signed off. cells/generators.md records it.
+   * - D7
+     - Each two-input cell has a contacted output slot between its gates in one row, so its gates are 0.51 um apart (Cnt.a plus twice Cnt.f plus the gate length) rather than on the kit's 0.48 um pitch, and its output track runs over one gate, which adds a little output-to-input coupling.
+     - The cells still fit 1.92 um. The coupling is in the extracted netlists, so the characterised tables and the benches include it.
+   * - D8
+     - The transition miss of D4 also appears on one arc of each two-input cell at ff (slews 1.263 ns and 2.5074 ns) and on tiskew_nand2h_1's B arc at tt (slew 2.5074 ns), all at the smallest load. The delay tables hold at every point.
+     - No fix yet. The listed miss in signoff/pending and tests/test_liberty.py names every case.
