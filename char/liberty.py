@@ -340,14 +340,22 @@ def table_of(group, what):
     return Table(index_1, index_2, rows)
 
 
-def timing_table(library, cell, output, related, kind):
+def arc_table(library, cell, output, related, kind, group_name):
     what = f"{cell} {related}->{output} {kind}"
     pin = library.one("cell", cell).one("pin", output)
-    timings = [group for group in pin.find("timing")
-               if group.attributes.get("related_pin") == related]
-    if len(timings) != 1:
-        raise LibertyError(f"{what}: expected one timing group, found {len(timings)}")
-    return table_of(timings[0].one(kind), what)
+    groups = [group for group in pin.find(group_name)
+              if group.attributes.get("related_pin") == related]
+    if len(groups) != 1:
+        raise LibertyError(f"{what}: expected one {group_name} group, found {len(groups)}")
+    return table_of(groups[0].one(kind), what)
+
+
+def timing_table(library, cell, output, related, kind):
+    return arc_table(library, cell, output, related, kind, "timing")
+
+
+def power_table(library, cell, output, related, kind):
+    return arc_table(library, cell, output, related, kind, "internal_power")
 
 
 def edge_violations(library, cell, output, related, fast_edge, kind="delay"):

@@ -9,7 +9,7 @@ from pathlib import Path
 import pytest
 
 from char import spice
-from char.liberty import LibertyError, parse_liberty, read_liberty, table_of
+from char.liberty import LibertyError, parse_liberty, power_table, read_liberty
 from char.netlist import read_ports
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -120,16 +120,6 @@ def edge_energy(values, edge):
     if edge == "rise":
         energy -= LOAD_PF * 1e-12 * VDD ** 2
     return energy
-
-
-def power_table(library, cell, output, related, kind):
-    what = f"{cell} {related}->{output} {kind}"
-    pin = library.one("cell", cell).one("pin", output)
-    groups = [group for group in pin.find("internal_power")
-              if group.attributes.get("related_pin") == related]
-    if len(groups) != 1:
-        raise LibertyError(f"{what}: expected one internal_power group, found {len(groups)}")
-    return table_of(groups[0].one(kind), what)
 
 
 def within_band(band, measured, table):
