@@ -9,6 +9,7 @@ from pathlib import Path
 import pytest
 
 from char import spice
+from char.figures import FigureError, parse_figures
 from char.liberty import LibertyError, parse_liberty, power_table, read_liberty
 from char.netlist import read_ports
 
@@ -54,15 +55,14 @@ op
 let leakage = -i(vdd_end)
 print leakage
 tran 1e-13 {stop:.6g} 0 {step:.6g}
-meas tran charge integ i(vdd) from=0 to={window:.6g}
-meas tran level find v(y) at={window:.6g}
+meas tran q_window integ i(vdd) from=0 to={window:.6g}
+meas tran v_end find v(y) at={window:.6g}
+let charge = q_window
+let level = v_end
 print charge level
 .endc
 .end
 """
-
-READING = re.compile(r"^(\w+) = (\S+)$", re.M)
-
 
 class MeasurementError(RuntimeError):
     pass
@@ -88,19 +88,8 @@ def deck(edge, netlist):
         stop=(WINDOW_NS + 0.01) * 1e-9, step=STEP_PS * 1e-12, window=WINDOW_NS * 1e-9)
 
 
-def readings(output, names=("leakage", "charge", "level")):
-    found = {}
-    for name, value in READING.findall(output):
-        try:
-            found[name] = float(value)
-        except ValueError:
-            raise MeasurementError(f"garbled value {value!r} for {name}") from None
-    for name in names:
-        if name not in found:
-            raise MeasurementError(f"no measurement {name}")
-        if not math.isfinite(found[name]):
-            raise MeasurementError(f"garbled value {found[name]} for {name}")
-    return {name: found[name] for name in names}
+def readings(output):
+    return parse_figures(output, ["leakage", "charge", "level"])
 
 
 def edge_energy(values, edge):
@@ -194,13 +183,13 @@ def test_readings():
 
 
 @pytest.mark.parametrize("output, words", [
-    ("leakage = 3.5e-11\nlevel = 1.2\n",                   "no measurement charge"),
-    ("leakage = 3.5e-11\ncharge = nan\nlevel = 1.2\n",    "garbled value"),
-    ("leakage = 3.5e-11\ncharge = 1.2.3\nlevel = 1.2\n",  "garbled value '1.2.3'"),
-    ("",                                                  "no measurement leakage"),
+    ("leakage = 3.5e-11\nlevel = 1.2\n",                   "no line 'charge = number'"),
+    ("leakage = 3.5e-11\ncharge = nan\nlevel = 1.2\n",    "garbled figure line 'charge = nan'"),
+    ("leakage = 3.5e-11\ncharge = 1.2.3\nlevel = 1.2\n",  "garbled figure line 'charge = 1.2.3'"),
+    ("",                                                  "no line 'leakage = number'"),
 ])
 def test_failed_measurement(output, words):
-    with pytest.raises(MeasurementError, match=re.escape(words)):
+    with pytest.raises(FigureError, match=re.escape(words)):
         readings(output)
 
 
