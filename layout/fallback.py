@@ -70,13 +70,6 @@ def down(value):
     return value // GRID * GRID
 
 
-def site_width(content):
-    """Smallest multiple of the site that holds content (dbu)."""
-    if content <= 0:
-        raise LayoutError(f"cell content width {to_um(content)} um is not positive")
-    return -(-content // SITE) * SITE
-
-
 # ---------------------------------------------------------------- fingers
 @dataclass(frozen=True)
 class Finger:

@@ -46,16 +46,6 @@ def test_more_fingers_widen_the_cell(tmp_path):
     assert built_width(inverter(tmp_path, [0.30], [1.11, 1.11, 1.11])) == 2.40
 
 
-@pytest.mark.parametrize("content, width", [(1, 480), (480, 480), (1440, 1440), (1441, 1920)])
-def test_site_rounding(content, width):
-    assert fallback.site_width(content) == width
-
-
-def test_site_rounding_of_nothing_fails():
-    with pytest.raises(LayoutError, match="not positive"):
-        fallback.site_width(0)
-
-
 def test_device_bands_from_template():
     builder = fallback.CellBuilder(load(CASES / "inv_lo.spice"))
     assert builder.bands == {"nmos": (480, 1440), "pmos": (2060, 3300)}
