@@ -3,19 +3,18 @@
 # ============================================================================
 
 import importlib.util
-import os
 import re
-import shutil
-import subprocess
 import tomllib
 from pathlib import Path
 
 import pytest
 
+from char import spice
+from char.cells import CELLS as BENCH_CELLS, vectors
+from char.figures import parse_figures
 from char.netlist import (NetlistError, parse_netlist, parse_ports, parse_value, read_netlist,
                           read_ports)
 from layout import template
-from char.cells import CELLS as BENCH_CELLS, vectors
 from layout.template import size_problems
 
 ROOT  = Path(__file__).resolve().parents[1]
@@ -311,7 +310,7 @@ def drive_deck(cells, singles=()):
             prints += [f"let {name}_ua = i(vd_{name})[0] * 1e6", f"print {name}_ua"]
 
     for cell in cells:
-        includes.append(f".include {cell.name}.spice")
+        includes.append(f".include {ROOT / 'cells' / cell.name}.spice")
         for network in ("pd", "pu"):
             for bits in vectors(cell, network):
                 name = drive_name(cell, network, bits).removesuffix("_ua")
@@ -329,34 +328,16 @@ def drive_deck(cells, singles=()):
 @pytest.fixture(scope="module")
 def drive(tmp_path_factory):
     """Worst-case current of each network (uA), keyed by short name and network."""
-    assert shutil.which("ngspice"), "ngspice is not on PATH"
-    pdk_root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-    spiceinit = pdk_root / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
-    assert spiceinit.is_file(), f"missing {spiceinit}"
-
-    work = tmp_path_factory.mktemp("drive")
-    shutil.copy(spiceinit, work / ".spiceinit")
-    for cell in BENCH_CELLS:
-        shutil.copy(ROOT / "cells" / f"{cell.name}.spice", work)
     singles = [(kind, stack_width(cell, kind)) for cell, kind in STACKS.values()]
-    (work / "drive.sp").write_text(drive_deck(BENCH_CELLS, singles))
-
-    result = subprocess.run(["ngspice", "-b", "drive.sp"], cwd=work, capture_output=True, text=True,
-                            env=dict(os.environ, PDK_ROOT=str(pdk_root), PDK="ihp-sg13g2"))
-    output = result.stdout + result.stderr
-    assert result.returncode == 0 and not re.search(r"^\s*error", output, re.I | re.M), output
-    figures = dict(re.findall(r"^(\w+_ua) = (\S+)$", result.stdout, re.M))
-    worst = {}
-    for cell in BENCH_CELLS:
-        for network in ("pd", "pu"):
-            names = [drive_name(cell, network, bits) for bits in vectors(cell, network)]
-            missing = [name for name in names if name not in figures]
-            assert not missing, f"ngspice printed no value for {', '.join(missing)}"
-            worst[f"{cell.short}_{network}_ua"] = min(float(figures[name]) for name in names)
-    for kind, width in singles:
-        name = f"{single_name(kind, width)}_ua"
-        assert name in figures, f"ngspice printed no value for {name}"
-        worst[name] = float(figures[name])
+    output = spice.run(drive_deck(BENCH_CELLS, singles), tmp_path_factory.mktemp("drive"), "drive")
+    names = {cell: {network: [drive_name(cell, network, bits) for bits in vectors(cell, network)]
+                    for network in ("pd", "pu")} for cell in BENCH_CELLS}
+    single_names = [f"{single_name(kind, width)}_ua" for kind, width in singles]
+    figures = parse_figures(output, [name for cell in names.values() for found in cell.values()
+                                     for name in found] + single_names)
+    worst = {f"{cell.short}_{network}_ua": min(figures[name] for name in found)
+             for cell, networks in names.items() for network, found in networks.items()}
+    worst.update({name: figures[name] for name in single_names})
     return worst
 
 
