@@ -11,7 +11,8 @@ STAMP  := $(VENV)/.installed
 # Generator of each cell, as recorded in cells/generators.md
 FALLBACK_CELLS := tiskew_invh_1 tiskew_invl_1 tiskew_nand2h_1 tiskew_nor2l_1
 LCLAYOUT_CELLS :=
-CELLS          := $(FALLBACK_CELLS) $(LCLAYOUT_CELLS)
+HEADER_CELLS   := tiskew_hdr_1
+CELLS          := $(FALLBACK_CELLS) $(LCLAYOUT_CELLS) $(HEADER_CELLS)
 
 # Kit cells that the benches compare against, extracted like the Tiskew cells
 KIT_CELLS      := sg13g2_inv_1 sg13g2_nand2_1 sg13g2_nor2_1
@@ -55,6 +56,11 @@ $(FALLBACK_CELLS:%=build/gds/%.gds): build/gds/%.gds: cells/%.spice layout/fallb
 	@mkdir -p build/gds build/fallback/$*
 	$(PY) -m layout.fallback --cell $* --netlist $< --gds $@ > build/fallback/$*/run.log 2>&1 \
 	  || { cat build/fallback/$*/run.log; exit 1; }
+
+$(HEADER_CELLS:%=build/gds/%.gds): build/gds/%.gds: cells/%.spice layout/header.py $(LAYOUT_SOURCES) $(STAMP)
+	@mkdir -p build/gds build/header/$*
+	$(PY) -m layout.header --cell $* --netlist $< --gds $@ > build/header/$*/run.log 2>&1 \
+	  || { cat build/header/$*/run.log; exit 1; }
 
 $(LCLAYOUT_CELLS:%=build/gds/%.gds): build/gds/%.gds: build/lclayout/%/final.gds
 	@mkdir -p build/gds
