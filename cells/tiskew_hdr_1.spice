@@ -2,7 +2,7 @@
 * tiskew_hdr_1.spice   header switch with enable chain, drive 1
 * ============================================================================
 .subckt tiskew_hdr_1 VSS VDD TVDD EN ENO
-* The switch is three PMOS fingers of 2.72 um (8.16 um) between TVDD and the
+* The switch is three PMOS fingers of 2.78 um (8.34 um) between TVDD and the
 * switched VDD. The gate driver and the ENO inverter run from TVDD and are
 * sized like sg13g2_inv_1. Schematic on-resistance at 10 mV across the switch
 * is 244 ohm at tt, 356 ohm at ss and 163 ohm at ff.
@@ -10,7 +10,7 @@ XN_DRV G   EN VSS  VSS  sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
 XP_DRV G   EN TVDD TVDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
 XN_ENO ENO G  VSS  VSS  sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
 XP_ENO ENO G  TVDD TVDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
-XP_SW0 VDD G  TVDD TVDD sg13_lv_pmos w=2.72u l=0.13u ng=1 m=1
-XP_SW1 VDD G  TVDD TVDD sg13_lv_pmos w=2.72u l=0.13u ng=1 m=1
-XP_SW2 VDD G  TVDD TVDD sg13_lv_pmos w=2.72u l=0.13u ng=1 m=1
+XP_SW0 VDD G  TVDD TVDD sg13_lv_pmos w=2.78u l=0.13u ng=1 m=1
+XP_SW1 VDD G  TVDD TVDD sg13_lv_pmos w=2.78u l=0.13u ng=1 m=1
+XP_SW2 VDD G  TVDD TVDD sg13_lv_pmos w=2.78u l=0.13u ng=1 m=1
 .ends
