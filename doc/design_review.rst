@@ -140,3 +140,22 @@ Drawing and characterising tiskew_nand2h_1 and tiskew_nor2l_1 showed the departu
    * - D8
      - The transition miss of D4 also appears on one arc of each two-input cell at ff (slews 1.263 ns and 2.5074 ns) and on tiskew_nand2h_1's B arc at tt (slew 2.5074 ns), all at the smallest load. The delay tables hold at every point.
      - No fix yet. The listed miss in signoff/pending and tests/test_liberty.py names every case.
+
+5. Findings from the header
+===========================
+
+Drawing tiskew_hdr_1 showed the departures from the plan given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 56
+
+   * - No.
+     - Finding
+     - Fix and coverage
+   * - D9
+     - The plan keeps the header's NWell 1.56 um inside its left and right edges, taking NW.b1 (1.8 um) less the 0.24 um by which a kit cell's NWell reaches past its edge. The kit's NWell reaches into the header's own area, so the two must be added, and the header's NWell must stay 2.04 um inside its edges.
+     - The generator takes the margin from NW.b1 and the template's NWell overhang (tests/test_header.py), and signoff's abutment check places the header beside the kit cells in both rows.
+   * - D10
+     - The two inverter PMOS of 1.12 um sit beside the switch on its shared source column, one below and one above the middle rail, so each switch finger must be at least as long as both of them and the poly space between their gates (2.78 um). The switch is therefore three fingers of 2.78 um (8.34 um) rather than the 8.16 um of the schematic study.
+     - The generator refuses a shorter finger (tests/test_header.py). The on-resistance and leakage rows are taken on the drawn 8.34 um switch.

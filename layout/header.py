@@ -177,7 +177,6 @@ class HeaderBuilder:
                        ("Activ", "GatPoly", "Cont", "Metal1", "Metal1.pin", "Via1",
                         "Metal2", "Metal2.pin", "pSD", "NWell", "prBoundary")}
         self.labels = []
-        self.gate_contacts = []
         self.plan()
 
     # ------------------------------------------------------------ plan
@@ -438,7 +437,6 @@ class HeaderBuilder:
             self.add("GatPoly", centre - half_pad, self.pad[0], centre + half_pad, self.pad[1])
             for y in self.pad_cuts:
                 self.add("Cont", centre - r.contact // 2, y, centre + r.contact // 2, y + r.contact)
-                self.gate_contacts.append((centre, y))
         self.bridge = bridge
 
         # G metal: the gate bar over the pads, joined to both driver drains

@@ -14,11 +14,13 @@ from char.cells import CELLS as BENCH_CELLS, vectors
 from char.figures import parse_figures
 from char.netlist import (NetlistError, parse_netlist, parse_ports, parse_value, read_netlist,
                           read_ports)
-from layout import template
+from layout import header, template
 from layout.template import size_problems
 
-ROOT  = Path(__file__).resolve().parents[1]
-CELLS = sorted((ROOT / "cells").glob("*.spice"))
+ROOT    = Path(__file__).resolve().parents[1]
+CELLS   = sorted((ROOT / "cells").glob("*.spice"))
+HEADERS = [path for path in CELLS if path.stem.startswith("tiskew_hdr_")]
+LOGIC   = [path for path in CELLS if path not in HEADERS]
 CASES = ROOT / "tests" / "cases" / "netlists"
 
 # case file: None for a clean netlist, else (stage, words of the expected error)
@@ -63,11 +65,21 @@ def test_cells_present():
     assert CELLS, "no netlists in cells/"
 
 
-@pytest.mark.parametrize("path", CELLS, ids=lambda path: path.stem)
+@pytest.mark.parametrize("path", LOGIC, ids=lambda path: path.stem)
 def test_cell_netlist(path):
     netlist = read_netlist(path)
     assert netlist.name == path.stem
     assert size_problems(netlist) == []
+
+
+# Headers declare no skew and have their own template, which the generator holds them to.
+@pytest.mark.parametrize("path", HEADERS, ids=lambda path: path.stem)
+def test_header_netlist(path):
+    netlist = read_netlist(path, require_skew=False)
+    assert netlist.name == path.stem and netlist.skew is None
+    roles = header.find_roles(netlist)
+    assert min(d.finger_width for d in netlist.devices) >= template.MIN_WIDTH
+    assert roles.switch_count * roles.switch_width >= 8000
 
 
 @pytest.mark.parametrize("path", CELLS, ids=lambda path: path.stem)
@@ -75,7 +87,7 @@ def test_cell_ports_match_signoff(path):
     config = tomllib.loads((ROOT / "signoff" / "tiskew.toml").read_text())
     ports = {cell["name"]: tuple(cell["ports"].split()) for cell in config.get("cell", [])}
     assert path.stem in ports, f"{path.stem} has no [[cell]] entry in signoff/tiskew.toml"
-    assert read_netlist(path).ports == ports[path.stem]
+    assert read_netlist(path, require_skew=False).ports == ports[path.stem]
 
 
 # ---------------------------------------------------------------- limit cases
@@ -200,7 +212,7 @@ def test_ports_of_each_cell_in_a_library():
 
 @pytest.mark.parametrize("path", CELLS, ids=lambda path: path.stem)
 def test_ports_agree_with_the_reader(path):
-    assert read_ports(path, path.stem) == read_netlist(path).ports
+    assert read_ports(path, path.stem) == read_netlist(path, require_skew=False).ports
 
 
 def test_ports_stop_at_parameters():
@@ -342,7 +354,7 @@ def drive(tmp_path_factory):
 
 
 def test_every_netlist_has_a_bench_row():
-    assert sorted(DRIVE_CELLS) == sorted(path.stem for path in CELLS)
+    assert sorted(DRIVE_CELLS) == sorted(path.stem for path in LOGIC)
 
 
 @pytest.mark.parametrize("cell", DRIVE_CELLS)

@@ -43,3 +43,13 @@ The following table gives the result for the two-input cells.
 |---|---|---|---|
 | tiskew_nand2h_1 | B, A | NMOS row, from the NMOS stack's end to the PMOS middle | B 0.48 um, Y 0.96 um, A 1.44 um |
 | tiskew_nor2l_1 | A, B | PMOS row, from the PMOS stack's end to the NMOS middle | A 0.48 um, Y 0.96 um, B 1.44 um |
+
+## 5. Header switches
+
+Headers are drawn by layout/header.py on TiskewHdrSite (0.48 um by 7.56 um), with no template pass. The switch fingers stand vertically across the middle VDD rail, so every drain column reaches the rail directly and every source column is cut into a lower and an upper piece, each joined to the TVDD plate on Metal2 by two Via1 cuts. The gate driver's PMOS and the ENO inverter's PMOS sit below and above the rail on the first source column, and their NMOS in the p-substrate below and above the well. The gate driver's output reaches the switch fingers through a Metal1 bar over their lower poly pads, each with two stacked contacts, and a poly bridge at the top joins the first finger to the gate of the ENO inverter. The NWell tie sits above the switch on the last source column.
+
+| Cell | Generator | Width | Switch |
+|---|---|---|---|
+| tiskew_hdr_1 | layout/header.py | 7.20 um | 3 fingers of 2.78 um |
+
+The width is set by the well margins. The NWell stays 2.04 um inside each side edge (NW.b1 against a kit cell's well, which reaches 0.24 um past its edge), so 4.08 um of the 7.20 um hold no PMOS. EN and ENO have vertical Metal1 strips in the left margin, clear of the TVDD plate.
