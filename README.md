@@ -33,7 +33,7 @@ Only the verdict SIGNOFF PASS, which is the last line of `signoff run`, means th
 | rules/ | rule table generated from the kit's KLayout DRC deck, and its generator |
 | tech/ | lclayout technology file generated from the rule table, and its generator |
 | cells/ | transistor netlists with their declared skew, placement files, generators.md |
-| layout/ | template pass, fallback generator, lclayout runner, LEF writer |
+| layout/ | template pass, fallback generator, lclayout runner, header generator, LEF writer |
 | char/ | netlist reader, characteriser, Liberty and Verilog writers, cell table of the benches, drive and edge figures |
 | benches/ | signoff benches (skew, trip, edges) with their post scripts, and design studies |
 | lef/ | committed LEF views (`make views` copies them from build/lef) |
@@ -43,7 +43,7 @@ Only the verdict SIGNOFF PASS, which is the last line of `signoff run`, means th
 | doc/ | design review table and studies |
 | tests/ | pytest tests, own inputs in tests/cases, planted faults in tests/faults |
 
-Layouts are built into build/gds and never committed. The Liberty views are characterised on the extracted netlists, one ngspice session per corner in build/char/CORNER, and `make views` copies the built LEF, Liberty and Verilog views over the committed ones.
+Single-height cells are drawn on the kit's CoreSite (0.48 um by 3.78 um). The header tiskew_hdr_1 is drawn by layout/header.py on its own site, TiskewHdrSite (0.48 um by 7.56 um, lef/tiskew_sites.lef), over a row pair whose lower row is R0 and upper row MX. It switches the middle VDD rail from the true supply TVDD, a Metal2 pin inside the cell, while EN is high, and passes EN on to ENO for the daisy chain. Layouts are built into build/gds and never committed. The Liberty views are characterised on the extracted netlists, one ngspice session per corner in build/char/CORNER, and `make views` copies the built LEF, Liberty and Verilog views over the committed ones.
 
 ## 4. Liberty views
 
