@@ -106,7 +106,7 @@ build/char/%/measurements.json: $(EXTRACTED) $(CELLS:%=cells/%.spice) $(CHAR_SOU
 	$(PY) -m char.characterise --corner $* --cells $(CELLS) --out build/char/$*
 
 build/lib/tiskew_%.lib: build/char/%/measurements.json build/char/$(SEARCH_CORNER)/measurements.json \
-                        $(CELLS:%=build/lef/%.lef) char/liberty.py
+                        $(CELLS:%=build/lef/%.lef) char/liberty.py char/logic.py
 	@mkdir -p build/lib
 	$(PY) -m char.liberty --measurements $< --search build/char/$(SEARCH_CORNER)/measurements.json \
 	  --lef build/lef --out $@

@@ -16,7 +16,7 @@ from pathlib import Path
 
 from char import spice
 from char.edges import EdgeError, fast_edge
-from char.logic import GROUND, POWER, LogicError, cell_logic, check_netlist
+from char.logic import GROUND, HEADERS, LogicError, cell_logic, check_netlist, supplies
 from char.spice import Corner
 from char.netlist import NetlistError, read_netlist, read_ports
 
@@ -89,29 +89,37 @@ def read_corners(config):
 @dataclass(frozen=True)
 class Cell:
     name:      str
-    skew:      float
+    skew:      float        # None for a header
     logic:     object
     ports:     tuple
     extracted: Path
 
     @property
     def slow_edge(self):
+        if self.skew is None:
+            return None
         return "fall" if self.fast_edge == "rise" else "rise"
 
     @property
     def fast_edge(self):
-        return fast_edge(self.skew)
+        return None if self.skew is None else fast_edge(self.skew)
+
+    @property
+    def supplies(self):
+        return supplies(self.name)
 
 
 def load_cell(name, schematic_folder, extracted_folder):
     schematic = Path(schematic_folder) / f"{name}.spice"
     extracted = Path(extracted_folder) / f"{name}.spice"
+    skewed = name not in HEADERS
     try:
-        netlist = read_netlist(schematic, cell=name)
+        netlist = read_netlist(schematic, cell=name, require_skew=skewed)
         ports = read_ports(extracted, name)
         logic = cell_logic(name, netlist.ports)
         check_netlist(logic, netlist)
-        fast_edge(netlist.skew)
+        if skewed:
+            fast_edge(netlist.skew)
     except (NetlistError, LogicError, EdgeError) as error:
         raise CharacterisationError(str(error)) from None
     if ports != netlist.ports:
@@ -132,6 +140,11 @@ class Fixture:
     state: tuple
 
     @property
+    def quantities(self):
+        charges = tuple(f"q{supply.lower()}" for supply in self.cell.supplies)
+        return ("delay", "slew", "qin", *charges, "qload", "vend")
+
+    @property
     def label(self):
         text = f"{self.cell.name} {self.arc.pin}->{self.arc.output}"
         if self.state:
@@ -146,6 +159,13 @@ class Fixture:
     def window(self, edge):
         return 1 if self.output_edge(1) == edge else 2
 
+    @property
+    def search_windows(self):
+        """Windows whose slew the max_capacitance search follows: the slow edge's, or both in a header."""
+        if self.cell.slow_edge is None:
+            return (1, 2)
+        return (self.window(self.cell.slow_edge),)
+
 
 @dataclass(frozen=True)
 class LeakageFixture:
@@ -158,8 +178,9 @@ class LeakageFixture:
         return " ".join(f"{pin}={level}" for pin, level in self.levels)
 
     def sources(self):
-        """The supply and the inputs held high, whose currents are printed."""
-        return ["vdd"] + [f"vin_{pin}" for pin, level in self.levels if level]
+        """The supplies and the inputs held high, whose currents are printed."""
+        return ([supply_source(supply) for supply in self.cell.supplies]
+                + [f"vin_{pin}" for pin, level in self.levels if level])
 
 
 def fixtures_of(cells):
@@ -173,6 +194,21 @@ def fixtures_of(cells):
     return fixtures, leakage
 
 
+def supply_source(supply):
+    """Source name stem of a supply: vdd for VDD, vtvdd for TVDD."""
+    stem = supply.lower()
+    return stem if stem.startswith("v") else f"v{stem}"
+
+
+def supply_lines(cell, name, nodes):
+    lines = []
+    for supply in cell.supplies:
+        source = f"{supply_source(supply)}_{name}"
+        nodes[supply] = source
+        lines.append(f"{source} {source} 0 {{vdd}}")
+    return lines
+
+
 def instance(name, cell, nodes):
     return f"x_{name} " + " ".join(nodes[port] for port in cell.ports) + f" {cell.name}"
 
@@ -180,9 +216,9 @@ def instance(name, cell, nodes):
 def fixture_lines(fixture):
     cell, arc = fixture.cell, fixture.arc
     name = fixture.name
-    nodes = {POWER: f"vdd_{name}", GROUND: "0", arc.pin: f"in_{name}", arc.output: f"out_{name}"}
+    nodes = {GROUND: "0", arc.pin: f"in_{name}", arc.output: f"out_{name}"}
     lines = [f"* {name}   {fixture.label}",
-             f"vdd_{name} vdd_{name} 0 {{vdd}}",
+             *supply_lines(cell, name, nodes),
              f"vin_{name} in_{name} 0 pwl(0 0 {{t1}} 0 {{t1+ramp}} {{vdd}} {{t2}} {{vdd}} {{t2+ramp}} 0)"]
     for pin, level in fixture.state:
         nodes[pin] = f"side_{name}_{pin}"
@@ -197,9 +233,9 @@ def fixture_lines(fixture):
 
 def leakage_lines(fixture):
     name, cell = fixture.name, fixture.cell
-    nodes = {POWER: f"vdd_{name}", GROUND: "0"}
+    nodes = {GROUND: "0"}
     lines = [f"* {name}   {cell.name} leakage at {fixture.state}",
-             f"vdd_{name} vdd_{name} 0 {{vdd}}"]
+             *supply_lines(cell, name, nodes)]
     for pin, level in fixture.levels:
         nodes[pin] = f"in_{pin}_{name}"
         lines.append(f"vin_{pin}_{name} in_{pin}_{name} 0 {'{vdd}' if level else '0'}")
@@ -212,9 +248,6 @@ def leakage_lines(fixture):
 # ============================================================================
 # Deck
 # ============================================================================
-
-WINDOW_QUANTITIES = ("delay", "slew", "qin", "qvdd", "qload", "vend")
-
 
 def window_bounds(window):
     return ("0", "$&t2") if window == 1 else ("$&t2", "$&tend")
@@ -247,7 +280,8 @@ def measure_lines(fixture, vdd, window):
         f"targ {crossing(f'out_{name}', mid, edge, window)}",
         slew_line(fixture, vdd, window),
         f"meas tran {name}_qin{window} integ i(vin_{name}) from={start} to={end}",
-        f"meas tran {name}_qvdd{window} integ i(vdd_{name}) from={start} to={end}",
+        *[f"meas tran {name}_q{supply.lower()}{window} integ i({supply_source(supply)}_{name}) "
+          f"from={start} to={end}" for supply in fixture.cell.supplies],
         f"meas tran {name}_qload{window} integ i(vld_{name}) from={start} to={end}",
         f"meas tran {name}_vend{window} find v(out_{name}) at={end}",
     ]
@@ -265,7 +299,7 @@ def point_echoes(fixtures):
              'echo "s$&i:l$&j:tend = $&tend" >> measurements.txt']
     for fixture in fixtures:
         for window in (1, 2):
-            for quantity in WINDOW_QUANTITIES:
+            for quantity in fixture.quantities:
                 vector = f"{fixture.name}_{quantity}{window}"
                 lines.append(f'echo "s$&i:l$&j:{vector.replace("_", ":", 1)} = $&{vector}" >> measurements.txt')
     return lines
@@ -282,8 +316,24 @@ def timing_lines(slew, load):
             "alterparam t2 = $&t2"]
 
 
+def greatest_lines(name, windows):
+    """Control lines that set slew_NAME to the greatest of the strings slew_NAME_WINDOW."""
+    first, *others = windows
+    lines = [f"let slew_{name} = $slew_{name}_{first}"]
+    for window in others:
+        lines += [f"let other_{name} = $slew_{name}_{window}",
+                  f"if other_{name} > slew_{name}",
+                  f"  let slew_{name} = other_{name}",
+                  "end"]
+    return lines
+
+
 def search_lines(fixtures, vdd, step):
-    """Bisection on each fixture's load for its slow edge's slew at the largest input slew."""
+    """Bisection on each fixture's load for its slow edge's slew at the largest input slew.
+
+    A header declares no slow edge, so its search follows the greater of its
+    two slews at each step.
+    """
     target = MAX_SLEW_NS * 1e-9
     lines = ["* max_capacitance search",
              *[f"let lo_{fixture.name} = {LOADS_PF[0] * 1e-12:.6g}" for fixture in fixtures],
@@ -296,18 +346,18 @@ def search_lines(fixtures, vdd, step):
                   f"  alterparam load_{fixture.name} = $&mid_{fixture.name}"]
     lines += ["  reset", f"  tran 1e-12 $&tstop 0 {step}"]
     for fixture in fixtures:
-        window = fixture.window(fixture.cell.slow_edge)
-        lines.append("  " + slew_line(fixture, vdd, window))
         name = fixture.name
-        lines += [f'  echo "search:n$&n:{name}:load = $&mid_{name}" >> measurements.txt',
-                  f'  echo "search:n$&n:{name}:slew = $&{name}_slew{window}" >> measurements.txt',
-                  f'  set slew_{name} = "$&{name}_slew{window}"']
+        lines.append(f'  echo "search:n$&n:{name}:load = $&mid_{name}" >> measurements.txt')
+        for window in fixture.search_windows:
+            lines += ["  " + slew_line(fixture, vdd, window),
+                      f'  echo "search:n$&n:{name}:slew{window} = $&{name}_slew{window}" >> measurements.txt',
+                      f'  set slew_{name}_{window} = "$&{name}_slew{window}"']
     lines.append("  destroy all")
     # The measured slews live in the transient's plot, which is gone now.
     for fixture in fixtures:
         name = fixture.name
-        lines += [f"  let slew_{name} = $slew_{name}",
-                  f"  if slew_{name} > {target:.6g}",
+        lines += [f"  {line}" for line in greatest_lines(name, fixture.search_windows)]
+        lines += [f"  if slew_{name} > {target:.6g}",
                   f"    let hi_{name} = mid_{name}",
                   "  else",
                   f"    let lo_{name} = mid_{name}",
@@ -441,13 +491,14 @@ class Plan:
                 names[f"s{i}:l{j}:t2"] = f"the transient {point}"
                 names[f"s{i}:l{j}:tend"] = f"the transient {point}"
                 for fixture in self.fixtures:
-                    quantities = [f"{q}{w}" for w in (1, 2) for q in WINDOW_QUANTITIES]
+                    quantities = [f"{q}{w}" for w in (1, 2) for q in fixture.quantities]
                     for quantity in quantities:
                         names[f"s{i}:l{j}:{fixture.name}:{quantity}"] = f"{fixture.label} {point}"
         if self.search:
             for fixture in self.fixtures:
+                quantities = ["load", *[f"slew{window}" for window in fixture.search_windows]]
                 for n in range(SEARCH_STEPS):
-                    for quantity in ("load", "slew"):
+                    for quantity in quantities:
                         names[f"search:n{n}:{fixture.name}:{quantity}"] = \
                             f"{fixture.label} in the max_capacitance search"
                 for quantity in ("lo", "hi"):
@@ -495,12 +546,12 @@ def agrees(value, reference):
     return abs(value - reference) <= min(AGREE_SHARE * abs(reference), AGREE_NS)
 
 
-def internal_energy(values, point, fixture, window, edge, vdd, slew_ns, leakage):
-    """Energy drawn from VDD in one window, less leakage and the load's CV^2 on a rising edge (J).
+def internal_energy(values, point, fixture, window, edge, vdd, slew_ns, leakage, supplies=("VDD",)):
+    """Energy drawn from the supplies in one window, less leakage and the load's CV^2 on a rising edge (J).
 
-    leakage gives the supply current before and after the window's edge, from the
-    operating points. Currents read in the transient itself ring under the
-    trapezoidal method and are not used.
+    Every supply is at vdd. leakage gives their summed current before and after
+    the window's edge, from the operating points. Currents read in the transient
+    itself ring under the trapezoidal method and are not used.
     """
     prefix = f"{point}:{fixture}"
     t1, t2, tend = FIRST_EDGE_NS * 1e-9, values[f"{point}:t2"], values[f"{point}:tend"]
@@ -509,7 +560,7 @@ def internal_energy(values, point, fixture, window, edge, vdd, slew_ns, leakage)
     middle = (t1 if window == 1 else t2) + ramp / 2
     before, after = leakage
     # Source currents are positive into the source, so a supply that delivers reads negative.
-    charge = -values[f"{prefix}:qvdd{window}"]
+    charge = -sum(values[f"{prefix}:q{supply.lower()}{window}"] for supply in supplies)
     charge -= before * (middle - start) + after * (end - middle)
     if edge == "rise":
         charge -= values[f"{prefix}:qload{window}"]
@@ -532,8 +583,9 @@ def check_settled(plan, values):
 
 
 def supply_currents(plan, values):
-    """VDD current drawn in each input state (A), keyed by cell and the set of levels."""
-    return {(fixture.cell.name, frozenset(fixture.levels)): -values[f"leak:{fixture.name}:vdd"]
+    """Current drawn from the supplies in each input state (A), keyed by cell and the set of levels."""
+    return {(fixture.cell.name, frozenset(fixture.levels)):
+            -sum(values[f"leak:{fixture.name}:{supply_source(supply)}"] for supply in fixture.cell.supplies)
             for fixture in plan.leakage}
 
 
@@ -557,7 +609,7 @@ def arc_tables(plan, values, fixtures, arc, currents):
                 rows[0].append(delays[chosen.state] * 1e9)
                 rows[1].append(values[f"{point}:{chosen.name}:slew{window}"] * 1e9)
                 rows[2].append(internal_energy(values, point, chosen.name, window, edge,
-                                               vdd, slew, leakage) * 1e12)
+                                               vdd, slew, leakage, chosen.cell.supplies) * 1e12)
             for table, row in zip((delay, transition, energy), rows):
                 table.append(row)
         tables[f"cell_{edge}"] = delay

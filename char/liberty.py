@@ -9,6 +9,8 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from char.logic import HEADERS
+
 RULE = "=" * 76
 
 TIMING_TEMPLATE = "TIMING_DELAY_7x7ds1"
@@ -55,6 +57,10 @@ def cell_lines(name, entry, slews, loads, area, max_capacitance):
              f"    area : {number(area)};",
              f'    cell_footprint : "{footprint(name)}";',
              f"    cell_leakage_power : {number(entry['cell_leakage_power'])};"]
+    # A header's ENO = EN reads as a buffer, which repair would pick or swap.
+    if name in HEADERS:
+        lines += ["    dont_touch : true;",
+                  "    dont_use : true;"]
     for item in entry["leakage"]:
         lines += ["    leakage_power () {",
                   f"      value : {number(item['value'])};",

@@ -13,10 +13,23 @@ FUNCTIONS = {
     "tiskew_invl_1": {"Y": "!(A)"},
     "tiskew_nand2h_1": {"Y": "!(A&B)"},
     "tiskew_nor2l_1": {"Y": "!(A|B)"},
+    "tiskew_hdr_1": {"ENO": "EN"},
 }
 
 POWER  = "VDD"
 GROUND = "VSS"
+
+# ---------------------------------------------------------------- headers
+# A header's gate driver and ENO inverter run from TVDD, the true supply, and
+# VDD is the switch's output. The characteriser feeds both from the corner's
+# supply. Headers declare no skew.
+TRUE_POWER = "TVDD"
+HEADERS    = ("tiskew_hdr_1",)
+
+
+def supplies(name):
+    """Power ports of a cell, each held at the corner's supply."""
+    return (POWER, TRUE_POWER) if name in HEADERS else (POWER,)
 
 TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|([!()&*|+^']))")
 
@@ -189,10 +202,11 @@ def cell_logic(name, ports, functions=None):
     inputs = []
     for expr in outputs.values():
         inputs += [pin for pin in expr.pins() if pin not in inputs]
-    for pin in list(outputs) + inputs + [POWER, GROUND]:
+    rails = [*supplies(name), GROUND]
+    for pin in list(outputs) + inputs + rails:
         if pin not in ports:
             raise LogicError(f"{name}: pin {pin} is not a port of the netlist ({' '.join(ports)})")
-    unused = [port for port in ports if port not in list(outputs) + inputs + [POWER, GROUND]]
+    unused = [port for port in ports if port not in list(outputs) + inputs + rails]
     if unused:
         raise LogicError(f"{name}: port {', '.join(unused)} is neither an input, an output nor a supply")
 
@@ -204,8 +218,8 @@ def cell_logic(name, ports, functions=None):
 # Switch-level check
 # ============================================================================
 
-def switch_level(netlist, levels):
-    """Level of each node that a conducting path ties to one rail, else None."""
+def conducting(netlist, gates):
+    """Groups of nodes joined by devices whose gate level is known and turns them on."""
     parent = {}
 
     def root(node):
@@ -215,31 +229,48 @@ def switch_level(netlist, levels):
             node = parent[node]
         return node
 
-    rails = {POWER: 1, GROUND: 0}
     for device in netlist.devices:
-        if device.gate in rails:
-            gate = rails[device.gate]
-        elif device.gate in levels:
-            gate = levels[device.gate]
-        else:
-            raise LogicError(f"{netlist.name}: gate of {device.name} is on inner net {device.gate}, "
-                             "which the switch-level check does not follow")
-        if gate == (1 if device.kind == "nmos" else 0):
+        if gates.get(device.gate) == (1 if device.kind == "nmos" else 0):
             parent[root(device.drain)] = root(device.source)
+    return root
 
-    high, low = root(POWER), root(GROUND)
-    if high == low:
-        raise LogicError(f"{netlist.name}: {POWER} and {GROUND} are shorted at {levels}")
 
-    def level(node):
-        group = root(node)
-        return 1 if group == high else 0 if group == low else None
-    return level
+def switch_level(netlist, levels, power=(POWER,)):
+    """Level of each node that a conducting path ties to one rail, else None.
+
+    Inner nets that drive gates (a header's switch gate) take their level
+    from the stage before them, one stage per pass. A level once found can
+    only change through a short, which stops the check.
+    """
+    rails = dict.fromkeys(power, 1) | {GROUND: 0}
+    gate_nets = {device.gate for device in netlist.devices}
+    state = " ".join(f"{pin}={bit}" for pin, bit in levels.items())
+
+    def levels_of(gates):
+        root = conducting(netlist, gates)
+        high, low = {root(rail) for rail in power}, root(GROUND)
+        if low in high:
+            raise LogicError(f"{netlist.name}: a supply and {GROUND} are shorted at {state}")
+        return lambda node: 1 if root(node) in high else 0 if root(node) == low else None
+
+    gates = dict(levels) | rails
+    for _ in range(len(netlist.devices) + 1):
+        level = levels_of(gates)
+        found = {net: level(net) for net in gate_nets - set(gates) if level(net) is not None}
+        if not found:
+            break
+        gates |= found
+
+    for device in netlist.devices:
+        if device.gate not in gates:
+            raise LogicError(f"{netlist.name}: gate of {device.name} is on inner net {device.gate}, "
+                             f"which no rail drives at {state}")
+    return levels_of(gates)
 
 
 def check_netlist(logic, netlist):
     for levels in logic.vectors():
-        level = switch_level(netlist, levels)
+        level = switch_level(netlist, levels, supplies(logic.name))
         for pin, value in logic.outputs_at(levels).items():
             found = level(pin)
             if found != value:

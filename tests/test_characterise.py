@@ -10,6 +10,7 @@ from pathlib import Path
 import pytest
 
 from char import characterise as ch
+from char import spice
 from char.cells import CELLS as LOGIC_CELLS
 from char.logic import LogicError, cell_logic, check_netlist, parse_function
 from char.netlist import parse_netlist, read_netlist
@@ -79,7 +80,7 @@ def test_missing_measurement_names_cell_arc_and_corner(cells):
 def test_missing_search_step(cells):
     plan = small_plan(cells, search=True)
     values = complete_values(plan)
-    del values[f"search:n{ch.SEARCH_STEPS - 1}:f1:slew"]
+    del values[f"search:n{ch.SEARCH_STEPS - 1}:f1:slew2"]
     with pytest.raises(ch.CharacterisationError, match="tiskew_invl_1 A->Y in the max_capacitance search"):
         ch.check_complete(plan, values)
 
@@ -377,3 +378,196 @@ def test_unlisted_cell():
 def test_port_without_a_role():
     with pytest.raises(LogicError, match="port B is neither"):
         cell_logic("tiskew_invh_1", ("Y", "A", "B", "VDD", "VSS"))
+
+
+# ============================================================================
+# Header
+# ============================================================================
+
+HEADER = "tiskew_hdr_1"
+
+
+@pytest.fixture(scope="module")
+def header():
+    return ch.load_cell(HEADER, ROOT / "cells", ROOT / "cells")
+
+
+def header_plan(cells, header, search=False):
+    """The logic cells and the header together, as the Makefile runs them."""
+    return small_plan(cells + [header], search)
+
+
+def header_fixture(plan):
+    (fixture,) = [fixture for fixture in plan.fixtures if fixture.cell.name == HEADER]
+    return fixture
+
+
+# ---------------------------------------------------------------- cell and arc
+def test_header_loads_without_a_skew(header):
+    assert (header.skew, header.fast_edge, header.slow_edge) == (None, None, None)
+    assert header.supplies == ("VDD", "TVDD")
+    (arc,) = header.logic.arcs()
+    assert (arc.pin, arc.output, arc.sense, arc.states) == ("EN", "ENO", "positive_unate", ((),))
+    assert [header.logic.when(levels) for levels in header.logic.vectors()] == ["!EN&!ENO", "EN&ENO"]
+
+
+def test_header_netlist_switches_as_a_buffer():
+    netlist = read_netlist(ROOT / "cells" / f"{HEADER}.spice", require_skew=False)
+    check_netlist(cell_logic(HEADER, netlist.ports), netlist)
+
+
+def test_header_with_an_inverting_function_is_refused():
+    netlist = read_netlist(ROOT / "cells" / f"{HEADER}.spice", require_skew=False)
+    logic = cell_logic(HEADER, netlist.ports, {HEADER: {"ENO": "!EN"}})
+    with pytest.raises(LogicError, match="ENO is 0 at EN=0, the function !EN gives 1"):
+        check_netlist(logic, netlist)
+
+
+def test_header_gate_on_an_undriven_net():
+    text = (ROOT / "cells" / f"{HEADER}.spice").read_text()
+    netlist = parse_netlist(text.replace("XN_ENO ENO G ", "XN_ENO ENO G2 "), require_skew=False)
+    with pytest.raises(LogicError, match="gate of XN_ENO is on inner net G2, which no rail drives at EN=0"):
+        check_netlist(cell_logic(HEADER, netlist.ports), netlist)
+
+
+def test_header_short_between_supply_and_ground():
+    text = (ROOT / "cells" / f"{HEADER}.spice").read_text()
+    netlist = parse_netlist(text.replace("XN_DRV G   EN VSS", "XN_DRV G   VSS VSS").replace(
+        "XP_DRV G   EN TVDD", "XP_DRV VSS EN TVDD"), require_skew=False)
+    with pytest.raises(LogicError, match="a supply and VSS are shorted at EN=0"):
+        check_netlist(cell_logic(HEADER, netlist.ports), netlist)
+
+
+def test_true_supply_is_a_port_of_headers_only():
+    with pytest.raises(LogicError, match="port TVDD is neither"):
+        cell_logic("tiskew_invh_1", ("Y", "A", "VDD", "TVDD", "VSS"))
+    with pytest.raises(LogicError, match="pin TVDD is not a port"):
+        cell_logic(HEADER, ("VSS", "VDD", "EN", "ENO"))
+
+
+# ---------------------------------------------------------------- deck
+def test_header_fixture_feeds_both_supplies(cells, header):
+    deck = ch.deck_text(cells + [header], TT, (0.0186,), (0.001,), 5, search=False)
+    name = header_fixture(header_plan(cells, header)).name
+    assert f"* {name}   {HEADER} EN->ENO\n" in deck
+    assert f"\nvdd_{name} vdd_{name} 0 {{vdd}}\nvtvdd_{name} vtvdd_{name} 0 {{vdd}}\n" in deck
+    assert f"\nx_{name} 0 vdd_{name} vtvdd_{name} in_{name} out_{name} {HEADER}\n" in deck
+    for window, start, end in ((1, "0", "$&t2"), (2, "$&t2", "$&tend")):
+        assert f"meas tran {name}_qvdd{window} integ i(vdd_{name}) from={start} to={end}\n" in deck
+        assert f"meas tran {name}_qtvdd{window} integ i(vtvdd_{name}) from={start} to={end}\n" in deck
+    assert f"meas tran {name}_delay1 trig v(in_{name}) val=0.6 rise=1 targ v(out_{name}) val=0.6 rise=1\n" in deck
+    # the logic cells keep a single supply
+    assert "vtvdd_f0" not in deck and "qtvdd" not in deck.split(f"* {name}")[0]
+
+
+def test_header_leakage_prints_both_supplies(cells, header):
+    text = ch.leakage_text([header], TT)
+    assert "x_k0 0 vdd_k0 vtvdd_k0 in_EN_k0 open_k0_ENO tiskew_hdr_1" in text
+    assert "vin_EN_k1 in_EN_k1 0 {vdd}" in text
+    fixtures = ch.fixtures_of([header])[1]
+    assert [fixture.sources() for fixture in fixtures] == [["vdd", "vtvdd"], ["vdd", "vtvdd", "vin_EN"]]
+
+
+def test_header_search_follows_both_edges(cells, header):
+    deck = ch.deck_text(cells + [header], TT, (0.0186,), (0.001,), 5, search=True)
+    name = header_fixture(header_plan(cells, header)).name
+    search = deck.split("max_capacitance search")[1]
+    assert f"meas tran {name}_slew1 trig v(out_{name}) val=0.24 rise=1" in search
+    assert f"meas tran {name}_slew2 trig v(out_{name}) val=0.96 fall=1 td=$&t2" in search
+    assert "\n".join(f"  {line}" for line in ch.greatest_lines(name, (1, 2))) in search
+    assert f"  let slew_f1 = $slew_f1_2\n  if slew_f1 > 2.5074e-09" in search
+
+
+@pytest.mark.parametrize("first, second", [(2.6e-9, 2.4e-9), (2.4e-9, 2.6e-9)])
+def test_greatest_slew_in_ngspice(tmp_path, first, second):
+    # Batch mode needs a circuit and an analysis, so a resistor and an operating point stand by.
+    lines = ["* greatest slew", "r1 1 0 1", ".control", "set num_threads=1",
+             f'set slew_f4_1 = "{first:g}"', f'set slew_f4_2 = "{second:g}"',
+             *ch.greatest_lines("f4", (1, 2)),
+             "op",
+             'echo "greatest = $&slew_f4" > greatest.txt',
+             ".endc", ".end", ""]
+    spice.run("\n".join(lines), tmp_path, "greatest")
+    values = ch.parse_measurements((tmp_path / "greatest.txt").read_text())
+    assert values["greatest"] == pytest.approx(max(first, second))
+
+
+# ---------------------------------------------------------------- measurements
+@pytest.mark.parametrize("quantity", ["qtvdd1", "qvdd2", "delay2"])
+def test_missing_header_measurement(cells, header, quantity):
+    plan = header_plan(cells, header)
+    values = complete_values(plan)
+    del values[f"s0:l0:{header_fixture(plan).name}:{quantity}"]
+    with pytest.raises(ch.CharacterisationError,
+                       match=rf"^tt: tiskew_hdr_1 EN->ENO at slew 0.0186 ns.*no measurement s0:l0:f\d+:{quantity}"):
+        ch.check_complete(plan, values)
+
+
+def test_failed_header_measurement(cells, header):
+    plan = header_plan(cells, header)
+    values = complete_values(plan)
+    name = f"s0:l0:{header_fixture(plan).name}:qtvdd2"
+    values[name] = ch.parse_measurements(f"{name} =\n")[name]
+    with pytest.raises(ch.CharacterisationError, match=rf"tiskew_hdr_1 EN->ENO.*{name} failed"):
+        ch.check_complete(plan, values)
+
+
+def test_garbled_header_measurement():
+    with pytest.raises(ch.CharacterisationError, match="garbled value '0.2.1' for s0:l0:f6:qtvdd1"):
+        ch.parse_measurements("s0:l0:f6:qtvdd1 = 0.2.1\n")
+
+
+def test_missing_header_leakage(cells, header):
+    plan = header_plan(cells, header)
+    values = complete_values(plan)
+    (fixture,) = [fixture for fixture in plan.leakage if fixture.cell.name == HEADER and fixture.state == "EN=1"]
+    del values[f"leak:{fixture.name}:vtvdd"]
+    with pytest.raises(ch.CharacterisationError, match="tiskew_hdr_1 leakage at EN=1: no measurement"):
+        ch.check_complete(plan, values)
+
+
+@pytest.mark.parametrize("window", [1, 2])
+def test_missing_header_search_slew(cells, header, window):
+    plan = header_plan(cells, header, search=True)
+    values = complete_values(plan)
+    del values[f"search:n0:{header_fixture(plan).name}:slew{window}"]
+    with pytest.raises(ch.CharacterisationError, match="tiskew_hdr_1 EN->ENO in the max_capacitance search"):
+        ch.check_complete(plan, values)
+
+
+# ---------------------------------------------------------------- energy and leakage of both supplies
+def test_energy_sums_both_supplies():
+    values = {"s0:l0:t2": 2e-9, "s0:l0:tend": 4e-9,
+              "s0:l0:f0:qvdd1": -3e-15, "s0:l0:f0:qtvdd1": -27e-15, "s0:l0:f0:qload1": 24e-15}
+    energy = ch.internal_energy(values, "s0:l0", "f0", 1, "rise", 1.2, 0.0186, (0.0, 0.0), ("VDD", "TVDD"))
+    assert energy == pytest.approx(1.2 * 6e-15)
+    del values["s0:l0:f0:qtvdd1"]
+    with pytest.raises(KeyError, match="qtvdd1"):
+        ch.internal_energy(values, "s0:l0", "f0", 1, "rise", 1.2, 0.0186, (0.0, 0.0), ("VDD", "TVDD"))
+
+
+def header_values(plan, vdd):
+    """Settled outputs and a leakage current from every source, 1 pA from VDD and 10 pA from TVDD."""
+    values = complete_values(plan)
+    for fixture in plan.fixtures:
+        for window in (1, 2):
+            values[f"s0:l0:{fixture.name}:vend{window}"] = vdd if fixture.output_edge(window) == "rise" else 0.0
+    for fixture in plan.leakage:
+        for source in fixture.sources():
+            values[f"leak:{fixture.name}:{source}"] = {"vdd": -1e-12, "vtvdd": -10e-12}.get(source, -100e-12)
+    return values
+
+
+def test_header_reduces_to_a_buffer_arc(cells, header):
+    plan = header_plan(cells, header)
+    entry = ch.reduce(plan, header_values(plan, TT.vdd))[HEADER]
+    assert (entry["skew"], entry["fast_edge"], entry["slow_edge"]) == (None, None, None)
+    assert entry["functions"] == {"ENO": "EN"}
+    (arc,) = entry["arcs"]
+    assert (arc["pin"], arc["output"], arc["sense"]) == ("EN", "ENO", "positive_unate")
+    assert set(entry["pins"]) == {"EN"}
+    # every supply at vdd, and the input held high where it is high
+    leakage = {item["when"]: item["value"] for item in entry["leakage"]}
+    assert leakage == pytest.approx({"!EN&!ENO": 11 * 1.2, "EN&ENO": 111 * 1.2})
+    assert ch.supply_currents(plan, header_values(plan, TT.vdd))[(HEADER, frozenset({("EN", 1)}))] == \
+        pytest.approx(11e-12)

@@ -290,3 +290,54 @@ def test_garbled_lef(tmp_path, text, words):
     path.write_text(text)
     with pytest.raises(LibertyError, match=words):
         lef_area(path, "case_inv")
+
+
+# ============================================================================
+# Header
+# ============================================================================
+
+HEADER = "tiskew_hdr_1"
+TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+
+
+def header_data():
+    data = measurement_data()
+    entry = data["cells"].pop("tiskew_invh_1")
+    entry["functions"] = {"ENO": "EN"}
+    entry["arcs"][0] |= {"pin": "EN", "output": "ENO", "sense": "positive_unate"}
+    entry["pins"] = {"EN": entry["pins"]["A"]}
+    entry["leakage"] = [{"when": "!EN&!ENO", "value": 120.0}, {"when": "EN&ENO", "value": 280.0}]
+    data["cells"][HEADER] = entry
+    data["cells"]["tiskew_invh_1"] = measurement_data()["cells"]["tiskew_invh_1"]
+    return data
+
+
+def header_library():
+    return parse_liberty(library_text(header_data(), {HEADER: {"ENO": 0.2}, "tiskew_invh_1": {"Y": 0.19}},
+                                      {HEADER: 54.432, "tiskew_invh_1": 7.2576}, "tiskew_tt.lib"))
+
+
+def test_writer_marks_the_header_dont_use_and_dont_touch():
+    library = header_library()
+    cell = library.one("cell", HEADER)
+    assert (cell.attribute("dont_use"), cell.attribute("dont_touch")) == ("true", "true")
+    assert cell.attribute("cell_footprint") == "hdr"
+    assert cell.one("pin", "ENO").attribute("function") == "EN"
+    timing = cell.one("pin", "ENO").one("timing")
+    assert (timing.attribute("related_pin"), timing.attribute("timing_sense")) == ("EN", "positive_unate")
+    logic = library.one("cell", "tiskew_invh_1")
+    assert "dont_use" not in logic.attributes and "dont_touch" not in logic.attributes
+
+
+def test_writer_needs_the_header_max_capacitance():
+    with pytest.raises(LibertyError, match="tiskew_hdr_1: no max_capacitance for pin ENO"):
+        library_text(header_data(), {HEADER: {"Y": 0.2}, "tiskew_invh_1": {"Y": 0.19}},
+                     {HEADER: 54.432, "tiskew_invh_1": 7.2576}, "tiskew_tt.lib")
+
+
+def test_writer_needs_the_header_measurements():
+    data = header_data()
+    del data["cells"][HEADER]["arcs"][0]["fall_power"]
+    with pytest.raises(KeyError, match="fall_power"):
+        library_text(data, {HEADER: {"ENO": 0.2}, "tiskew_invh_1": {"Y": 0.19}},
+                     {HEADER: 54.432, "tiskew_invh_1": 7.2576}, "tiskew_tt.lib")

@@ -132,3 +132,34 @@ def test_garbled_function():
     library = parse_liberty(LIBRARY.replace('"!(A)"', '"!(A"'))
     with pytest.raises(VerilogError, match="unbalanced"):
         module_text(library, "case_inv", "case.lib")
+
+
+# ============================================================================
+# Header
+# ============================================================================
+
+HEADER = "tiskew_hdr_1"
+
+HEADER_LIBRARY = (LIBRARY.replace("case_inv", HEADER).replace("pin (Y)", "pin (ENO)")
+                  .replace('"!(A)"', '"EN"').replace('"A"', '"EN"').replace("pin (A)", "pin (EN)"))
+
+
+def test_case_header_model():
+    text = module_text(parse_liberty(HEADER_LIBRARY), HEADER, "case.lib")
+    assert f"module {HEADER} (ENO, EN);" in text
+    assert "\toutput ENO;\n\tinput EN;\n" in text
+    assert "\tbuf (ENO, EN);\n" in text and "wire" not in text
+    assert "\t\t(posedge EN => (ENO : EN)) = (0.04,0.05);\n" in text
+    assert "\t\t(negedge EN => (ENO : EN)) = (0.04,0.05);\n" in text
+
+
+def test_case_header_without_a_timing_arc():
+    library = parse_liberty(re.sub(r"      timing \(\) \{.*?\n      \}\n", "", HEADER_LIBRARY, flags=re.S))
+    with pytest.raises(VerilogError, match="tiskew_hdr_1: the Liberty has no timing arc"):
+        module_text(library, HEADER, "case.lib")
+
+
+def test_case_header_with_a_garbled_delay():
+    library = parse_liberty(HEADER_LIBRARY.replace('"0.03, 0.05"', '"0.03, 0.0x5"'))
+    with pytest.raises(LibertyError, match="garbled numbers"):
+        module_text(library, HEADER, "case.lib")
