@@ -341,3 +341,52 @@ def test_writer_needs_the_header_measurements():
     with pytest.raises(KeyError, match="fall_power"):
         library_text(data, {HEADER: {"ENO": 0.2}, "tiskew_invh_1": {"Y": 0.19}},
                      {HEADER: 54.432, "tiskew_invh_1": 7.2576}, "tiskew_tt.lib")
+
+
+# ---------------------------------------------------------------- committed views
+@pytest.mark.parametrize("corner", CORNERS)
+def test_header_cell_in_every_corner(libraries, corner):
+    cell = libraries[corner].one("cell", HEADER)
+    assert (cell.attribute("dont_use"), cell.attribute("dont_touch")) == ("true", "true")
+    assert sorted(pin.args[0] for pin in cell.find("pin")) == ["EN", "ENO"]
+    assert sorted(item.attribute("when") for item in cell.find("leakage_power")) == ["!EN&!ENO", "EN&ENO"]
+    enable = cell.one("pin", "EN")
+    assert enable.attribute("direction") == "input" and 0.001 < float(enable.attribute("capacitance")) < 0.02
+    output = cell.one("pin", "ENO")
+    assert (output.attribute("direction"), output.attribute("function")) == ("output", "EN")
+    timing = output.one("timing")
+    assert (timing.attribute("related_pin"), timing.attribute("timing_sense")) == ("EN", "positive_unate")
+    for table in TABLES:
+        values = timing_table(libraries[corner], HEADER, "ENO", "EN", table)
+        assert (len(values.index_1), len(values.index_2)) == (7, 7)
+        assert all(value > 0 for row in values.values for value in row), table
+    power = output.one("internal_power")
+    assert power.attribute("related_pin") == "EN"
+    assert {group.kind for group in power.groups} == {"rise_power", "fall_power"}
+
+
+def test_header_max_capacitance_is_the_ss_figure_everywhere(libraries):
+    values = {corner: float(libraries[corner].one("cell", HEADER).one("pin", "ENO").attribute("max_capacitance"))
+              for corner in CORNERS}
+    assert len(set(values.values())) == 1, values
+    assert 0.001 < values["ss"] <= 0.3
+
+
+def test_header_max_capacitance_keeps_the_slower_ss_slew_in_the_grid(libraries):
+    limit = float(libraries["ss"].one("cell", HEADER).one("pin", "ENO").attribute("max_capacitance"))
+    tables = [timing_table(libraries["ss"], HEADER, "ENO", "EN", f"{edge}_transition") for edge in ("rise", "fall")]
+    loads = tables[0].index_2
+    row = [max(values) for values in zip(*(table.values[-1] for table in tables))]
+    if limit == loads[-1]:
+        assert row[-1] <= ch.MAX_SLEW_NS
+        return
+    below = max(j for j, load in enumerate(loads) if load <= limit)
+    assert row[below] <= ch.MAX_SLEW_NS < row[below + 1]
+    share = (limit - loads[below]) / (loads[below + 1] - loads[below])
+    assert row[below] + share * (row[below + 1] - row[below]) == pytest.approx(ch.MAX_SLEW_NS, rel=0.05)
+
+
+def test_header_area_from_the_lef(libraries):
+    area = lef_area(ROOT / "lef" / f"{HEADER}.lef", HEADER)
+    for corner in CORNERS:
+        assert float(libraries[corner].one("cell", HEADER).attribute("area")) == pytest.approx(area)

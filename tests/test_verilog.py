@@ -163,3 +163,17 @@ def test_case_header_with_a_garbled_delay():
     library = parse_liberty(HEADER_LIBRARY.replace('"0.03, 0.05"', '"0.03, 0.0x5"'))
     with pytest.raises(LibertyError, match="garbled numbers"):
         module_text(library, HEADER, "case.lib")
+
+
+def test_committed_header_model(library):
+    text = (ROOT / "verilog" / f"{HEADER}.v").read_text()
+    assert text == module_text(library, HEADER, SOURCE)
+    assert f"module {HEADER} (ENO, EN);" in text and "\tbuf (ENO, EN);" in text
+    assert not re.search(r"\b(TVDD|VDD|VSS)\b", text)
+    paths = specify_paths(HEADER)
+    assert sorted(edge for edge, *_ in paths) == ["negedge", "posedge"]
+    for _, related, output, rise, fall in paths:
+        assert (related, output) == ("EN", "ENO")
+        for edge, value in (("rise", rise), ("fall", fall)):
+            table = timing_table(library, HEADER, "ENO", "EN", f"cell_{edge}")
+            assert float(value) == table.at(REFERENCE_SLEW_NS, REFERENCE_LOAD_PF) > 0
