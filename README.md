@@ -47,4 +47,6 @@ Layouts are built into build/gds and never committed. The Liberty views are char
 
 ## 4. Liberty views
 
-The internal energy tables hold the energy drawn from VDD during an output edge, less leakage, and rise_power also leaves out the load's C V^2. A fall_power value can therefore be negative, as in tiskew_invh_1, whose fall_power in lib/tiskew_tt.lib is -0.00130546 pJ (about -1.3 fJ) at input slew 0.0966 ns and load 0.0234 pF, because the rising input returns gate charge to VDD through the overlap and channel capacitance of the PMOS on its VDD side while the output is still high.
+The internal energy tables hold the energy drawn from VDD during an output edge, less leakage, and rise_power also leaves out the load's C V^2. A fall_power value can therefore be negative, as in tiskew_invh_1, whose fall_power in lib/tiskew_tt.lib is -0.00130547 pJ (about -1.3 fJ) at input slew 0.0966 ns and load 0.0234 pF, because the rising input returns gate charge to VDD through the overlap and channel capacitance of the PMOS on its VDD side while the output is still high.
+
+A header's gate driver and ENO inverter run from TVDD, and its VDD pin is the switch's output. The header is characterised with TVDD and VDD both held at the corner's supply, so its energy tables and leakage states count the charge drawn from both. As in every cell, a leakage state also counts the power drawn through an input held high. A header declares no skew, so its ENO max_capacitance is the load at which the slower of the two ENO edges reaches the grid's largest slew at ss. The header cells carry dont_use and dont_touch, because a cell whose function is ENO = EN looks like a buffer to design and timing repair.
