@@ -154,8 +154,8 @@ Drawing tiskew_hdr_1 showed the departures from the plan given in the following 
      - Finding
      - Fix and coverage
    * - D9
-     - The plan keeps the header's NWell 1.56 um inside its left and right edges, taking NW.b1 (1.8 um) less the 0.24 um by which a kit cell's NWell reaches past its edge. The kit's NWell reaches into the header's own area, so the two must be added, and the header's NWell must stay 2.04 um inside its edges.
-     - The generator takes the margin from NW.b1 and the template's NWell overhang (tests/test_header.py), and signoff's abutment check places the header beside the kit cells in both rows.
+     - The plan keeps the header's NWell 1.56 um inside its left and right edges, taking NW.b1 (1.8 um) less the 0.24 um by which a kit cell's NWell reaches past its edge. The kit's NWell reaches into the header's own area, so the two must be added, and several kit cells reach 0.30 um (sg13g2_slgcp_1, sg13g2_dlhq_1), so the header's NWell must stay 2.10 um inside its edges. signoff's drc and abutment checks cannot see this, because the kit deck joins source and drain through the channel and so takes the header's TVDD well and the neighbours' VDD wells as one net (NW.b, 0.62 um). A header drawn with the plan's 1.56 um passed both checks.
+     - The generator takes the margin from NW.b1 and the kit's largest NWell reach, which a test measures on the kit's GDS (tests/test_header.py). `make abutment` measures NW.b1 against every kit row cell beside the header, and signoff/pending holds the 'tool:' row.
    * - D10
      - The two inverter PMOS of 1.12 um sit beside the switch on its shared source column, one below and one above the middle rail, so each switch finger must be at least as long as both of them and the poly space between their gates (2.78 um). The switch is therefore three fingers of 2.78 um (8.34 um) rather than the 8.16 um of the schematic study.
      - The generator refuses a shorter finger (tests/test_header.py). The on-resistance and leakage rows are taken on the drawn 8.34 um switch.

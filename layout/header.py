@@ -26,11 +26,16 @@ VDD_RAIL     = template.VDD_RAIL
 PORTS        = ("VSS", "VDD", "TVDD", "EN", "ENO")
 
 # EN and ENO pins sit in the margin left of the well, where no other metal runs.
+# Largest reach of a kit row cell's NWell past its side edge (sg13g2_slgcp_1 and
+# sg13g2_dlhq_1), measured on the kit GDS. The template's 0.24 um is the common case.
+KIT_NWELL_REACH = 0.30
+
 PIN_LEFT     = 1.40
 PIN_WIDTH    = 0.26
 PIN_SPAN     = 2.60       # vertical pin strips, one in each half
 BRIDGE_WIDTH = 0.20       # poly from the first switch strip to the ENO inverter
 GRID         = 5          # manufacturing grid, dbu
+M2_END       = 5          # Metal2 past Via1 where its sides hold the endcap, dbu (M2.c)
 
 
 def up(value):
@@ -191,7 +196,7 @@ class HeaderBuilder:
         island = 2 * self.edge_column + (fingers + 1) * length + fingers * self.inner_column
 
         # The well keeps NW.b1 from the kit's wells, which reach past their cell edges.
-        self.well_margin = r.nwell_other_net + to_dbu(template.NWELL_OVERHANG)
+        self.well_margin = r.nwell_other_net + to_dbu(KIT_NWELL_REACH)
         needed = 2 * self.well_margin + 2 * r.nwell_pactiv + island
         sites = math.ceil(needed / to_dbu(SITE_WIDTH))
         if sites > MAX_SITES:
@@ -470,6 +475,27 @@ class HeaderBuilder:
                  source + half_column, low_cuts[-1] + r.contact)
         self.add("Metal1", source - half_column, high_cuts[0],
                  source + half_column, to_dbu(VSS_RAILS[1][0]) + 1)
+
+        # VSS strap on Metal2 in the right margin. The upper NMOS would otherwise
+        # reach the VSS port only through the substrate, because the middle rail
+        # parts the two VSS rails on Metal1.
+        centre = (self.well_x[1] + self.width) // 2
+        pair = 2 * r.via + r.via_space
+        strap = (centre - pair // 2 - r.via_endcap, centre + pair // 2 + r.via_endcap)
+        # Cuts keep half of V1.b from the cell edge, so that stacked headers clear
+        # each other, and sit on Metal1 tabs that hang from the rails.
+        edge = up(r.via_space // 2) + GRID
+        rails = [(edge, edge + r.via), (self.height - edge - r.via, self.height - edge)]
+        for (low, high), rail in zip(rails, VSS_RAILS):
+            for x in (strap[0] + r.via_endcap, strap[1] - r.via_endcap - r.via):
+                self.add("Via1", x, low, x + r.via, high)
+            self.add("Metal1", strap[0], min(low - r.via_endcap, to_dbu(rail[0])),
+                     strap[1], max(high + r.via_endcap, to_dbu(rail[1])))
+        bottom = rails[0][0] - M2_END
+        top = rails[1][1] + M2_END
+        self.add("Metal2", strap[0], bottom, strap[1], top)
+        self.add("Metal2.pin", strap[0], bottom, strap[1], top)
+        self.labels.append(("Metal2.text", "VSS", centre, (bottom + top) // 2))
 
         # well tie above the switch, joined to the last TVDD column
         tie_left = self.gates[1][1] + r.activ_space

@@ -2,6 +2,7 @@
 # test_header.py   double-height header generator
 # ============================================================================
 
+import os
 import subprocess
 from pathlib import Path
 
@@ -63,11 +64,41 @@ def test_well_clears_the_kit_wells():
     layout, cell, _ = build(netlist_text())
     well = region(layout, cell, "NWell")
     width = region(layout, cell, "prBoundary").bbox().width()
-    margin = rule("NW.b1") + template.NWELL_OVERHANG
+    margin = rule("NW.b1") + header.KIT_NWELL_REACH
     assert well.count() == 1
     assert to_um(well.bbox().left) >= margin
     assert to_um(width - well.bbox().right) >= margin
-    assert margin == pytest.approx(2.04)
+    assert margin == pytest.approx(2.10)
+
+
+def test_kit_well_reach_measured_on_the_kit():
+    kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "gds" / "sg13g2_stdcell.gds"
+    layout = db.Layout()
+    layout.read(str(kit))
+    reach = {}
+    for cell in layout.each_cell():
+        boundary = region(layout, cell, "prBoundary").bbox()
+        well = region(layout, cell, "NWell").bbox()
+        if boundary.empty() or well.empty() or to_um(boundary.height()) != template.CELL_HEIGHT:
+            continue
+        reach[cell.name] = to_um(max(boundary.left - well.left, well.right - boundary.right))
+    assert len(reach) > 60
+    widest = max(reach.values())
+    assert widest == pytest.approx(header.KIT_NWELL_REACH), \
+        sorted(name for name, value in reach.items() if value == widest)
+
+
+def test_vss_rails_joined_on_metal2():
+    layout, cell, _ = build(netlist_text())
+    metal2 = region(layout, cell, "Metal2")
+    vias = db.Region(cell.begin_shapes_rec(layer_index(layout, "Via1")))
+    rails = region(layout, cell, "Metal1")
+    height = round(header.CELL_HEIGHT * 1000)
+    strap = [p for p in metal2.each() if p.bbox().bottom < 1000 and p.bbox().top > height - 1000]
+    assert len(strap) == 1
+    cuts = vias.interacting(db.Region(strap[0]))
+    assert sorted({round(to_um(v.bbox().center().y) > 3.78) for v in cuts.each()}) == [0, 1]
+    assert cuts.count() == 4 and rails.interacting(cuts).count() >= 1
 
 
 def test_rails_and_pins():
@@ -78,7 +109,8 @@ def test_rails_and_pins():
             labels.setdefault(shape.text.string, []).append(
                 (to_um(shape.text.trans.disp.x), to_um(shape.text.trans.disp.y)))
     assert sorted(labels) == sorted(header.PORTS)
-    assert sorted(y for _, y in labels["VSS"]) == [0.0, header.CELL_HEIGHT]
+    # both Metal1 rails and the Metal2 strap between them
+    assert sorted(y for _, y in labels["VSS"]) == [0.0, 3.78, header.CELL_HEIGHT]
     assert [y for _, y in labels["VDD"]] == [3.78]
 
 
