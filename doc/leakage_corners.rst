@@ -8,7 +8,7 @@ Leakage at fast process and high temperature
 1. Circuits
 -----------
 
-The study measures the off-state leakage of the tiskew_hdr_1 header and of an inverter of kit size. The header is not drawn yet, so the schematic model study_hdr_1 in benches/study_header_model.sp is used. Its switch is six PMOS fingers of 1.36 um (8.16 um in all) with L = 0.13 um, and its gate driver and ENO inverter are sized like sg13g2_inv_1. The model has no layout parasitics, and the diffusion areas of its devices are the defaults that the kit's device model derives from the width.
+The study measures the off-state leakage of the tiskew_hdr_1 header and of an inverter of kit size. The study was run before the header was drawn, on the schematic model study_hdr_1 in benches/study_header_model.sp. Section 5 gives the figures of the drawn cell. Its switch is six PMOS fingers of 1.36 um (8.16 um in all) with L = 0.13 um, and its gate driver and ENO inverter are sized like sg13g2_inv_1. The model has no layout parasitics, and the diffusion areas of its devices are the defaults that the kit's device model derives from the width.
 
 The header is held off with EN at 0 V, so G sits at TVDD. The switched VDD node is held at 0 V by a voltage source, which puts the full supply across the switch, and the leakage is the current delivered by the TVDD source. The current into the switched node is also printed, because it is the part of the leakage that passes through the switch array. The inverter has an NMOS of 0.74 um and a PMOS of 1.12 um, as in sg13g2_inv_1, and its leakage is the current delivered by its VDD source with the input held low and held high. With the input high, the gate current of the NMOS is supplied by the input source and not by VDD, so it is printed separately.
 
@@ -73,4 +73,54 @@ The case holds. Every supply leakage figure is highest at ff, 1.32 V and 125 C, 
 
 The kit ships no Liberty file for fast process at 125 C, so a fourth full corner would give figures with no kit counterpart. The timing corners should stay as they are. The header off-state leakage row, and any other leakage figure that the user's current budget depends on, should also be evaluated at ff, 1.32 V and 125 C, and the datasheet should give that value beside the three corner values.
 
-The figures come from the schematic model. The drawn header will add the junction leakage of its own diffusion areas and of the NWell tied to TVDD, so its values are to be measured again on the extracted netlist.
+The figures come from the schematic model. Section 5 gives those of the drawn header, measured on its extracted netlist.
+
+5. Drawn tiskew_hdr_1
+---------------------
+
+benches/header.sp holds the drawn header off as in section 1: EN at 0 V, the switched VDD held at 0 V by a voltage source and TVDD at the supply. It prints the current delivered by the TVDD source (header.hdr_1_off_leak_na) and the current into the switched node (header.hdr_1_switch_leak_na), both in nA. The cell's switch is three PMOS fingers of 2.78 um (8.34 um in all), and its inverters are sized like those of study_hdr_1. signoff runs the bench on the netlist extracted with "rc" parasitics. The row off_leakage_hdr_1 in signoff/tiskew.toml holds the leakage to at most 200 nA at ff, 1.32 V and 125 C, and the stretch row off_leakage_corners_hdr_1 prints the same figure at the three corners.
+
+Table 2 lists the figures of the extracted cell beside those of its schematic (cells/tiskew_hdr_1.spice) in the same bench. The extracted rows were printed by ``signoff run signoff/tiskew.toml --only spec -v`` and the schematic rows by ``signoff sim signoff/tiskew.toml wake header --schematic``, each at the corner of its column. Both commands run the fast-hot point as the ff corner at 125 C. The last column is the fast-hot value divided by the ss value, which is the largest of the three corners for every figure.
+
+.. list-table:: Table 2. Leakage of tiskew_hdr_1 in nA
+   :header-rows: 1
+
+   * - Figure
+     - Netlist
+     - tt, 1.20 V, 25 C
+     - ss, 1.08 V, 125 C
+     - ff, 1.32 V, -40 C
+     - ff, 1.32 V, 125 C
+     - Fast-hot / ss
+   * - header.hdr_1_off_leak_na
+     - extracted
+     - 0.3887
+     - 3.713
+     - 0.2970
+     - 131.8
+     - 35.5
+   * - header.hdr_1_off_leak_na
+     - schematic
+     - 0.3952
+     - 3.716
+     - 0.3140
+     - 131.9
+     - 35.5
+   * - header.hdr_1_switch_leak_na
+     - extracted
+     - 0.2921
+     - 3.151
+     - 0.1327
+     - 109.8
+     - 34.8
+   * - header.hdr_1_switch_leak_na
+     - schematic
+     - 0.2950
+     - 3.153
+     - 0.1398
+     - 109.8
+     - 34.8
+
+The drawn header draws 131.8 nA at fast-hot, which meets the 200 nA row with 34% to spare, and 35.5 times its ss value. The extracted figures lie within 2% of the schematic ones except at ff and -40 C, where they are 5% lower. Both lie below the model's 139 nA of Table 1 at fast-hot.
+
+The extracted netlist holds the seven devices with their drawn diffusion areas and the wiring's resistance and capacitance. It holds no diode for the NWell tied to TVDD, so the junction leakage of that NWell to the substrate is not part of any figure in Table 2.

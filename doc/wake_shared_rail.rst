@@ -8,7 +8,7 @@ Header wake on a shared switched rail
 1. Header model
 ---------------
 
-The headers are not drawn yet, so this study uses the schematic models in benches/study_header_model.sp. They hold no layout parasitics and stand in for the cells only in studies. In both drives the switch is an array of PMOS fingers of 1.36 um with L = 0.13 um, with the source on TVDD and the drain on the switched VDD node. An inverter powered from TVDD drives the switch gate G from EN, and a second inverter powered from TVDD gives ENO from G, so ENO rises only after G has fallen.
+The study was run before the headers were drawn, on the schematic models in benches/study_header_model.sp. They hold no layout parasitics and stand in for the cells only in studies. Section 6 gives the figures of the drawn tiskew_hdr_1. In both drives the switch is an array of PMOS fingers of 1.36 um with L = 0.13 um, with the source on TVDD and the drain on the switched VDD node. An inverter powered from TVDD drives the switch gate G from EN, and a second inverter powered from TVDD gives ENO from G, so ENO rises only after G has fallen.
 
 study_hdr_1 has six fingers (8.16 um), and both of its inverters are sized like sg13g2_inv_1 (NMOS 0.74 um, PMOS 1.12 um). study_hdr_4 has 24 fingers (32.64 um). Its gate driver is a HI-skew inverter with an NMOS of 0.30 um and two PMOS fingers of 1.10 um, so G falls slowly and the switch turns on slowly, and its ENO inverter is sized like sg13g2_inv_1.
 
@@ -103,4 +103,112 @@ The ratio stays below 1 in every arrangement at tt (largest 0.875), so the limit
 
 The all-together dI/dt of hdr_4 comes from ringing at the wake edge, not from the switches. The wake bench should therefore drive the wake edge through a defined driver and state the capacitance on TVDD, because the dI/dt figure depends on both.
 
-The study covers a linear chain at tt on schematic models. The routed block's enable network is a tree, in which more than one header follows each ENO, and it is not covered here. The figures are to be repeated on the extracted headers at every corner.
+The study covers a linear chain at tt on schematic models. The routed block's enable network is a tree, in which more than one header follows each ENO, and it is not covered here. Section 6 repeats the joined hdr_1 case on the extracted tiskew_hdr_1 at every corner. tiskew_hdr_4 is not drawn yet.
+
+6. Drawn tiskew_hdr_1
+---------------------
+
+benches/wake.sp repeats the joined hdr_1 cases of the study on the cell tiskew_hdr_1, whose switch is three PMOS fingers of 2.78 um (8.34 um in all) and whose two inverters are sized like sg13g2_inv_1. signoff runs the bench at every corner on the netlist extracted with "rc" parasitics, and the rows wake_peak_hdr_1 (ratio at most 1) and wake_time_hdr_1 (at most 50 ns, stretch) bind its figures. The rail, the loads and the package path are those of section 2, and the bench differs from the study's deck in four points:
+
+- Each case has its own wake driver, a straight ramp between the rails with 96.6 ps from 20% to 80% (161 ps in all), starting at 1 ns behind 500 ohm. The study's ideal 50 ps ramp is not used.
+- No capacitance is added on TVDD, which carries only the eight headers' own capacitance. The bench prints it with every header off (wake.hdr_1_tvdd_all_pf).
+- The wake time starts at the 50% point of the first EN behind the driver, and the 95% threshold follows the case's own TVDD node. Every switched node must end the 20 ns run above 95% of TVDD, or benches/wake_post.py fails.
+- The run lasts 20 ns, so that the rail settles at ss.
+
+Table 2 lists the figures of the extracted cell beside those of its schematic (cells/tiskew_hdr_1.spice) in the same bench. The extracted columns were printed by ``signoff run signoff/tiskew.toml --only spec -v`` and the schematic columns by ``signoff sim signoff/tiskew.toml wake header --schematic``, each at the corner of its column (tt at 1.20 V and 25 C, ss at 1.08 V and 125 C, ff at 1.32 V and -40 C). The enable delay is wake.hdr_1_chain_last_en_ns less wake.hdr_1_chain_en_ns, the time from the 50% point of the first EN to that of the eighth. The on-resistance comes from benches/header.sp in the same runs.
+
+.. list-table:: Table 2. tiskew_hdr_1 on the joined rail, extracted and schematic
+   :header-rows: 1
+
+   * - Figure
+     - tt, extracted
+     - tt, schematic
+     - ss, extracted
+     - ss, schematic
+     - ff, extracted
+     - ff, schematic
+   * - wake.hdr_1_peak_chain_ma
+     - 11.28
+     - 11.12
+     - 6.525
+     - 6.426
+     - 18.73
+     - 18.47
+   * - wake.hdr_1_peak_all_ma
+     - 12.70
+     - 12.76
+     - 7.326
+     - 7.332
+     - 21.11
+     - 21.29
+   * - wake.hdr_1_peak_ratio
+     - 0.8877
+     - 0.8710
+     - 0.8907
+     - 0.8764
+     - 0.8875
+     - 0.8676
+   * - wake.hdr_1_didt_chain_ma_ns
+     - 49.24
+     - 37.19
+     - 16.26
+     - 12.39
+     - 86.62
+     - 75.32
+   * - wake.hdr_1_didt_all_ma_ns
+     - 183.9
+     - 152.6
+     - 85.52
+     - 66.52
+     - 296.6
+     - 265.0
+   * - wake.hdr_1_wake_ns
+     - 1.645
+     - 1.668
+     - 2.737
+     - 2.776
+     - 1.042
+     - 1.059
+   * - wake.hdr_1_wake_all_ns
+     - 1.349
+     - 1.344
+     - 2.263
+     - 2.259
+     - 0.8451
+     - 0.8406
+   * - Enable delay, EN1 to EN8 (ns)
+     - 0.6340
+     - 0.6890
+     - 0.9763
+     - 1.061
+     - 0.4433
+     - 0.4839
+   * - Rail at 20 ns (% of TVDD)
+     - 97.60
+     - 97.64
+     - 96.51
+     - 96.55
+     - 98.38
+     - 98.42
+   * - wake.hdr_1_tvdd_all_pf
+     - 0.0812
+     - 0.0806
+     - 0.0827
+     - 0.0824
+     - 0.0799
+     - 0.0791
+   * - header.hdr_1_on_ohm
+     - 243.3
+     - 239.2
+     - 352.8
+     - 348.7
+     - 163.8
+     - 159.7
+
+The ratio lies between 0.887 and 0.891 on the extracted cell at every corner, so wake_peak_hdr_1 is met with 11% to spare. As in the study, the enable runs down the chain (0.63 ns at tt) in less time than the rail takes to charge, so most headers conduct together and the chain peak stays close to the all-together peak. At tt both extracted peaks and the ratio lie within 2% of the study's joined hdr_1 row in Table 1, although the study used a 50 ps ideal edge and a switch of 8.16 um.
+
+The layout parasitics speed up the enable. The extracted chain passes the enable from the first to the eighth EN 8% sooner than the schematic at tt, and its largest dI/dt is 32% higher in the chain and 20% higher with every EN driven together. In the extracted all-together case at tt the largest dI/dt occurs at 1.19 ns, while EN is at 1.13 V and the first switched node at 3 mV, and TVDD falls to 1.01 V. These two readings come from a waveform dump of the tt deck of the same run.
+
+The longest wake time is 2.74 ns at ss, far inside the 50 ns stretch limit. At the end of the run the rail stands at the divider of the on-resistance of the eight headers in parallel and the 1.25 kohm load, 96.5% of TVDD at ss. The rail therefore reaches 95% of TVDD only while the on-resistance at ss stays below about 520 ohm.
+
+TVDD carries 0.081 pF with every header off at tt. Capacitance added on TVDD lowers the ratio. In two further runs of the extracted tt deck of the same run, with 1 pF and with 10 pF added on each case's TVDD node, the chain peak stayed at 11.46 mA and 11.33 mA while the all-together peak rose to 14.95 mA and 19.89 mA, so the ratio fell to 0.767 and 0.570. The bench therefore adds none, which is the harder case for wake_peak_hdr_1, and the largest dI/dt depends on that choice and on the wake driver above.

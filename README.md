@@ -34,8 +34,8 @@ Only the verdict SIGNOFF PASS, which is the last line of `signoff run`, means th
 | tech/ | lclayout technology file generated from the rule table, and its generator |
 | cells/ | transistor netlists with their declared skew, placement files, generators.md |
 | layout/ | template pass, fallback generator, lclayout runner, LEF writer |
-| char/ | netlist reader, characteriser, Liberty and Verilog writers, cell table of the benches, drive and edge figures |
-| benches/ | signoff benches (skew, trip, edges) with their post scripts, and design studies |
+| char/ | netlist reader, characteriser, Liberty and Verilog writers, cell table of the benches, drive, edge and wake figures |
+| benches/ | signoff benches (skew, trip, edges, wake, header) with their post scripts, and design studies |
 | lef/ | committed LEF views (`make views` copies them from build/lef) |
 | lib/ | committed Liberty views of the tt, ss and ff corners |
 | verilog/ | committed cell models with specify delays from lib/tiskew_tt.lib |
