@@ -15,8 +15,8 @@ module tiskew_hdr_1 (ENO, EN);
 	// Timing
 
 	specify
-		(posedge EN => (ENO : EN)) = (0.173586,0.331139);
-		(negedge EN => (ENO : EN)) = (0.173586,0.331139);
+		(posedge EN => (ENO : EN)) = (0.172368,0.176213);
+		(negedge EN => (ENO : EN)) = (0.172368,0.176213);
 	endspecify
 
 endmodule
