@@ -36,7 +36,7 @@ LIBS          := $(CORNERS:%=build/lib/tiskew_%.lib)
 VERILOG       := $(CELLS:%=build/verilog/%.v)
 CHAR_SOURCES  := char/characterise.py char/logic.py char/netlist.py char/spice.py
 
-.PHONY: all venv gds lef extract lclayout liberty verilog rules tech views test pytest signoff pending clean
+.PHONY: all venv gds lef extract lclayout liberty verilog rules tech views abutment test pytest signoff pending clean
 .DELETE_ON_ERROR:
 
 all: venv gds lef extract lclayout liberty verilog
@@ -134,10 +134,19 @@ views: lef liberty
 	$(MAKE) --no-print-directory verilog
 	cp $(VERILOG) verilog/
 
+# ---------------------------------------------------------------- abutment
+# Each header beside kit cells in a row pair, under the kit's DRC deck.
+abutment: $(HEADER_CELLS:%=build/abutment/%/passed)
+
+build/abutment/%/passed: build/gds/%.gds layout/abutment.py $(STAMP)
+	$(PY) -m layout.abutment --cell $* --gds $< --out build/abutment
+
 # ---------------------------------------------------------------- tests
-# signoff exits 1 on FAIL and 2 on ERROR; the pending list is printed either way.
+# signoff exits 1 on FAIL and 2 on ERROR; a failed abutment check still lets
+# signoff run, and the pending list is printed either way.
 test: all pytest
-	@status=0; signoff run signoff/tiskew.toml || status=$$?; \
+	@status=0; $(MAKE) --no-print-directory abutment || status=1; \
+	  signoff run signoff/tiskew.toml || status=$$?; \
 	  $(MAKE) --no-print-directory pending; exit $$status
 
 pytest: $(STAMP)

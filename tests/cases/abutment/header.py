@@ -1,0 +1,87 @@
+# ============================================================================
+# header.py   double-height test cells for the abutment check
+# ============================================================================
+
+import klayout.db as db
+
+# ---------------------------------------------------------------- layers
+BOUNDARY = (189, 4)
+ACTIV    = (1, 0)
+CONT     = (6, 0)
+METAL1   = (8, 0)
+M1_PIN   = (8, 2)
+M1_LABEL = (8, 25)
+VIA1     = (19, 0)
+METAL2   = (10, 0)
+M2_PIN   = (10, 2)
+M2_LABEL = (10, 25)
+PSD      = (14, 0)
+NWELL    = (31, 0)
+
+# ---------------------------------------------------------------- template (um)
+HEIGHT       = 7.56
+SITE         = 0.48
+RAIL_HALF    = 0.22
+TIE_HALF     = 0.15
+TIE_PSD_HALF = 0.18
+PSD_OVERHANG = 0.07
+CONTACT      = 0.16
+VIA          = 0.19
+
+# NW.f keeps the well 0.24 um from the substrate ties, which end 0.15 um
+# from the outer rails; these edges leave more than that.
+NWELL_BOTTOM = 1.00
+NWELL_TOP    = 6.56
+
+# Kit NWell reaches 0.24 um past a neighbour's edge and NW.b1 asks for
+# 1.8 um between NWells of different nets.
+CLEAR_INSET  = 2.04
+
+
+def _grid(value):
+    return round(round(value / 0.005) * 0.005, 3)
+
+
+def draw(path, cell="tst_hdr_1", width=5.76, left=CLEAR_INSET, right=CLEAR_INSET):
+    """Write a double-height cell whose TVDD NWell is inset by left and right (um)."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell(cell)
+
+    def shape(spec, left_x, bottom, right_x, top_y):
+        top.shapes(layout.layer(*spec)).insert(db.DBox(left_x, bottom, right_x, top_y))
+
+    def label(spec, text, x, y):
+        top.shapes(layout.layer(*spec)).insert(db.DText(text, db.DTrans(db.DVector(x, y))))
+
+    shape(BOUNDARY, 0, 0, width, HEIGHT)
+
+    # rails
+    for name, y in (("VSS", 0.0), ("VDD", HEIGHT / 2), ("VSS", HEIGHT)):
+        shape(METAL1, 0, y - RAIL_HALF, width, y + RAIL_HALF)
+        shape(M1_PIN, 0, y - RAIL_HALF, width, y + RAIL_HALF)
+        label(M1_LABEL, name, 0.5, y)
+
+    # substrate ties under the VSS rails
+    sites = round(width / SITE)
+    for y in (0.0, HEIGHT):
+        shape(ACTIV, 0, y - TIE_HALF, width, y + TIE_HALF)
+        shape(PSD, -PSD_OVERHANG, y - TIE_PSD_HALF, width + PSD_OVERHANG, y + TIE_PSD_HALF)
+        for site in range(sites):
+            x = SITE / 2 + site * SITE
+            shape(CONT, x - CONTACT / 2, y - CONTACT / 2, x + CONTACT / 2, y + CONTACT / 2)
+
+    # TVDD well with its tie up to Metal2
+    shape(NWELL, left, NWELL_BOTTOM, width - right, NWELL_TOP)
+    x = _grid((left + width - right) / 2)
+    y = 5.0
+    shape(ACTIV, x - 0.18, y - 0.18, x + 0.18, y + 0.18)
+    shape(CONT, x - CONTACT / 2, y - CONTACT / 2, x + CONTACT / 2, y + CONTACT / 2)
+    shape(METAL1, x - 0.18, y - 0.25, x + 0.18, y + 0.25)
+    shape(VIA1, x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
+    shape(METAL2, x - 0.25, y - 0.25, x + 0.25, y + 0.25)
+    shape(M2_PIN, x - 0.25, y - 0.25, x + 0.25, y + 0.25)
+    label(M2_LABEL, "TVDD", x, y)
+
+    layout.write(str(path))
+    return path

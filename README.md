@@ -48,3 +48,18 @@ Layouts are built into build/gds and never committed. The Liberty views are char
 ## 4. Liberty views
 
 The internal energy tables hold the energy drawn from VDD during an output edge, less leakage, and rise_power also leaves out the load's C V^2. A fall_power value can therefore be negative, as in tiskew_invh_1, whose fall_power in lib/tiskew_tt.lib is -0.00130546 pJ (about -1.3 fJ) at input slew 0.0966 ns and load 0.0234 pF, because the rising input returns gate charge to VDD through the overlap and channel capacitance of the PMOS on its VDD side while the output is still high.
+
+## 5. Header abutment
+
+`make abutment` checks every header beside the kit cells that it meets in a block. For each header orientation (R0, MX, MY and R180) one flat assembly is built in build/abutment/CELL/ORIENTATION/assembly.gds, and the kit's KLayout DRC deck is run on it with the three runs that signoff's drc check makes on a cell. Any marker fails the check, and so does a run that exits with an error, leaves no completed log or leaves a report that cannot be read. `make test` runs the check before signoff.
+
+Each assembly holds one segment per kit cell and flip, laid out as follows.
+
+| Row | y (um) | Cells |
+|---|---|---|
+| row above | 7.56 to 11.34 | the kit cell in R0, repeated, and sg13g2_fill_1 to the segment's width |
+| upper row | 3.78 to 7.56 | the kit cell on both sides of the header, MX or R180 |
+| lower row | 0 to 3.78 | the kit cell on both sides of the header, R0 or MY |
+| row below | -3.78 to 0 | the kit cell in MX, repeated, and sg13g2_fill_1 to the segment's width |
+
+The kit cells are sg13g2_fill_1, sg13g2_nand2_1 and sg13g2_dfrbpq_1, the three that signoff's abutment check places beside CoreSite cells. Their NWell reaches 0.24 um past their edges, and NW.b1 asks for 1.8 um between NWells of different nets, so the NWell of a header (tied to TVDD) must stay at least 2.04 um inside its left and right edges.
