@@ -15,6 +15,8 @@ from pathlib import Path
 
 import klayout.db as db
 
+from layout.gdsutil import LayoutError, rule
+
 
 class AbutmentError(Exception):
     pass
@@ -40,12 +42,20 @@ DECK_RUNS = {
 }
 COMPLETED = re.compile(r"KLayout DRC run .* completed in")
 
+# The deck joins source and drain through the channel, so the switch puts the
+# header's TVDD well on the VDD net of its neighbours and the deck applies NW.b
+# where NW.b1 is meant. The wells run therefore checks NW.b1 between every
+# header NWell and every kit NWell itself.
+WELL_RULE = "NW.b1"
+WELL_RUN  = "wells"
+
 # ---------------------------------------------------------------- rows (dbu)
 DBU           = 0.001
 SITE_WIDTH    = 480
 ROW_HEIGHT    = 3780
 HEADER_HEIGHT = 7560
 BOUNDARY      = (189, 4)
+NWELL         = (31, 0)
 
 ORIENTATIONS = ("R0", "MX", "MY", "R180")
 
@@ -137,6 +147,9 @@ class Assembly:
         self.top = self.layout.create_cell(top_name)
         self.masters = {}
         self.placements = []
+        self.header_wells = db.Region()
+        self.kit_wells = db.Region()
+        self.header = None
 
     def add_master(self, layout, name, path):
         cell, bounds = source_cell(layout, name, path)
@@ -144,14 +157,19 @@ class Assembly:
             raise AbutmentError(f"{path}: prBoundary of {name} does not start at the origin")
         target = self.layout.create_cell(name)
         target.copy_tree(cell)
-        self.masters[name] = (target, bounds.width(), bounds.height())
+        wells = db.Region(target.begin_shapes_rec(self.layout.layer(*NWELL))).merged()
+        self.masters[name] = (target, bounds.width(), bounds.height(), wells)
         return bounds
 
     def place(self, name, orientation, row, x, y):
-        cell, width, height = self.masters[name]
+        cell, width, height, wells = self.masters[name]
         trans = orient(orientation, width, height, x, y)
         self.top.insert(db.CellInstArray(cell.cell_index(), trans))
         self.placements.append(Placement(name, orientation, row, db.Box(x, y, x + width, y + height)))
+        if name == self.header:
+            self.header_wells += wells.transformed(trans)
+        else:
+            self.kit_wells += wells.transformed(trans)
 
     def fill_row(self, kit, row, y, orientation, left, width):
         kit_width = self.masters[kit][1]
@@ -172,6 +190,7 @@ def build_case(header_path, header, kit_path, kit_cells, orientation):
     header_layout = read_layout(header_path, header)
     kit_layout = read_layout(kit_path, "kit")
     assembly = Assembly(f"{header}_{orientation}")
+    assembly.header = header
 
     # masters
     bounds = assembly.add_master(header_layout, header, header_path)
@@ -221,6 +240,21 @@ def write_case(assembly, folder):
                      f"{box.right * DBU:9.3f} {box.top * DBU:9.3f}")
     (folder / "placements.txt").write_text("\n".join(lines) + "\n")
     return gds
+
+
+# ============================================================================
+# Well clearance
+# ============================================================================
+
+def well_clearance(assembly, limit_um):
+    """Markers where a header's NWell comes within the limit of a kit cell's NWell."""
+    limit = round(limit_um / DBU)
+    header_wells = assembly.header_wells.merged()
+    kit_wells = assembly.kit_wells.merged()
+    boxes = [pair.bbox() for pair in header_wells.separation_check(kit_wells, limit).each()]
+    boxes += [polygon.bbox() for polygon in header_wells.interacting(kit_wells).each()]
+    return [Violation(WELL_RULE, db.DBox(box.left * DBU, box.bottom * DBU,
+                                         box.right * DBU, box.top * DBU)) for box in boxes]
 
 
 # ============================================================================
@@ -322,6 +356,10 @@ def check(cell, gds, out, pdk_root, orientations=ORIENTATIONS, kit_cells=KIT_CEL
         raise AbutmentError("no orientation, kit cell or deck run to check")
     kit_path = Path(pdk_root) / KIT_GDS
     deck_root = Path(pdk_root) / DECK_DIR
+    try:
+        limit = rule(WELL_RULE)
+    except LayoutError as error:
+        raise AbutmentError(str(error)) from None
     for run in runs:
         if not (deck_root / DECK_RUNS[run][0]).is_file():
             raise AbutmentError(f"no kit deck {deck_root / DECK_RUNS[run][0]}")
@@ -349,6 +387,11 @@ def check(cell, gds, out, pdk_root, orientations=ORIENTATIONS, kit_cells=KIT_CEL
         futures = [pool.submit(one, case, run) for case in cases for run in runs]
         results = [future.result() for future in futures]
 
+    for orientation, assembly, _, _ in cases:
+        start = time.monotonic()
+        violations = tuple(well_clearance(assembly, limit))
+        results.append(DeckResult(orientation, WELL_RUN, time.monotonic() - start, violations))
+
     failures = []
     placements = {orientation: assembly.placements for orientation, assembly, _, _ in cases}
     for result in results:
@@ -370,7 +413,8 @@ def main(argv=None):
     parser.add_argument("--out", default="build/abutment")
     parser.add_argument("--orientations", nargs="+", choices=ORIENTATIONS, default=list(ORIENTATIONS))
     parser.add_argument("--kit-cells", nargs="+", default=list(KIT_CELLS))
-    parser.add_argument("--runs", nargs="+", choices=tuple(DECK_RUNS), default=list(DECK_RUNS))
+    parser.add_argument("--runs", nargs="+", choices=tuple(DECK_RUNS), default=list(DECK_RUNS),
+                        help="kit deck runs; the wells run is always made")
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--klayout", default="klayout")
     args = parser.parse_args(argv)
@@ -398,7 +442,7 @@ def main(argv=None):
 
     summary = (f"{args.cell}: no violation in {len(args.orientations)} orientations "
                f"({', '.join(args.orientations)}) beside {', '.join(args.kit_cells)}, "
-               f"deck runs {', '.join(args.runs)}")
+               f"deck runs {', '.join(args.runs)} and {WELL_RUN}")
     stamp.write_text(summary + "\n")
     print(f"abutment: PASS {summary}")
     return 0

@@ -48,7 +48,7 @@ def marker_sides(failures, placements):
     """Left or right, for each NW.b1 marker, seen from the header it lies in."""
     sides = []
     for line in failures:
-        assert " NW.b1 at " in line, line
+        assert "NW.b1 at " in line, line
         left, bottom, right, top = (float(value) for value in
                                     line.split(" at (")[1].split(")")[0].replace(";", ",").split(","))
         centre = (left + right) / 2 / abutment.DBU
@@ -123,11 +123,58 @@ def test_assembly_places_the_header_in_its_orientation(tmp_path, orientation, ce
 
 
 # ============================================================================
+# Well clearance
+# ============================================================================
+
+def wells_of(tmp_path, orientation="R0", kit_cells=abutment.KIT_CELLS, **drawing):
+    gds = draw(tmp_path, "tst_hdr_1", **drawing)
+    kit = Path(PDK_ROOT) / abutment.KIT_GDS
+    assembly = abutment.build_case(gds, "tst_hdr_1", kit, kit_cells, orientation)
+    return abutment.well_clearance(assembly, 1.8), assembly.placements
+
+
+# Where sg13g2_dfrbpq_1 lies under and over the header, its NWell is notched
+# away from the rail, so only the other two kit cells meet a low or high well.
+@pytest.mark.parametrize("drawing, count", [
+    ({}, 0),
+    ({"left": CLOSE, "right": CLOSE}, 12),
+    ({"left": 0.1, "right": 0.1}, 6),
+    ({"bottom": 0.05, "top": 7.51}, 0),
+    ({"bottom": 0.045}, 4),
+    ({"top": 7.515}, 4),
+])
+def test_well_clearance_limit(tmp_path, drawing, count):
+    violations, _ = wells_of(tmp_path, **drawing)
+    assert len(violations) == count
+    assert all(violation.rule == "NW.b1" for violation in violations)
+
+
+# sg13g2_slgcp_1 takes its NWell 0.30 um past both edges, so 2.04 um is too little.
+@pytest.mark.parametrize("inset, count", [(2.04, 4), (2.095, 4), (2.10, 0)])
+def test_wider_kit_well_needs_a_deeper_inset(tmp_path, inset, count):
+    violations, _ = wells_of(tmp_path, kit_cells=("sg13g2_slgcp_1",), left=inset, right=inset)
+    assert len(violations) == count
+
+
+@pytest.mark.parametrize("left, right, orientation, side", [
+    (CLOSE, WIDE, "R0", "left"),
+    (WIDE, CLOSE, "R0", "right"),
+    (CLOSE, WIDE, "MY", "right"),
+    (WIDE, CLOSE, "MY", "left"),
+])
+def test_well_clearance_finds_the_close_side(tmp_path, left, right, orientation, side):
+    violations, placements = wells_of(tmp_path, orientation, left=left, right=right)
+    lines = [abutment.describe(violation, placements) for violation in violations]
+    assert len(lines) == 2 * len(abutment.KIT_CELLS)
+    assert marker_sides(lines, placements) == [side] * len(lines)
+
+
+# ============================================================================
 # Kit deck runs
 # ============================================================================
 
-def test_header_just_clear_of_kit_wells_passes(tmp_path):
-    gds = draw(tmp_path, "tst_hdr_1")
+def test_switched_header_just_clear_of_kit_wells_passes(tmp_path):
+    gds = draw(tmp_path, "tst_hdr_1", switch=True)
     assert run(tmp_path, "tst_hdr_1", gds, "--orientations", "R0") == 0
     assert (tmp_path / "out" / "tst_hdr_1" / "passed").is_file()
 
@@ -136,21 +183,33 @@ def test_header_well_0p005_closer_fails_nw_b1(tmp_path, capsys):
     gds = draw(tmp_path, "tst_hdr_1", left=CLOSE, right=CLOSE)
     assert run(tmp_path, "tst_hdr_1", gds, "--orientations", "R0", "--runs", "front") == 1
     failures = [line for line in capsys.readouterr().err.splitlines() if "FAIL" in line]
-    assert len(failures) == 4 * len(abutment.KIT_CELLS)
-    assert all(" NW.b1 at " in line and "tst_hdr_1 R0 in the row pair" in line for line in failures)
+    for run_name in ("front", "wells"):
+        found = [line for line in failures if f"tst_hdr_1 R0 {run_name}: " in line]
+        assert len(found) == 4 * len(abutment.KIT_CELLS)
+        assert all(" NW.b1 at " in line and "tst_hdr_1 R0 in the row pair" in line for line in found)
     assert not (tmp_path / "out" / "tst_hdr_1" / "passed").exists()
 
 
+def test_switch_hides_nw_b1_from_the_deck(tmp_path):
+    # The switch joins TVDD to VDD for the deck, so only the own run fails.
+    gds = draw(tmp_path, "tst_hdr_1", left=CLOSE, right=CLOSE, switch=True)
+    results, failures = abutment.check("tst_hdr_1", gds, tmp_path / "out", PDK_ROOT, ("R0",),
+                                       runs=("front",))
+    counts = {result.run: len(result.violations) for result in results}
+    assert counts == {"front": 0, "wells": 4 * len(abutment.KIT_CELLS)}
+    assert len(failures) == 4 * len(abutment.KIT_CELLS)
+
+
 @pytest.mark.parametrize("left, right, side", [(CLOSE, WIDE, "left"), (WIDE, CLOSE, "right")])
-def test_closer_well_fails_on_its_own_side(tmp_path, left, right, side):
+def test_deck_fails_the_close_side(tmp_path, left, right, side):
     gds = draw(tmp_path, "tst_hdr_1", left=left, right=right)
     kit = Path(PDK_ROOT) / abutment.KIT_GDS
     _, failures = abutment.check("tst_hdr_1", gds, tmp_path / "out", PDK_ROOT, ("R0",),
                                  runs=("front",))
     placements = abutment.build_case(gds, "tst_hdr_1", kit, abutment.KIT_CELLS, "R0").placements
-    sides = marker_sides(failures, placements)
-    assert len(failures) == 2 * len(abutment.KIT_CELLS)
-    assert sides == [side] * len(failures)
+    deck = [line for line in failures if " R0 front: " in line]
+    assert len(deck) == 2 * len(abutment.KIT_CELLS)
+    assert marker_sides(deck, placements) == [side] * len(deck)
 
 
 # ============================================================================

@@ -7,6 +7,7 @@ import klayout.db as db
 # ---------------------------------------------------------------- layers
 BOUNDARY = (189, 4)
 ACTIV    = (1, 0)
+GATPOLY  = (5, 0)
 CONT     = (6, 0)
 METAL1   = (8, 0)
 M1_PIN   = (8, 2)
@@ -42,17 +43,22 @@ def _grid(value):
     return round(round(value / 0.005) * 0.005, 3)
 
 
-def draw(path, cell="tst_hdr_1", width=5.76, left=CLEAR_INSET, right=CLEAR_INSET):
-    """Write a double-height cell whose TVDD NWell is inset by left and right (um)."""
+def draw(path, cell="tst_hdr_1", width=5.76, left=CLEAR_INSET, right=CLEAR_INSET, switch=False,
+         bottom=NWELL_BOTTOM, top=NWELL_TOP):
+    """Write a double-height cell whose TVDD NWell is inset by left and right (um).
+
+    With switch set, a PMOS from TVDD to the VDD rail sits in the well, as the
+    header's switch does.
+    """
     layout = db.Layout()
     layout.dbu = 0.001
-    top = layout.create_cell(cell)
+    target = layout.create_cell(cell)
 
-    def shape(spec, left_x, bottom, right_x, top_y):
-        top.shapes(layout.layer(*spec)).insert(db.DBox(left_x, bottom, right_x, top_y))
+    def shape(spec, x1, y1, x2, y2):
+        target.shapes(layout.layer(*spec)).insert(db.DBox(x1, y1, x2, y2))
 
     def label(spec, text, x, y):
-        top.shapes(layout.layer(*spec)).insert(db.DText(text, db.DTrans(db.DVector(x, y))))
+        target.shapes(layout.layer(*spec)).insert(db.DText(text, db.DTrans(db.DVector(x, y))))
 
     shape(BOUNDARY, 0, 0, width, HEIGHT)
 
@@ -72,7 +78,7 @@ def draw(path, cell="tst_hdr_1", width=5.76, left=CLEAR_INSET, right=CLEAR_INSET
             shape(CONT, x - CONTACT / 2, y - CONTACT / 2, x + CONTACT / 2, y + CONTACT / 2)
 
     # TVDD well with its tie up to Metal2
-    shape(NWELL, left, NWELL_BOTTOM, width - right, NWELL_TOP)
+    shape(NWELL, left, bottom, width - right, top)
     x = _grid((left + width - right) / 2)
     y = 5.0
     shape(ACTIV, x - 0.18, y - 0.18, x + 0.18, y + 0.18)
@@ -82,6 +88,18 @@ def draw(path, cell="tst_hdr_1", width=5.76, left=CLEAR_INSET, right=CLEAR_INSET
     shape(METAL2, x - 0.25, y - 0.25, x + 0.25, y + 0.25)
     shape(M2_PIN, x - 0.25, y - 0.25, x + 0.25, y + 0.25)
     label(M2_LABEL, "TVDD", x, y)
+
+    # PMOS switch, source up to TVDD on Metal2, drain to the VDD rail
+    if switch:
+        shape(ACTIV, left + 0.31, 2.00, left + 1.37, 2.60)
+        shape(PSD, left + 0.13, 1.70, left + 1.55, 2.90)
+        shape(GATPOLY, left + 0.78, 1.82, left + 0.91, 2.78)
+        for contact_left in (left + 0.39, left + 1.14):
+            shape(CONT, contact_left, 2.22, contact_left + CONTACT, 2.22 + CONTACT)
+        shape(METAL1, left + 0.36, 2.10, left + 0.58, 2.55)
+        shape(VIA1, left + 0.375, 2.275, left + 0.375 + VIA, 2.275 + VIA)
+        shape(METAL2, left + 0.32, 2.225, left + 0.62, y + 0.25)
+        shape(METAL1, left + 1.12, 2.15, left + 1.32, HEIGHT / 2)
 
     layout.write(str(path))
     return path

@@ -62,4 +62,6 @@ Each assembly holds one segment per kit cell and flip, laid out as follows.
 | lower row | 0 to 3.78 | the kit cell on both sides of the header, R0 or MY |
 | row below | -3.78 to 0 | the kit cell in MX, repeated, and sg13g2_fill_1 to the segment's width |
 
-The kit cells are sg13g2_fill_1, sg13g2_nand2_1 and sg13g2_dfrbpq_1, the three that signoff's abutment check places beside CoreSite cells. Their NWell reaches 0.24 um past their edges, and NW.b1 asks for 1.8 um between NWells of different nets, so the NWell of a header (tied to TVDD) must stay at least 2.04 um inside its left and right edges.
+The kit cells are sg13g2_fill_1, sg13g2_nand2_1 and sg13g2_dfrbpq_1, the three that signoff's abutment check places beside CoreSite cells. `--kit-cells` places others.
+
+The header's NWell is tied to TVDD and the neighbours' NWell to the switched VDD, so NW.b1 (1.8 um between NWells of different nets) applies between them. The deck cannot apply it, because it joins source and drain of a device through its channel and so sees the switch tie TVDD to VDD. A fourth run, wells, therefore measures every header NWell against every kit NWell in the assembly and fails below 1.8 um. The three kit cells above take their NWell 0.24 um past their edges, so a header's NWell must stay at least 2.04 um inside its left and right edges. Some kit cells reach further, up to 0.30 um in sg13g2_slgcp_1, which needs 2.10 um.
