@@ -135,10 +135,11 @@ views: lef liberty
 	cp $(VERILOG) verilog/
 
 # ---------------------------------------------------------------- abutment
-# Each header beside kit cells in a row pair, under the kit's DRC deck.
+# Each header beside kit cells: the kit deck in MX and R180, NW.b1 in all
+# four orientations against every kit row cell.
 abutment: $(HEADER_CELLS:%=build/abutment/%/passed)
 
-build/abutment/%/passed: build/gds/%.gds layout/abutment.py $(STAMP)
+build/abutment/%/passed: build/gds/%.gds layout/abutment.py layout/gdsutil.py rules/sg13g2_rules.py $(STAMP)
 	$(PY) -m layout.abutment --cell $* --gds $< --out build/abutment
 
 # ---------------------------------------------------------------- tests

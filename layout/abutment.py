@@ -1,8 +1,9 @@
 # ============================================================================
-# abutment.py   header beside kit cells, checked by the kit deck
+# abutment.py   header beside kit cells, deck and NWell clearance
 # ============================================================================
 
 import argparse
+import math
 import os
 import re
 import subprocess
@@ -26,11 +27,15 @@ class AbutmentError(Exception):
 KIT_GDS  = Path("ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds")
 DECK_DIR = Path("ihp-sg13g2/libs.tech/klayout/tech/drc")
 
-# signoff's abutment check pairs CoreSite cells with these three kit cells.
-KIT_CELLS = ("sg13g2_fill_1", "sg13g2_nand2_1", "sg13g2_dfrbpq_1")
-FILL_CELL = "sg13g2_fill_1"
+# signoff's three kit cells, and sg13g2_dlhq_1, which the stage 1 block uses
+# and whose NWell reaches 0.30 um past its right edge and down to 1.595 um.
+DECK_CELLS = ("sg13g2_fill_1", "sg13g2_nand2_1", "sg13g2_dfrbpq_1", "sg13g2_dlhq_1")
+FILL_CELL  = "sg13g2_fill_1"
 
 # ---------------------------------------------------------------- deck runs
+# R0 and MY are left to signoff, whose abutment check runs the deck on them.
+DECK_ORIENTATIONS = ("MX", "R180")
+
 # The runs of signoff's drc check on cells: FEOL rules in deep mode, the rest
 # of the main deck flat, and the maximal rule set flat.
 COMMON_SWITCHES = ("thr=1", "threads=1", "log=/dev/null", "no_recommended=false")
@@ -42,12 +47,14 @@ DECK_RUNS = {
 }
 COMPLETED = re.compile(r"KLayout DRC run .* completed in")
 
+# ---------------------------------------------------------------- wells run
 # The deck joins source and drain through the channel, so the switch puts the
 # header's TVDD well on the VDD net of its neighbours and the deck applies NW.b
-# where NW.b1 is meant. The wells run therefore checks NW.b1 between every
-# header NWell and every kit NWell itself.
-WELL_RULE = "NW.b1"
-WELL_RUN  = "wells"
+# where NW.b1 is meant. The wells run measures NW.b1 itself, in every header
+# orientation against every kit row cell.
+WELL_RULE    = "NW.b1"
+WELL_RUN     = "wells"
+ORIENTATIONS = ("R0", "MX", "MY", "R180")
 
 # ---------------------------------------------------------------- rows (dbu)
 DBU           = 0.001
@@ -57,16 +64,14 @@ HEADER_HEIGHT = 7560
 BOUNDARY      = (189, 4)
 NWELL         = (31, 0)
 
-ORIENTATIONS = ("R0", "MX", "MY", "R180")
-
-# Row name, lower edge, kit orientation beside a plain and a mirrored pair
+# Row name, lower edge, plain and mirrored kit orientation
 PAIR_ROWS = (
-    ("lower row", 0,          "R0", "MY"),
-    ("upper row", ROW_HEIGHT, "MX", "R180"),
+    ("lower row", 0,             "R0", "MY"),
+    ("upper row", ROW_HEIGHT,    "MX", "R180"),
 )
 OUTER_ROWS = (
-    ("row below", -ROW_HEIGHT,   "MX"),
-    ("row above", HEADER_HEIGHT, "R0"),
+    ("row below", -ROW_HEIGHT,   "MX", "R180"),
+    ("row above", HEADER_HEIGHT, "R0", "MY"),
 )
 
 # Markers within this distance name the cells beside them
@@ -74,6 +79,17 @@ NEAR = 500
 
 VALUE_KINDS = ("polygon", "edge-pair", "edge", "box", "path")
 COORDINATE  = re.compile(r"(-?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?),(-?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)")
+
+
+# The layout rides along because a cell does not keep its layout alive.
+@dataclass(frozen=True)
+class Master:
+    name:   str
+    layout: db.Layout
+    cell:   db.Cell
+    width:  int
+    height: int
+    wells:  db.Region
 
 
 @dataclass(frozen=True)
@@ -86,21 +102,24 @@ class Placement:
 
 @dataclass(frozen=True)
 class Violation:
-    rule: str
-    box:  db.DBox
+    rule:     str
+    box:      db.DBox
+    beside:   Placement = None
+    distance: float = None
 
 
 @dataclass
-class DeckResult:
+class RunResult:
     case:       str
     run:        str
     seconds:    float = 0.0
     violations: tuple = ()
     error:      str = ""
+    cells:      int = 0
 
 
 # ============================================================================
-# Assembly
+# Cells
 # ============================================================================
 
 def read_layout(path, what):
@@ -115,17 +134,50 @@ def read_layout(path, what):
     return layout
 
 
-def source_cell(layout, name, path):
+def boundary(layout, cell):
+    index = layout.find_layer(*BOUNDARY)
+    region = db.Region() if index is None else db.Region(cell.begin_shapes_rec(index))
+    return region.bbox().transformed(db.ICplxTrans(layout.dbu / DBU)) if not region.is_empty() else None
+
+
+def load_master(layout, name, path):
     cell = layout.cell(name)
     if cell is None:
         raise AbutmentError(f"{path}: no cell named {name}")
-    index = layout.find_layer(*BOUNDARY)
-    region = db.Region() if index is None else db.Region(cell.begin_shapes_rec(index))
-    if region.is_empty():
+    bounds = boundary(layout, cell)
+    if bounds is None:
         raise AbutmentError(f"{path}: cell {name} has no prBoundary (189/4)")
-    scale = layout.dbu / DBU
-    bounds = region.bbox().transformed(db.ICplxTrans(scale))
-    return cell, bounds
+    if bounds.left != 0 or bounds.bottom != 0:
+        raise AbutmentError(f"{path}: prBoundary of {name} does not start at the origin")
+    index = layout.find_layer(*NWELL)
+    wells = db.Region() if index is None else db.Region(cell.begin_shapes_rec(index))
+    wells = wells.transformed(db.ICplxTrans(layout.dbu / DBU)).merged()
+    return Master(name, layout, cell, bounds.width(), bounds.height(), wells)
+
+
+def header_master(layout, name, path):
+    master = load_master(layout, name, path)
+    if master.height != HEADER_HEIGHT or master.width <= 0 or master.width % SITE_WIDTH:
+        raise AbutmentError(f"{path}: {name} is {master.width * DBU:.3f} by "
+                            f"{master.height * DBU:.3f} um, which does not fit TiskewHdrSite "
+                            f"(0.48 by 7.56 um)")
+    return master
+
+
+def kit_master(layout, name, path):
+    master = load_master(layout, name, path)
+    if master.height != ROW_HEIGHT or master.width <= 0 or master.width % SITE_WIDTH:
+        raise AbutmentError(f"{path}: {name} does not fit CoreSite")
+    return master
+
+
+def row_cells(layout, path):
+    """Every kit cell whose prBoundary is as high as CoreSite."""
+    names = sorted(cell.name for cell in layout.each_cell()
+                   if (bounds := boundary(layout, cell)) is not None and bounds.height() == ROW_HEIGHT)
+    if not names:
+        raise AbutmentError(f"{path}: no cell of CoreSite height (3.78 um)")
+    return tuple(names)
 
 
 def orient(name, width, height, x, y):
@@ -140,6 +192,10 @@ def orient(name, width, height, x, y):
     raise AbutmentError(f"unknown orientation {name}")
 
 
+# ============================================================================
+# Deck assembly
+# ============================================================================
+
 class Assembly:
     def __init__(self, top_name):
         self.layout = db.Layout()
@@ -147,29 +203,17 @@ class Assembly:
         self.top = self.layout.create_cell(top_name)
         self.masters = {}
         self.placements = []
-        self.header_wells = db.Region()
-        self.kit_wells = db.Region()
-        self.header = None
 
-    def add_master(self, layout, name, path):
-        cell, bounds = source_cell(layout, name, path)
-        if bounds.left != 0 or bounds.bottom != 0:
-            raise AbutmentError(f"{path}: prBoundary of {name} does not start at the origin")
-        target = self.layout.create_cell(name)
-        target.copy_tree(cell)
-        wells = db.Region(target.begin_shapes_rec(self.layout.layer(*NWELL))).merged()
-        self.masters[name] = (target, bounds.width(), bounds.height(), wells)
-        return bounds
+    def add_master(self, master):
+        target = self.layout.create_cell(master.name)
+        target.copy_tree(master.cell)
+        self.masters[master.name] = (target, master.width, master.height)
 
     def place(self, name, orientation, row, x, y):
-        cell, width, height, wells = self.masters[name]
+        cell, width, height = self.masters[name]
         trans = orient(orientation, width, height, x, y)
         self.top.insert(db.CellInstArray(cell.cell_index(), trans))
         self.placements.append(Placement(name, orientation, row, db.Box(x, y, x + width, y + height)))
-        if name == self.header:
-            self.header_wells += wells.transformed(trans)
-        else:
-            self.kit_wells += wells.transformed(trans)
 
     def fill_row(self, kit, row, y, orientation, left, width):
         kit_width = self.masters[kit][1]
@@ -185,38 +229,24 @@ class Assembly:
             raise AbutmentError(f"{row} cannot be filled to {width * DBU:.3f} um with {kit}")
 
 
-def build_case(header_path, header, kit_path, kit_cells, orientation):
-    """Header in one orientation with every kit cell, plain and mirrored, on both sides."""
-    header_layout = read_layout(header_path, header)
-    kit_layout = read_layout(kit_path, "kit")
-    assembly = Assembly(f"{header}_{orientation}")
-    assembly.header = header
-
-    # masters
-    bounds = assembly.add_master(header_layout, header, header_path)
-    if bounds.height() != HEADER_HEIGHT or bounds.width() <= 0 or bounds.width() % SITE_WIDTH:
-        raise AbutmentError(f"{header_path}: {header} is {bounds.width() * DBU:.3f} by "
-                            f"{bounds.height() * DBU:.3f} um, which does not fit TiskewHdrSite "
-                            f"(0.48 by 7.56 um)")
-    for kit in dict.fromkeys((*kit_cells, FILL_CELL)):
-        kit_bounds = assembly.add_master(kit_layout, kit, kit_path)
-        if kit_bounds.height() != ROW_HEIGHT or kit_bounds.width() % SITE_WIDTH:
-            raise AbutmentError(f"{kit_path}: {kit} does not fit CoreSite")
+def build_case(header, kits, fill, orientation):
+    """Header in one orientation with every kit cell, plain and mirrored, around it."""
+    assembly = Assembly(f"{header.name}_{orientation}")
+    assembly.add_master(header)
+    for master in {master.name: master for master in (*kits, fill)}.values():
+        assembly.add_master(master)
 
     # one segment per kit cell and flip
-    header_width = bounds.width()
     x = 0
-    for kit in kit_cells:
-        kit_width = assembly.masters[kit][1]
-        width = 2 * kit_width + header_width
-        for mirrored in (False, True):
-            for row, y, plain, flipped in PAIR_ROWS:
-                placed = flipped if mirrored else plain
-                assembly.place(kit, placed, row, x, y)
-                assembly.place(kit, placed, row, x + kit_width + header_width, y)
-            assembly.place(header, orientation, "row pair", x + kit_width, 0)
-            for row, y, placed in OUTER_ROWS:
-                assembly.fill_row(kit, row, y, placed, x, width)
+    for kit in kits:
+        width = 2 * kit.width + header.width
+        for flip in (0, 1):
+            for row, y, *flips in PAIR_ROWS:
+                assembly.place(kit.name, flips[flip], row, x, y)
+                assembly.place(kit.name, flips[flip], row, x + kit.width + header.width, y)
+            assembly.place(header.name, orientation, "row pair", x + kit.width, 0)
+            for row, y, *flips in OUTER_ROWS:
+                assembly.fill_row(kit.name, row, y, flips[flip], x, width)
             x += width
 
     # The deck gets one flat cell, so that every marker is in top coordinates.
@@ -246,15 +276,57 @@ def write_case(assembly, folder):
 # Well clearance
 # ============================================================================
 
-def well_clearance(assembly, limit_um):
-    """Markers where a header's NWell comes within the limit of a kit cell's NWell."""
+def well_neighbours(header, kits, orientation):
+    """Header wells at the origin, and every kit placement beside, above and below it."""
+    header_wells = header.wells.transformed(orient(orientation, header.width, header.height, 0, 0))
+    neighbours = []
+    for kit in kits:
+        beside = (-kit.width, header.width)
+        # Rows above and below take the kit cell at every site from corner to corner.
+        swept = range(-kit.width, header.width + 1, SITE_WIDTH)
+        for rows, places in ((PAIR_ROWS, beside), (OUTER_ROWS, swept)):
+            for row, y, *flips in rows:
+                for flip in flips:
+                    for x in places:
+                        trans = orient(flip, kit.width, kit.height, x, y)
+                        placement = Placement(kit.name, flip, row,
+                                              db.Box(x, y, x + kit.width, y + kit.height))
+                        neighbours.append((placement, kit.wells.transformed(trans)))
+    return header_wells, neighbours
+
+
+def gap(pair):
+    """Least distance between the two edges of a marker, in dbu."""
+    # EdgePair.distance gives 0 for the point-like pairs that the Euclidean
+    # check reports at corners, so the distance is taken from the end points.
+    first, second = pair.first, pair.second
+    if first.intersects(second):
+        return 0.0
+    return min(point_gap(point, edge) for point, edge in
+               ((first.p1, second), (first.p2, second), (second.p1, first), (second.p2, first)))
+
+
+def point_gap(point, edge):
+    dx, dy = edge.dx(), edge.dy()
+    length = dx * dx + dy * dy
+    along = 0.0 if length == 0 else ((point.x - edge.p1.x) * dx + (point.y - edge.p1.y) * dy) / length
+    along = min(1.0, max(0.0, along))
+    return math.hypot(point.x - edge.p1.x - along * dx, point.y - edge.p1.y - along * dy)
+
+
+def well_clearance(header_wells, neighbours, limit_um):
+    """Markers where the header's NWell comes within the limit of a kit cell's NWell."""
     limit = round(limit_um / DBU)
-    header_wells = assembly.header_wells.merged()
-    kit_wells = assembly.kit_wells.merged()
-    boxes = [pair.bbox() for pair in header_wells.separation_check(kit_wells, limit).each()]
-    boxes += [polygon.bbox() for polygon in header_wells.interacting(kit_wells).each()]
-    return [Violation(WELL_RULE, db.DBox(box.left * DBU, box.bottom * DBU,
-                                         box.right * DBU, box.top * DBU)) for box in boxes]
+    reach = header_wells.bbox().enlarged(limit, limit)
+    violations = []
+    for placement, wells in neighbours:
+        if not wells.bbox().overlaps(reach):
+            continue
+        found = [(pair.bbox(), gap(pair)) for pair in header_wells.separation_check(wells, limit).each()]
+        found += [(polygon.bbox(), 0) for polygon in header_wells.interacting(wells).each()]
+        violations += [Violation(WELL_RULE, box.to_dtype(DBU), placement, distance * DBU)
+                       for box, distance in found]
+    return violations
 
 
 # ============================================================================
@@ -332,12 +404,16 @@ def run_deck(klayout, deck_root, run, gds, top, folder):
     return read_report(report, top), seconds
 
 
-def describe(violation, placements):
+def describe(violation, placements=()):
     marker = violation.box
-    probe = db.Box(round(marker.left / DBU) - NEAR, round(marker.bottom / DBU) - NEAR,
-                   round(marker.right / DBU) + NEAR, round(marker.top / DBU) + NEAR)
-    near = [placement for placement in placements if placement.box.touches(probe)]
-    place = (f"({marker.left:.3f}, {marker.bottom:.3f}; {marker.right:.3f}, {marker.top:.3f}) um")
+    place = f"({marker.left:.3f}, {marker.bottom:.3f}; {marker.right:.3f}, {marker.top:.3f}) um"
+    if violation.beside is not None:
+        near = [violation.beside]
+        place += f", {violation.distance:.4f} um apart"
+    else:
+        probe = db.Box(round(marker.left / DBU) - NEAR, round(marker.bottom / DBU) - NEAR,
+                       round(marker.right / DBU) + NEAR, round(marker.top / DBU) + NEAR)
+        near = [placement for placement in placements if placement.box.touches(probe)]
     cells = ", ".join(f"{p.cell} {p.orientation} in the {p.row} at x {p.box.left * DBU:.3f}"
                       for p in near)
     return f"{violation.rule} at {place}, beside {cells or 'no cell'}"
@@ -347,13 +423,20 @@ def describe(violation, placements):
 # Check
 # ============================================================================
 
-def check(cell, gds, out, pdk_root, orientations=ORIENTATIONS, kit_cells=KIT_CELLS,
-          runs=tuple(DECK_RUNS), jobs=2, klayout="klayout"):
-    """Build and check every case. Returns the deck results and the failure lines."""
+def check(cell, gds, out, pdk_root, orientations=DECK_ORIENTATIONS, deck_cells=DECK_CELLS,
+          runs=tuple(DECK_RUNS), jobs=2, klayout="klayout", well_cells=None):
+    """Deck runs in the given orientations and the wells run in all four.
+
+    Returns the run results and the failure lines. Without well_cells the
+    wells run takes every kit cell of CoreSite height.
+    """
     if not pdk_root:
         raise AbutmentError("PDK_ROOT is not set")
-    if not orientations or not kit_cells or not runs:
+    if not orientations or not deck_cells or not runs:
         raise AbutmentError("no orientation, kit cell or deck run to check")
+    unknown = set(orientations) - set(DECK_ORIENTATIONS)
+    if unknown:
+        raise AbutmentError(f"no deck run in {', '.join(sorted(unknown))}, which signoff covers")
     kit_path = Path(pdk_root) / KIT_GDS
     deck_root = Path(pdk_root) / DECK_DIR
     try:
@@ -364,17 +447,28 @@ def check(cell, gds, out, pdk_root, orientations=ORIENTATIONS, kit_cells=KIT_CEL
         if not (deck_root / DECK_RUNS[run][0]).is_file():
             raise AbutmentError(f"no kit deck {deck_root / DECK_RUNS[run][0]}")
 
-    # assemblies
+    # masters
+    header = header_master(read_layout(gds, cell), cell, gds)
+    if header.wells.is_empty():
+        raise AbutmentError(f"{gds}: {cell} has no NWell (31/0) to check")
+    kit_layout = read_layout(kit_path, "kit")
+    if well_cells is None:
+        well_cells = row_cells(kit_layout, kit_path)
+    if not well_cells:
+        raise AbutmentError("no kit cell for the wells run")
+    kits = {name: kit_master(kit_layout, name, kit_path)
+            for name in dict.fromkeys((*deck_cells, FILL_CELL, *well_cells))}
+
+    # deck runs
     cases = []
     for orientation in orientations:
-        assembly = build_case(gds, cell, kit_path, kit_cells, orientation)
+        assembly = build_case(header, [kits[name] for name in deck_cells], kits[FILL_CELL], orientation)
         folder = Path(out) / cell / orientation
         cases.append((orientation, assembly, write_case(assembly, folder), folder))
 
-    # deck runs
     def one(case, run):
         orientation, assembly, path, folder = case
-        result = DeckResult(orientation, run)
+        result = RunResult(orientation, run)
         try:
             violations, result.seconds = run_deck(klayout, deck_root, run, path,
                                                   assembly.top.name, folder)
@@ -387,10 +481,14 @@ def check(cell, gds, out, pdk_root, orientations=ORIENTATIONS, kit_cells=KIT_CEL
         futures = [pool.submit(one, case, run) for case in cases for run in runs]
         results = [future.result() for future in futures]
 
-    for orientation, assembly, _, _ in cases:
+    # wells run
+    for orientation in ORIENTATIONS:
         start = time.monotonic()
-        violations = tuple(well_clearance(assembly, limit))
-        results.append(DeckResult(orientation, WELL_RUN, time.monotonic() - start, violations))
+        header_wells, neighbours = well_neighbours(header, [kits[name] for name in well_cells],
+                                                   orientation)
+        violations = tuple(well_clearance(header_wells, neighbours, limit))
+        results.append(RunResult(orientation, WELL_RUN, time.monotonic() - start, violations,
+                                 cells=len(well_cells)))
 
     failures = []
     placements = {orientation: assembly.placements for orientation, assembly, _, _ in cases}
@@ -399,22 +497,26 @@ def check(cell, gds, out, pdk_root, orientations=ORIENTATIONS, kit_cells=KIT_CEL
         if result.error:
             failures.append(f"{label}: {result.error}")
         for violation in result.violations:
-            failures.append(f"{label}: {describe(violation, placements[result.case])}")
+            failures.append(f"{label}: {describe(violation, placements.get(result.case, ()))}")
     return results, failures
 
 
 # ---------------------------------------------------------------- command line
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m layout.abutment",
-                                     description="Check a double-height header beside kit cells "
-                                                 "with the kit's KLayout DRC deck.")
+                                     description="Check a double-height header beside kit cells: "
+                                                 "the kit's KLayout DRC deck in MX and R180, and "
+                                                 "NW.b1 to every kit row cell in all orientations.")
     parser.add_argument("--cell", required=True)
     parser.add_argument("--gds", help="header GDS (default build/gds/CELL.gds)")
     parser.add_argument("--out", default="build/abutment")
-    parser.add_argument("--orientations", nargs="+", choices=ORIENTATIONS, default=list(ORIENTATIONS))
-    parser.add_argument("--kit-cells", nargs="+", default=list(KIT_CELLS))
+    parser.add_argument("--orientations", nargs="+", choices=DECK_ORIENTATIONS,
+                        default=list(DECK_ORIENTATIONS), help="header orientations of the deck runs")
+    parser.add_argument("--deck-cells", nargs="+", default=list(DECK_CELLS))
     parser.add_argument("--runs", nargs="+", choices=tuple(DECK_RUNS), default=list(DECK_RUNS),
                         help="kit deck runs; the wells run is always made")
+    parser.add_argument("--well-cells", nargs="+",
+                        help="kit cells of the wells run (default every kit cell of CoreSite height)")
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--klayout", default="klayout")
     args = parser.parse_args(argv)
@@ -426,23 +528,27 @@ def main(argv=None):
     stamp.unlink(missing_ok=True)
     try:
         results, failures = check(args.cell, gds, args.out, os.environ.get("PDK_ROOT"),
-                                  args.orientations, args.kit_cells, args.runs, args.jobs,
-                                  args.klayout)
+                                  args.orientations, args.deck_cells, args.runs, args.jobs,
+                                  args.klayout, args.well_cells)
     except AbutmentError as error:
         print(f"abutment: FAIL {args.cell}: {error}", file=sys.stderr)
         return 1
 
     for result in results:
         state = "error" if result.error else f"{len(result.violations)} violations"
+        if result.run == WELL_RUN:
+            state += f" beside {result.cells} kit cells"
         print(f"abutment: {args.cell} {result.case:<4} {result.run:<5} {result.seconds:6.1f} s  {state}")
     if failures:
         for line in failures:
             print(f"abutment: FAIL {line}", file=sys.stderr)
         return 1
 
-    summary = (f"{args.cell}: no violation in {len(args.orientations)} orientations "
-               f"({', '.join(args.orientations)}) beside {', '.join(args.kit_cells)}, "
-               f"deck runs {', '.join(args.runs)} and {WELL_RUN}")
+    cells = results[-1].cells
+    well_cells = ", ".join(args.well_cells) if args.well_cells else f"all {cells} kit cells of CoreSite height"
+    summary = (f"{args.cell}: no violation in deck runs {', '.join(args.runs)} "
+               f"({', '.join(args.orientations)} beside {', '.join(args.deck_cells)}) "
+               f"and {WELL_RUN} ({', '.join(ORIENTATIONS)} beside {well_cells})")
     stamp.write_text(summary + "\n")
     print(f"abutment: PASS {summary}")
     return 0

@@ -2,6 +2,7 @@
 # test_abutment.py   header abutment check against kit cells
 # ============================================================================
 
+import math
 import os
 import stat
 from pathlib import Path
@@ -11,22 +12,39 @@ import pytest
 
 from layout import abutment
 from layout.abutment import AbutmentError
-from tests.cases.abutment import header
+from tests.cases.abutment import header, kit as made_kit
 
 CASES = Path(__file__).parent / "cases" / "abutment"
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+KIT_PATH = Path(PDK_ROOT) / abutment.KIT_GDS
+LIMIT = abutment.rule(abutment.WELL_RULE)
 
 CLEAR = header.CLEAR_INSET
 CLOSE = round(CLEAR - 0.005, 3)
 WIDE  = round(CLEAR + 0.5, 3)
+
+# Kit cells whose NWell reaches furthest past a side and lowest
+FAR_SIDE  = {"sg13g2_slgcp_1", "sg13g2_dlhq_1"}
+FAR_DOWN  = {"sg13g2_dlhq_1"}
 
 
 # ============================================================================
 # Helpers
 # ============================================================================
 
+@pytest.fixture(scope="module")
+def kit():
+    layout = abutment.read_layout(KIT_PATH, "kit")
+    names = abutment.row_cells(layout, KIT_PATH)
+    return layout, {name: abutment.kit_master(layout, name, KIT_PATH) for name in names}
+
+
 def draw(tmp_path, cell, left=CLEAR, right=CLEAR, **options):
     return header.draw(tmp_path / f"{cell}.gds", cell=cell, left=left, right=right, **options)
+
+
+def header_of(gds, cell="tst_hdr_1"):
+    return abutment.header_master(abutment.read_layout(gds, cell), cell, gds)
 
 
 def run(tmp_path, cell, gds, *extra):
@@ -38,6 +56,21 @@ def stub_klayout(tmp_path, body):
     path.write_text("#!/bin/sh\n" + body + "\n")
     path.chmod(path.stat().st_mode | stat.S_IXUSR)
     return str(path)
+
+
+def fake_pdk(tmp_path, kit_cells=None, kit_text=None):
+    """PDK root with the kit's decks, and a made-up kit GDS if one is given."""
+    root = tmp_path / "pdk"
+    decks = root / abutment.DECK_DIR
+    decks.parent.mkdir(parents=True)
+    decks.symlink_to(Path(PDK_ROOT) / abutment.DECK_DIR)
+    path = root / abutment.KIT_GDS
+    if kit_cells is not None:
+        made_kit.draw(path, kit_cells)
+    if kit_text is not None:
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(kit_text)
+    return root
 
 
 def header_boxes(placements):
@@ -58,8 +91,79 @@ def marker_sides(failures, placements):
     return sides
 
 
+def wells_of(tmp_path, kit, orientation, **drawing):
+    masters = header_of(draw(tmp_path, "tst_hdr_1", **drawing))
+    header_wells, neighbours = abutment.well_neighbours(masters, list(kit[1].values()), orientation)
+    return abutment.well_clearance(header_wells, neighbours, LIMIT), masters.width
+
+
+def offenders(violations, width):
+    """Cell, orientation, row and side of every kit placement that a marker names."""
+    found = set()
+    for violation in violations:
+        placement = violation.beside
+        if placement.row in ("row below", "row above"):
+            side = placement.row
+        else:
+            side = "left" if placement.box.right <= 0 else "right"
+            assert placement.box.right <= 0 or placement.box.left >= width
+        found.add((placement.cell, placement.orientation, placement.row, side))
+    return found
+
+
 # ============================================================================
-# Assembly
+# Kit row cells
+# ============================================================================
+
+def test_row_cells_are_the_cells_of_coresite_height(tmp_path):
+    path = made_kit.draw(tmp_path / "kit.gds", {
+        "sg13g2_row_2":  (0.96, 3.78),
+        "sg13g2_row_1":  (0.48, 3.78),
+        "sg13g2_tall_1": (0.48, 7.56),
+        "sg13g2_low_1":  (0.48, 3.775),
+        "sg13g2_part":   (0.48, None),
+    })
+    layout = abutment.read_layout(path, "kit")
+    assert abutment.row_cells(layout, path) == ("sg13g2_row_1", "sg13g2_row_2")
+
+
+def test_row_cells_of_the_kit(kit):
+    names = set(kit[1])
+    assert {*abutment.DECK_CELLS, "sg13g2_slgcp_1"} <= names
+    assert all(master.height == abutment.ROW_HEIGHT for master in kit[1].values())
+
+
+def test_kit_wells_that_set_the_limits(kit):
+    reach, low = {}, {}
+    for name, master in kit[1].items():
+        box = master.wells.bbox()
+        reach[name] = max(-box.left, box.right - master.width)
+        low[name] = box.bottom
+    furthest = max(reach.values())
+    lowest = min(low.values())
+    assert {name for name, value in reach.items() if value == furthest} == FAR_SIDE
+    assert {name for name, value in low.items() if value == lowest} == FAR_DOWN
+    assert round(LIMIT + furthest * abutment.DBU, 3) == CLEAR
+    assert round(LIMIT - lowest * abutment.DBU, 3) == header.CLEAR_BOTTOM
+    assert round(header.HEIGHT - header.CLEAR_BOTTOM, 3) == header.CLEAR_TOP
+
+
+def test_kit_without_row_cells_fails(tmp_path):
+    path = made_kit.draw(tmp_path / "kit.gds", {"sg13g2_tall_1": (0.48, 7.56)})
+    with pytest.raises(AbutmentError, match="no cell of CoreSite height"):
+        abutment.row_cells(abutment.read_layout(path, "kit"), path)
+
+
+def test_row_cell_off_the_site_fails(tmp_path, monkeypatch, capsys):
+    root = fake_pdk(tmp_path, {**{name: (0.48, 3.78) for name in abutment.DECK_CELLS},
+                               "sg13g2_odd_1": (0.50, 3.78)})
+    monkeypatch.setenv("PDK_ROOT", str(root))
+    assert run(tmp_path, "tst_hdr_1", draw(tmp_path, "tst_hdr_1")) == 1
+    assert "sg13g2_odd_1 does not fit CoreSite" in capsys.readouterr().err
+
+
+# ============================================================================
+# Deck assembly
 # ============================================================================
 
 @pytest.mark.parametrize("orientation, expected", [
@@ -75,13 +179,15 @@ def test_orientation_keeps_the_boundary(orientation, expected):
     assert (db.Box(0, 0, 10, 20).transformed(trans)) == db.Box(100, 200, 110, 220)
 
 
-def test_assembly_has_both_flips_beside_every_header(tmp_path):
-    gds = draw(tmp_path, "tst_hdr_1")
-    kit = Path(PDK_ROOT) / abutment.KIT_GDS
-    assembly = abutment.build_case(gds, "tst_hdr_1", kit, abutment.KIT_CELLS, "R0")
+def test_deck_assembly_has_both_flips_around_every_header(tmp_path, kit):
+    masters = kit[1]
+    deck = [masters[name] for name in abutment.DECK_CELLS]
+    assembly = abutment.build_case(header_of(draw(tmp_path, "tst_hdr_1")), deck,
+                                   masters[abutment.FILL_CELL], "MX")
     placements = assembly.placements
     headers = header_boxes(placements)
-    assert len(headers) == 2 * len(abutment.KIT_CELLS)
+    assert len(headers) == 2 * len(abutment.DECK_CELLS)
+    assert {p.orientation for p in placements if p.row == "row pair"} == {"MX"}
 
     seen = set()
     for box in headers:
@@ -93,9 +199,15 @@ def test_assembly_has_both_flips_beside_every_header(tmp_path):
             assert len(left) == 1 and len(right) == 1
             assert left[0].orientation == right[0].orientation
             seen.add((left[0].cell, row, left[0].orientation))
-    for kit in abutment.KIT_CELLS:
-        assert {(kit, "lower row", "R0"), (kit, "lower row", "MY"),
-                (kit, "upper row", "MX"), (kit, "upper row", "R180")} <= seen
+        for row, y in (("row below", -abutment.ROW_HEIGHT), ("row above", abutment.HEADER_HEIGHT)):
+            over = [p for p in placements if p.row == row and p.box.bottom == y
+                    and p.box.left < box.right and p.box.right > box.left]
+            seen.update((p.cell, row, p.orientation) for p in over)
+    for name in abutment.DECK_CELLS:
+        assert {(name, "lower row", "R0"), (name, "lower row", "MY"),
+                (name, "upper row", "MX"), (name, "upper row", "R180"),
+                (name, "row below", "MX"), (name, "row below", "R180"),
+                (name, "row above", "R0"), (name, "row above", "MY")} <= seen
 
     # rows below and above cover the whole strip without overlap
     span = max(p.box.right for p in placements if p.row == "lower row")
@@ -106,10 +218,10 @@ def test_assembly_has_both_flips_beside_every_header(tmp_path):
 
 
 @pytest.mark.parametrize("orientation, centre_y", [("R0", 5.0), ("MX", 2.56), ("MY", 5.0), ("R180", 2.56)])
-def test_assembly_places_the_header_in_its_orientation(tmp_path, orientation, centre_y):
-    gds = draw(tmp_path, "tst_hdr_1", left=CLEAR, right=WIDE)
-    kit = Path(PDK_ROOT) / abutment.KIT_GDS
-    assembly = abutment.build_case(gds, "tst_hdr_1", kit, ("sg13g2_fill_1",), orientation)
+def test_assembly_places_the_header_in_its_orientation(tmp_path, kit, orientation, centre_y):
+    fill = kit[1][abutment.FILL_CELL]
+    hdr = header_of(draw(tmp_path, "tst_hdr_1", left=CLEAR, right=WIDE))
+    assembly = abutment.build_case(hdr, [fill], fill, orientation)
     layout = assembly.layout
     pins = db.Region(assembly.top.begin_shapes_rec(layout.layer(*header.M2_PIN)))
     nwell = db.Region(assembly.top.begin_shapes_rec(layout.layer(*header.NWELL)))
@@ -123,92 +235,139 @@ def test_assembly_places_the_header_in_its_orientation(tmp_path, orientation, ce
 
 
 # ============================================================================
-# Well clearance
+# Wells run
 # ============================================================================
 
-def wells_of(tmp_path, orientation="R0", kit_cells=abutment.KIT_CELLS, **drawing):
-    gds = draw(tmp_path, "tst_hdr_1", **drawing)
-    kit = Path(PDK_ROOT) / abutment.KIT_GDS
-    assembly = abutment.build_case(gds, "tst_hdr_1", kit, kit_cells, orientation)
-    return abutment.well_clearance(assembly, 1.8), assembly.placements
+def test_wells_run_places_every_kit_cell_around_the_header(tmp_path, kit):
+    fill = kit[1][abutment.FILL_CELL]
+    hdr = header_of(draw(tmp_path, "tst_hdr_1"))
+    _, neighbours = abutment.well_neighbours(hdr, [fill], "R0")
+    placements = [placement for placement, _ in neighbours]
+    for row, y, *flips in abutment.PAIR_ROWS:
+        for flip in flips:
+            boxes = [p.box for p in placements if p.row == row and p.orientation == flip]
+            assert boxes == [db.Box(-fill.width, y, 0, y + fill.height),
+                             db.Box(hdr.width, y, hdr.width + fill.width, y + fill.height)]
+    for row, y, *flips in abutment.OUTER_ROWS:
+        for flip in flips:
+            lefts = [p.box.left for p in placements if p.row == row and p.orientation == flip]
+            assert lefts == list(range(-fill.width, hdr.width + 1, abutment.SITE_WIDTH))
 
 
-# Where sg13g2_dfrbpq_1 lies under and over the header, its NWell is notched
-# away from the rail, so only the other two kit cells meet a low or high well.
-@pytest.mark.parametrize("drawing, count", [
-    ({}, 0),
-    ({"left": CLOSE, "right": CLOSE}, 12),
-    ({"left": 0.1, "right": 0.1}, 6),
-    ({"bottom": 0.05, "top": 7.51}, 0),
-    ({"bottom": 0.045}, 4),
-    ({"top": 7.515}, 4),
+@pytest.mark.parametrize("first, second, expected", [
+    (db.Edge(0, 0, 0, 0),   db.Edge(130, -1795, 130, -1795), math.hypot(130, 1795)),
+    (db.Edge(0, 0, 100, 0), db.Edge(300, 50, 400, 80),       math.hypot(200, 50)),
+    (db.Edge(0, 0, 100, 0), db.Edge(50, 30, 60, 500),        30),
+    (db.Edge(0, 0, 100, 0), db.Edge(50, -10, 50, 10),        0),
 ])
-def test_well_clearance_limit(tmp_path, drawing, count):
-    violations, _ = wells_of(tmp_path, **drawing)
-    assert len(violations) == count
-    assert all(violation.rule == "NW.b1" for violation in violations)
+def test_gap_is_the_least_distance_between_the_edges(first, second, expected):
+    for pair in (db.EdgePair(first, second), db.EdgePair(second, first)):
+        assert abs(abutment.gap(pair) - expected) < 1e-9
 
 
-# sg13g2_slgcp_1 takes its NWell 0.30 um past both edges, so 2.04 um is too little.
-@pytest.mark.parametrize("inset, count", [(2.04, 4), (2.095, 4), (2.10, 0)])
-def test_wider_kit_well_needs_a_deeper_inset(tmp_path, inset, count):
-    violations, _ = wells_of(tmp_path, kit_cells=("sg13g2_slgcp_1",), left=inset, right=inset)
-    assert len(violations) == count
+@pytest.mark.parametrize("orientation", abutment.ORIENTATIONS)
+def test_header_just_clear_of_every_kit_well_passes(tmp_path, kit, orientation):
+    violations, _ = wells_of(tmp_path, kit, orientation, bottom=header.CLEAR_BOTTOM, top=header.CLEAR_TOP)
+    assert violations == []
 
 
-@pytest.mark.parametrize("left, right, orientation, side", [
-    (CLOSE, WIDE, "R0", "left"),
-    (WIDE, CLOSE, "R0", "right"),
-    (CLOSE, WIDE, "MY", "right"),
-    (WIDE, CLOSE, "MY", "left"),
+@pytest.mark.parametrize("orientation", abutment.ORIENTATIONS)
+@pytest.mark.parametrize("left, right, close", [(CLOSE, WIDE, "left"), (WIDE, CLOSE, "right")])
+def test_well_0p005_closer_fails_beside_the_furthest_kit_wells(tmp_path, kit, orientation,
+                                                               left, right, close):
+    violations, width = wells_of(tmp_path, kit, orientation, left=left, right=right)
+    side = close if orientation in ("R0", "MX") else {"left": "right", "right": "left"}[close]
+
+    # sg13g2_dlhq_1 reaches 0.30 um only past its right edge, so only the flips
+    # that turn that edge to the header fail.
+    facing = ("R0", "MX") if side == "left" else ("MY", "R180")
+    expected = {("sg13g2_slgcp_1", flip, row, side)
+                for row, _, *flips in abutment.PAIR_ROWS for flip in flips}
+    expected |= {("sg13g2_dlhq_1", flip, row, side)
+                 for row, _, *flips in abutment.PAIR_ROWS for flip in flips if flip in facing}
+    assert offenders(violations, width) == expected
+    assert all(violation.rule == "NW.b1" and LIMIT - 0.0051 < violation.distance < LIMIT
+               for violation in violations)
+
+
+@pytest.mark.parametrize("orientation", abutment.ORIENTATIONS)
+@pytest.mark.parametrize("drawing, edge", [
+    ({"bottom": round(header.CLEAR_BOTTOM - 0.005, 3), "top": header.CLEAR_TOP}, "bottom"),
+    ({"bottom": header.CLEAR_BOTTOM, "top": round(header.CLEAR_TOP + 0.005, 3)}, "top"),
 ])
-def test_well_clearance_finds_the_close_side(tmp_path, left, right, orientation, side):
-    violations, placements = wells_of(tmp_path, orientation, left=left, right=right)
-    lines = [abutment.describe(violation, placements) for violation in violations]
-    assert len(lines) == 2 * len(abutment.KIT_CELLS)
-    assert marker_sides(lines, placements) == [side] * len(lines)
+def test_well_0p005_closer_fails_beside_the_lowest_kit_well(tmp_path, kit, orientation, drawing, edge):
+    violations, width = wells_of(tmp_path, kit, orientation, **drawing)
+    flipped = orientation in ("MX", "R180")
+    row = "row below" if (edge == "bottom") != flipped else "row above"
+    assert {(cell, row) for cell, _, row, _ in offenders(violations, width)} == {
+        (cell, row) for cell in FAR_DOWN}
+    assert all(LIMIT - 0.0051 < violation.distance < LIMIT for violation in violations)
+
+
+def test_overlapping_wells_fail(tmp_path, kit):
+    violations, width = wells_of(tmp_path, kit, "R0", left=0.1, right=WIDE)
+    touching = {(cell, flip) for violation in violations if violation.distance == 0
+                for cell, flip, _, side in offenders([violation], width) if side == "left"}
+    assert touching == {(name, flip) for name in kit[1] for flip in abutment.ORIENTATIONS}
+
+
+def test_header_without_nwell_fails(tmp_path):
+    gds = draw(tmp_path, "tst_hdr_1")
+    layout = db.Layout()
+    layout.read(str(gds))
+    layout.cell("tst_hdr_1").shapes(layout.layer(*header.NWELL)).clear()
+    layout.write(str(gds))
+    with pytest.raises(AbutmentError, match="has no NWell"):
+        abutment.check("tst_hdr_1", gds, tmp_path / "out", PDK_ROOT, ("MX",), runs=("front",))
 
 
 # ============================================================================
 # Kit deck runs
 # ============================================================================
 
-def test_switched_header_just_clear_of_kit_wells_passes(tmp_path):
+def test_switched_header_just_clear_of_kit_wells_passes(tmp_path, capsys):
     gds = draw(tmp_path, "tst_hdr_1", switch=True)
-    assert run(tmp_path, "tst_hdr_1", gds, "--orientations", "R0") == 0
+    assert run(tmp_path, "tst_hdr_1", gds, "--orientations", "MX") == 0
     assert (tmp_path / "out" / "tst_hdr_1" / "passed").is_file()
+    lines = [line for line in capsys.readouterr().out.splitlines() if " PASS " not in line]
+    assert sum(" wells " in line for line in lines) == len(abutment.ORIENTATIONS)
+    assert sum(" MX " in line and " wells " not in line for line in lines) == len(abutment.DECK_RUNS)
 
 
 def test_header_well_0p005_closer_fails_nw_b1(tmp_path, capsys):
     gds = draw(tmp_path, "tst_hdr_1", left=CLOSE, right=CLOSE)
-    assert run(tmp_path, "tst_hdr_1", gds, "--orientations", "R0", "--runs", "front") == 1
+    assert run(tmp_path, "tst_hdr_1", gds, "--orientations", "MX", "--runs", "front") == 1
     failures = [line for line in capsys.readouterr().err.splitlines() if "FAIL" in line]
-    for run_name in ("front", "wells"):
-        found = [line for line in failures if f"tst_hdr_1 R0 {run_name}: " in line]
-        assert len(found) == 4 * len(abutment.KIT_CELLS)
-        assert all(" NW.b1 at " in line and "tst_hdr_1 R0 in the row pair" in line for line in found)
+    deck = [line for line in failures if "tst_hdr_1 MX front: " in line]
+    assert deck and all(" NW.b1 at " in line and "tst_hdr_1 MX in the row pair" in line
+                        and "sg13g2_dlhq_1" in line for line in deck)
+    for orientation in abutment.ORIENTATIONS:
+        assert any(f"tst_hdr_1 {orientation} wells: NW.b1 at " in line for line in failures)
     assert not (tmp_path / "out" / "tst_hdr_1" / "passed").exists()
 
 
 def test_switch_hides_nw_b1_from_the_deck(tmp_path):
     # The switch joins TVDD to VDD for the deck, so only the own run fails.
     gds = draw(tmp_path, "tst_hdr_1", left=CLOSE, right=CLOSE, switch=True)
-    results, failures = abutment.check("tst_hdr_1", gds, tmp_path / "out", PDK_ROOT, ("R0",),
+    results, failures = abutment.check("tst_hdr_1", gds, tmp_path / "out", PDK_ROOT, ("MX",),
                                        runs=("front",))
-    counts = {result.run: len(result.violations) for result in results}
-    assert counts == {"front": 0, "wells": 4 * len(abutment.KIT_CELLS)}
-    assert len(failures) == 4 * len(abutment.KIT_CELLS)
+    counts = {(result.case, result.run): len(result.violations) for result in results}
+    assert counts.pop(("MX", "front")) == 0
+    assert set(counts) == {(orientation, "wells") for orientation in abutment.ORIENTATIONS}
+    assert all(counts.values())
+    assert len(failures) == sum(counts.values())
 
 
 @pytest.mark.parametrize("left, right, side", [(CLOSE, WIDE, "left"), (WIDE, CLOSE, "right")])
-def test_deck_fails_the_close_side(tmp_path, left, right, side):
+def test_deck_fails_the_close_side(tmp_path, kit, left, right, side):
     gds = draw(tmp_path, "tst_hdr_1", left=left, right=right)
-    kit = Path(PDK_ROOT) / abutment.KIT_GDS
-    _, failures = abutment.check("tst_hdr_1", gds, tmp_path / "out", PDK_ROOT, ("R0",),
+    _, failures = abutment.check("tst_hdr_1", gds, tmp_path / "out", PDK_ROOT, ("MX",),
                                  runs=("front",))
-    placements = abutment.build_case(gds, "tst_hdr_1", kit, abutment.KIT_CELLS, "R0").placements
-    deck = [line for line in failures if " R0 front: " in line]
-    assert len(deck) == 2 * len(abutment.KIT_CELLS)
+    masters = kit[1]
+    placements = abutment.build_case(header_of(gds), [masters[name] for name in abutment.DECK_CELLS],
+                                     masters[abutment.FILL_CELL], "MX").placements
+    deck = [line for line in failures if " MX front: " in line]
+    assert deck
     assert marker_sides(deck, placements) == [side] * len(deck)
 
 
@@ -227,10 +386,29 @@ def test_missing_header_cell_fails(tmp_path, capsys):
     assert "no cell named tst_hdr_1" in capsys.readouterr().err
 
 
-def test_missing_kit_cell_fails(tmp_path, capsys):
+@pytest.mark.parametrize("option", ["--deck-cells", "--well-cells"])
+def test_missing_kit_cell_fails(tmp_path, capsys, option):
     gds = draw(tmp_path, "tst_hdr_1")
-    assert run(tmp_path, "tst_hdr_1", gds, "--kit-cells", "sg13g2_nocell_1") == 1
+    assert run(tmp_path, "tst_hdr_1", gds, option, "sg13g2_nocell_1") == 1
     assert "no cell named sg13g2_nocell_1" in capsys.readouterr().err
+
+
+def test_missing_kit_fails(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("PDK_ROOT", str(fake_pdk(tmp_path)))
+    assert run(tmp_path, "tst_hdr_1", draw(tmp_path, "tst_hdr_1")) == 1
+    assert "kit: no such GDS file" in capsys.readouterr().err
+
+
+def test_garbled_kit_fails(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("PDK_ROOT", str(fake_pdk(tmp_path, kit_text="not a GDS file\n")))
+    assert run(tmp_path, "tst_hdr_1", draw(tmp_path, "tst_hdr_1")) == 1
+    assert "kit: cannot read" in capsys.readouterr().err
+
+
+def test_missing_deck_fails(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    assert run(tmp_path, "tst_hdr_1", draw(tmp_path, "tst_hdr_1")) == 1
+    assert "no kit deck" in capsys.readouterr().err
 
 
 @pytest.mark.parametrize("width, height", [(5.76, 3.78), (5.76 + 0.005, 7.56)])
@@ -252,6 +430,13 @@ def test_missing_pdk_root_fails(tmp_path):
         abutment.check("tst_hdr_1", gds, tmp_path / "out", None)
 
 
+@pytest.mark.parametrize("orientation", ["R0", "MY"])
+def test_deck_run_in_an_orientation_of_signoff_fails(tmp_path, orientation):
+    gds = draw(tmp_path, "tst_hdr_1")
+    with pytest.raises(AbutmentError, match="which signoff covers"):
+        abutment.check("tst_hdr_1", gds, tmp_path / "out", PDK_ROOT, ("MX", orientation))
+
+
 @pytest.mark.parametrize("body, message", [
     ("exit 3", "exited with status 3"),
     ("kill -SEGV $$", "exited with status -11"),
@@ -262,14 +447,14 @@ def test_missing_pdk_root_fails(tmp_path):
 def test_deck_run_that_cannot_finish_fails(tmp_path, capsys, body, message):
     gds = draw(tmp_path, "tst_hdr_1")
     klayout = stub_klayout(tmp_path, body)
-    assert run(tmp_path, "tst_hdr_1", gds, "--orientations", "R0", "--runs", "front",
+    assert run(tmp_path, "tst_hdr_1", gds, "--orientations", "MX", "--runs", "front",
                "--klayout", klayout) == 1
     assert message in capsys.readouterr().err
 
 
 def test_missing_klayout_fails(tmp_path, capsys):
     gds = draw(tmp_path, "tst_hdr_1")
-    assert run(tmp_path, "tst_hdr_1", gds, "--orientations", "R0", "--runs", "front",
+    assert run(tmp_path, "tst_hdr_1", gds, "--orientations", "MX", "--runs", "front",
                "--klayout", str(tmp_path / "no_klayout")) == 1
     assert "cannot start" in capsys.readouterr().err
 

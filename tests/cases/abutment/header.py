@@ -21,6 +21,9 @@ NWELL    = (31, 0)
 
 # ---------------------------------------------------------------- template (um)
 HEIGHT       = 7.56
+# The switch needs a well 1.68 um wide (NW.c on both sides of its Activ)
+# between the two clear insets, so the cell is 13 sites wide.
+WIDTH        = 6.24
 SITE         = 0.48
 RAIL_HALF    = 0.22
 TIE_HALF     = 0.15
@@ -28,22 +31,27 @@ TIE_PSD_HALF = 0.18
 PSD_OVERHANG = 0.07
 CONTACT      = 0.16
 VIA          = 0.19
+# The TVDD tie sits over the switch's source strip, so that their Metal2 merges.
+TIE_X        = 0.84
 
 # NW.f keeps the well 0.24 um from the substrate ties, which end 0.15 um
 # from the outer rails; these edges leave more than that.
 NWELL_BOTTOM = 1.00
 NWELL_TOP    = 6.56
 
-# Kit NWell reaches 0.24 um past a neighbour's edge and NW.b1 asks for
-# 1.8 um between NWells of different nets.
-CLEAR_INSET  = 2.04
+# NW.b1 asks for 1.8 um between NWells of different nets. The kit NWell
+# reaches 0.30 um past the side of sg13g2_slgcp_1 and sg13g2_dlhq_1, and
+# sg13g2_dlhq_1 takes it down to 1.595 um above its VSS edge.
+CLEAR_INSET  = 2.10
+CLEAR_BOTTOM = 0.205
+CLEAR_TOP    = 7.355
 
 
 def _grid(value):
     return round(round(value / 0.005) * 0.005, 3)
 
 
-def draw(path, cell="tst_hdr_1", width=5.76, left=CLEAR_INSET, right=CLEAR_INSET, switch=False,
+def draw(path, cell="tst_hdr_1", width=WIDTH, left=CLEAR_INSET, right=CLEAR_INSET, switch=False,
          bottom=NWELL_BOTTOM, top=NWELL_TOP):
     """Write a double-height cell whose TVDD NWell is inset by left and right (um).
 
@@ -79,7 +87,7 @@ def draw(path, cell="tst_hdr_1", width=5.76, left=CLEAR_INSET, right=CLEAR_INSET
 
     # TVDD well with its tie up to Metal2
     shape(NWELL, left, bottom, width - right, top)
-    x = _grid((left + width - right) / 2)
+    x = _grid(left + TIE_X)
     y = 5.0
     shape(ACTIV, x - 0.18, y - 0.18, x + 0.18, y + 0.18)
     shape(CONT, x - CONTACT / 2, y - CONTACT / 2, x + CONTACT / 2, y + CONTACT / 2)

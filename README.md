@@ -53,17 +53,9 @@ A header's gate driver and ENO inverter run from TVDD, and its VDD pin is the sw
 
 ## 5. Header abutment
 
-`make abutment` checks every header beside the kit cells that it meets in a block. For each header orientation (R0, MX, MY and R180) one flat assembly is built in build/abutment/CELL/ORIENTATION/assembly.gds, and the kit's KLayout DRC deck is run on it with the three runs that signoff's drc check makes on a cell. Any marker fails the check, and so does a run that exits with an error, leaves no completed log or leaves a report that cannot be read. `make test` runs the check before signoff.
+`make abutment` checks a header beside kit cells where signoff's abutment check cannot. That check places the header only in R0 and MY, and the kit deck joins TVDD to the neighbours' VDD through the switch channel, so it applies NW.b where NW.b1 is meant. The check therefore makes the runs in the table below, and any marker, failed run or unreadable report fails it.
 
-Each assembly holds one segment per kit cell and flip, laid out as follows.
-
-| Row | y (um) | Cells |
+| Run | Header orientations | Kit cells |
 |---|---|---|
-| row above | 7.56 to 11.34 | the kit cell in R0, repeated, and sg13g2_fill_1 to the segment's width |
-| upper row | 3.78 to 7.56 | the kit cell on both sides of the header, MX or R180 |
-| lower row | 0 to 3.78 | the kit cell on both sides of the header, R0 or MY |
-| row below | -3.78 to 0 | the kit cell in MX, repeated, and sg13g2_fill_1 to the segment's width |
-
-The kit cells are sg13g2_fill_1, sg13g2_nand2_1 and sg13g2_dfrbpq_1, the three that signoff's abutment check places beside CoreSite cells. `--kit-cells` places others.
-
-The header's NWell is tied to TVDD and the neighbours' NWell to the switched VDD, so NW.b1 (1.8 um between NWells of different nets) applies between them. The deck cannot apply it, because it joins source and drain of a device through its channel and so sees the switch tie TVDD to VDD. A fourth run, wells, therefore measures every header NWell against every kit NWell in the assembly and fails below 1.8 um. The three kit cells above take their NWell 0.24 um past their edges, so a header's NWell must stay at least 2.04 um inside its left and right edges. Some kit cells reach further, up to 0.30 um in sg13g2_slgcp_1, which needs 2.10 um.
+| front, back and extra, as in signoff's drc check | MX, R180 | sg13g2_fill_1, sg13g2_nand2_1, sg13g2_dfrbpq_1, sg13g2_dlhq_1 |
+| wells, NW.b1 measured with klayout.db | R0, MX, MY, R180 | every kit cell of CoreSite height, beside, above and below the header |
