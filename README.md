@@ -50,3 +50,12 @@ Single-height cells are drawn on the kit's CoreSite (0.48 um by 3.78 um). The he
 The internal energy tables hold the energy drawn from VDD during an output edge, less leakage, and rise_power also leaves out the load's C V^2. A fall_power value can therefore be negative, as in tiskew_invh_1, whose fall_power in lib/tiskew_tt.lib is -0.00130547 pJ (about -1.3 fJ) at input slew 0.0966 ns and load 0.0234 pF, because the rising input returns gate charge to VDD through the overlap and channel capacitance of the PMOS on its VDD side while the output is still high.
 
 A header's gate driver and ENO inverter run from TVDD, and its VDD pin is the switch's output. The header is characterised with TVDD and VDD both held at the corner's supply, so its energy tables and leakage states count the charge drawn from both. As in every cell, a leakage state also counts the power drawn through an input held high. A header declares no skew, so its ENO max_capacitance is the load at which the slower of the two ENO edges reaches the grid's largest slew at ss. The header cells carry dont_use and dont_touch, because a cell whose function is ENO = EN looks like a buffer to design and timing repair.
+
+## 5. Header abutment
+
+`make abutment` checks a header beside kit cells where signoff's abutment check cannot. That check places the header only in R0 and MY, and the kit deck joins TVDD to the neighbours' VDD through the switch channel, so it applies NW.b where NW.b1 is meant. The check therefore makes the runs in the table below, and any marker, failed run or unreadable report fails it.
+
+| Run | Header orientations | Kit cells |
+|---|---|---|
+| front, back and extra, as in signoff's drc check | MX, R180 | sg13g2_fill_1, sg13g2_nand2_1, sg13g2_dfrbpq_1, sg13g2_dlhq_1 |
+| wells, NW.b1 measured with klayout.db | R0, MX, MY, R180 | every kit cell of CoreSite height, beside, above and below the header |
