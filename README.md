@@ -9,7 +9,7 @@ Two commands are needed on a fresh machine, from the project's root.
 | Command | Effect |
 |---|---|
 | `make` | installs a Python virtual environment (.venv) with lclayout, klayout and pytest from PyPI, then builds every view of every cell into build/ |
-| `make test` | runs the unit tests with pytest, then `signoff run signoff/tiskew.toml` on what was just built, and prints signoff/pending |
+| `make test` | runs the unit tests with pytest, the header abutment check of section 5, then `signoff run signoff/tiskew.toml` on what was just built, and prints signoff/pending |
 
 `make -j` runs one job per cell, each in its own folder under build/. .ci/run installs what it needs and calls `make test`, printing the time of each step.
 
