@@ -159,3 +159,6 @@ Drawing tiskew_hdr_1 showed the departures from the plan given in the following 
    * - D10
      - The two inverter PMOS of 1.12 um sit beside the switch on its shared source column, one below and one above the middle rail, so each switch finger must be at least as long as both of them and the poly space between their gates (2.78 um). The switch is therefore three fingers of 2.78 um (8.34 um) rather than the 8.16 um of the schematic study.
      - The generator refuses a shorter finger (tests/test_header.py). The on-resistance and leakage rows are taken on the drawn 8.34 um switch.
+   * - D11
+     - The middle VDD rail parts the header's two VSS rails on Metal1, and only the row's grid joins them. The extraction with "rc" parasitics then reached the ENO inverter's NMOS source only through about 4.7 kohm of substrate, which put the tt EN to ENO fall delay at 331 ps in the Liberty tables, against 176 ps once the rails are joined.
+     - A Metal2 strap in the right margin joins both VSS rails inside the cell, with its Via1 cuts half of V1.b from the cell edge, so that stacked headers clear each other in signoff's abutment check (tests/test_header.py).
