@@ -16,7 +16,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from layout.gdsutil import LayoutError, rule
+from layout.gdsutil import LayoutError, read_gds, rule
 
 
 class AbutmentError(Exception):
@@ -123,15 +123,10 @@ class RunResult:
 # ============================================================================
 
 def read_layout(path, what):
-    path = Path(path)
-    if not path.is_file():
-        raise AbutmentError(f"{what}: no such GDS file {path}")
-    layout = db.Layout()
     try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise AbutmentError(f"{what}: cannot read {path} ({error})") from None
-    return layout
+        return read_gds(path)
+    except LayoutError as error:
+        raise AbutmentError(f"{what}: {error}") from None
 
 
 def boundary(layout, cell):

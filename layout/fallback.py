@@ -2,7 +2,6 @@
 # fallback.py   klayout.db generator for single-height cells
 # ============================================================================
 
-import argparse
 import itertools
 import sys
 from collections import Counter
@@ -10,12 +9,10 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
-from char.netlist import NetlistError, read_netlist
 from layout import template
-from layout.gdsutil import (DBU, LayoutError, SUPPLY_NETS, layer_index, new_layout,
-                            rule, to_dbu, to_um, write_gds)
+from layout.gdsutil import (DBU, GRID, LayoutError, SUPPLY_NETS, down, generator_main,
+                            layer_index, new_layout, rule, to_dbu, to_um, up)
 
-GRID         = 5           # manufacturing grid, dbu
 MAX_SITES    = 64
 SITE         = to_dbu(template.SITE_WIDTH)
 GATE_PITCH   = 480         # kit gate pitch, dbu
@@ -60,14 +57,6 @@ class Rules:
             "psd_activ": "pSD.c", "nwell_pactiv": "NW.c", "source_extension": "Act.c",
         }
         return cls(**{field: to_dbu(rule(name, table)) for field, name in names.items()})
-
-
-def up(value):
-    return -(-value // GRID) * GRID
-
-
-def down(value):
-    return value // GRID * GRID
 
 
 # ---------------------------------------------------------------- fingers
@@ -726,22 +715,7 @@ def build(subckt, table=None):
 
 # ---------------------------------------------------------------- command line
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m layout.fallback",
-                                     description="Draw a single-height cell from its netlist.")
-    parser.add_argument("--cell", required=True)
-    parser.add_argument("--netlist", required=True)
-    parser.add_argument("--gds", required=True, help="GDS to write")
-    args = parser.parse_args(argv)
-
-    try:
-        subckt = read_netlist(args.netlist, args.cell, require_skew=False)
-        layout, _, builder = build(subckt)
-        write_gds(layout, args.gds)
-    except (LayoutError, NetlistError) as error:
-        print(f"fallback: {error}", file=sys.stderr)
-        return 1
-    print(f"fallback: {args.cell} {to_um(builder.width):.2f} um wide written to {args.gds}")
-    return 0
+    return generator_main("fallback", "Draw a single-height cell from its netlist.", build, argv)
 
 
 if __name__ == "__main__":

@@ -2,7 +2,9 @@
 # gdsutil.py   layers, units and rules for the layout generators
 # ============================================================================
 
+import argparse
 import math
+import sys
 from pathlib import Path
 
 import klayout.db as db
@@ -29,7 +31,8 @@ LAYERS = {
     "prBoundary":  (189, 4),
 }
 
-DBU = 0.001
+DBU  = 0.001
+GRID = 5            # manufacturing grid, dbu
 
 SUPPLY_NETS = ("VDD", "VSS")
 
@@ -40,6 +43,14 @@ def to_dbu(value_um):
 
 def to_um(value_dbu):
     return round(value_dbu * DBU, 6)
+
+
+def up(value):
+    return -(-value // GRID) * GRID
+
+
+def down(value):
+    return value // GRID * GRID
 
 
 def layer_index(layout, name):
@@ -103,3 +114,25 @@ def rule(name, table=None):
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
         raise LayoutError(f"rule {name} is not a number: {value!r}")
     return float(value)
+
+
+# ---------------------------------------------------------------- generator command line
+def generator_main(name, description, build, argv=None):
+    """Command line shared by the cell generators: netlist in, GDS out."""
+    from char.netlist import NetlistError, read_netlist
+
+    parser = argparse.ArgumentParser(prog=f"python -m layout.{name}", description=description)
+    parser.add_argument("--cell", required=True)
+    parser.add_argument("--netlist", required=True)
+    parser.add_argument("--gds", required=True, help="GDS to write")
+    args = parser.parse_args(argv)
+
+    try:
+        subckt = read_netlist(args.netlist, args.cell, require_skew=False)
+        layout, _, builder = build(subckt)
+        write_gds(layout, args.gds)
+    except (LayoutError, NetlistError) as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        return 1
+    print(f"{name}: {args.cell} {to_um(builder.width):.2f} um wide written to {args.gds}")
+    return 0

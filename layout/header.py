@@ -2,17 +2,15 @@
 # header.py   klayout.db generator for double-height header switches
 # ============================================================================
 
-import argparse
 import math
 import sys
 from dataclasses import dataclass
 
 import klayout.db as db
 
-from char.netlist import NetlistError, read_netlist
 from layout import template
-from layout.gdsutil import (LayoutError, box, layer_index, new_layout, rule, to_dbu, to_um,
-                            write_gds)
+from layout.gdsutil import (GRID, LayoutError, down, generator_main, layer_index, new_layout,
+                            rule, to_dbu, to_um, up)
 
 # ---------------------------------------------------------------- site (um)
 SITE_NAME    = "TiskewHdrSite"
@@ -34,16 +32,7 @@ PIN_LEFT     = 1.40
 PIN_WIDTH    = 0.26
 PIN_SPAN     = 2.60       # vertical pin strips, one in each half
 BRIDGE_WIDTH = 0.20       # poly from the first switch strip to the ENO inverter
-GRID         = 5          # manufacturing grid, dbu
 M2_END       = 5          # Metal2 past Via1 where its sides hold the endcap, dbu (M2.c)
-
-
-def up(value):
-    return -(-value // GRID) * GRID
-
-
-def down(value):
-    return value // GRID * GRID
 
 
 # ---------------------------------------------------------------- rules (dbu)
@@ -557,22 +546,7 @@ def build(subckt, table=None):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m layout.header",
-                                     description="Draw a double-height header from its netlist.")
-    parser.add_argument("--cell", required=True)
-    parser.add_argument("--netlist", required=True)
-    parser.add_argument("--gds", required=True, help="GDS to write")
-    args = parser.parse_args(argv)
-
-    try:
-        subckt = read_netlist(args.netlist, args.cell, require_skew=False)
-        layout, _, builder = build(subckt)
-        write_gds(layout, args.gds)
-    except (LayoutError, NetlistError) as error:
-        print(f"header: {error}", file=sys.stderr)
-        return 1
-    print(f"header: {args.cell} {to_um(builder.width):.2f} um wide written to {args.gds}")
-    return 0
+    return generator_main("header", "Draw a double-height header from its netlist.", build, argv)
 
 
 if __name__ == "__main__":

@@ -396,13 +396,15 @@ def test_missing_kit_cell_fails(tmp_path, capsys, option):
 def test_missing_kit_fails(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("PDK_ROOT", str(fake_pdk(tmp_path)))
     assert run(tmp_path, "tst_hdr_1", draw(tmp_path, "tst_hdr_1")) == 1
-    assert "kit: no such GDS file" in capsys.readouterr().err
+    error = capsys.readouterr().err
+    assert "kit: " in error and "no such GDS file" in error
 
 
 def test_garbled_kit_fails(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("PDK_ROOT", str(fake_pdk(tmp_path, kit_text="not a GDS file\n")))
     assert run(tmp_path, "tst_hdr_1", draw(tmp_path, "tst_hdr_1")) == 1
-    assert "kit: cannot read" in capsys.readouterr().err
+    error = capsys.readouterr().err
+    assert "kit: " in error and "cannot read GDS" in error
 
 
 def test_missing_deck_fails(tmp_path, monkeypatch, capsys):
