@@ -12,6 +12,7 @@ import pytest
 
 from char import spice
 from char.figures import parse_figures
+from char.liberty import read_liberty, timing_table
 from char.netlist import parse_value, read_netlist
 from char.wake import (CASES, NODES, SETTLED_PCT, Settle, WakeError, figure_names,
                        last_settled, peak_ratio, wake)
@@ -438,3 +439,47 @@ def test_wake_table_ratio_is_chain_over_all(column):
                               for name in ("peak_chain_ma", "peak_all_ma", "peak_ratio"))
     assert abs(ratio - chain / together) <= RATIO_ROUNDING, \
         f"{column}: ratio {ratio}, chain over all {chain / together:.4f}"
+
+
+# ---------------------------------------------------------------- enable delay, against the Liberty
+# Each ENO drives only the next EN, so one stage of the chain is the tt
+# Liberty's EN to ENO rise delay at the EN capacitance, at the input slew that
+# the previous ENO gives into that load.
+STAGE_BAND = 0.2
+
+
+def bilinear(table, slew, load):
+    def bracket(axis, value):
+        upper = next((k for k in range(1, len(axis)) if axis[k] >= value), len(axis) - 1)
+        return upper - 1, (value - axis[upper - 1]) / (axis[upper] - axis[upper - 1])
+
+    i, u = bracket(table.index_1, slew)
+    j, v = bracket(table.index_2, load)
+    rows = table.values
+    return ((1 - u) * (1 - v) * rows[i][j] + u * (1 - v) * rows[i + 1][j]
+            + (1 - u) * v * rows[i][j + 1] + u * v * rows[i + 1][j + 1])
+
+
+def liberty_stage_ns():
+    library = read_liberty(ROOT / "lib" / "tiskew_tt.lib")
+    load = float(library.one("cell", HEADER).one("pin", "EN").attribute("capacitance"))
+    delay = timing_table(library, HEADER, "ENO", "EN", "cell_rise")
+    transition = timing_table(library, HEADER, "ENO", "EN", "rise_transition")
+    slew = transition.index_1[0]
+    for _ in range(4):
+        slew = bilinear(transition, slew, load)
+    return bilinear(delay, slew, load)
+
+
+def test_bilinear_at_grid_points_and_between():
+    table = timing_table(read_liberty(ROOT / "lib" / "tiskew_tt.lib"), HEADER, "ENO", "EN", "cell_rise")
+    assert bilinear(table, table.index_1[1], table.index_2[2]) == pytest.approx(table.values[1][2])
+    middle = bilinear(table, (table.index_1[0] + table.index_1[1]) / 2, table.index_2[0])
+    assert middle == pytest.approx((table.values[0][0] + table.values[1][0]) / 2)
+
+
+def test_chain_stage_delay_against_liberty(wake_bench):
+    measured = (wake_bench["hdr_1_chain_last_en_ns"] - wake_bench["hdr_1_chain_en_ns"]) / (NODES - 1)
+    expected = liberty_stage_ns()
+    assert abs(measured / expected - 1) <= STAGE_BAND, \
+        f"chain stage {measured:.4f} ns, Liberty {expected:.4f} ns"
