@@ -52,4 +52,4 @@ Headers are drawn by layout/header.py on TiskewHdrSite (0.48 um by 7.56 um), wit
 |---|---|---|---|
 | tiskew_hdr_1 | layout/header.py | 7.20 um | 3 fingers of 2.78 um |
 
-The width is set by the well margins. The NWell stays 2.04 um inside each side edge (NW.b1 against a kit cell's well, which reaches 0.24 um past its edge), so 4.08 um of the 7.20 um hold no PMOS. EN and ENO have vertical Metal1 strips in the left margin, clear of the TVDD plate.
+The width is set by the well margins. The NWell stays 2.10 um inside each side edge, NW.b1 (1.8 um) beyond the furthest that a kit cell's well reaches past its edge (0.30 um, sg13g2_slgcp_1 and sg13g2_dlhq_1), so 4.20 um of the 7.20 um hold no PMOS. EN and ENO have vertical Metal1 strips in the left margin, clear of the TVDD plate, and a Metal2 strap in the right margin joins the two VSS rails, which the middle rail parts on Metal1.
