@@ -16,7 +16,8 @@ from pathlib import Path
 
 import klayout.db as db
 
-from layout.gdsutil import LayoutError, read_gds, rule
+from layout import header as header_site, template
+from layout.gdsutil import DBU, LAYERS, LayoutError, read_gds, rule, to_dbu, write_gds
 
 
 class AbutmentError(Exception):
@@ -57,12 +58,11 @@ WELL_RUN     = "wells"
 ORIENTATIONS = ("R0", "MX", "MY", "R180")
 
 # ---------------------------------------------------------------- rows (dbu)
-DBU           = 0.001
-SITE_WIDTH    = 480
-ROW_HEIGHT    = 3780
-HEADER_HEIGHT = 7560
-BOUNDARY      = (189, 4)
-NWELL         = (31, 0)
+SITE_WIDTH    = to_dbu(template.SITE_WIDTH)
+ROW_HEIGHT    = to_dbu(template.CELL_HEIGHT)
+HEADER_HEIGHT = to_dbu(header_site.CELL_HEIGHT)
+BOUNDARY      = LAYERS["prBoundary"]
+NWELL         = LAYERS["NWell"]
 
 # Row name, lower edge, plain and mirrored kit orientation
 PAIR_ROWS = (
@@ -250,12 +250,8 @@ def build_case(header, kits, fill, orientation):
 
 
 def write_case(assembly, folder):
-    folder.mkdir(parents=True, exist_ok=True)
     gds = folder / "assembly.gds"
-    options = db.SaveLayoutOptions()
-    options.format = "GDS2"
-    options.gds2_write_timestamps = False
-    assembly.layout.write(str(gds), options)
+    write_gds(assembly.layout, gds)
 
     lines = [f"{'cell':<20} {'orientation':<12} {'row':<10} {'x1':>9} {'y1':>9} {'x2':>9} {'y2':>9}"]
     for placement in assembly.placements:

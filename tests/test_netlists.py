@@ -11,6 +11,7 @@ import pytest
 
 from char import spice
 from char.cells import CELLS as BENCH_CELLS, vectors
+from char.logic import HEADERS as LOGIC_HEADERS
 from char.figures import parse_figures
 from char.netlist import (NetlistError, parse_netlist, parse_ports, parse_value, read_netlist,
                           read_ports)
@@ -19,7 +20,7 @@ from layout.template import size_problems
 
 ROOT    = Path(__file__).resolve().parents[1]
 CELLS   = sorted((ROOT / "cells").glob("*.spice"))
-HEADERS = [path for path in CELLS if path.stem.startswith("tiskew_hdr_")]
+HEADERS = [path for path in CELLS if path.stem in LOGIC_HEADERS]
 LOGIC   = [path for path in CELLS if path not in HEADERS]
 CASES = ROOT / "tests" / "cases" / "netlists"
 
@@ -351,6 +352,11 @@ def drive(tmp_path_factory):
              for cell, networks in names.items() for network, found in networks.items()}
     worst.update({name: figures[name] for name in single_names})
     return worst
+
+
+def test_every_header_netlist_is_a_known_header():
+    assert sorted(path.stem for path in HEADERS) == sorted(LOGIC_HEADERS)
+    assert not [path.stem for path in LOGIC if "_hdr_" in path.stem]
 
 
 def test_every_netlist_has_a_bench_row():
