@@ -194,12 +194,18 @@ build/block/period.txt: build/block/6_final.odb block/period.tcl
 	mv $@.tmp $@
 	@grep -m 4 _ns $@
 
-# Both checks read the routed netlist, which signoff's LVS does not judge for
-# buffered enables or swapped masters.
+# Both checks read the routed database through OpenROAD, since signoff's LVS
+# does not judge buffered enables or swapped masters. OpenROAD links the
+# reference against these LEFs, technology first.
+BLOCK_CHECK_LEFS := $(FLOW_HOME)/platforms/ihp-sg13g2/lef/sg13g2_tech.lef \
+                    $(FLOW_HOME)/platforms/ihp-sg13g2/lef/sg13g2_stdcell.lef \
+                    lef/tiskew_sites.lef $(CELLS:%=lef/%.lef)
+
 block-checks: build/block/6_final.odb
 	@status=0; \
-	  $(PY) -m block.checks enable-chain build/block/6_final.v || status=1; \
-	  $(PY) -m block.checks masters --reference block/pipeline.v build/block/6_final.v || status=1; \
+	  $(PY) -m block.checks enable-chain build/block/6_final.odb || status=1; \
+	  $(PY) -m block.checks masters $(BLOCK_CHECK_LEFS:%=--lef %) \
+	    --reference block/pipeline.v --top pipeline build/block/6_final.odb || status=1; \
 	  exit $$status
 
 # ---------------------------------------------------------------- tests

@@ -1,28 +1,25 @@
 # ============================================================================
-# checks.py   enable-chain and master checks on the final netlist
+# checks.py   enable-chain and master checks on the routed block
 # ============================================================================
 
 import argparse
-import re
+import json
+import subprocess
 import sys
+import tempfile
 from collections import defaultdict, deque
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from char.logic import GROUND, HEADERS, POWER, TRUE_POWER
+from char.logic import HEADERS
 
 WAKE        = "WAKE"
 CONTROL     = "EN"
 ACKNOWLEDGE = "ENO"
-SUPPLY_PINS = (POWER, GROUND, TRUE_POWER)
 
-DIRECTIONS = ("input", "output", "inout")
-KEYWORDS = {
-    "module", "endmodule", "input", "output", "inout", "wire", "assign", "reg", "tri",
-    "wand", "wor", "supply0", "supply1", "parameter", "localparam", "defparam", "function",
-    "task", "always", "initial", "generate", "endgenerate", "specify", "endspecify",
-    "primitive", "begin", "end",
-}
+OPENROAD = "openroad"
+READER   = Path(__file__).resolve().with_name("read_odb.py")
+TIMEOUT  = 600
 
 
 class NetlistError(Exception):
@@ -33,264 +30,107 @@ class NetlistError(Exception):
 # Netlist
 # ============================================================================
 
+# Supply marks come from the LEF's USE POWER or GROUND, on a pin, port or net.
 @dataclass
 class Instance:
-    name:   str
-    master: str
-    pins:   dict = field(default_factory=dict)
+    name:     str
+    master:   str
+    pins:     dict = field(default_factory=dict)
+    supplies: frozenset = frozenset()
+
+
+@dataclass
+class Port:
+    direction: str
+    net:       str = None
+    supply:    bool = False
 
 
 @dataclass
 class Netlist:
-    path:      str
-    module:    str
-    ports:     dict = field(default_factory=dict)
-    buses:     dict = field(default_factory=dict)
-    nets:      set = field(default_factory=set)
-    instances: dict = field(default_factory=dict)
+    source:      str
+    module:      str
+    ports:       dict = field(default_factory=dict)
+    instances:   dict = field(default_factory=dict)
+    supply_nets: frozenset = frozenset()
 
-    def port_bits(self):
-        bits = {}
-        for name, direction in self.ports.items():
-            for bit in self.bits(name):
-                bits[bit] = direction
-        return bits
-
-    def bits(self, name):
-        if name not in self.buses:
-            return [name]
-        msb, lsb = self.buses[name]
-        step = -1 if msb >= lsb else 1
-        return [f"{name}[{index}]" for index in range(msb, lsb + step, step)]
+    @classmethod
+    def load(cls, data, source):
+        ports = {name: Port(port["direction"], port["net"], port["supply"])
+                 for name, port in data["ports"].items()}
+        instances = {name: Instance(name, item["master"], dict(item["pins"]), frozenset(item["supplies"]))
+                     for name, item in data["instances"].items()}
+        return cls(source, data["module"], ports, instances, frozenset(data["supply_nets"]))
 
     def pins_on_nets(self):
         """Instance pins by net, with ports as (None, port)."""
         pins = defaultdict(list)
-        for bit in self.port_bits():
-            pins[bit].append((None, bit))
+        for name, port in self.ports.items():
+            if port.net is not None:
+                pins[port.net].append((None, name))
         for instance in self.instances.values():
             for pin, net in instance.pins.items():
                 pins[net].append((instance, pin))
         return pins
 
 
-# ---------------------------------------------------------------- tokens
-# An escaped identifier runs to the next white space, which ends it.
-TOKEN = re.compile(r"""
-    (?P<space>\s+)
-  | (?P<comment>//[^\n]*|/\*.*?\*/)
-  | (?P<escaped>\\\S+)
-  | (?P<name>[A-Za-z_][A-Za-z0-9_$]*)
-  | (?P<number>[0-9]+)
-  | (?P<punct>[()\[\];,.:])
-  | (?P<other>/\*|\S)
-""", re.VERBOSE | re.DOTALL)
-
-
-@dataclass
-class Token:
-    kind: str
-    text: str
-    line: int
-
-
-def tokens(text, path):
-    position = 0
-    line = 1
-    found = []
-    while position < len(text):
-        match = TOKEN.match(text, position)
-        kind = match.lastgroup
-        value = match.group()
-        if value == "/*":
-            raise NetlistError(f"{path}:{line}: block comment is not closed")
-        if kind == "escaped":
-            found.append(Token("name", value[1:], line))
-        elif kind == "name":
-            found.append(Token("keyword" if value in KEYWORDS else "name", value, line))
-        elif kind in ("number", "punct", "other"):
-            found.append(Token(kind, value, line))
-        line += value.count("\n")
-        position = match.end()
-    return found
-
-
-# ---------------------------------------------------------------- parser
-class Parser:
-    def __init__(self, text, path):
-        self.path = path
-        self.tokens = tokens(text, path)
-        self.index = 0
-
-    def error(self, message, token=None):
-        token = token or self.peek()
-        where = f"{self.path}:{token.line}" if token else f"{self.path}: end of file"
-        return NetlistError(f"{where}: {message}")
-
-    def peek(self):
-        return self.tokens[self.index] if self.index < len(self.tokens) else None
-
-    def take(self, kind=None, text=None, what=None):
-        token = self.peek()
-        if token is None:
-            raise NetlistError(f"{self.path}: file ends inside a statement, expected {what or text or kind}")
-        if (kind and token.kind != kind) or (text and token.text != text):
-            raise self.error(f"expected {what or text or kind}, found {token.text!r}", token)
-        self.index += 1
-        return token
-
-    def accept(self, text):
-        token = self.peek()
-        if token is not None and token.text == text and token.kind in ("punct", "keyword"):
-            self.index += 1
-            return True
-        return False
-
-    def number(self):
-        return int(self.take("number", what="a number").text)
-
-    # ------------------------------------------------------------ module
-    def module(self):
-        if self.peek() is None:
-            raise NetlistError(f"{self.path}: no module")
-        self.take("keyword", "module")
-        netlist = Netlist(self.path, self.take("name", what="a module name").text)
-        header = []
-        if self.accept("("):
-            if not self.accept(")"):
-                while True:
-                    header.append(self.take("name", what="a port name"))
-                    if self.accept(")"):
-                        break
-                    self.take("punct", ",")
-        self.take("punct", ";")
-
-        declared = {}
-        while True:
-            token = self.peek()
-            if token is None:
-                raise NetlistError(f"{self.path}: file ends before endmodule")
-            if token.kind == "keyword" and token.text == "endmodule":
-                self.index += 1
-                break
-            if token.kind == "keyword" and token.text in DIRECTIONS:
-                self.declaration(netlist, declared, port=True)
-            elif token.kind == "keyword" and token.text == "wire":
-                self.declaration(netlist, declared, port=False)
-            elif token.kind == "name":
-                self.instance(netlist)
-            else:
-                raise self.error(f"unsupported statement {token.text!r}")
-        if self.peek() is not None:
-            raise self.error("text after endmodule, only one module is read")
-
-        names = [token.text for token in header]
-        for token in header:
-            if names.count(token.text) > 1:
-                raise self.error(f"port {token.text} listed twice in the module header", token)
-            if token.text not in netlist.ports:
-                raise self.error(f"port {token.text} has no direction", token)
-        for name in netlist.ports:
-            if name not in names:
-                raise NetlistError(f"{self.path}: {name} is declared as a port but not listed in the module header")
-        self.resolve(netlist)
-        return netlist
-
-    def declaration(self, netlist, declared, port):
-        keyword = self.take("keyword")
-        bus = None
-        if self.accept("["):
-            msb = self.number()
-            self.take("punct", ":")
-            lsb = self.number()
-            self.take("punct", "]")
-            bus = (msb, lsb)
-        while True:
-            token = self.take("name", what="a net name")
-            name = token.text
-            earlier = declared.get(name)
-            if earlier is not None:
-                # a port may also be declared as a wire of the same width
-                was_port, was_bus = earlier
-                if port or not was_port or was_bus != bus:
-                    raise self.error(f"{name} declared twice", token)
-            else:
-                declared[name] = (port, bus)
-                if bus is not None:
-                    netlist.buses[name] = bus
-                for bit in netlist.bits(name):
-                    if bit in netlist.nets:
-                        raise self.error(f"{bit} declared twice", token)
-                    netlist.nets.add(bit)
-            if port:
-                netlist.ports[name] = keyword.text
-            if self.accept(";"):
-                return
-            self.take("punct", ",", what="',' or ';'")
-
-    def instance(self, netlist):
-        master = self.take("name")
-        name = self.take("name", what="an instance name")
-        if name.text in netlist.instances:
-            raise self.error(f"instance {name.text} appears twice", name)
-        instance = Instance(name.text, master.text)
-        self.take("punct", "(", what="'(' of a named pin list")
-        if not self.accept(")"):
-            while True:
-                self.take("punct", ".", what="a named pin connection '.pin(net)'")
-                pin = self.take("name", what="a pin name")
-                if pin.text in instance.pins:
-                    raise self.error(f"pin {pin.text} of {name.text} connected twice", pin)
-                self.take("punct", "(")
-                net = None
-                if not self.accept(")"):
-                    net = self.net_reference()
-                    self.take("punct", ")")
-                instance.pins[pin.text] = net
-                if self.accept(")"):
-                    break
-                self.take("punct", ",", what="',' or ')'")
-        self.take("punct", ";")
-        netlist.instances[name.text] = instance
-
-    def net_reference(self):
-        token = self.take("name", what="a net name")
-        if self.accept("["):
-            index = self.number()
-            if self.accept(":"):
-                raise self.error(f"part-select of {token.text} in a pin connection")
-            self.take("punct", "]")
-            return (token, index)
-        return (token, None)
-
-    def resolve(self, netlist):
-        """Turn net references into bit names, each a declared net."""
-        for instance in netlist.instances.values():
-            for pin, reference in list(instance.pins.items()):
-                if reference is None:
-                    del instance.pins[pin]
-                    continue
-                token, index = reference
-                if index is None:
-                    if token.text in netlist.buses:
-                        raise self.error(f"whole bus {token.text} on pin {pin} of {instance.name}", token)
-                    bit = token.text
-                else:
-                    if token.text not in netlist.buses:
-                        raise self.error(f"{token.text} is not a bus but is indexed", token)
-                    bit = f"{token.text}[{index}]"
-                if bit not in netlist.nets:
-                    raise self.error(f"net {bit} on pin {pin} of {instance.name} is not declared", token)
-                instance.pins[pin] = bit
-
-
-def read_netlist(path):
-    path = Path(path)
+# ---------------------------------------------------------------- reader
+def readable(path, what):
     try:
-        text = path.read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        raise NetlistError(f"{path}: cannot read ({error})") from None
-    return Parser(text, str(path)).module()
+        with open(path, "rb"):
+            pass
+    except OSError as error:
+        raise NetlistError(f"{path}: cannot read {what} ({error.strerror.lower()})") from None
+
+
+def failure(result, database):
+    """The file being read when OpenROAD stopped, and its own words on why."""
+    errors = result.stderr.splitlines()
+    where = [line.split("reading ", 1)[1] for line in errors if line.startswith("read_odb: reading ")]
+    logged = [line.strip() for line in result.stdout.splitlines() if line.startswith("[ERROR")]
+    thrown = [line.split("what():", 1)[1].strip() for line in errors if "what():" in line]
+    last = [line.strip() for line in errors if line.strip() and not line.startswith("read_odb:")]
+    reason = (logged or thrown or last[-1:] or ["no message"])[0]
+    if result.returncode < 0:
+        status = f"killed by signal {-result.returncode}"
+    else:
+        status = f"exit {result.returncode}"
+    return f"{where[-1] if where else database}: cannot be read by openroad ({status}): {reason}"
+
+
+def read_block(database, reference=None, top=None, lefs=()):
+    """Netlists of the database and, when given, of the reference, by role."""
+    readable(database, "the database")
+    arguments = ["--database", str(database)]
+    if reference is not None:
+        readable(reference, "the reference")
+        for lef in lefs:
+            readable(lef, "the LEF")
+        arguments += ["--reference", str(reference), "--top", top]
+        arguments += [item for lef in lefs for item in ("--lef", str(lef))]
+
+    with tempfile.TemporaryDirectory(prefix="block_checks_") as folder:
+        out = Path(folder) / "netlists.json"
+        command = [OPENROAD, "-python", "-no_init", "-no_splash", "-exit", str(READER), "--out", str(out)]
+        try:
+            result = subprocess.run(command + arguments, capture_output=True, text=True,
+                                    errors="replace", timeout=TIMEOUT)
+        except FileNotFoundError:
+            raise NetlistError(f"{OPENROAD} is not on PATH, so {database} cannot be read") from None
+        except OSError as error:
+            raise NetlistError(f"{OPENROAD} cannot be started ({error}), so {database} cannot be read") from None
+        except subprocess.TimeoutExpired:
+            raise NetlistError(f"{OPENROAD} took longer than {TIMEOUT} s reading {database}") from None
+        if result.returncode != 0:
+            raise NetlistError(failure(result, database))
+        try:
+            data = json.loads(out.read_text())
+            found = {"database": Netlist.load(data["database"], str(database))}
+            if reference is not None:
+                found["reference"] = Netlist.load(data["reference"], str(reference))
+        except (OSError, ValueError, KeyError, TypeError) as error:
+            raise NetlistError(f"{database}: openroad exited 0 but left no netlist ({error})") from None
+    return found
 
 
 # ============================================================================
@@ -312,17 +152,19 @@ def enable_chain(netlist):
     if not headers:
         problems.append(f"no header ({', '.join(HEADERS)}) in the netlist")
 
-    ports = netlist.port_bits()
-    if WAKE not in ports or WAKE in netlist.buses:
+    wake = netlist.ports.get(WAKE)
+    if wake is None:
         problems.append(f"no scalar port {WAKE}")
-    elif ports[WAKE] != "input":
-        problems.append(f"{WAKE} is an {ports[WAKE]} port, not an input")
+    elif wake.direction != "input":
+        problems.append(f"{WAKE} is an {wake.direction} port, not an input")
+    elif wake.net is None:
+        problems.append(f"port {WAKE} is on no net")
     if problems:
         return problems, {}
 
     # nets of the chain
     on_net = netlist.pins_on_nets()
-    chain_nets = {WAKE}
+    chain_nets = {wake.net}
     for header in headers.values():
         for pin in (CONTROL, ACKNOWLEDGE):
             if pin in header.pins:
@@ -414,19 +256,25 @@ def chain_report(tree):
 # ============================================================================
 
 def supply_nets(netlist):
-    """Nets that carry only supply pins, and no port."""
-    nets = set()
+    """Nets of USE POWER or GROUND, and nets that hold supply pins and ports only."""
+    nets = set(netlist.supply_nets)
     for net, entries in netlist.pins_on_nets().items():
-        if all(instance is not None and pin in SUPPLY_PINS for instance, pin in entries):
+        if all(netlist.ports[pin].supply if instance is None else pin in instance.supplies
+               for instance, pin in entries):
             nets.add(net)
     return nets
 
 
-# The reference carries no supply pins, so a supply pin of the final netlist
-# is left out of the comparison when its net holds nothing but supply pins.
+# The reference carries no supplies, so a supply pin or port is left out of
+# the comparison when its net is a supply net. On a signal net it counts.
 def signal_pins(instance, supplies):
     return {pin: net for pin, net in instance.pins.items()
-            if not (pin in SUPPLY_PINS and net in supplies)}
+            if not (pin in instance.supplies and net in supplies)}
+
+
+def signal_ports(netlist, supplies):
+    return {name: port for name, port in netlist.ports.items()
+            if not (port.supply and port.net in supplies)}
 
 
 def masters(reference, final):
@@ -435,18 +283,22 @@ def masters(reference, final):
         problems.append(f"module is {final.module}, reference {reference.module}")
 
     # ports
-    expected = reference.port_bits()
-    found = final.port_bits()
-    for bit in sorted(set(expected) | set(found)):
-        if bit not in found:
-            problems.append(f"port {bit} is missing")
-        elif bit not in expected:
-            problems.append(f"port {bit} is not in the reference")
-        elif expected[bit] != found[bit]:
-            problems.append(f"port {bit} is an {found[bit]}, reference {expected[bit]}")
+    reference_supplies = supply_nets(reference)
+    supplies = supply_nets(final)
+    expected = signal_ports(reference, reference_supplies)
+    found = signal_ports(final, supplies)
+    for name in sorted(set(expected) | set(found)):
+        if name not in found:
+            problems.append(f"port {name} is missing")
+        elif name not in expected:
+            problems.append(f"port {name} is not in the reference")
+        elif expected[name].direction != found[name].direction:
+            problems.append(f"port {name} is an {found[name].direction}, reference {expected[name].direction}")
+        elif expected[name].net != found[name].net:
+            problems.append(f"port {name} is on {found[name].net or 'no net'}, "
+                            f"reference {expected[name].net or 'no net'}")
 
     # reference instances
-    supplies = supply_nets(final)
     for name, wanted in reference.instances.items():
         instance = final.instances.get(name)
         if instance is None:
@@ -454,11 +306,12 @@ def masters(reference, final):
             continue
         if instance.master != wanted.master:
             problems.append(f"{name} is {instance.master}, reference {wanted.master}")
+        wanted_pins = signal_pins(wanted, reference_supplies)
         pins = signal_pins(instance, supplies)
-        for pin in sorted(set(wanted.pins) | set(pins)):
-            if wanted.pins.get(pin) != pins.get(pin):
+        for pin in sorted(set(wanted_pins) | set(pins)):
+            if wanted_pins.get(pin) != pins.get(pin):
                 problems.append(f"{name}.{pin} is on {pins.get(pin) or 'no net'}, "
-                                f"reference {wanted.pins.get(pin) or 'no net'}")
+                                f"reference {wanted_pins.get(pin) or 'no net'}")
 
     # extra instances
     extras = {"header": 0, "physical": 0}
@@ -485,9 +338,9 @@ def masters(reference, final):
 # ============================================================================
 
 def run_enable_chain(args):
-    netlist = read_netlist(args.netlist)
+    netlist = read_block(args.database)["database"]
     problems, tree = enable_chain(netlist)
-    print(f"enable-chain: {netlist.module} in {netlist.path}")
+    print(f"enable-chain: {netlist.module} in {netlist.source}")
     for line in chain_report(tree):
         print(line)
     if problems:
@@ -499,10 +352,10 @@ def run_enable_chain(args):
 
 
 def run_masters(args):
-    reference = read_netlist(args.reference)
-    final = read_netlist(args.netlist)
+    found = read_block(args.database, args.reference, args.top, args.lef)
+    reference, final = found["reference"], found["database"]
     problems, extras = masters(reference, final)
-    print(f"masters: {final.path} against {reference.path}")
+    print(f"masters: {final.source} against {reference.source}")
     print(f"  reference instances   {len(reference.instances)}")
     print(f"  final instances       {len(final.instances)}")
     print(f"  extra headers         {extras['header']}")
@@ -519,11 +372,14 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m block.checks")
     commands = parser.add_subparsers(dest="command", required=True)
     chain = commands.add_parser("enable-chain", help="header enable chain from WAKE")
-    chain.add_argument("netlist")
+    chain.add_argument("database", help="routed OpenROAD database (.odb)")
     chain.set_defaults(run=run_enable_chain)
     compare = commands.add_parser("masters", help="masters and connections against the reference")
-    compare.add_argument("--reference", required=True)
-    compare.add_argument("netlist")
+    compare.add_argument("--reference", required=True, help="Verilog netlist of the block")
+    compare.add_argument("--top", required=True, help="module of the reference to link")
+    compare.add_argument("--lef", action="append", required=True,
+                         help="technology LEF first, then the cell LEFs (repeat)")
+    compare.add_argument("database", help="routed OpenROAD database (.odb)")
     compare.set_defaults(run=run_masters)
     args = parser.parse_args(argv)
 

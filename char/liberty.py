@@ -1,13 +1,17 @@
 # ============================================================================
-# liberty.py   Liberty writer and reader for the characterised corners
+# liberty.py   Liberty writer and table reader of the corners
 # ============================================================================
 
 import argparse
 import json
 import re
 import sys
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
+
+import klayout.db as db
+from liberty.parser import ExceptionWithLineNum, LibertyParser
+from liberty.types import EscapedString
 
 from char.logic import HEADERS
 
@@ -175,154 +179,106 @@ def library_text(data, max_capacitance, areas, filename):
 
 
 # ---------------------------------------------------------------- LEF size
-SIZE = re.compile(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", re.M)
-
-
+# KLayout reads the abstract and draws each macro's SIZE on its OUTLINE layer.
 def lef_area(path, cell):
     path = Path(path)
+    if not path.is_file():
+        raise LibertyError(f"cannot read {path}: no such file")
+    layout = db.Layout()
     try:
-        text = path.read_text()
-    except OSError as error:
-        raise LibertyError(f"cannot read {path}: {error.strerror}") from None
-    macro = re.search(rf"^MACRO {re.escape(cell)}\s*$(.*?)^END {re.escape(cell)}\s*$", text, re.M | re.S)
-    if not macro:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise LibertyError(f"{path}: KLayout cannot read it: {error}") from None
+    macro = layout.cell(cell)
+    if macro is None:
         raise LibertyError(f"{path}: no MACRO {cell}")
-    size = SIZE.search(macro.group(1))
-    if not size:
+    outline = layout.find_layer(db.LayerInfo("OUTLINE"))
+    box = macro.dbbox_per_layer(outline) if outline is not None else db.DBox()
+    if box.empty() or box.width() * box.height() <= 0:
         raise LibertyError(f"{path}: MACRO {cell} has no SIZE")
-    try:
-        width, height = float(size.group(1)), float(size.group(2))
-    except ValueError:
-        raise LibertyError(f"{path}: garbled SIZE of {cell}") from None
-    return round(width * height, 6)
+    return round(box.width() * box.height(), 6)
 
 
 # ============================================================================
 # Reader
 # ============================================================================
+# Files are read by liberty-parser. The helpers below give its groups the
+# project's error messages and plain Python values.
 
-@dataclass
-class Group:
-    kind:       str
-    args:       tuple
-    attributes: dict = field(default_factory=dict)
-    groups:     list = field(default_factory=list)
-
-    def find(self, kind, name=None):
-        return [group for group in self.groups
-                if group.kind == kind and (name is None or group.args[:1] == (name,))]
-
-    def one(self, kind, name=None):
-        found = self.find(kind, name)
-        if len(found) != 1:
-            what = f"{kind} ({name})" if name else kind
-            raise LibertyError(f"{self.kind} ({', '.join(self.args)}): "
-                               f"{'no' if not found else 'more than one'} {what}")
-        return found[0]
-
-    def attribute(self, name):
-        if name not in self.attributes:
-            raise LibertyError(f"{self.kind} ({', '.join(self.args)}): no {name}")
-        return self.attributes[name]
-
-
-TOKENS = re.compile(r'\s+|/\*.*?\*/|\\\n|"(?:[^"\\]|\\.)*"|[(){}:;,]|[^\s(){}:;,"]+', re.S)
-
-
-def tokens_of(text, source):
-    position, line, found = 0, 1, []
-    while position < len(text):
-        match = TOKENS.match(text, position)
-        if not match:
-            raise LibertyError(f"{source}:{line}: cannot read {text[position:position + 20]!r}")
-        token = match.group()
-        if not (token.isspace() or token.startswith("/*") or token == "\\\n"):
-            found.append((token, line))
-        line += token.count("\n")
-        position = match.end()
-    return found
-
-
-def unquote(token):
-    return token[1:-1] if token.startswith('"') else token
-
-
-def parse_liberty(text, source="<liberty>"):
-    tokens = tokens_of(text, source)
-    position = 0
-
-    def fail(message):
-        line = tokens[min(position, len(tokens) - 1)][1] if tokens else 1
-        raise LibertyError(f"{source}:{line}: {message}")
-
-    def take(expected=None):
-        nonlocal position
-        if position >= len(tokens):
-            fail("unexpected end of file")
-        token = tokens[position][0]
-        if expected is not None and token != expected:
-            fail(f"expected {expected!r}, found {token!r}")
-        position += 1
-        return token
-
-    def peek():
-        return tokens[position][0] if position < len(tokens) else None
-
-    def arguments():
-        take("(")
-        values = []
-        while peek() != ")":
-            values.append(unquote(take()))
-            if peek() == ",":
-                take()
-        take(")")
-        return tuple(values)
-
-    def statements(group):
-        while peek() not in ("}", None):
-            name = take()
-            if peek() == ":":
-                take()
-                group.attributes[name] = unquote(take())
-                take(";")
-            elif peek() == "(":
-                args = arguments()
-                if peek() == "{":
-                    take("{")
-                    child = Group(name, args)
-                    statements(child)
-                    take("}")
-                    group.groups.append(child)
-                else:
-                    take(";")
-                    group.attributes[name] = args
-            else:
-                fail(f"expected ':' or '(' after {name!r}")
-
-    root = Group("file", ())
-    statements(root)
-    if peek() is not None:
-        fail(f"unexpected {peek()!r}")
-    libraries = root.find("library")
-    if len(libraries) != 1:
-        raise LibertyError(f"{source}: expected one library group, found {len(libraries)}")
-    return libraries[0]
-
-
-def read_liberty(path):
+def read_liberty(path, cells=None):
+    """Library group of a Liberty file, keeping only the named cells when given."""
     path = Path(path)
     try:
         text = path.read_text()
-    except OSError as error:
-        raise LibertyError(f"cannot read {path}: {error.strerror}") from None
-    return parse_liberty(text, str(path))
+    except (OSError, UnicodeDecodeError) as error:
+        reason = getattr(error, "strerror", None) or error
+        raise LibertyError(f"cannot read {path}: {reason}") from None
+    return library_of(text, str(path), cells)
 
 
-def floats(text, what):
+def library_of(text, source="<liberty>", cells=None):
+    reader = LibertyParser()
+    if cells is not None:
+        wanted = set(cells)
+        reader.set_cell_name_filter(lambda name: name in wanted)
     try:
-        return [float(value) for value in text.replace("\\", " ").split(",")]
+        found = reader.parse_multi_liberty(text)
+    except ExceptionWithLineNum as error:
+        raise LibertyError(f"{source}:{error.line_num + 1}: cannot read: {error.e!r}") from None
+    except Exception as error:
+        raise LibertyError(f"{source}: cannot read: {error!r}") from None
+    libraries = [group for group in found if group.group_name == "library"]
+    if len(found) != 1 or len(libraries) != 1:
+        raise LibertyError(f"{source}: expected one library group, found "
+                           f"{', '.join(group.group_name for group in found) or 'nothing'}")
+    return libraries[0]
+
+
+def plain(value):
+    if isinstance(value, EscapedString):
+        return value.value
+    if isinstance(value, list):
+        return tuple(plain(item) for item in value)
+    if isinstance(value, (int, float)):
+        return float(value)
+    return str(value)
+
+
+def label(group):
+    return f"{group.group_name} ({', '.join(map(str, plain(group.args)))})"
+
+
+def groups(parent, kind, name=None):
+    return parent.get_groups(kind, name)
+
+
+def group(parent, kind, name=None):
+    found = groups(parent, kind, name)
+    if len(found) != 1:
+        what = f"{kind} ({name})" if name else kind
+        raise LibertyError(f"{label(parent)}: {'no' if not found else 'more than one'} {what}")
+    return found[0]
+
+
+def attribute(parent, name):
+    """Value of a simple or complex attribute, as a string, a float or a tuple."""
+    values = parent.get_attributes(name)
+    if len(values) != 1:
+        raise LibertyError(f"{label(parent)}: {'no' if not values else 'more than one'} {name}")
+    return plain(values[0])
+
+
+def attributes(parent):
+    return [(item.name, plain(item.value)) for item in parent.attributes]
+
+
+def floats(value, what):
+    items = value if isinstance(value, tuple) else (value,)
+    try:
+        return [float(number) for item in items
+                for number in str(item).replace("\\", " ").split(",")]
     except ValueError:
-        raise LibertyError(f"garbled numbers in {what}: {text!r}") from None
+        raise LibertyError(f"garbled numbers in {what}: {value!r}") from None
 
 
 @dataclass(frozen=True)
@@ -337,10 +293,12 @@ class Table:
         return self.values[self.index_1.index(slew)][self.index_2.index(load)]
 
 
-def table_of(group, what):
-    index_1 = tuple(floats(group.attribute("index_1")[0], f"{what} index_1"))
-    index_2 = tuple(floats(group.attribute("index_2")[0], f"{what} index_2"))
-    rows = tuple(tuple(floats(row, f"{what} values")) for row in group.attribute("values"))
+def table_of(table_group, what):
+    index_1 = tuple(floats(attribute(table_group, "index_1"), f"{what} index_1"))
+    index_2 = tuple(floats(attribute(table_group, "index_2"), f"{what} index_2"))
+    values = attribute(table_group, "values")
+    rows = tuple(tuple(floats(row, f"{what} values"))
+                 for row in (values if isinstance(values, tuple) else (values,)))
     if len(rows) != len(index_1) or any(len(row) != len(index_2) for row in rows):
         raise LibertyError(f"{what}: values do not match the {len(index_1)} by {len(index_2)} index")
     return Table(index_1, index_2, rows)
@@ -348,12 +306,12 @@ def table_of(group, what):
 
 def arc_table(library, cell, output, related, kind, group_name):
     what = f"{cell} {related}->{output} {kind}"
-    pin = library.one("cell", cell).one("pin", output)
-    groups = [group for group in pin.find(group_name)
-              if group.attributes.get("related_pin") == related]
-    if len(groups) != 1:
-        raise LibertyError(f"{what}: expected one {group_name} group, found {len(groups)}")
-    return table_of(groups[0].one(kind), what)
+    pin = group(group(library, "cell", cell), "pin", output)
+    found = [item for item in groups(pin, group_name)
+             if related in plain(item.get_attributes("related_pin"))]
+    if len(found) != 1:
+        raise LibertyError(f"{what}: expected one {group_name} group, found {len(found)}")
+    return table_of(group(found[0], kind), what)
 
 
 def timing_table(library, cell, output, related, kind):

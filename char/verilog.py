@@ -6,7 +6,8 @@ import argparse
 import sys
 from pathlib import Path
 
-from char.liberty import LibertyError, read_liberty, table_of
+from char.liberty import (LibertyError, attribute, group, groups, plain, read_liberty,
+                          table_of)
 from char.logic import LogicError, parse_function
 
 # ---------------------------------------------------------------- reference point
@@ -40,7 +41,7 @@ def gates(expr, output, wires):
 
 
 def reference_delay(timing, kind, what):
-    table = table_of(timing.one(kind), f"{what} {kind}")
+    table = table_of(group(timing, kind), f"{what} {kind}")
     try:
         return table.at(REFERENCE_SLEW_NS, REFERENCE_LOAD_PF)
     except LibertyError as error:
@@ -49,13 +50,13 @@ def reference_delay(timing, kind, what):
 
 def specify_delays(library, cell):
     """(related pin, output, rise, fall) of each timing arc, at the reference point."""
-    group = library.one("cell", cell)
     arcs = []
-    for pin in group.find("pin"):
-        for timing in pin.find("timing"):
-            related = timing.attribute("related_pin")
-            what = f"{cell} {related}->{pin.args[0]}"
-            arcs.append((related, pin.args[0], reference_delay(timing, "cell_rise", what),
+    for pin in groups(group(library, "cell", cell), "pin"):
+        output = plain(pin.args[0])
+        for timing in groups(pin, "timing"):
+            related = attribute(timing, "related_pin")
+            what = f"{cell} {related}->{output}"
+            arcs.append((related, output, reference_delay(timing, "cell_rise", what),
                          reference_delay(timing, "cell_fall", what)))
     if not arcs:
         raise VerilogError(f"{cell}: the Liberty has no timing arc")
@@ -67,17 +68,17 @@ def delay_text(value):
 
 
 def module_text(library, cell, source):
-    group = library.one("cell", cell)
     outputs, inputs, functions = [], [], {}
-    for pin in group.find("pin"):
-        direction = pin.attribute("direction")
+    for pin in groups(group(library, "cell", cell), "pin"):
+        name = plain(pin.args[0])
+        direction = attribute(pin, "direction")
         if direction == "output":
-            outputs.append(pin.args[0])
-            functions[pin.args[0]] = pin.attribute("function")
+            outputs.append(name)
+            functions[name] = attribute(pin, "function")
         elif direction == "input":
-            inputs.append(pin.args[0])
+            inputs.append(name)
         else:
-            raise VerilogError(f"{cell}: pin {pin.args[0]} has direction {direction}")
+            raise VerilogError(f"{cell}: pin {name} has direction {direction}")
     if not outputs or not inputs:
         raise VerilogError(f"{cell}: the Liberty needs an output and an input pin")
 

@@ -9,12 +9,12 @@ import re
 import subprocess
 import sys
 import time
-import xml.etree.ElementTree as ElementTree
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
 import klayout.db as db
+import klayout.rdb as rdb
 
 from layout import header as header_site, template
 from layout.gdsutil import DBU, LAYERS, LayoutError, read_gds, rule, to_dbu, write_gds
@@ -76,9 +76,6 @@ OUTER_ROWS = (
 
 # Markers within this distance name the cells beside them
 NEAR = 500
-
-VALUE_KINDS = ("polygon", "edge-pair", "edge", "box", "path")
-COORDINATE  = re.compile(r"(-?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?),(-?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)")
 
 
 # The layout rides along because a cell does not keep its layout alive.
@@ -328,44 +325,66 @@ def read_report(path, top):
     path = Path(path)
     if not path.is_file():
         raise AbutmentError(f"{path}: no report")
+    database = rdb.ReportDatabase(path.name)
     try:
-        root = ElementTree.parse(path).getroot()
-    except ElementTree.ParseError as error:
-        raise AbutmentError(f"{path}: unreadable report ({error})") from None
-    if root.tag != "report-database":
-        raise AbutmentError(f"{path}: not a KLayout report database")
-    categories = root.find("categories")
-    items = root.find("items")
-    if categories is None or items is None:
-        raise AbutmentError(f"{path}: report has no categories or items section")
-    rules = {category.findtext("name", "").strip() for category in categories.iter("category")}
-    if not rules - {""}:
+        database.load(str(path))
+    except RuntimeError as error:
+        reason = str(error).removesuffix(" in ReportDatabase.load")
+        raise AbutmentError(f"{path}: unreadable report ({reason})") from None
+    # KLayout's reader takes a report without its items section as clean, so
+    # the section is looked for in the file itself.
+    if "<items" not in path.read_text(errors="replace"):
+        raise AbutmentError(f"{path}: report has no items section")
+    if not any(category.name().strip() for category in each_category(database)):
         raise AbutmentError(f"{path}: report names no rule, so the deck checked nothing")
 
     violations = []
-    for number, item in enumerate(items.findall("item"), 1):
-        rule = item.findtext("category", "").strip().strip("'")
-        if rule not in rules:
-            raise AbutmentError(f"{path}: item {number} has an unknown rule {rule!r}")
-        cell = item.findtext("cell", "").strip().strip("'")
-        if cell != top:
-            raise AbutmentError(f"{path}: item {number} lies in cell {cell!r}, not in {top}")
-        points = []
-        values = item.find("values")
-        for value in ([] if values is None else values.findall("value")):
-            text = (value.text or "").strip()
-            kind, _, geometry = text.partition(":")
-            found = COORDINATE.findall(geometry)
-            if kind.strip() not in VALUE_KINDS or not found:
-                raise AbutmentError(f"{path}: item {number} has an unreadable value {text!r}")
-            points.extend(db.DPoint(float(x), float(y)) for x, y in found)
-        if not points:
-            raise AbutmentError(f"{path}: item {number} ({rule}) has no place")
+    for number, item in enumerate(database.each_item(), 1):
+        # The rule is the category's own name, as the deck gave it to output.
+        # Its path would quote a name with a dot ('NW.b1') and prefix any group.
+        category = database.category_by_id(item.category_id())
+        if category is None:
+            raise AbutmentError(f"{path}: item {number} has an unknown rule")
+        rule = category.name()
+        cell = database.cell_by_id(item.cell_id())
+        name = "" if cell is None else cell.qname()
+        if name != top:
+            raise AbutmentError(f"{path}: item {number} lies in cell {name!r}, not in {top}")
+
         box = db.DBox()
-        for point in points:
-            box += point
+        for value in item.each_value():
+            shape = value_box(value)
+            if shape is None or shape.empty():
+                raise AbutmentError(f"{path}: item {number} ({rule}) has a value that marks "
+                                    f"no place ({value.to_s()})")
+            box += shape
+        if box.empty():
+            raise AbutmentError(f"{path}: item {number} ({rule}) has no place")
         violations.append(Violation(rule, box))
     return violations
+
+
+def each_category(database):
+    pending = list(database.each_category())
+    while pending:
+        category = pending.pop()
+        yield category
+        pending.extend(category.each_sub_category())
+
+
+def value_box(value):
+    """Bounding box of a shape value, None for a float, string or label."""
+    if value.is_box():
+        return value.box()
+    if value.is_polygon():
+        return value.polygon().bbox()
+    if value.is_path():
+        return value.path().bbox()
+    if value.is_edge():
+        return value.edge().bbox()
+    if value.is_edge_pair():
+        return value.edge_pair().bbox()
+    return None
 
 
 def run_deck(klayout, deck_root, run, gds, top, folder):

@@ -476,15 +476,46 @@ def test_clean_report_has_no_violation():
     assert abutment.read_report(CASES / "clean.lyrdb", "tst_hdr_1_R0") == []
 
 
+def test_marker_box_spans_every_value_in_either_order():
+    violations = abutment.read_report(CASES / "shapes.lyrdb", "tst_hdr_1_R0")
+    assert [violation.box for violation in violations] == [
+        db.DBox(0.5, 2, 3, 6),
+        db.DBox(0.5, 2, 3, 6),
+        db.DBox(4, 4, 4, 4),
+        db.DBox(10, 9.5, 12, 10.5),
+    ]
+
+
+def test_rule_in_a_group_keeps_its_own_name():
+    violations = abutment.read_report(CASES / "nested.lyrdb", "tst_hdr_1_R0")
+    assert [violation.rule for violation in violations] == ["NW.c", "NW.b1"]
+
+
 @pytest.mark.parametrize("name, message", [
-    ("garbled",      "unreadable report"),
-    ("no_items",     "no categories or items section"),
-    ("no_rules",     "names no rule"),
-    ("bad_value",    "unreadable value"),
-    ("other_cell",   "not in tst_hdr_1_R0"),
-    ("unknown_rule", "unknown rule"),
-    ("absent",       "no report"),
+    ("garbled",           r"unreadable report \(.*no element found"),
+    ("empty",             r"unreadable report \(.*unknown format"),
+    ("not_report",        r"unreadable report \(.*unknown format"),
+    ("bad_value",         r"unreadable report \(.*Expected ',' here"),
+    ("unknown_rule",      r"unreadable report \(.*'NW\.q' is not a valid category path"),
+    ("unquoted_rule",     r"unreadable report \(.*NW\.b1 is not a valid category path"),
+    ("other_cell",        r"unreadable report \(.*sg13g2_nand2_1 is not a valid cell name"),
+    ("no_rules",          "names no rule"),
+    ("blank_rule",        "names no rule"),
+    ("no_item_rule",      "item 1 has an unknown rule"),
+    ("other_cell_listed", "item 2 lies in cell 'sg13g2_nand2_1', not in tst_hdr_1_R0"),
+    ("no_item_cell",      "item 1 lies in cell '', not in tst_hdr_1_R0"),
+    ("no_place",          r"item 2 \(NW\.b\) has no place"),
+    ("empty_polygon",     r"item 1 \(NW\.b1\) has a value that marks no place \(polygon"),
+    ("label_value",       r"item 1 \(NW\.b1\) has a value that marks no place \(label"),
+    ("float_value",       r"item 1 \(NW\.b1\) has a value that marks no place \(float"),
+    ("absent",            "no report"),
+    ("no_items",          "report has no items section"),
+    # ReportDatabase.load also takes KLayout's plain-text marker format, which
+    # the deck never writes.
+    ("text_format",       "report has no items section"),
 ])
 def test_unusable_report_fails(name, message):
-    with pytest.raises(AbutmentError, match=message):
-        abutment.read_report(CASES / f"{name}.lyrdb", "tst_hdr_1_R0")
+    path = CASES / f"{name}.lyrdb"
+    with pytest.raises(AbutmentError, match=message) as error:
+        abutment.read_report(path, "tst_hdr_1_R0")
+    assert str(error.value).startswith(f"{path}: ")

@@ -2,107 +2,62 @@
 # test_block_checks.py   enable-chain and master checks of the block
 # ============================================================================
 
-import re
+import os
+import shutil
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
 
 from block import checks
-from block.checks import NetlistError, enable_chain, longest, masters, read_netlist
+from block.checks import Instance, Netlist, Port, enable_chain, longest, masters
 from tests.cases.block import make_cases
 
 ROOT      = Path(__file__).resolve().parents[1]
 CASES     = ROOT / "tests" / "cases" / "block"
 FINAL     = CASES / "final.v"
 REFERENCE = ROOT / "block" / "pipeline.v"
+WRITE_ODB = CASES / "write_odb.py"
+BUILT     = ROOT / "build" / "block" / "6_final.odb"
+KIT_LEF   = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow")) / "platforms/ihp-sg13g2/lef"
+SITES_LEF = ROOT / "lef" / "tiskew_sites.lef"
+CELL_LEFS = sorted(path for path in (ROOT / "lef").glob("*.lef") if path != SITES_LEF)
+LEFS      = [KIT_LEF / "sg13g2_tech.lef", KIT_LEF / "sg13g2_stdcell.lef", SITES_LEF, *CELL_LEFS]
+JOBS      = len(os.sched_getaffinity(0))
 
 PASS, FAIL, ERROR = 0, 1, 2
 
 
-# The case_*.v netlists are small edits of final.v, written by make_cases.py
-# into a scratch folder when the tests start.
-GENERATED = []
+def lef_options(lefs=LEFS):
+    return [item for lef in lefs for item in ("--lef", str(lef))]
 
 
-@pytest.fixture(scope="module", autouse=True)
-def generated_cases(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("block_cases")
-    for name, text in make_cases.cases().items():
-        (folder / name).write_text(text)
-    GENERATED[:] = [folder]
+def chain_command(database):
+    return ["enable-chain", database]
 
 
-def case(name):
-    return GENERATED[0] / name if name.startswith("case_") else CASES / name
+def masters_command(database, reference=REFERENCE, top="pipeline", lefs=LEFS):
+    return ["masters", *lef_options(lefs), "--reference", reference, "--top", top, database]
 
 
-def run(*args):
-    return subprocess.run([sys.executable, "-m", "block.checks", *map(str, args)],
-                          cwd=ROOT, capture_output=True, text=True)
+def top_of(name):
+    if name.startswith("chain_"):
+        return "top"
+    return "pipeline_x" if name == "case_module_renamed.v" else "pipeline"
 
 
-def chain(name):
-    return checks.main(["enable-chain", str(case(name))])
-
-
-def compare(name):
-    return checks.main(["masters", "--reference", str(REFERENCE), str(case(name))])
-
-
-def problems_of(check, name):
-    netlist = read_netlist(case(name))
-    if check == "chain":
-        return enable_chain(netlist)[0]
-    return masters(read_netlist(REFERENCE), netlist)[0]
+def problems(result):
+    marker = ": FAIL "
+    return [line.split(marker, 1)[1] for line in result.stdout.splitlines() if marker in line]
 
 
 # ============================================================================
-# Case files
+# Expected results
 # ============================================================================
 
-def test_cases_are_written():
-    names = make_cases.cases()
-    assert "case_chain_buffer.v" in names and "case_master_swap.v" in names
-    for name in names:
-        assert case(name).is_file()
-
-
-# ============================================================================
-# Real final netlist
-# ============================================================================
-
-def test_final_passes_both_checks():
-    chain_run = run("enable-chain", FINAL)
-    assert chain_run.returncode == PASS, chain_run.stdout + chain_run.stderr
-    master_run = run("masters", "--reference", REFERENCE, FINAL)
-    assert master_run.returncode == PASS, master_run.stdout + master_run.stderr
-
-
-def test_final_daisy_tree():
-    problems, tree = enable_chain(read_netlist(FINAL))
-    assert problems == []
-    assert len(tree) == 12
-    assert longest(tree) == 7
-    assert tree["PSW_ROW_12_0"] == ("WAKE", 1)
-    assert tree["PSW_ROW_13_0"] == ("PSW_ROW_12_0", 2)
-    assert tree["PSW_ROW_17_1"] == ("PSW_ROW_16_1", 7)
-
-
-def test_final_report_prints_tree(capsys):
-    assert chain("final.v") == PASS
-    out = capsys.readouterr().out
-    assert "headers         12" in out
-    assert "longest chain   7 headers from WAKE" in out
-    assert "PSW_ROW_17_1  PSW_ROW_16_1  7" in out
-
-
-# ============================================================================
-# Enable chain
-# ============================================================================
-
-# case file: words of the one expected problem, or of the first when more follow
+# case netlist: words of the one expected problem, or of the first when more follow
 CHAIN_FAILS = {
     "case_chain_buffer.v":   "chain_buf.A (sg13g2_buf_1) is on chain net PSW_ROW_12_0_ENO",
     "case_wake_buffer.v":    "input1.A (sg13g2_buf_1) is on chain net WAKE",
@@ -113,47 +68,18 @@ CHAIN_FAILS = {
     "case_no_headers.v":     "no header (tiskew_hdr_1) in the netlist",
     "case_wake_not_port.v":  "no scalar port WAKE",
     "case_wake_output.v":    "WAKE is an output port, not an input",
+    "case_assign.v":         "chain net WAKE has 2 drivers: port WAKE, header PSW_ROW_12_0",
     "chain_self_loop.v":     "not reached from WAKE: a2",
     "chain_wake_driven.v":   "chain net WAKE has 2 drivers: port WAKE, header a1",
     "chain_port_on_eno.v":   "port Y is on chain net Y",
 }
 
+CHAIN_SINGLE = ("case_two_drivers.v", "case_header_loop.v", "case_no_headers.v", "chain_port_on_eno.v")
 
-@pytest.mark.parametrize("name", CHAIN_FAILS)
-def test_chain_fails(name):
-    problems = problems_of("chain", name)
-    assert problems and problems[0] == CHAIN_FAILS[name]
-    assert chain(name) == FAIL
+CHAIN_LONGEST = ("chain_long_first.v", "chain_long_last.v")
 
-
-def test_chain_single_problems():
-    for name in ("case_two_drivers.v", "case_header_loop.v", "case_no_headers.v", "chain_port_on_eno.v"):
-        assert len(problems_of("chain", name)) == 1, name
-
-
-def test_buffered_enable_names_the_lost_headers():
-    problems = problems_of("chain", "case_wake_buffer.v")
-    assert "EN of PSW_ROW_12_0 is on net net1, which nothing drives" in problems
-    assert any(problem.startswith("not reached from WAKE: PSW_ROW_12_1,") for problem in problems)
-
-
-@pytest.mark.parametrize("name", ["chain_long_first.v", "chain_long_last.v"])
-def test_longest_chain_either_order(name):
-    problems, tree = enable_chain(read_netlist(case(name)))
-    assert problems == []
-    assert longest(tree) == 3
-    assert chain(name) == PASS
-
-
-@pytest.mark.parametrize("name", ["case_extra_load.v", "case_master_swap.v", "case_pins_swapped.v",
-                                  "case_extra_fill.v", "case_extra_decap.v", "case_escaped.v"])
-def test_chain_ignores_logic_edits(name):
-    assert chain(name) == PASS
-
-
-# ============================================================================
-# Masters
-# ============================================================================
+CHAIN_PASSES = ("case_extra_load.v", "case_master_swap.v", "case_pins_swapped.v", "case_extra_fill.v",
+                "case_extra_decap.v", "case_escaped.v", "case_escaped_bit.v", *CHAIN_LONGEST)
 
 MASTER_FAILS = {
     "case_master_swap.v":            ["b1_l0_nand_a is sg13g2_nand2_1, reference tiskew_nand2h_1"],
@@ -167,115 +93,362 @@ MASTER_FAILS = {
     "case_port_missing.v":           ["port RST_N is missing"],
     "case_port_direction.v":         ["port RST_N is an inout, reference input"],
     "case_module_renamed.v":         ["module is pipeline_x, reference pipeline"],
+    "case_escaped_bit.v":            ["b1_l0_latch.D is on D\\[0\\], reference D[0]"],
 }
 
+MASTER_PASSES = ("case_extra_fill.v", "case_extra_decap.v", "case_escaped.v")
+
+
+# ============================================================================
+# Case databases and check runs
+# ============================================================================
+
+# Every case netlist is turned into a database by OpenROAD, and every check
+# runs as its own process, both spread over the machine's cores.
+class Block:
+    def __init__(self, folder):
+        self.folder = folder
+        self.results = {}
+        self.final = None
+
+    def database(self, name):
+        return self.folder / Path(name).with_suffix(".odb").name
+
+
+def convert(netlist, database, top):
+    command = ["openroad", "-python", "-no_init", "-no_splash", "-exit", str(WRITE_ODB),
+               "--top", top, *lef_options(), str(netlist), str(database)]
+    result = subprocess.run(command, capture_output=True, text=True, errors="replace")
+    if result.returncode != 0 or not database.is_file():
+        raise RuntimeError(f"{netlist} was not written as a database (exit {result.returncode}):\n"
+                           + result.stdout[-2000:] + result.stderr[-2000:])
+
+
+def check(arguments, path=None):
+    environment = dict(os.environ)
+    if path is not None:
+        environment["PATH"] = path
+    return subprocess.run([sys.executable, "-m", "block.checks", *map(str, arguments)],
+                          cwd=ROOT, capture_output=True, text=True, env=environment)
+
+
+def fake_openroad(folder, body):
+    folder.mkdir()
+    script = folder / "openroad"
+    script.write_text(f"#!/bin/sh\n{body}\n")
+    script.chmod(0o755)
+    return f"{folder}{os.pathsep}{os.environ['PATH']}"
+
+
+def planned_runs(block):
+    folder = block.folder
+    final = block.database("final.v")
+    runs = {}
+    for name in (*CHAIN_FAILS, *CHAIN_PASSES):
+        runs["chain", name] = (chain_command(block.database(name)),)
+    for name in (*MASTER_FAILS, *MASTER_PASSES):
+        runs["masters", name] = (masters_command(block.database(name)),)
+    runs["chain", "final"] = (chain_command(final),)
+    runs["masters", "final"] = (masters_command(final),)
+    runs["masters", "itself"] = (masters_command(block.database("pipeline.v")),)
+    runs["masters", "roles swapped"] = (masters_command(block.database("pipeline.v"), reference=FINAL),)
+
+    # unreadable inputs
+    missing = folder / "missing" / "6_final.odb"
+    cut_off = folder / "cut_off.odb"
+    runs["chain", "missing"] = (chain_command(missing),)
+    runs["masters", "missing"] = (masters_command(missing),)
+    runs["chain", "cut off"] = (chain_command(cut_off),)
+    runs["masters", "cut off"] = (masters_command(cut_off),)
+    runs["chain", "directory"] = (chain_command(folder),)
+    runs["chain", "netlist as database"] = (chain_command(FINAL),)
+    runs["masters", "directory"] = (masters_command(folder),)
+    runs["masters", "reference missing"] = (masters_command(final, reference=folder / "pipeline.v"),)
+    runs["masters", "reference cut off"] = (masters_command(final, reference=folder / "case_cut_off.v"),)
+    runs["masters", "reference directory"] = (masters_command(final, reference=folder),)
+    runs["masters", "lef missing"] = (masters_command(final, lefs=[*LEFS, folder / "tiskew_none.lef"]),)
+    runs["masters", "lef left out"] = (masters_command(final, lefs=LEFS[:3]),)
+    runs["masters", "no lef"] = (["masters", "--reference", REFERENCE, "--top", "pipeline", final],)
+    runs["chain", "no database"] = (["enable-chain"],)
+
+    # openroad itself
+    absent = folder / "no_openroad"
+    absent.mkdir()
+    runs["chain", "openroad absent"] = (chain_command(final), str(absent))
+    crashing = fake_openroad(folder / "crashing", "kill -SEGV $$")
+    runs["chain", "openroad crash"] = (chain_command(final), crashing)
+    runs["masters", "openroad crash"] = (masters_command(final), crashing)
+    silent = fake_openroad(folder / "silent", "exit 0")
+    runs["chain", "openroad silent"] = (chain_command(final), silent)
+    raising = fake_openroad(folder / "raising", "echo 'RuntimeError: STA-0171' >&2\nexit 1")
+    runs["chain", "openroad exit 1"] = (chain_command(final), raising)
+
+    if BUILT.is_file():
+        runs["chain", "built"] = (chain_command(BUILT),)
+        runs["masters", "built"] = (masters_command(BUILT),)
+    return runs
+
+
+@pytest.fixture(scope="module")
+def block(tmp_path_factory):
+    assert shutil.which("openroad"), "openroad is not on PATH"
+    block = Block(tmp_path_factory.mktemp("block_cases"))
+    sources = {"final.v": FINAL, "pipeline.v": REFERENCE}
+    for name, text in make_cases.cases().items():
+        (block.folder / name).write_text(text)
+        if name != "case_cut_off.v":
+            sources[name] = block.folder / name
+    for path in CASES.glob("chain_*.v"):
+        sources[path.name] = path
+
+    with ThreadPoolExecutor(JOBS) as pool:
+        jobs = [pool.submit(convert, path, block.database(name), top_of(name)) for name, path in sources.items()]
+        for job in jobs:
+            job.result()
+
+    whole = block.database("final.v").read_bytes()
+    (block.folder / "cut_off.odb").write_bytes(whole[:len(whole) // 2])
+
+    runs = planned_runs(block)
+    with ThreadPoolExecutor(JOBS) as pool:
+        jobs = {key: pool.submit(check, *run) for key, run in runs.items()}
+        final_netlist = pool.submit(checks.read_block, block.database("final.v"))
+        block.results = {key: job.result() for key, job in jobs.items()}
+        block.final = final_netlist.result()["database"]
+    return block
+
+
+def result(block, check, name):
+    return block.results[check, name]
+
+
+def assert_error(run, *words):
+    assert run.returncode == ERROR, run.stdout + run.stderr
+    assert "ERROR" in run.stderr
+    for word in words:
+        assert str(word) in run.stderr, run.stderr
+
+
+# ============================================================================
+# Real final netlist
+# ============================================================================
+
+def test_cases_are_written(block):
+    names = make_cases.cases()
+    assert "case_chain_buffer.v" in names and "case_master_swap.v" in names
+    for name in names:
+        assert (block.folder / name).is_file()
+        if name != "case_cut_off.v":
+            assert block.database(name).is_file()
+
+
+def test_final_passes_both_checks(block):
+    for check in ("chain", "masters"):
+        run = result(block, check, "final")
+        assert run.returncode == PASS, run.stdout + run.stderr
+
+
+def test_final_daisy_tree(block):
+    problems_found, tree = enable_chain(block.final)
+    assert problems_found == []
+    assert len(tree) == 12
+    assert longest(tree) == 7
+    assert tree["PSW_ROW_12_0"] == ("WAKE", 1)
+    assert tree["PSW_ROW_13_0"] == ("PSW_ROW_12_0", 2)
+    assert tree["PSW_ROW_17_1"] == ("PSW_ROW_16_1", 7)
+
+
+def test_final_report_prints_tree(block):
+    out = result(block, "chain", "final").stdout
+    assert "headers         12" in out
+    assert "longest chain   7 headers from WAKE" in out
+    assert "PSW_ROW_17_1  PSW_ROW_16_1  7" in out
+
+
+def test_built_block_passes_both_checks(block):
+    assert ("chain", "built") in block.results, f"{BUILT.relative_to(ROOT)} is not built: run make block"
+    for check in ("chain", "masters"):
+        run = result(block, check, "built")
+        assert run.returncode == PASS, run.stdout + run.stderr
+
+
+# ============================================================================
+# Enable chain
+# ============================================================================
+
+@pytest.mark.parametrize("name", CHAIN_FAILS)
+def test_chain_fails(block, name):
+    run = result(block, "chain", name)
+    assert run.returncode == FAIL, run.stdout + run.stderr
+    assert problems(run)[0] == CHAIN_FAILS[name]
+
+
+@pytest.mark.parametrize("name", CHAIN_SINGLE)
+def test_chain_single_problem(block, name):
+    assert len(problems(result(block, "chain", name))) == 1
+
+
+def test_buffered_enable_names_the_lost_headers(block):
+    found = problems(result(block, "chain", "case_wake_buffer.v"))
+    assert "EN of PSW_ROW_12_0 is on net net1, which nothing drives" in found
+    assert any(problem.startswith("not reached from WAKE: PSW_ROW_12_1,") for problem in found)
+
+
+@pytest.mark.parametrize("name", CHAIN_LONGEST)
+def test_longest_chain_either_order(block, name):
+    run = result(block, "chain", name)
+    assert run.returncode == PASS, run.stdout + run.stderr
+    assert "longest chain   3 headers from WAKE" in run.stdout
+
+
+@pytest.mark.parametrize("name", CHAIN_PASSES)
+def test_chain_ignores_logic_edits(block, name):
+    run = result(block, "chain", name)
+    assert run.returncode == PASS, run.stdout + run.stderr
+
+
+# ---------------------------------------------------------------- in memory
+def header(name, enable, acknowledge=None):
+    pins = {"EN": enable, **({"ENO": acknowledge} if acknowledge else {})}
+    return Instance(name, "tiskew_hdr_1", pins, frozenset({"VDD", "VSS", "TVDD"}))
+
+
+@pytest.mark.parametrize("order", [("a", "b"), ("b", "a")])
+def test_longest_picks_either_branch(order):
+    # branch a is three headers long, branch b one
+    branches = {
+        "a": [header("a1", "WAKE", "a1_eno"), header("a2", "a1_eno", "a2_eno"), header("a3", "a2_eno")],
+        "b": [header("b1", "WAKE")],
+    }
+    instances = {item.name: item for branch in order for item in branches[branch]}
+    netlist = Netlist("memory", "top", {"WAKE": Port("input", "WAKE")}, instances)
+    found, tree = enable_chain(netlist)
+    assert found == []
+    assert longest(tree) == 3
+    assert tree["a3"] == ("a2", 3) and tree["b1"] == ("WAKE", 1)
+
+
+# ============================================================================
+# Masters
+# ============================================================================
 
 @pytest.mark.parametrize("name", MASTER_FAILS)
-def test_masters_fail(name):
-    assert problems_of("masters", name) == MASTER_FAILS[name]
-    assert compare(name) == FAIL
+def test_masters_fail(block, name):
+    run = result(block, "masters", name)
+    assert run.returncode == FAIL, run.stdout + run.stderr
+    assert problems(run) == MASTER_FAILS[name]
 
 
-@pytest.mark.parametrize("name", ["case_extra_fill.v", "case_extra_decap.v", "case_escaped.v"])
-def test_masters_pass(name):
-    assert problems_of("masters", name) == []
-    assert compare(name) == PASS
+@pytest.mark.parametrize("name", MASTER_PASSES)
+def test_masters_pass(block, name):
+    run = result(block, "masters", name)
+    assert run.returncode == PASS, run.stdout + run.stderr
+    assert problems(run) == []
 
 
-def test_reference_against_itself():
-    assert checks.main(["masters", "--reference", str(REFERENCE), str(REFERENCE)]) == PASS
+def test_reference_against_itself(block):
+    run = result(block, "masters", "itself")
+    assert run.returncode == PASS, run.stdout + run.stderr
 
 
-def test_reference_instances_each_named():
-    problems = masters(read_netlist(FINAL), read_netlist(REFERENCE))[0]
-    assert problems and all(problem.startswith("instance PSW_ROW_") for problem in problems)
-    assert len(problems) == 12
+def test_reference_instances_each_named(block):
+    found = problems(result(block, "masters", "roles swapped"))
+    assert found and all(problem.startswith("instance PSW_ROW_") for problem in found)
+    assert len(found) == 12
 
 
-# ============================================================================
-# Reader
-# ============================================================================
-
-def test_reader_forms():
-    netlist = read_netlist(CASES / "parse_forms.v")
-    assert netlist.module == "forms"
-    assert netlist.port_bits() == {"WAKE": "input", "D[1]": "input", "D[0]": "input",
-                                   "Y[0]": "output", "Y[1]": "output"}
-    assert netlist.instances["hdr/0"].pins == {"EN": "WAKE", "ENO": "bits[2]"}
-    assert netlist.instances["inv"].pins == {"A": "D[1]", "Y": "Y[0]"}
-    assert netlist.instances["fill"].pins == {}
-    assert netlist.instances["buf_0"].pins == {"A": "bits[2]", "X": "n.1"}
+# ---------------------------------------------------------------- supplies in memory
+def inverter(pins):
+    return Instance("u1", "sg13g2_inv_1", pins, frozenset({"VDD", "VSS"}))
 
 
-def test_escaped_names_equal_plain():
-    plain = read_netlist(FINAL)
-    escaped = read_netlist(case("case_escaped.v"))
-    assert escaped.instances["b1_l0_latch"].pins == plain.instances["b1_l0_latch"].pins
-    assert escaped.instances["b1_l0_open"].pins == plain.instances["b1_l0_open"].pins
+REFERENCE_NETLIST = Netlist("memory", "top", {"A": Port("input", "A"), "Y": Port("output", "Y")},
+                            {"u1": inverter({"A": "A", "Y": "Y"})})
 
 
-# case file: words of the reader's message
-GARBLED = {
-    "case_cut_off.v":        "file ends inside a statement",
-    "case_assign.v":         "unsupported statement 'assign'",
-    "parse_attribute.v":     "unsupported statement '('",
-    "parse_empty.v":         "no module",
-    "parse_escaped_twice.v": "D[0] declared twice",
-    "parse_no_direction.v":  "port B has no direction",
-    "parse_no_endmodule.v":  "file ends before endmodule",
-    "parse_open_comment.v":  "block comment is not closed",
-    "parse_out_of_range.v":  "net D[2] on pin A of inv is not declared",
-    "parse_part_select.v":   "part-select of D",
-    "parse_positional.v":    "expected a named pin connection",
-    "parse_twice.v":         "instance fill appears twice",
-    "parse_two_modules.v":   "text after endmodule",
-    "parse_undeclared.v":    "net floating on pin Y of inv is not declared",
-    "parse_whole_bus.v":     "whole bus D on pin A of inv",
-}
+def test_supplies_on_supply_nets_left_out():
+    # VDD is a POWER net with its port, VSS a signal net that holds supply pins only
+    ports = {**REFERENCE_NETLIST.ports, "VDD": Port("inout", "VDD", supply=True)}
+    final = Netlist("memory", "top", ports, {"u1": inverter({"A": "A", "Y": "Y", "VDD": "VDD", "VSS": "VSS"})},
+                    frozenset({"VDD"}))
+    assert masters(REFERENCE_NETLIST, final)[0] == []
 
 
-@pytest.mark.parametrize("name", GARBLED)
-def test_reader_refuses(name):
-    with pytest.raises(NetlistError, match=re.escape(GARBLED[name])):
-        read_netlist(case(name))
+def test_supplies_on_signal_nets_count():
+    ports = {**REFERENCE_NETLIST.ports, "VDD": Port("inout", "A", supply=True)}
+    final = Netlist("memory", "top", ports, {"u1": inverter({"A": "A", "Y": "Y", "VSS": "Y"})})
+    assert masters(REFERENCE_NETLIST, final)[0] == ["port VDD is not in the reference",
+                                                    "u1.VSS is on Y, reference no net"]
+
+
+def test_port_on_another_net():
+    ports = {"A": Port("input", "A_net"), "Y": Port("output", "Y")}
+    final = Netlist("memory", "top", ports, {"u1": inverter({"A": "A", "Y": "Y"})})
+    assert masters(REFERENCE_NETLIST, final)[0] == ["port A is on A_net, reference A"]
 
 
 # ============================================================================
 # Inputs that cannot be read
 # ============================================================================
 
-@pytest.mark.parametrize("name", ["case_cut_off.v", "case_assign.v"])
-def test_garbled_fails_both(name):
-    for result in (run("enable-chain", case(name)), run("masters", "--reference", REFERENCE, case(name))):
-        assert result.returncode == ERROR
-        assert "ERROR" in result.stderr and name in result.stderr
+@pytest.mark.parametrize("check", ["chain", "masters"])
+def test_missing_database_fails(block, check):
+    assert_error(result(block, check, "missing"), "cannot read the database", "6_final.odb")
 
 
-def test_missing_file_fails_both(tmp_path):
-    missing = tmp_path / "6_final.v"
-    for result in (run("enable-chain", missing), run("masters", "--reference", REFERENCE, missing)):
-        assert result.returncode == ERROR
-        assert "cannot read" in result.stderr
+@pytest.mark.parametrize("check", ["chain", "masters"])
+def test_cut_off_database_fails(block, check):
+    assert_error(result(block, check, "cut off"), "cut_off.odb", "cannot be read by openroad")
 
 
-def test_missing_reference_fails(tmp_path):
-    result = run("masters", "--reference", tmp_path / "pipeline.v", FINAL)
-    assert result.returncode == ERROR
-    assert "cannot read" in result.stderr
+@pytest.mark.parametrize("check", ["chain", "masters"])
+def test_directory_fails(block, check):
+    assert_error(result(block, check, "directory"), "cannot read the database", block.folder)
 
 
-def test_garbled_reference_fails():
-    result = run("masters", "--reference", case("case_cut_off.v"), FINAL)
-    assert result.returncode == ERROR
+def test_netlist_as_database_fails(block):
+    assert_error(result(block, "chain", "netlist as database"), FINAL.name, "not an OpenDB Database")
 
 
-def test_unreadable_file_fails(tmp_path):
-    binary = tmp_path / "binary.v"
-    binary.write_bytes(b"module \xff\xfe;")
-    assert run("enable-chain", binary).returncode == ERROR
-    assert run("enable-chain", tmp_path).returncode == ERROR
+def test_missing_reference_fails(block):
+    assert_error(result(block, "masters", "reference missing"), "cannot read the reference", "pipeline.v")
 
 
-def test_no_netlist_argument():
-    assert run("enable-chain").returncode != PASS
-    assert run("masters", FINAL).returncode != PASS
+def test_cut_off_reference_fails(block):
+    assert_error(result(block, "masters", "reference cut off"), "case_cut_off.v", "syntax error")
+
+
+def test_directory_reference_fails(block):
+    assert_error(result(block, "masters", "reference directory"), "cannot read the reference")
+
+
+def test_missing_lef_fails(block):
+    assert_error(result(block, "masters", "lef missing"), "cannot read the LEF", "tiskew_none.lef")
+
+
+def test_lef_left_out_fails(block):
+    assert_error(result(block, "masters", "lef left out"), "pipeline.v", "LEF master tiskew_")
+
+
+def test_no_argument_fails(block):
+    assert result(block, "masters", "no lef").returncode != PASS
+    assert result(block, "chain", "no database").returncode != PASS
+
+
+# ---------------------------------------------------------------- openroad
+def test_openroad_absent_fails(block):
+    assert_error(result(block, "chain", "openroad absent"), "openroad is not on PATH")
+
+
+@pytest.mark.parametrize("check", ["chain", "masters"])
+def test_openroad_crash_fails(block, check):
+    assert_error(result(block, check, "openroad crash"), "killed by signal 11")
+
+
+def test_openroad_without_netlist_fails(block):
+    assert_error(result(block, "chain", "openroad silent"), "exited 0 but left no netlist")
+
+
+def test_openroad_exception_fails(block):
+    # a Python exception inside openroad exits 1, which must not read as FAIL
+    assert_error(result(block, "chain", "openroad exit 1"), "exit 1", "RuntimeError: STA-0171")

@@ -10,7 +10,7 @@ import pytest
 
 from char import spice
 from char.figures import FigureError, parse_figures
-from char.liberty import LibertyError, parse_liberty, power_table, read_liberty
+from char.liberty import LibertyError, library_of, power_table, read_liberty
 from char.netlist import read_ports
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -228,15 +228,15 @@ library (case) {
 
 
 def test_power_table_read():
-    table = power_table(parse_liberty(CASE), "case_inv", "Y", "A", "rise_power")
+    table = power_table(library_of(CASE), "case_inv", "Y", "A", "rise_power")
     assert table.at(0.0966, 0.0234) == 0.0055
 
 
 def test_missing_power_table():
     with pytest.raises(LibertyError, match="no fall_power"):
-        power_table(parse_liberty(CASE), "case_inv", "Y", "A", "fall_power")
+        power_table(library_of(CASE), "case_inv", "Y", "A", "fall_power")
     with pytest.raises(LibertyError, match="found 0"):
-        power_table(parse_liberty(CASE), "case_inv", "Y", "B", "rise_power")
+        power_table(library_of(CASE), "case_inv", "Y", "B", "rise_power")
     without = re.sub(r"      internal_power \(\) \{.*?\n      \}\n", "", CASE, flags=re.S)
     with pytest.raises(LibertyError, match="found 0"):
-        power_table(parse_liberty(without), "case_inv", "Y", "A", "rise_power")
+        power_table(library_of(without), "case_inv", "Y", "A", "rise_power")

@@ -11,7 +11,7 @@ from pathlib import Path
 
 import pytest
 
-from char.liberty import read_liberty, timing_table
+from char.liberty import attribute, group, read_liberty, timing_table
 from char.netlist import read_netlist
 
 ROOT     = Path(__file__).resolve().parents[1]
@@ -101,7 +101,7 @@ def within(band, ratio):
 @pytest.mark.parametrize("cell", CELLS)
 @pytest.mark.parametrize("edge, network", [("rise", "pu"), ("fall", "pd")])
 def test_delay_by_hand(library, drive, cell, edge, network):
-    own = float(library.one("cell", cell).one("pin", "A").attribute("capacitance")) * 1e-12
+    own = attribute(group(group(library, "cell", cell), "pin", "A"), "capacitance") * 1e-12
     expected = hand_delay(drive[f"{cell}_{network}"], LOAD_PF * 1e-12, own)
     delays = {other: timing_table(library, cell, "Y", "A", f"cell_{other}").at(SLEW_NS, LOAD_PF) * 1e-9
               for other in ("rise", "fall")}
@@ -150,7 +150,7 @@ def test_input_capacitance_by_hand(library, cell):
     netlist = read_netlist(ROOT / "cells" / f"{cell}.spice")
     expected = sum(device.w * device.l * device.m * cox[device.kind]
                    for device in netlist.devices if device.gate == "A")
-    measured = float(library.one("cell", cell).one("pin", "A").attribute("capacitance")) * 1e-12
+    measured = attribute(group(group(library, "cell", cell), "pin", "A"), "capacitance") * 1e-12
     ratio = measured / expected
     assert within(CAPACITANCE_BAND, ratio), \
         f"{cell}: Liberty {measured * 1e15:.3f} fF, W*L*Cox {expected * 1e15:.3f} fF, ratio {ratio:.2f}"

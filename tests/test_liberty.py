@@ -11,8 +11,8 @@ import pytest
 from char import characterise as ch
 from char import edges
 from char.cells import CELLS as LOGIC_CELLS
-from char.liberty import (LibertyError, edge_violations, lef_area, library_text, parse_liberty,
-                          read_liberty, timing_table)
+from char.liberty import (LibertyError, attribute, attributes, edge_violations, group, groups, lef_area,
+                          library_of, library_text, plain, read_liberty, timing_table)
 from char.netlist import read_netlist
 
 ROOT    = Path(__file__).resolve().parents[1]
@@ -36,15 +36,18 @@ def libraries():
     return {corner: read_liberty(ROOT / "lib" / f"tiskew_{corner}.lib") for corner in CORNERS}
 
 
+def pin_of(library, cell, pin):
+    return group(group(library, "cell", cell), "pin", pin)
+
+
 def fast_edge(cell):
     return edges.fast_edge(read_netlist(ROOT / "cells" / f"{cell}.spice").skew)
 
 
 # ---------------------------------------------------------------- fast edge before slow edge
 def assert_fast_edge_shorter(library, corner, cell, kind):
-    group = library.one("cell", cell)
-    arcs = [(pin.args[0], timing.attribute("related_pin"))
-            for pin in group.find("pin") for timing in pin.find("timing")]
+    arcs = [(plain(pin.args[0]), attribute(timing, "related_pin"))
+            for pin in groups(group(library, "cell", cell), "pin") for timing in groups(pin, "timing")]
     assert arcs, f"{cell} has no timing arc at {corner}"
     for output, related in arcs:
         bad = edge_violations(library, cell, output, related, fast_edge(cell), kind)
@@ -102,7 +105,7 @@ library (case) {{
 
 
 def case_library(rise, fall):
-    return parse_liberty(TWO_BY_TWO.format(rise=rise, fall=fall))
+    return library_of(TWO_BY_TWO.format(rise=rise, fall=fall))
 
 
 @pytest.mark.parametrize("fast, slow", [("rise", "fall"), ("fall", "rise")])
@@ -118,10 +121,10 @@ def test_edge_check_in_both_orders(fast, slow):
 def test_transition_check_in_both_orders(fast, slow):
     text = TWO_BY_TWO.replace("cell_rise", "rise_transition").replace("cell_fall", "fall_transition")
     tables = {fast: (0.01, 0.05, 0.02, 0.06), slow: (0.03, 0.09, 0.04, 0.10)}
-    library = parse_liberty(text.format(rise=tables["rise"], fall=tables["fall"]))
+    library = library_of(text.format(rise=tables["rise"], fall=tables["fall"]))
     assert edge_violations(library, "case_inv", "Y", "A", fast, "transition") == []
     tables[fast] = (0.01, 0.05, 0.02, 0.1001)
-    library = parse_liberty(text.format(rise=tables["rise"], fall=tables["fall"]))
+    library = library_of(text.format(rise=tables["rise"], fall=tables["fall"]))
     assert edge_violations(library, "case_inv", "Y", "A", fast, "transition") == [(0.0966, 0.0234, 0.1001, 0.10)]
     with pytest.raises(LibertyError, match="no cell_"):
         edge_violations(library, "case_inv", "Y", "A", fast)
@@ -139,7 +142,7 @@ def test_edge_check_takes_negative_fast_delays():
 
 def test_edge_check_without_the_slow_table():
     text = re.sub(r"cell_fall \(t\) \{\{.*?\n        \}\}\n", "", TWO_BY_TWO, flags=re.S)
-    library = parse_liberty(text.format(rise=(0.01, 0.05, 0.02, 0.06), fall=()))
+    library = library_of(text.format(rise=(0.01, 0.05, 0.02, 0.06), fall=()))
     with pytest.raises(LibertyError, match="no cell_fall"):
         edge_violations(library, "case_inv", "Y", "A", "rise")
 
@@ -147,21 +150,21 @@ def test_edge_check_without_the_slow_table():
 # ---------------------------------------------------------------- kit conventions
 @pytest.mark.parametrize("corner", CORNERS)
 def test_units_thresholds_and_index_follow_the_kit(libraries, corner):
-    kit = read_liberty(KIT_LIB / KIT_FILES[corner])
+    kit = read_liberty(KIT_LIB / KIT_FILES[corner], cells=())
     ours = libraries[corner]
     for key in HEADER_KEYS:
-        assert ours.attribute(key) == kit.attribute(key), key
+        assert attribute(ours, key) == attribute(kit, key), key
     for kind, name in (("lu_table_template", "TIMING_DELAY_7x7ds1"), ("power_lut_template", "POWER_7x7ds1")):
-        assert ours.one(kind, name).attributes == kit.one(kind, name).attributes, name
+        assert attributes(group(ours, kind, name)) == attributes(group(kit, kind, name)), name
 
 
 @pytest.mark.parametrize("corner", CORNERS)
 def test_corner_conditions(libraries, corner):
     expected = ch.read_corners(ROOT / "signoff" / "tiskew.limits.toml")[corner]
-    conditions = libraries[corner].one("operating_conditions", f"tiskew_{corner}")
-    assert float(conditions.attribute("voltage")) == expected.vdd
-    assert float(conditions.attribute("temperature")) == expected.temp
-    assert libraries[corner].args == (f"tiskew_{corner}",)
+    conditions = group(libraries[corner], "operating_conditions", f"tiskew_{corner}")
+    assert attribute(conditions, "voltage") == expected.vdd
+    assert attribute(conditions, "temperature") == expected.temp
+    assert plain(libraries[corner].args) == (f"tiskew_{corner}",)
 
 
 @pytest.mark.parametrize("corner", CORNERS)
@@ -176,8 +179,7 @@ def test_generated_header(corner):
 
 @pytest.mark.parametrize("cell", CELLS)
 def test_max_capacitance_is_the_ss_figure_everywhere(libraries, cell):
-    values = {corner: float(libraries[corner].one("cell", cell).one("pin", "Y").attribute("max_capacitance"))
-              for corner in CORNERS}
+    values = {corner: attribute(pin_of(libraries[corner], cell, "Y"), "max_capacitance") for corner in CORNERS}
     assert len(set(values.values())) == 1, values
     assert 0.001 < values["ss"] < 0.3
 
@@ -185,8 +187,7 @@ def test_max_capacitance_is_the_ss_figure_everywhere(libraries, cell):
 @pytest.mark.parametrize("cell", CELLS)
 def test_max_capacitance_keeps_the_ss_slew_in_the_grid(libraries, cell):
     """The slow edge's slew at ss crosses the largest index slew near max_capacitance."""
-    pin = libraries["ss"].one("cell", cell).one("pin", "Y")
-    limit = float(pin.attribute("max_capacitance"))
+    limit = attribute(pin_of(libraries["ss"], cell, "Y"), "max_capacitance")
     slow = "fall" if fast_edge(cell) == "rise" else "rise"
     table = timing_table(libraries["ss"], cell, "Y", "A", f"{slow}_transition")
     row = table.values[-1]
@@ -201,7 +202,7 @@ def test_max_capacitance_keeps_the_ss_slew_in_the_grid(libraries, cell):
 def test_area_from_the_lef(libraries, cell):
     area = lef_area(ROOT / "lef" / f"{cell}.lef", cell)
     for corner in CORNERS:
-        assert float(libraries[corner].one("cell", cell).attribute("area")) == pytest.approx(area)
+        assert attribute(group(libraries[corner], "cell", cell), "area") == pytest.approx(area)
 
 
 # ---------------------------------------------------------------- writer
@@ -222,13 +223,13 @@ def measurement_data():
 def test_writer_round_trip():
     text = library_text(measurement_data(), {"tiskew_invh_1": {"Y": 0.19}}, {"tiskew_invh_1": 7.2576},
                         "tiskew_tt.lib")
-    library = parse_liberty(text)
-    cell = library.one("cell", "tiskew_invh_1")
-    assert cell.attribute("cell_leakage_power") == "75"
-    assert cell.attribute("cell_footprint") == "invh"
-    assert cell.one("pin", "Y").attribute("max_capacitance") == "0.19"
+    library = library_of(text)
+    cell = group(library, "cell", "tiskew_invh_1")
+    assert attribute(cell, "cell_leakage_power") == 75
+    assert attribute(cell, "cell_footprint") == "invh"
+    assert attribute(group(cell, "pin", "Y"), "max_capacitance") == 0.19
     assert timing_table(library, "tiskew_invh_1", "Y", "A", "cell_fall").at(0.0966, 0.0234) == 0.04
-    assert cell.one("pin", "A").attribute("rise_capacitance_range") == ("0.0039", "0.0041")
+    assert attribute(group(cell, "pin", "A"), "rise_capacitance_range") == (0.0039, 0.0041)
 
 
 def test_writer_needs_max_capacitance():
@@ -242,17 +243,72 @@ def test_writer_needs_an_area():
 
 
 # ---------------------------------------------------------------- reader
-@pytest.mark.parametrize("text, words", [
-    ("library (x) {\n  cell (a) {\n", "unexpected end of file"),
-    ("library (x) {\n  area 5;\n}\n", "expected ':' or '('"),
-    ("library (x) {\n  area : 5\n}\n", "expected ';'"),
-    ("library (x) {\n}\n}\n", "unexpected '}'"),
-    ("cell (a) {\n}\n", "expected one library group, found 0"),
-    ("library (x) {\n  time_unit : \"1ns;\n}\n", "cannot read"),
+# liberty-parser reads the files; each way a file can be unreadable must stop
+# with the file's name.
+def committed_text():
+    return (ROOT / "lib" / "tiskew_tt.lib").read_text()
+
+
+@pytest.mark.parametrize("name, text, words", [
+    ("cut.lib",       None,                                          "cut.lib:"),
+    ("empty.lib",     "",                                            "empty.lib:1: cannot read"),
+    ("open.lib",      "library (x) {\n  cell (a) {\n",              "open.lib:3: cannot read"),
+    ("no_colon.lib",  "library (x) {\n  area 5;\n}\n",              "no_colon.lib:2: cannot read"),
+    ("extra.lib",     "library (x) {\n}\n}\n",                     "extra.lib:4: cannot read"),
+    ("quote.lib",     "library (x) {\n  time_unit : \"1ns;\n}\n",  "quote.lib:4: cannot read"),
+    ("cell.lib",      "cell (a) {\n}\n",                            "expected one library group, found cell"),
+    ("two.lib",       "library (x) {\n}\nlibrary (y) {\n}\n",      "expected one library group, found library, library"),
 ])
-def test_garbled_liberty(text, words):
+def test_unreadable_liberty(tmp_path, name, text, words):
+    if text is None:
+        full = committed_text()
+        text = full[:len(full) // 2]
+    path = tmp_path / name
+    path.write_text(text)
     with pytest.raises(LibertyError, match=re.escape(words)):
-        parse_liberty(text)
+        read_liberty(path)
+
+
+def test_cut_at_every_tenth_of_the_file(tmp_path):
+    full = committed_text()
+    for tenth in range(1, 10):
+        path = tmp_path / f"cut_{tenth}.lib"
+        path.write_text(full[:len(full) * tenth // 10])
+        with pytest.raises(LibertyError, match=re.escape(path.name)):
+            read_liberty(path)
+
+
+def test_whole_committed_file_reads(tmp_path):
+    path = tmp_path / "whole.lib"
+    path.write_text(committed_text())
+    assert plain(read_liberty(path).args) == ("tiskew_tt",)
+
+
+def test_missing_liberty(tmp_path):
+    with pytest.raises(LibertyError, match=re.escape(f"cannot read {tmp_path / 'tiskew_tt.lib'}")):
+        read_liberty(tmp_path / "tiskew_tt.lib")
+    with pytest.raises(LibertyError, match="cannot read"):
+        read_liberty(tmp_path)
+
+
+def test_binary_liberty(tmp_path):
+    path = tmp_path / "binary.lib"
+    path.write_bytes(b"library (x) {\xff\xfe}")
+    with pytest.raises(LibertyError, match="cannot read"):
+        read_liberty(path)
+
+
+def test_cell_filter_keeps_the_named_cells():
+    library = read_liberty(ROOT / "lib" / "tiskew_tt.lib", cells=["tiskew_invl_1"])
+    assert [plain(cell.args[0]) for cell in groups(library, "cell")] == ["tiskew_invl_1"]
+
+
+def test_group_lookups_name_what_is_missing():
+    library = case_library((0.01, 0.05, 0.02, 0.06), (0.03, 0.09, 0.04, 0.10))
+    with pytest.raises(LibertyError, match=re.escape("library (case): no cell (other)")):
+        group(library, "cell", "other")
+    with pytest.raises(LibertyError, match="no area"):
+        attribute(group(library, "cell", "case_inv"), "area")
 
 
 def test_garbled_table_values():
@@ -263,14 +319,9 @@ def test_garbled_table_values():
 
 def test_short_table_row():
     text = TWO_BY_TWO.replace('values ("{rise[0]}, {rise[1]}"', 'values ("{rise[0]}"')
-    library = parse_liberty(text.format(rise=(0.01, 0.05, 0.02, 0.06), fall=(0.03, 0.09, 0.04, 0.10)))
+    library = library_of(text.format(rise=(0.01, 0.05, 0.02, 0.06), fall=(0.03, 0.09, 0.04, 0.10)))
     with pytest.raises(LibertyError, match="do not match the 2 by 2 index"):
         timing_table(library, "case_inv", "Y", "A", "cell_rise")
-
-
-def test_missing_liberty(tmp_path):
-    with pytest.raises(LibertyError, match="cannot read"):
-        read_liberty(tmp_path / "tiskew_tt.lib")
 
 
 # ---------------------------------------------------------------- LEF size
@@ -283,13 +334,19 @@ def test_lef_area(tmp_path):
 @pytest.mark.parametrize("text, words", [
     ("MACRO other\n  SIZE 1.92 BY 3.78 ;\nEND other\n", "no MACRO case_inv"),
     ("MACRO case_inv\n  CLASS CORE ;\nEND case_inv\n",   "has no SIZE"),
-    ("MACRO case_inv\n  SIZE 1.9x BY 3.78 ;\nEND case_inv\n", "garbled SIZE"),
+    ("MACRO case_inv\n  SIZE 1.9x BY 3.78 ;\nEND case_inv\n", "KLayout cannot read it: Not a floating-point value: 1.9x"),
+    ("",                                                     "no MACRO case_inv"),
 ])
 def test_garbled_lef(tmp_path, text, words):
     path = tmp_path / "case.lef"
     path.write_text(text)
-    with pytest.raises(LibertyError, match=words):
+    with pytest.raises(LibertyError, match=re.escape(words)):
         lef_area(path, "case_inv")
+
+
+def test_missing_lef(tmp_path):
+    with pytest.raises(LibertyError, match="no such file"):
+        lef_area(tmp_path / "case.lef", "case_inv")
 
 
 # ============================================================================
@@ -313,20 +370,20 @@ def header_data():
 
 
 def header_library():
-    return parse_liberty(library_text(header_data(), {HEADER: {"ENO": 0.2}, "tiskew_invh_1": {"Y": 0.19}},
+    return library_of(library_text(header_data(), {HEADER: {"ENO": 0.2}, "tiskew_invh_1": {"Y": 0.19}},
                                       {HEADER: 54.432, "tiskew_invh_1": 7.2576}, "tiskew_tt.lib"))
 
 
 def test_writer_marks_the_header_dont_use_and_dont_touch():
     library = header_library()
-    cell = library.one("cell", HEADER)
-    assert (cell.attribute("dont_use"), cell.attribute("dont_touch")) == ("true", "true")
-    assert cell.attribute("cell_footprint") == "hdr"
-    assert cell.one("pin", "ENO").attribute("function") == "EN"
-    timing = cell.one("pin", "ENO").one("timing")
-    assert (timing.attribute("related_pin"), timing.attribute("timing_sense")) == ("EN", "positive_unate")
-    logic = library.one("cell", "tiskew_invh_1")
-    assert "dont_use" not in logic.attributes and "dont_touch" not in logic.attributes
+    cell = group(library, "cell", HEADER)
+    assert (attribute(cell, "dont_use"), attribute(cell, "dont_touch")) == ("true", "true")
+    assert attribute(cell, "cell_footprint") == "hdr"
+    assert attribute(group(cell, "pin", "ENO"), "function") == "EN"
+    timing = group(group(cell, "pin", "ENO"), "timing")
+    assert (attribute(timing, "related_pin"), attribute(timing, "timing_sense")) == ("EN", "positive_unate")
+    logic = group(library, "cell", "tiskew_invh_1")
+    assert not {"dont_use", "dont_touch"} & {name for name, _ in attributes(logic)}
 
 
 def test_writer_needs_the_header_max_capacitance():
@@ -346,34 +403,33 @@ def test_writer_needs_the_header_measurements():
 # ---------------------------------------------------------------- committed views
 @pytest.mark.parametrize("corner", CORNERS)
 def test_header_cell_in_every_corner(libraries, corner):
-    cell = libraries[corner].one("cell", HEADER)
-    assert (cell.attribute("dont_use"), cell.attribute("dont_touch")) == ("true", "true")
-    assert sorted(pin.args[0] for pin in cell.find("pin")) == ["EN", "ENO"]
-    assert sorted(item.attribute("when") for item in cell.find("leakage_power")) == ["!EN&!ENO", "EN&ENO"]
-    enable = cell.one("pin", "EN")
-    assert enable.attribute("direction") == "input" and 0.001 < float(enable.attribute("capacitance")) < 0.02
-    output = cell.one("pin", "ENO")
-    assert (output.attribute("direction"), output.attribute("function")) == ("output", "EN")
-    timing = output.one("timing")
-    assert (timing.attribute("related_pin"), timing.attribute("timing_sense")) == ("EN", "positive_unate")
+    cell = group(libraries[corner], "cell", HEADER)
+    assert (attribute(cell, "dont_use"), attribute(cell, "dont_touch")) == ("true", "true")
+    assert sorted(plain(pin.args[0]) for pin in groups(cell, "pin")) == ["EN", "ENO"]
+    assert sorted(attribute(item, "when") for item in groups(cell, "leakage_power")) == ["!EN&!ENO", "EN&ENO"]
+    enable = group(cell, "pin", "EN")
+    assert attribute(enable, "direction") == "input" and 0.001 < attribute(enable, "capacitance") < 0.02
+    output = group(cell, "pin", "ENO")
+    assert (attribute(output, "direction"), attribute(output, "function")) == ("output", "EN")
+    timing = group(output, "timing")
+    assert (attribute(timing, "related_pin"), attribute(timing, "timing_sense")) == ("EN", "positive_unate")
     for table in TABLES:
         values = timing_table(libraries[corner], HEADER, "ENO", "EN", table)
         assert (len(values.index_1), len(values.index_2)) == (7, 7)
         assert all(value > 0 for row in values.values for value in row), table
-    power = output.one("internal_power")
-    assert power.attribute("related_pin") == "EN"
-    assert {group.kind for group in power.groups} == {"rise_power", "fall_power"}
+    power = group(output, "internal_power")
+    assert attribute(power, "related_pin") == "EN"
+    assert {table.group_name for table in power.groups} == {"rise_power", "fall_power"}
 
 
 def test_header_max_capacitance_is_the_ss_figure_everywhere(libraries):
-    values = {corner: float(libraries[corner].one("cell", HEADER).one("pin", "ENO").attribute("max_capacitance"))
-              for corner in CORNERS}
+    values = {corner: attribute(pin_of(libraries[corner], HEADER, "ENO"), "max_capacitance") for corner in CORNERS}
     assert len(set(values.values())) == 1, values
     assert 0.001 < values["ss"] <= 0.3
 
 
 def test_header_max_capacitance_keeps_the_slower_ss_slew_in_the_grid(libraries):
-    limit = float(libraries["ss"].one("cell", HEADER).one("pin", "ENO").attribute("max_capacitance"))
+    limit = attribute(pin_of(libraries["ss"], HEADER, "ENO"), "max_capacitance")
     tables = [timing_table(libraries["ss"], HEADER, "ENO", "EN", f"{edge}_transition") for edge in ("rise", "fall")]
     loads = tables[0].index_2
     row = [max(values) for values in zip(*(table.values[-1] for table in tables))]
@@ -389,4 +445,4 @@ def test_header_max_capacitance_keeps_the_slower_ss_slew_in_the_grid(libraries):
 def test_header_area_from_the_lef(libraries):
     area = lef_area(ROOT / "lef" / f"{HEADER}.lef", HEADER)
     for corner in CORNERS:
-        assert float(libraries[corner].one("cell", HEADER).attribute("area")) == pytest.approx(area)
+        assert attribute(group(libraries[corner], "cell", HEADER), "area") == pytest.approx(area)

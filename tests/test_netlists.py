@@ -10,7 +10,7 @@ from pathlib import Path
 import pytest
 
 from char import spice
-from char.cells import CELLS as BENCH_CELLS, vectors
+from char.cells import CELLS as BENCH_CELLS, Cell, vectors
 from char.logic import HEADERS as LOGIC_HEADERS
 from char.figures import parse_figures
 from char.netlist import (NetlistError, parse_netlist, parse_ports, parse_value, read_netlist,
@@ -39,6 +39,7 @@ EXPECTED = {
     "skew_garbled.spice":          ("parse", "garbled skew value 'four'"),
     "skew_not_under_subckt.spice": ("parse", "not directly under .subckt"),
     "skew_twice.spice":            ("parse", "more than one skew line"),
+    "nor2l_stack_unequal.spice":   None,
 }
 
 INVERTER = """\
@@ -296,18 +297,29 @@ def drive_name(cell, network, bits):
     return f"{cell.short}_{network}_{''.join(map(str, bits))}_ua"
 
 
-def stack_width(cell, kind):
-    """Width (um) of the equal devices of a two-high stack."""
-    netlist = read_netlist(ROOT / "cells" / f"{cell}.spice")
-    (width,) = {device.w for device in netlist.devices if device.kind == kind}
-    return round(width * 1e6, 3)
+def stack_widths(path, kind):
+    """Widths (um) of the two devices of a stack, in netlist order."""
+    widths = tuple(round(device.w * 1e6, 3) for device in read_netlist(path).devices if device.kind == kind)
+    if len(widths) != 2:
+        raise ValueError(f"{path.name}: {len(widths)} {kind} devices, a two-high stack has 2")
+    return widths
+
+
+def stack_width(path, kind):
+    """Width (um) of the equal pair that carries the stack's current.
+
+    Series devices of one length add as 1/W, so the pair stands for two
+    devices of the harmonic mean width.
+    """
+    widths = stack_widths(path, kind)
+    return round(len(widths) / sum(1 / width for width in widths), 3)
 
 
 def single_name(kind, width):
     return f"one_{kind}_{width:.2f}".replace(".", "p")
 
 
-def drive_deck(cells, singles=()):
+def drive_deck(cells, singles=(), folder=ROOT / "cells"):
     includes, fixtures, prints = [], [], []
 
     # one device on, drain held at the opposite rail
@@ -323,7 +335,7 @@ def drive_deck(cells, singles=()):
             prints += [f"let {name}_ua = i(vd_{name})[0] * 1e6", f"print {name}_ua"]
 
     for cell in cells:
-        includes.append(f".include {ROOT / 'cells' / cell.name}.spice")
+        includes.append(f".include {folder / cell.name}.spice")
         for network in ("pd", "pu"):
             for bits in vectors(cell, network):
                 name = drive_name(cell, network, bits).removesuffix("_ua")
@@ -338,13 +350,11 @@ def drive_deck(cells, singles=()):
                              prints="\n".join(prints))
 
 
-@pytest.fixture(scope="module")
-def drive(tmp_path_factory):
+def drive_figures(cells, singles, work, folder=ROOT / "cells"):
     """Worst-case current of each network (uA), keyed by short name and network."""
-    singles = [(kind, stack_width(cell, kind)) for cell, kind in STACKS.values()]
-    output = spice.run(drive_deck(BENCH_CELLS, singles), tmp_path_factory.mktemp("drive"), "drive")
+    output = spice.run(drive_deck(cells, singles, folder), work, "drive")
     names = {cell: {network: [drive_name(cell, network, bits) for bits in vectors(cell, network)]
-                    for network in ("pd", "pu")} for cell in BENCH_CELLS}
+                    for network in ("pd", "pu")} for cell in cells}
     single_names = [f"{single_name(kind, width)}_ua" for kind, width in singles]
     figures = parse_figures(output, [name for cell in names.values() for found in cell.values()
                                      for name in found] + single_names)
@@ -352,6 +362,12 @@ def drive(tmp_path_factory):
              for cell, networks in names.items() for network, found in networks.items()}
     worst.update({name: figures[name] for name in single_names})
     return worst
+
+
+@pytest.fixture(scope="module")
+def drive(tmp_path_factory):
+    singles = [(kind, stack_width(ROOT / "cells" / f"{cell}.spice", kind)) for cell, kind in STACKS.values()]
+    return drive_figures(BENCH_CELLS, singles, tmp_path_factory.mktemp("drive"))
 
 
 def test_every_header_netlist_is_a_known_header():
@@ -397,9 +413,45 @@ STACK_SHARE = (0.45, 0.62)
 def test_drive_stack_hand_figure(drive, short):
     cell, kind = STACKS[short]
     network = "pd" if kind == "nmos" else "pu"
-    one = drive[f"{single_name(kind, stack_width(cell, kind))}_ua"]
+    one = drive[f"{single_name(kind, stack_width(ROOT / 'cells' / f'{cell}.spice', kind))}_ua"]
     share = drive[f"{short}_{network}_ua"] / one
     assert STACK_SHARE[0] <= share <= STACK_SHARE[1], f"{cell}: stack carries {share:.2f} of one device"
+
+
+# ---------------------------------------------------------------- unequal stack
+# tiskew_nor2l_1 with its stacked PMOS at 0.73 um and 0.51 um, a legal sizing
+# that once crashed the stack helper.
+UNEQUAL = Cell("nor2l_stack_unequal", ("A", "B"), lambda a, b: not (a or b), kit="sg13g2_nor2_1")
+UNEQUAL_PATH = CASES / f"{UNEQUAL.name}.spice"
+
+
+@pytest.fixture(scope="module")
+def unequal_drive(tmp_path_factory):
+    singles = [("pmos", stack_width(UNEQUAL_PATH, "pmos"))]
+    return drive_figures([UNEQUAL], singles, tmp_path_factory.mktemp("unequal"), CASES)
+
+
+def test_stack_widths_unequal():
+    assert stack_widths(UNEQUAL_PATH, "pmos") == (0.73, 0.51)
+    assert stack_width(UNEQUAL_PATH, "pmos") == pytest.approx(2 / (1 / 0.73 + 1 / 0.51), abs=1e-3)
+    assert stack_width(ROOT / "cells" / "tiskew_nor2l_1.spice", "pmos") == 0.73
+
+
+def test_stack_widths_refuse_a_single_device():
+    with pytest.raises(ValueError, match="1 pmos devices"):
+        stack_widths(ROOT / "cells" / "tiskew_invl_1.spice", "pmos")
+
+
+def test_unequal_stack_hand_figure(unequal_drive):
+    one = unequal_drive[f"{single_name('pmos', stack_width(UNEQUAL_PATH, 'pmos'))}_ua"]
+    share = unequal_drive[f"{UNEQUAL.short}_pu_ua"] / one
+    assert STACK_SHARE[0] <= share <= STACK_SHARE[1], f"stack carries {share:.2f} of one device"
+
+
+def test_unequal_stack_misses_the_declared_skew(unequal_drive):
+    declared = read_netlist(UNEQUAL_PATH).skew
+    skew = unequal_drive[f"{UNEQUAL.short}_pd_ua"] / unequal_drive[f"{UNEQUAL.short}_pu_ua"]
+    assert abs(skew / declared - 1) > 0.05, f"skew {skew:.3f} against {declared:g}"
 
 
 def test_netlist_reader_imports_no_layout_module():

@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 
 from char.cells import CELLS as LOGIC_CELLS, cell_named
-from char.liberty import LibertyError, parse_liberty, read_liberty, timing_table
+from char.liberty import LibertyError, attribute, group, library_of, read_liberty, timing_table
 from char.logic import FUNCTIONS, parse_function
 from char.verilog import (REFERENCE_LOAD_PF, REFERENCE_SLEW_NS, VerilogError, gates, module_text,
                           specify_delays)
@@ -29,9 +29,9 @@ def specify_paths(cell):
 
 
 def test_reference_point_is_the_second_index():
-    template = read_liberty(ROOT / SOURCE).one("lu_table_template", "TIMING_DELAY_7x7ds1")
-    assert float(template.attribute("index_1")[0].split(",")[1]) == REFERENCE_SLEW_NS == 0.0966
-    assert float(template.attribute("index_2")[0].split(",")[1]) == REFERENCE_LOAD_PF == 0.0234
+    template = group(read_liberty(ROOT / SOURCE), "lu_table_template", "TIMING_DELAY_7x7ds1")
+    assert float(attribute(template, "index_1")[0].split(",")[1]) == REFERENCE_SLEW_NS == 0.0966
+    assert float(attribute(template, "index_2")[0].split(",")[1]) == REFERENCE_LOAD_PF == 0.0234
 
 
 @pytest.mark.parametrize("cell", CELLS)
@@ -107,29 +107,29 @@ library (case) {
 
 
 def test_case_library_delays():
-    assert specify_delays(parse_liberty(LIBRARY), "case_inv") == [("A", "Y", 0.04, 0.05)]
+    assert specify_delays(library_of(LIBRARY), "case_inv") == [("A", "Y", 0.04, 0.05)]
 
 
 def test_table_without_the_reference_point():
-    library = parse_liberty(LIBRARY.replace('index_2 ("0.001, 0.0234")', 'index_2 ("0.001, 0.039")', 1))
+    library = library_of(LIBRARY.replace('index_2 ("0.001, 0.0234")', 'index_2 ("0.001, 0.039")', 1))
     with pytest.raises(VerilogError, match="cell_rise: the table has no point at slew 0.0966 ns, load 0.0234 pF"):
         module_text(library, "case_inv", "case.lib")
 
 
 def test_arc_without_a_fall_table():
-    library = parse_liberty(re.sub(r"        cell_fall \(t\) \{.*?\n        \}\n", "", LIBRARY, flags=re.S))
+    library = library_of(re.sub(r"        cell_fall \(t\) \{.*?\n        \}\n", "", LIBRARY, flags=re.S))
     with pytest.raises(LibertyError, match="no cell_fall"):
         module_text(library, "case_inv", "case.lib")
 
 
 def test_cell_without_arcs():
-    library = parse_liberty(re.sub(r"      timing \(\) \{.*?\n      \}\n", "", LIBRARY, flags=re.S))
+    library = library_of(re.sub(r"      timing \(\) \{.*?\n      \}\n", "", LIBRARY, flags=re.S))
     with pytest.raises(VerilogError, match="has no timing arc"):
         module_text(library, "case_inv", "case.lib")
 
 
 def test_garbled_function():
-    library = parse_liberty(LIBRARY.replace('"!(A)"', '"!(A"'))
+    library = library_of(LIBRARY.replace('"!(A)"', '"!(A"'))
     with pytest.raises(VerilogError, match="unbalanced"):
         module_text(library, "case_inv", "case.lib")
 
@@ -145,7 +145,7 @@ HEADER_LIBRARY = (LIBRARY.replace("case_inv", HEADER).replace("pin (Y)", "pin (E
 
 
 def test_case_header_model():
-    text = module_text(parse_liberty(HEADER_LIBRARY), HEADER, "case.lib")
+    text = module_text(library_of(HEADER_LIBRARY), HEADER, "case.lib")
     assert f"module {HEADER} (ENO, EN);" in text
     assert "\toutput ENO;\n\tinput EN;\n" in text
     assert "\tbuf (ENO, EN);\n" in text and "wire" not in text
@@ -154,13 +154,13 @@ def test_case_header_model():
 
 
 def test_case_header_without_a_timing_arc():
-    library = parse_liberty(re.sub(r"      timing \(\) \{.*?\n      \}\n", "", HEADER_LIBRARY, flags=re.S))
+    library = library_of(re.sub(r"      timing \(\) \{.*?\n      \}\n", "", HEADER_LIBRARY, flags=re.S))
     with pytest.raises(VerilogError, match="tiskew_hdr_1: the Liberty has no timing arc"):
         module_text(library, HEADER, "case.lib")
 
 
 def test_case_header_with_a_garbled_delay():
-    library = parse_liberty(HEADER_LIBRARY.replace('"0.03, 0.05"', '"0.03, 0.0x5"'))
+    library = library_of(HEADER_LIBRARY.replace('"0.03, 0.05"', '"0.03, 0.0x5"'))
     with pytest.raises(LibertyError, match="garbled numbers"):
         module_text(library, HEADER, "case.lib")
 

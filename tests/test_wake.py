@@ -12,7 +12,7 @@ import pytest
 
 from char import spice
 from char.figures import parse_figures
-from char.liberty import read_liberty, timing_table
+from char.liberty import attribute, group, read_liberty, timing_table
 from char.netlist import parse_value, read_netlist
 from char.wake import (CASES, NODES, SETTLED_PCT, Settle, WakeError, figure_names,
                        last_settled, peak_ratio, wake)
@@ -462,7 +462,7 @@ def bilinear(table, slew, load):
 
 def liberty_stage_ns():
     library = read_liberty(ROOT / "lib" / "tiskew_tt.lib")
-    load = float(library.one("cell", HEADER).one("pin", "EN").attribute("capacitance"))
+    load = attribute(group(group(library, "cell", HEADER), "pin", "EN"), "capacitance")
     delay = timing_table(library, HEADER, "ENO", "EN", "cell_rise")
     transition = timing_table(library, HEADER, "ENO", "EN", "rise_transition")
     slew = transition.index_1[0]

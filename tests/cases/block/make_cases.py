@@ -2,8 +2,9 @@
 # make_cases.py   writes the edited final netlists of the block checks
 # ============================================================================
 # The case_*.v netlists are written from final.v, a copy of the routed block's
-# build/block/6_final.v, into the folder given (tests/test_block_checks.py
-# writes them into a scratch folder): python tests/cases/block/make_cases.py DIR
+# build/block/6_final.v, into the folder given: python tests/cases/block/make_cases.py DIR
+# tests/test_block_checks.py writes them into a scratch folder and turns each
+# into an OpenROAD database with write_odb.py.
 
 import re
 import sys
@@ -94,9 +95,11 @@ CASES = {
     "header_supply_on_chain": ("header PSW_ROW_17_1 with its TVDD pin on the chain net b1_l0_n3", [
         (" PSW_ROW_17_1 (.EN(PSW_ROW_16_1_ENO));", " PSW_ROW_17_1 (.EN(PSW_ROW_16_1_ENO),\n    .TVDD(b1_l0_n3));"),
     ]),
-    "escaped": ("escaped names for the D[0] bit, one net and one instance", [
-        (".D(D[0]),", ".D(\\D[0] ),"),
+    "escaped": ("escaped names for one net and one instance, each equal to its plain name", [
         (" sg13g2_nand2_1 b1_l0_open (.Y(b1_l0_n1),", " sg13g2_nand2_1 \\b1_l0_open  (.Y(\\b1_l0_n1 ),"),
+    ]),
+    "escaped_bit": ("escaped name \\D[0] on b1_l0_latch.D, a scalar net apart from bit 0 of bus D", [
+        (".D(D[0]),", ".D(\\D[0] ),"),
     ]),
     "port_missing": ("port RST_N dropped", [
         ("module pipeline (CLK,\n    RST_N,\n", "module pipeline (CLK,\n"),
@@ -108,7 +111,7 @@ CASES = {
     "module_renamed": ("module renamed pipeline_x", [
         ("module pipeline (", "module pipeline_x ("),
     ]),
-    "assign": ("assign statement in the module", [
+    "assign": ("assign statement that joins PSW_ROW_12_0_ENO to WAKE", [
         ahead(" assign PSW_ROW_12_0_ENO = WAKE;"),
     ]),
 }

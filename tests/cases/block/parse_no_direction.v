@@ -1,3 +1,0 @@
-module top (A, B);
-  input A;
-endmodule

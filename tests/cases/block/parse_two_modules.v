@@ -1,6 +1,0 @@
-module first (A);
-  input A;
-endmodule
-module second (B);
-  input B;
-endmodule

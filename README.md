@@ -47,6 +47,28 @@ Only the verdict SIGNOFF PASS, which is the last line of `signoff run`, means th
 
 Single-height cells are drawn on the kit's CoreSite (0.48 um by 3.78 um). The header tiskew_hdr_1 is drawn by layout/header.py on its own site, TiskewHdrSite (0.48 um by 7.56 um, lef/tiskew_sites.lef), over a row pair whose lower row is R0 and upper row MX. It switches the middle VDD rail from the true supply TVDD, a Metal2 pin inside the cell, while EN is high, and passes EN on to ENO for the daisy chain. Layouts are built into build/gds and never committed. The Liberty views are characterised on the extracted netlists, one ngspice session per corner in build/char/CORNER, and `make views` copies the built LEF, Liberty and Verilog views over the committed ones.
 
+### 3.1 Formats and their readers
+
+The project reads the field's formats with the readers that the field maintains, as the following table shows. The last column names the project's own code where a file is still parsed or written by it.
+
+| Format | Files | Read by | Written by |
+|---|---|---|---|
+| Liberty | lib/, the kit's Liberty | liberty-parser, through the table helpers of char/liberty.py | char/liberty.py |
+| LEF | lef/, the platform's LEF | KLayout (klayout.db) for the cell size in char/liberty.py, OpenROAD in the flow and the block checks | layout/lef_writer.py |
+| GDS | build/gds, the kit's GDS | KLayout (klayout.db) | layout/ through klayout.db, and lclayout |
+| routed block | build/block/6_final.odb | OpenROAD's Python odb (`openroad -python`, block/read_odb.py) | OpenROAD-flow-scripts |
+| structural Verilog | block/pipeline.v | OpenROAD (`read_verilog` and `link_design`, in block/read_odb.py) | block/pipeline.py |
+| cell models | verilog/ | signoff | char/verilog.py |
+| DRC reports | build/abutment/*.lyrdb | KLayout (klayout.rdb) | the kit's KLayout deck |
+| SPICE netlists | cells/, build/extracted/ | char/netlist.py | cells/ by hand, `signoff extract` |
+| DRC deck | the kit's KLayout deck and its JSON values | rules/gen_sg13g2_rules.py | the kit |
+| ngspice results | build/char/, benches | char/characterise.py, char/figures.py | the project's decks |
+| flow logs | build/block/flow/logs/ | block/flowlog.py | OpenROAD-flow-scripts |
+
+The Liberty, LEF and cell Verilog views are written by the project, because each one carries the project's own measurements or drawn geometry in the kit's form: the kit's Liberty units, templates and attribute order, the kit's LEF pin and antenna statements, and the kit's Verilog primitives with specify delays. signoff's rebuilt check compares each committed view with the one just built, so the writers must give the same text on every run.
+
+Four formats are still parsed by the project. char/netlist.py reads the cell netlists, because the skew is declared on a comment line (`* skew 4`) that a SPICE reader drops, and the same reader takes the device lines of the extracted netlists. KLayout's SPICE reader (klayout.db.Netlist) could take the device lines, and that change has not been made. rules/gen_sg13g2_rules.py reads the kit's rule values from the JSON file beside the deck with Python's json module and the rule names from the deck's output() calls, for which no reader of the Ruby deck exists. The ngspice decks print `name = value` lines of the project's own form, and the flow logs are plain text.
+
 ## 4. Liberty views
 
 The internal energy tables hold the energy drawn from VDD during an output edge, less leakage, and rise_power also leaves out the load's C V^2. A fall_power value can therefore be negative, as in tiskew_invh_1, whose fall_power in lib/tiskew_tt.lib is -0.00130547 pJ (about -1.3 fJ) at input slew 0.0966 ns and load 0.0234 pF, because the rising input returns gate charge to VDD through the overlap and channel capacitance of the PMOS on its VDD side while the output is still high.
@@ -68,7 +90,7 @@ block/ holds the stage 1 pipeline, which places and routes the four logic cells 
 
 | Command | Check |
 |---|---|
-| `python -m block.checks enable-chain build/block/6_final.v` | every header's EN comes from WAKE or another header's ENO, with no other cell between |
-| `python -m block.checks masters --reference block/pipeline.v build/block/6_final.v` | every instance of pipeline.v keeps its master and connections |
+| `python -m block.checks enable-chain build/block/6_final.odb` | every header's EN comes from WAKE or another header's ENO, with no other cell between |
+| `python -m block.checks masters --lef LEF ... --reference block/pipeline.v --top pipeline build/block/6_final.odb` | every instance of pipeline.v keeps its master and connections |
 
-`make block-checks` runs both, and `make block-period` finds the shortest clock period without a setup violation at tt.
+Both checks read the routed database through OpenROAD's Python odb, in one `openroad -python` run of block/read_odb.py each. The masters check also links pipeline.v in OpenROAD against the LEF files given with `--lef`, the technology LEF first and lef/tiskew_sites.lef ahead of the header. A database that OpenROAD cannot read, a crash or a missing input stops a check with exit 2. `make block-checks` runs both with the platform's and the project's LEF, and `make block-period` finds the shortest clock period without a setup violation at tt.

@@ -33,7 +33,7 @@ pdngen inserts a header wherever a switched rail crosses a VDD strap on TopMetal
 
 ## 3. Wake chain
 
-pdngen joins the headers in a DAISY network from WAKE. The headers form one column under each VDD strap. Each header's ENO drives the header above it in its column, and the bottom header of the first column also starts the second column, so the network is a tree of two chains. `python -m block.checks enable-chain build/block/6_final.v` printed the tree below for the routed block of the run in section 6.
+pdngen joins the headers in a DAISY network from WAKE. The headers form one column under each VDD strap. Each header's ENO drives the header above it in its column, and the bottom header of the first column also starts the second column, so the network is a tree of two chains. The enable-chain check (`python -m block.checks enable-chain build/block/6_final.odb`) reads the routed database through OpenROAD's Python odb. It printed the tree below from the database built from the sources of commit f5d97fd, which is the tree that the routed netlist of the run in section 6 gave.
 
 | Header | EN from | Depth |
 |---|---|---|
@@ -55,7 +55,7 @@ The enable path must stay on the true supply, because a buffer on VDD_SW has no 
 
 ## 4. Protection of the netlist
 
-block/dont_touch.tcl runs before the floorplan. It joins every instance's supply pins first, because global_connect skips dont_touch instances, and then marks every instance and every signal net of pipeline.v dont_touch (WAKE waits for pdngen). Repair can thus neither swap a Tiskew cell for a kit cell of the same function nor buffer the chain. The masters check (`python -m block.checks masters --reference block/pipeline.v build/block/6_final.v`) fails unless every instance of pipeline.v is present with its master and connections and the ports match, and allows no extra cell on a signal net other than the headers. `make test` runs both checks before `signoff run`.
+block/dont_touch.tcl runs before the floorplan. It joins every instance's supply pins first, because global_connect skips dont_touch instances, and then marks every instance and every signal net of pipeline.v dont_touch (WAKE waits for pdngen). Repair can thus neither swap a Tiskew cell for a kit cell of the same function nor buffer the chain. The masters check (`python -m block.checks masters --lef LEF ... --reference block/pipeline.v --top pipeline build/block/6_final.odb`) fails unless every instance of pipeline.v is present with its master and connections and every signal port sits on its net, and it allows no extra cell on a signal net other than the headers. OpenROAD reads both sides: the routed database through its Python odb, and pipeline.v through `read_verilog` and `link_design` against the platform's and the project's LEF. A pin, port or net counts as a supply by its LEF USE (POWER or GROUND), and a supply pin is left out of the comparison only where its net carries nothing but supplies. `make test` runs both checks before `signoff run`.
 
 ## 5. Cells and timing
 
