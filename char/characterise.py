@@ -33,11 +33,15 @@ DELAY_MID = 0.5
 # ---------------------------------------------------------------- transient timing
 # The step is also held to a twentieth of the input ramp. At the smallest
 # slew and load a 5 ps step puts the output transition 6% off a 1 ps run.
+# Each window is its own transient, which stops once the input ramp is over
+# and the output is within STOP_SHARE of its rail, and at the latest after
+# the settling allowance.
 STEP_PS          = 5
 RAMP_STEPS       = 20
 FIRST_EDGE_NS    = 0.1
 SETTLE_NS        = 1.5
 SETTLE_NS_PER_PF = 80.0
+STOP_SHARE       = 0.001
 SETTLED_SHARE    = 0.01
 
 # ---------------------------------------------------------------- max_capacitance search
@@ -51,8 +55,7 @@ AGREE_NS    = 0.002
 
 SEED = 1
 
-DECK         = "char.sp"
-LEAKAGE_DECK = "leakage.cir"
+DECK = "char.sp"
 
 MEASUREMENT = re.compile(r"^([A-Za-z][\w:]*) =(?: (\S+))?$")
 
@@ -142,7 +145,11 @@ class Fixture:
     @property
     def quantities(self):
         charges = tuple(f"q{supply.lower()}" for supply in self.cell.supplies)
-        return ("delay", "slew", "qin", *charges, "qload", "vend")
+        return ("delay", "slew", "qin", *charges, "qload", "vend", "tend")
+
+    @property
+    def circuit(self):
+        return f"{self.name}.cir"
 
     @property
     def label(self):
@@ -217,9 +224,8 @@ def fixture_lines(fixture):
     cell, arc = fixture.cell, fixture.arc
     name = fixture.name
     nodes = {GROUND: "0", arc.pin: f"in_{name}", arc.output: f"out_{name}"}
-    lines = [f"* {name}   {fixture.label}",
-             *supply_lines(cell, name, nodes),
-             f"vin_{name} in_{name} 0 pwl(0 0 {{t1}} 0 {{t1+ramp}} {{vdd}} {{t2}} {{vdd}} {{t2+ramp}} 0)"]
+    lines = [*supply_lines(cell, name, nodes),
+             f"vin_{name} in_{name} 0 pwl(0 {{vstart}} {{t1}} {{vstart}} {{t1+ramp}} {{vfinal}})"]
     for pin, level in fixture.state:
         nodes[pin] = f"side_{name}_{pin}"
         lines.append(f"vside_{name}_{pin} side_{name}_{pin} 0 {'{vdd}' if level else '0'}")
@@ -227,7 +233,7 @@ def fixture_lines(fixture):
         nodes.setdefault(pin, f"open_{name}_{pin}")
     lines += [instance(name, cell, nodes),
               f"vld_{name} out_{name} ld_{name} 0",
-              f"cld_{name} ld_{name} 0 {{load_{name}}}"]
+              f"cld_{name} ld_{name} 0 {{load}}"]
     return lines
 
 
@@ -246,74 +252,126 @@ def leakage_lines(fixture):
 
 
 # ============================================================================
-# Deck
+# Decks
 # ============================================================================
+# A session is one ngspice run. Its deck holds the leakage fixtures, and its
+# control block sources one circuit for each arc fixture in turn, so that
+# every transient carries one fixture and ends when that fixture has settled.
 
-def window_bounds(window):
-    return ("0", "$&t2") if window == 1 else ("$&t2", "$&tend")
+def model_lines(cells, corner):
+    return [f".lib cornerMOSlv.lib {corner.models}",
+            *[f".include {cell.extracted}" for cell in cells],
+            "",
+            f".temp {corner.temp:g}",
+            f".param vdd = {corner.vdd:g}"]
 
 
-def crossing(signal, value, edge, window):
-    """A trig or targ clause. Window 2 counts its crossings from the second input edge."""
-    words = [f"v({signal})", f"val={value:.6g}", f"{edge}=1"]
-    if window == 2:
-        words.append(f"td={window_bounds(window)[0]}")
-    return " ".join(words)
+def circuit_text(fixture, corner, slews, loads):
+    """One arc fixture on its own, with the input edge of either window."""
+    lines = [f"* {fixture.name}   {fixture.label}, corner {corner.name}",
+             "",
+             *model_lines([fixture.cell], corner),
+             f".param slew = {slews[0] * 1e-9:.6g}",
+             f".param load = {loads[0] * 1e-12:.6g}",
+             ".param ramp = {slew / 0.6}",
+             f".param t1 = {FIRST_EDGE_NS * 1e-9:.6g}",
+             ".param vstart = 0",
+             ".param vfinal = {vdd}",
+             "",
+             *fixture_lines(fixture),
+             ".end",
+             ""]
+    return "\n".join(lines)
+
+
+def input_edge(window):
+    return "rise" if window == 1 else "fall"
+
+
+def crossing(signal, value, edge):
+    return f"v({signal}) val={value:.6g} {edge}=1"
 
 
 def slew_line(fixture, vdd, window):
     name = fixture.name
     edge = fixture.output_edge(window)
     first, second = (SLEW_LOW, SLEW_HIGH) if edge == "rise" else (SLEW_HIGH, SLEW_LOW)
-    return (f"meas tran {name}_slew{window} trig {crossing(f'out_{name}', first * vdd, edge, window)} "
-            f"targ {crossing(f'out_{name}', second * vdd, edge, window)}")
+    return (f"meas tran {name}_slew{window} trig {crossing(f'out_{name}', first * vdd, edge)} "
+            f"targ {crossing(f'out_{name}', second * vdd, edge)}")
 
 
+def stop_line(fixture, vdd, window):
+    """Breakpoint once the input ramp is over and the output is near its rail."""
+    if fixture.output_edge(window) == "rise":
+        settled = f"v(out_{fixture.name}) > {(1 - STOP_SHARE) * vdd:.6g}"
+    else:
+        settled = f"v(out_{fixture.name}) < {STOP_SHARE * vdd:.6g}"
+    return f"stop when time > $&edge_end when {settled}"
+
+
+def transient_lines(fixture, vdd, window, slew, load, step):
+    """One window of one fixture: alter, run until settled, and read the end time."""
+    ramp_steps = f"{RAMP_STEPS}"
+    start, final = ("0", f"{vdd:g}") if window == 1 else (f"{vdd:g}", "0")
+    return [f"let ramp = {slew} / 0.6",
+            f"let edge_end = t1 + ramp",
+            f"let tstop = edge_end + {SETTLE_NS * 1e-9:.6g} + {load} * {SETTLE_NS_PER_PF * 1e3:.6g}",
+            f"alterparam slew = {slew}",
+            f"alterparam load = {load}",
+            f"alterparam vstart = {start}",
+            f"alterparam vfinal = {final}",
+            "reset",
+            f"let tmax = ramp / {ramp_steps}",
+            f"if tmax > {step}",
+            f"  let tmax = {step}",
+            "end",
+            stop_line(fixture, vdd, window),
+            "tran 1e-12 $&tstop 0 $&tmax",
+            "delete all",
+            f"let {fixture.name}_tend{window} = time[length(time) - 1]"]
+
+
+# The charges are integrated over the whole transient, which is the window, and
+# the end level is the last point's, because an end time printed to six digits
+# can fall past the last point.
 def measure_lines(fixture, vdd, window):
     name = fixture.name
-    edge = fixture.output_edge(window)
-    into = "rise" if window == 1 else "fall"
-    start, end = window_bounds(window)
     mid = DELAY_MID * vdd
     return [
-        f"meas tran {name}_delay{window} trig {crossing(f'in_{name}', mid, into, window)} "
-        f"targ {crossing(f'out_{name}', mid, edge, window)}",
+        f"meas tran {name}_delay{window} trig {crossing(f'in_{name}', mid, input_edge(window))} "
+        f"targ {crossing(f'out_{name}', mid, fixture.output_edge(window))}",
         slew_line(fixture, vdd, window),
-        f"meas tran {name}_qin{window} integ i(vin_{name}) from={start} to={end}",
-        *[f"meas tran {name}_q{supply.lower()}{window} integ i({supply_source(supply)}_{name}) "
-          f"from={start} to={end}" for supply in fixture.cell.supplies],
-        f"meas tran {name}_qload{window} integ i(vld_{name}) from={start} to={end}",
-        f"meas tran {name}_vend{window} find v(out_{name}) at={end}",
+        f"meas tran {name}_qin{window} integ i(vin_{name})",
+        *[f"meas tran {name}_q{supply.lower()}{window} integ i({supply_source(supply)}_{name})"
+          for supply in fixture.cell.supplies],
+        f"meas tran {name}_qload{window} integ i(vld_{name})",
+        f"let {name}_vend{window} = v(out_{name})[length(time) - 1]",
     ]
 
 
-def point_measures(fixtures, vdd):
+def echo_lines(fixture, window):
     lines = []
-    for fixture in fixtures:
-        lines += measure_lines(fixture, vdd, 1) + measure_lines(fixture, vdd, 2)
+    for quantity in fixture.quantities:
+        vector = f"{fixture.name}_{quantity}{window}"
+        lines.append(f'echo "s$&i:l$&j:{vector.replace("_", ":", 1)} = $&{vector}" >> measurements.txt')
     return lines
 
 
-def point_echoes(fixtures):
-    lines = ['echo "s$&i:l$&j:t2 = $&t2" >> measurements.txt',
-             'echo "s$&i:l$&j:tend = $&tend" >> measurements.txt']
-    for fixture in fixtures:
-        for window in (1, 2):
-            for quantity in fixture.quantities:
-                vector = f"{fixture.name}_{quantity}{window}"
-                lines.append(f'echo "s$&i:l$&j:{vector.replace("_", ":", 1)} = $&{vector}" >> measurements.txt')
+def grid_lines(fixture, vdd, slews, loads, step):
+    lines = [f"let t1 = {FIRST_EDGE_NS * 1e-9:.6g}",
+             "let i = 0",
+             "foreach slew " + " ".join(f"{slew * 1e-9:.6g}" for slew in slews),
+             "  let j = 0",
+             "  foreach load " + " ".join(f"{load * 1e-12:.6g}" for load in loads)]
+    for window in (1, 2):
+        body = (transient_lines(fixture, vdd, window, "$slew", "$load", step)
+                + measure_lines(fixture, vdd, window) + echo_lines(fixture, window) + ["destroy all"])
+        lines += [f"    {line}" for line in body]
+    lines += ["    let j = j + 1",
+              "  end",
+              "  let i = i + 1",
+              "end"]
     return lines
-
-
-def timing_lines(slew, load):
-    return [f"let ramp = {slew} / 0.6",
-            f"let settle = {SETTLE_NS * 1e-9:.6g} + {load} * {SETTLE_NS_PER_PF * 1e3:.6g}",
-            "let t2 = t1 + ramp + settle",
-            "let tstop = t2 + ramp + settle",
-            # The last time point can fall short of tstop, where a find would fail.
-            "let tend = tstop - 1e-12",
-            f"alterparam slew = {slew}",
-            "alterparam t2 = $&t2"]
 
 
 def greatest_lines(name, windows):
@@ -328,116 +386,70 @@ def greatest_lines(name, windows):
     return lines
 
 
-def search_lines(fixtures, vdd, step):
-    """Bisection on each fixture's load for its slow edge's slew at the largest input slew.
+def search_lines(fixture, vdd, step):
+    """Bisection on the fixture's load for its slow edge's slew at the largest input slew.
 
     A header declares no slow edge, so its search follows the greater of its
     two slews at each step.
     """
-    target = MAX_SLEW_NS * 1e-9
+    name = fixture.name
+    target = f"{MAX_SLEW_NS * 1e-9:.6g}"
     lines = ["* max_capacitance search",
-             *[f"let lo_{fixture.name} = {LOADS_PF[0] * 1e-12:.6g}" for fixture in fixtures],
-             *[f"let hi_{fixture.name} = {LOADS_PF[-1] * 1e-12:.6g}" for fixture in fixtures],
+             f"let lo_{name} = {LOADS_PF[0] * 1e-12:.6g}",
+             f"let hi_{name} = {LOADS_PF[-1] * 1e-12:.6g}",
              "let n = 0",
              f"while n < {SEARCH_STEPS}",
-             *[f"  {line}" for line in timing_lines(f"{target:.6g}", f"{LOADS_PF[-1] * 1e-12:.6g}")]]
-    for fixture in fixtures:
-        lines += [f"  let mid_{fixture.name} = (lo_{fixture.name} + hi_{fixture.name}) / 2",
-                  f"  alterparam load_{fixture.name} = $&mid_{fixture.name}"]
-    lines += ["  reset", f"  tran 1e-12 $&tstop 0 {step}"]
-    for fixture in fixtures:
-        name = fixture.name
-        lines.append(f'  echo "search:n$&n:{name}:load = $&mid_{name}" >> measurements.txt')
-        for window in fixture.search_windows:
-            lines += ["  " + slew_line(fixture, vdd, window),
-                      f'  echo "search:n$&n:{name}:slew{window} = $&{name}_slew{window}" >> measurements.txt',
-                      f'  set slew_{name}_{window} = "$&{name}_slew{window}"']
-    lines.append("  destroy all")
-    # The measured slews live in the transient's plot, which is gone now.
-    for fixture in fixtures:
-        name = fixture.name
-        lines += [f"  {line}" for line in greatest_lines(name, fixture.search_windows)]
-        lines += [f"  if slew_{name} > {target:.6g}",
-                  f"    let hi_{name} = mid_{name}",
-                  "  else",
-                  f"    let lo_{name} = mid_{name}",
-                  "  end"]
-    lines += ["  let n = n + 1", "end"]
-    for fixture in fixtures:
-        name = fixture.name
-        lines += [f'echo "search:{name}:lo = $&lo_{name}" >> measurements.txt',
-                  f'echo "search:{name}:hi = $&hi_{name}" >> measurements.txt']
+             f"  let mid_{name} = (lo_{name} + hi_{name}) / 2",
+             f'  echo "search:n$&n:{name}:load = $&mid_{name}" >> measurements.txt']
+    for window in fixture.search_windows:
+        body = [*transient_lines(fixture, vdd, window, target, f"$&mid_{name}", step),
+                slew_line(fixture, vdd, window),
+                f'echo "search:n$&n:{name}:slew{window} = $&{name}_slew{window}" >> measurements.txt',
+                f'set slew_{name}_{window} = "$&{name}_slew{window}"',
+                # The measured slew lives in the transient's plot, which goes here.
+                "destroy all"]
+        lines += [f"  {line}" for line in body]
+    lines += [f"  {line}" for line in greatest_lines(name, fixture.search_windows)]
+    lines += [f"  if slew_{name} > {target}",
+              f"    let hi_{name} = mid_{name}",
+              "  else",
+              f"    let lo_{name} = mid_{name}",
+              "  end",
+              "  let n = n + 1",
+              "end",
+              f'echo "search:{name}:lo = $&lo_{name}" >> measurements.txt',
+              f'echo "search:{name}:hi = $&hi_{name}" >> measurements.txt']
     return lines
-
-
-def model_lines(cells, corner):
-    return [f".lib cornerMOSlv.lib {corner.models}",
-            *[f".include {cell.extracted}" for cell in cells],
-            "",
-            f".temp {corner.temp:g}",
-            f".param vdd = {corner.vdd:g}"]
-
-
-def leakage_text(cells, corner):
-    lines = [f"* Tiskew leakage, corner {corner.name}", "", *model_lines(cells, corner), ""]
-    for fixture in fixtures_of(cells)[1]:
-        lines += leakage_lines(fixture) + [""]
-    return "\n".join(lines + [".end", ""])
 
 
 def deck_text(cells, corner, slews, loads, step_ps, search):
     fixtures, leakage = fixtures_of(cells)
     step = f"{step_ps * 1e-12:.6g}"
-    lines = [f"* Tiskew characterisation, corner {corner.name}",
-             "",
-             *model_lines(cells, corner),
-             f".param slew = {slews[0] * 1e-9:.6g}",
-             f".param load = {loads[0] * 1e-12:.6g}",
-             ".param ramp = {slew / 0.6}",
-             f".param t1 = {FIRST_EDGE_NS * 1e-9:.6g}",
-             ".param t2 = {t1 + ramp + 1e-9}",
-             *[f".param load_{fixture.name} = {{load}}" for fixture in fixtures],
-             ""]
-    for fixture in fixtures:
-        lines += fixture_lines(fixture) + [""]
+    lines = [f"* Tiskew characterisation, corner {corner.name}", "", *model_lines(cells, corner), ""]
+    for fixture in leakage:
+        lines += leakage_lines(fixture) + [""]
 
     lines += [".control",
               "set num_threads=1",
               f"set rndseed={SEED}",
               "",
-              "* grid",
-              f"let t1 = {FIRST_EDGE_NS * 1e-9:.6g}",
-              "let i = 0",
-              "foreach slew " + " ".join(f"{slew * 1e-9:.6g}" for slew in slews),
-              "  let j = 0",
-              "  foreach load " + " ".join(f"{load * 1e-12:.6g}" for load in loads),
-              *[f"    {line}" for line in timing_lines("$slew", "$load")],
-              "    alterparam load = $load",
-              "    reset",
-              f"    let tmax = $slew / 0.6 / {RAMP_STEPS}",
-              f"    if tmax > {step}",
-              f"      let tmax = {step}",
-              "    end",
-              "    tran 1e-12 $&tstop 0 $&tmax",
-              *[f"    {line}" for line in point_measures(fixtures, corner.vdd)],
-              *[f"    {line}" for line in point_echoes(fixtures)],
-              "    destroy all",
-              "    let j = j + 1",
-              "  end",
-              "  let i = i + 1",
-              "end",
-              ""]
-    if search:
-        lines += search_lines(fixtures, corner.vdd, step) + [""]
-
-    # The leakage fixtures are a circuit of their own, so that the transients
-    # above do not carry their devices.
-    lines += ["* leakage", f"source {LEAKAGE_DECK}", "op"]
+              "* leakage",
+              "op"]
     for fixture in leakage:
         for source in fixture.sources():
             vector = f"leak_{fixture.name}_{source}"
             lines += [f"let {vector} = i({source}_{fixture.name})",
                       f'echo "leak:{fixture.name}:{source} = $&{vector}" >> measurements.txt']
+    lines.append("destroy all")
+
+    for fixture in fixtures:
+        lines += ["", f"* {fixture.name}   {fixture.label}", f"source {fixture.circuit}"]
+        lines += grid_lines(fixture, corner.vdd, slews, loads, step)
+        if search:
+            lines += search_lines(fixture, corner.vdd, step)
+        # The fixture's circuit is dropped once measured, so that the session
+        # never holds more than the leakage circuit and one fixture.
+        lines.append("remcirc")
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -446,15 +458,21 @@ def deck_text(cells, corner, slews, loads, step_ps, search):
 # Measurements
 # ============================================================================
 
-def parse_measurements(text, source="measurements"):
+def parse_measurements(text, source="measurements", owners=None):
+    """name = value lines. owners, when given, names what each measurement belongs to."""
+    owners = owners or {}
     values = {}
+    last = None
     for number, line in enumerate(text.splitlines(), start=1):
         match = MEASUREMENT.match(line.strip())
         if not match:
-            raise CharacterisationError(f"{source}:{number}: cannot parse {line!r}")
+            after = f" after the measurements of {owners[last]}" if last in owners else ""
+            raise CharacterisationError(f"{source}:{number}: cannot parse {line!r}{after}")
         name, value = match.groups()
+        owner = f"{owners[name]}: " if name in owners else ""
         if name in values:
-            raise CharacterisationError(f"{source}:{number}: {name} is printed twice")
+            raise CharacterisationError(f"{source}:{number}: {owner}{name} is printed twice")
+        last = name
         if value is None:
             values[name] = None
             continue
@@ -463,7 +481,7 @@ def parse_measurements(text, source="measurements"):
         except ValueError:
             number_value = math.nan
         if not math.isfinite(number_value):
-            raise CharacterisationError(f"{source}:{number}: garbled value {value!r} for {name}")
+            raise CharacterisationError(f"{source}:{number}: {owner}garbled value {value!r} for {name}")
         values[name] = number_value
     return values
 
@@ -479,33 +497,36 @@ class Plan:
     reference: tuple = REFERENCE
 
     @property
-    def transients(self):
+    def points(self):
+        """Grid points and search steps, each of which runs every fixture."""
         return len(self.slews) * len(self.loads) + (SEARCH_STEPS if self.search else 0)
 
+    @property
+    def transients(self):
+        grid = 2 * len(self.slews) * len(self.loads) * len(self.fixtures)
+        search = sum(len(fixture.search_windows) for fixture in self.fixtures) * SEARCH_STEPS
+        return grid + (search if self.search else 0)
+
     def expected(self):
-        """Every name that the run must print, with what it belongs to."""
+        """Every name that the run must print, with what it belongs to, in the order of the run."""
         names = {}
-        for i, slew in enumerate(self.slews):
-            for j, load in enumerate(self.loads):
-                point = f"at slew {slew:g} ns, load {load:g} pF"
-                names[f"s{i}:l{j}:t2"] = f"the transient {point}"
-                names[f"s{i}:l{j}:tend"] = f"the transient {point}"
-                for fixture in self.fixtures:
-                    quantities = [f"{q}{w}" for w in (1, 2) for q in fixture.quantities]
-                    for quantity in quantities:
-                        names[f"s{i}:l{j}:{fixture.name}:{quantity}"] = f"{fixture.label} {point}"
-        if self.search:
-            for fixture in self.fixtures:
-                quantities = ["load", *[f"slew{window}" for window in fixture.search_windows]]
-                for n in range(SEARCH_STEPS):
-                    for quantity in quantities:
-                        names[f"search:n{n}:{fixture.name}:{quantity}"] = \
-                            f"{fixture.label} in the max_capacitance search"
-                for quantity in ("lo", "hi"):
-                    names[f"search:{fixture.name}:{quantity}"] = f"{fixture.label} in the max_capacitance search"
         for fixture in self.leakage:
             for source in fixture.sources():
                 names[f"leak:{fixture.name}:{source}"] = f"{fixture.cell.name} leakage at {fixture.state}"
+        for fixture in self.fixtures:
+            quantities = [f"{quantity}{window}" for window in (1, 2) for quantity in fixture.quantities]
+            for i, slew in enumerate(self.slews):
+                for j, load in enumerate(self.loads):
+                    owner = f"{fixture.label} at slew {slew:g} ns, load {load:g} pF"
+                    for quantity in quantities:
+                        names[f"s{i}:l{j}:{fixture.name}:{quantity}"] = owner
+            if self.search:
+                owner = f"{fixture.label} in the max_capacitance search"
+                for n in range(SEARCH_STEPS):
+                    for quantity in ("load", *[f"slew{window}" for window in fixture.search_windows]):
+                        names[f"search:n{n}:{fixture.name}:{quantity}"] = owner
+                for quantity in ("lo", "hi"):
+                    names[f"search:{fixture.name}:{quantity}"] = owner
         return names
 
 
@@ -554,14 +575,13 @@ def internal_energy(values, point, fixture, window, edge, vdd, slew_ns, leakage,
     itself ring under the trapezoidal method and are not used.
     """
     prefix = f"{point}:{fixture}"
-    t1, t2, tend = FIRST_EDGE_NS * 1e-9, values[f"{point}:t2"], values[f"{point}:tend"]
     ramp = slew_ns * 1e-9 / (SLEW_HIGH - SLEW_LOW)
-    start, end = (0.0, t2) if window == 1 else (t2, tend)
-    middle = (t1 if window == 1 else t2) + ramp / 2
+    end = values[f"{prefix}:tend{window}"]
+    middle = FIRST_EDGE_NS * 1e-9 + ramp / 2
     before, after = leakage
     # Source currents are positive into the source, so a supply that delivers reads negative.
     charge = -sum(values[f"{prefix}:q{supply.lower()}{window}"] for supply in supplies)
-    charge -= before * (middle - start) + after * (end - middle)
+    charge -= before * middle + after * (end - middle)
     if edge == "rise":
         charge -= values[f"{prefix}:qload{window}"]
     return vdd * charge
@@ -699,7 +719,8 @@ def run_session(plan, cells, folder, step_ps=STEP_PS):
     shutil.copy(spiceinit, folder / ".spiceinit")
     deck = folder / DECK
     deck.write_text(deck_text(cells, plan.corner, plan.slews, plan.loads, step_ps, plan.search))
-    (folder / LEAKAGE_DECK).write_text(leakage_text(cells, plan.corner))
+    for fixture in plan.fixtures:
+        (folder / fixture.circuit).write_text(circuit_text(fixture, plan.corner, plan.slews, plan.loads))
     output = folder / "measurements.txt"
     output.unlink(missing_ok=True)
     log = folder / "ngspice.log"
@@ -708,7 +729,7 @@ def run_session(plan, cells, folder, step_ps=STEP_PS):
         process = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
                                  stderr=subprocess.STDOUT, env=environment)
     text = output.read_text() if output.is_file() else ""
-    values = parse_measurements(text, str(output))
+    values = parse_measurements(text, str(output), plan.expected())
     if process.returncode != 0:
         missing = next((owner for name, owner in plan.expected().items() if name not in values),
                        "every cell")
@@ -734,10 +755,20 @@ def characterise(cells, corner, folder, slews=SLEWS_NS, loads=LOADS_PF, step_ps=
         "slews": list(plan.slews),
         "loads": list(plan.loads),
         "step_ps": step_ps,
+        "fixtures": len(plan.fixtures),
+        "points": plan.points,
         "transients": plan.transients,
         "seconds": round(time.monotonic() - started, 1),
         "cells": cells_data,
     }
+
+
+def summary(result):
+    """The corner's cost line, in seconds for one fixture at one grid point or search step."""
+    share = result["seconds"] / (result["fixtures"] * result["points"])
+    return (f"{result['corner']['name']}: {result['fixtures']} fixtures, {result['points']} points, "
+            f"{result['transients']} transients in {result['seconds']} s, "
+            f"{share:.3f} s per fixture at one point")
 
 
 def main(argv=None):
@@ -762,7 +793,7 @@ def main(argv=None):
         return 1
     path = Path(args.out) / "measurements.json"
     path.write_text(json.dumps(result, indent=1) + "\n")
-    print(f"{args.corner}: {result['transients']} transients in {result['seconds']} s")
+    print(summary(result))
     return 0
 
 

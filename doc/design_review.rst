@@ -111,7 +111,7 @@ Drawing and characterising the two inverters showed the departures from the plan
      - Both inverters are drawn by the fallback generator, and `make` still builds the lclayout versions for comparison (cells/generators.md).
    * - D3
      - A 5 ps transient step puts invh_1's output transition at the smallest slew and load 6.1% off a 1 ps run at ss, outside the 5% bound.
-     - The step is also held to a twentieth of the input ramp (tests/test_step.py, at two slews per arc).
+     - The step is also held to a twentieth of the input ramp (tests/test_step.py, at the smallest, the second and the largest slew of every arc).
    * - D4
      - At ff, with the largest input slew and the smallest load, the fast edge's output transition is not shorter than the slow edge's (invh_1 221.3 ps against 214.2 ps, invl_1 217.9 ps against 217.4 ps). The delay tables hold at every point.
      - No fix yet. It is a listed miss in signoff/pending and in tests/test_liberty.py.
@@ -187,3 +187,59 @@ Building the stage 1 block (block/README.md) showed the departures from the plan
    * - D15
      - With one strap layer, pdngen also drew TopMetal1 straps and pins for the switched net VDD_SW, and the two VDD straps were joined only through the headers, so the flow's power check failed with PSM-0069 on the second strap. The severity is medium, because a pin on the switched net invites a connection that defeats the switch.
      - TopMetal1 and TopMetal2 straps carry only VDD and VSS, and the block's pins are on TopMetal2. The switched net has no strap and no pin, so it cannot be joined to the true supply from outside the block. The flow's power check passes in every `make block` run, and signoff's routed LVS holds the connections.
+
+7. Findings of the third review
+===============================
+
+The plan was turned toward the supply current that the user's block draws and read once more as a whole. The table gives each failing case, its severity, the fix that the plan now carries and the test or run that covers it, with the stage that builds the part where it is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 32 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 16
+     - The header's NWell was kept 1.56 um inside its edge while a neighbour's NWell reaches 0.24 um to 0.30 um into the header's area, so the two NWells of different nets stood 1.32 um apart, under NW.b1 (1.8 um).
+     - high
+     - The NWell stays at least 2.10 um inside the left and right edges, with the reach taken as the largest over every kit and Tiskew cell of CoreSite height (D9).
+     - `make abutment` beside every kit row cell, and signoff's routed check on the stage 1 block (built)
+   * - 17
+     - `make test` never ran the kit reference configuration, and on the kit's own load grid the arcs check's probe between the first two loads misses ngspice by 13% to 17% for sg13g2_inv_1, so the configuration could not pass.
+     - medium
+     - `make test` runs signoff/kitref.toml whole, and the kit-cell tables carry extra load points near 4 fF and 12 fF beside the kit's seven.
+     - `signoff run signoff/kitref.toml` in CI (stage 1 datasheets, not built yet; the locked limits file is in place)
+   * - 18
+     - The budget scaled the characteriser's cost by cells, while each transient carried every fixture with the step of the fastest and the end time of the slowest, so its cost grew with the product of the fixtures and their duration.
+     - medium
+     - Each transient carries one fixture and one input edge and stops once that fixture has settled (section 8), and pytest reads the build instead of rebuilding it.
+     - the characteriser's cost line for each corner in the CI log, and tests/test_characterise.py for the end times (built)
+   * - 19
+     - The pipeline study ran each block at the other's shortest period, so the slower block captured wrong data and its peak current described a broken circuit.
+     - medium
+     - Both blocks run at the longer of the two shortest periods and each at its own, and every run's outputs are compared with a model of the netlist.
+     - the pipeline study's output check (stage 1 pipeline study, not built yet)
+   * - 20
+     - Two statements of the plan allowed a HI-skew PMOS wider than the kit cell's and named lclayout for the drive-4 inverters, whose 0.96 um column pitch cannot fit 2.88 um.
+     - low
+     - The statements are gone, and the cell table names the narrower of the two generators.
+     - a netlist test of the HI-skew PMOS limit and the redrawn tiskew_invh_1 (stage 2, not built yet), and cells/generators.md
+
+8. Findings from the characteriser rework
+=========================================
+
+Giving each fixture its own transients showed the departure from the earlier tables given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 56
+
+   * - No.
+     - Finding
+     - Fix and coverage
+   * - D16
+     - The second input edge of a fixture used to start from the state that the first window left after its fixed settling allowance. The node between two stacked devices had then not reached its operating point, so the delay through the stack depended on how long the first window lasted. On tiskew_nor2l_1's A arc at tt, slew 0.0966 ns and 1 fF, cell_rise was 73.20 ps with the allowance of the earlier characteriser, 74.19 ps with a thousand times that allowance, and 74.75 ps from the operating point.
+     - Each window now starts from the operating point of its input level, so no table depends on an allowance. The Liberty views were regenerated. Entries that moved by more than 1% are the cell_rise and rise_transition of tiskew_nor2l_1 at the smallest loads (at most 2.1%), rise_power of both two-input cells (at most 2.4%), the fall_capacitance of tiskew_nor2l_1's A at tt (1.1%), and fall_power entries near zero, where a change of a few hundredths of a femtojoule exceeds 1%. signoff's liberty and arcs checks pass on the regenerated views.

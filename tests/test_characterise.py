@@ -59,6 +59,18 @@ def test_parser_rejects_a_repeated_name():
         ch.parse_measurements("s0:l0:t2 = 1e-9\ns0:l0:t2 = 2e-9\n")
 
 
+@pytest.mark.parametrize("text, words", [
+    ("s0:l0:f1:delay1 = 1e-9\ns0:l0:f1:delay2 = 1.2.3\n",
+     "run/measurements.txt:2: tiskew_invl_1 A->Y at slew 0.0186 ns, load 0.001 pF: "
+     "garbled value '1.2.3' for s0:l0:f1:delay2"),
+    ("s0:l0:f1:delay2 = 1e-9\nError: measure f1_slew2 failed\n",
+     "cannot parse 'Error: measure f1_slew2 failed' after the measurements of tiskew_invl_1 A->Y at slew 0.0186 ns"),
+])
+def test_unreadable_line_names_its_fixture(cells, text, words):
+    with pytest.raises(ch.CharacterisationError, match=re.escape(words)):
+        ch.parse_measurements(text, "run/measurements.txt", small_plan(cells).expected())
+
+
 def test_failed_measurement_names_cell_arc_and_corner(cells):
     plan = small_plan(cells)
     values = complete_values(plan)
@@ -165,19 +177,29 @@ def test_search_that_never_passes_the_slew(cells):
     assert ch.search_result(values, fixture) == ch.LOADS_PF[-1]
 
 
+def fixture_section(deck, name):
+    """Control lines of one fixture, from its source line to its remcirc."""
+    return deck.split(f"\nsource {name}.cir\n")[1].split("\nremcirc\n")[0]
+
+
+def search_section(deck, name):
+    return fixture_section(deck, name).split("* max_capacitance search")[1]
+
+
 def test_search_in_the_deck(cells):
     deck = ch.deck_text(cells, TT, (0.0186,), (0.001,), 5, search=True)
-    assert f"while n < {ch.SEARCH_STEPS}" in deck
-    assert "alterparam slew = 2.5074e-09" in deck and "if slew_f1 > 2.5074e-09" in deck
+    assert deck.count(f"while n < {ch.SEARCH_STEPS}") == len(ch.fixtures_of(cells)[0])
+    search = search_section(deck, "f1")
+    assert "alterparam slew = 2.5074e-09" in search and "if slew_f1 > 2.5074e-09" in search
+    assert "alterparam load = $&mid_f1" in search
     # tiskew_invl_1's slow edge is the rising output, in window 2
-    assert "meas tran f1_slew2 trig v(out_f1) val=0.24 rise=1" in deck
-    assert "meas tran f1_slew1" not in deck.split("max_capacitance search")[1]
+    assert "meas tran f1_slew2 trig v(out_f1) val=0.24 rise=1" in search
+    assert "f1_slew1" not in search and "alterparam vstart = 0\n" not in search
 
 
 # ---------------------------------------------------------------- internal energy
 def energy_values(qvdd, qload):
-    return {"s0:l0:t2": 2e-9, "s0:l0:tend": 4e-9,
-            "s0:l0:f0:qvdd1": qvdd, "s0:l0:f0:qload1": qload}
+    return {"s0:l0:f0:tend1": 2e-9, "s0:l0:f0:qvdd1": qvdd, "s0:l0:f0:qload1": qload}
 
 
 def test_energy_of_a_rising_output_less_the_load():
@@ -204,24 +226,57 @@ def test_energy_less_leakage_before_and_after_the_edge(before, after):
 # ---------------------------------------------------------------- deck
 def test_deck_fixtures_and_loop(cells):
     deck = ch.deck_text(cells, TT, ch.SLEWS_NS, ch.LOADS_PF, ch.STEP_PS, search=False)
+    fixtures = ch.fixtures_of(cells)[0]
     assert deck.startswith("* Tiskew characterisation, corner tt")
     assert ".lib cornerMOSlv.lib mos_tt" in deck and ".temp 25" in deck
     assert "set num_threads=1" in deck and f"set rndseed={ch.SEED}" in deck
-    assert "let tmax = $slew / 0.6 / 20" in deck and "let tmax = 5e-12" in deck
+    assert "let ramp = $slew / 0.6" in deck and "let tmax = ramp / 20" in deck and "let tmax = 5e-12" in deck
     assert "tran 1e-12 $&tstop 0 $&tmax" in deck
-    assert "foreach slew 1.86e-11 9.66e-11 1.74e-10 3.294e-10 6.408e-10 1.263e-09 2.5074e-09" in deck
+    assert deck.count("foreach slew 1.86e-11 9.66e-11 1.74e-10 3.294e-10 6.408e-10 1.263e-09 2.5074e-09") \
+        == len(fixtures)
     assert "foreach load 1e-15 2.34e-14 3.9e-14 6.48e-14 1.08e-13 1.8e-13 3e-13" in deck
-    assert deck.count("alterparam load = $load") == 1 and deck.count("reset") == 1
-    for name in ("f0", "f1"):
-        assert re.search(rf"^vdd_{name} vdd_{name} 0 \{{vdd\}}$", deck, re.M)
-        assert re.search(rf"^cld_{name} ld_{name} 0 \{{load_{name}\}}$", deck, re.M)
+    # each fixture's circuit is sourced, run in both windows and dropped
+    assert [line.split()[1] for line in deck.splitlines() if line.startswith("source ")] == \
+        [fixture.circuit for fixture in fixtures]
+    assert deck.count("\nremcirc\n") == len(fixtures)
+    for fixture in fixtures:
+        section = fixture_section(deck, fixture.name)
+        assert section.count("alterparam load = $load") == 2 and section.count("\n    reset\n") == 2
+        assert section.count("tran 1e-12 $&tstop 0 $&tmax") == 2
     assert "max_capacitance" not in deck
 
 
+def test_fixture_circuit(cells):
+    fixture = ch.fixtures_of(cells)[0][2]
+    text = ch.circuit_text(fixture, TT, (0.0186,), (0.001,))
+    assert text.startswith("* f2   tiskew_nand2h_1 A->Y with B=1, corner tt\n")
+    assert ".lib cornerMOSlv.lib mos_tt" in text and ".param vdd = 1.2" in text
+    assert "vdd_f2 vdd_f2 0 {vdd}" in text and "vside_f2_B side_f2_B 0 {vdd}" in text
+    assert "cld_f2 ld_f2 0 {load}" in text
+    assert text.count(".include ") == 1 and "tiskew_nand2h_1.spice" in text
+
+
 def test_ramp_spans_the_slew_over_sixty_percent(cells):
+    text = ch.circuit_text(ch.fixtures_of(cells)[0][0], TT, (0.0186,), (0.001,))
+    assert ".param ramp = {slew / 0.6}" in text
+    assert "pwl(0 {vstart} {t1} {vstart} {t1+ramp} {vfinal})" in text
     deck = ch.deck_text(cells, TT, (0.0186,), (0.001,), 5, search=False)
-    assert ".param ramp = {slew / 0.6}" in deck
-    assert "pwl(0 0 {t1} 0 {t1+ramp} {vdd} {t2} {vdd} {t2+ramp} 0)" in deck
+    section = fixture_section(deck, "f0")
+    first, second = section.split("alterparam vstart = ")[1:]
+    assert first.startswith("0\n    alterparam vfinal = 1.2\n")
+    assert second.startswith("1.2\n    alterparam vfinal = 0\n")
+
+
+@pytest.mark.parametrize("name, window, words", [
+    ("f0", 1, "stop when time > $&edge_end when v(out_f0) < 0.0012"),
+    ("f0", 2, "stop when time > $&edge_end when v(out_f0) > 1.1988"),
+    ("f1", 1, "stop when time > $&edge_end when v(out_f1) < 0.0012"),
+])
+def test_window_stops_when_settled(cells, name, window, words):
+    deck = ch.deck_text(cells, TT, (0.0186,), (0.001,), 5, search=False)
+    stops = [line.strip() for line in fixture_section(deck, name).splitlines() if "stop when" in line]
+    assert len(stops) == 2 and stops[window - 1] == words
+    assert "let tstop = edge_end + 1.5e-09 + $load * 80000" in deck
 
 
 def test_measurement_thresholds(cells):
@@ -229,16 +284,19 @@ def test_measurement_thresholds(cells):
     # tiskew_invh_1: the output falls in window 1 and rises in window 2
     assert "meas tran f0_delay1 trig v(in_f0) val=0.6 rise=1 targ v(out_f0) val=0.6 fall=1\n" in deck
     assert "meas tran f0_slew1 trig v(out_f0) val=0.96 fall=1 targ v(out_f0) val=0.24 fall=1\n" in deck
-    assert ("meas tran f0_slew2 trig v(out_f0) val=0.24 rise=1 td=$&t2 "
-            "targ v(out_f0) val=0.96 rise=1 td=$&t2\n") in deck
-    assert ("meas tran f0_delay2 trig v(in_f0) val=0.6 fall=1 td=$&t2 "
-            "targ v(out_f0) val=0.6 rise=1 td=$&t2\n") in deck
+    assert "meas tran f0_slew2 trig v(out_f0) val=0.24 rise=1 targ v(out_f0) val=0.96 rise=1\n" in deck
+    assert "meas tran f0_delay2 trig v(in_f0) val=0.6 fall=1 targ v(out_f0) val=0.6 rise=1\n" in deck
+    assert "meas tran f0_qvdd2 integ i(vdd_f0)\n" in deck
+    assert "let f0_vend2 = v(out_f0)[length(time) - 1]\n" in deck
+    assert "let f0_tend2 = time[length(time) - 1]\n" in deck
 
 
 def test_leakage_deck_holds_every_state(cells):
-    text = ch.leakage_text(cells, TT)
+    text = ch.deck_text(cells, TT, (0.0186,), (0.001,), 5, search=False)
     assert text.count("tiskew_invh_1 leakage at A=") == 2
     assert "vin_A_k1 in_A_k1 0 {vdd}" in text and "vin_A_k0 in_A_k0 0 0" in text
+    # the operating point runs before the first fixture's circuit is sourced
+    assert text.index("\nop\n") < text.index("\nsource f0.cir\n")
 
 
 # ---------------------------------------------------------------- corners and tools
@@ -274,18 +332,30 @@ def test_missing_ngspice(monkeypatch, tmp_path):
         ch.spice_environment()
 
 
-def test_failed_run_names_cell_arc_and_corner(cells, monkeypatch, tmp_path):
-    # a stand-in for ngspice that stops after the first transient's times
+@pytest.mark.parametrize("printed, words", [
+    (0, "tiskew_invh_1 leakage at A=0"),
+    ("leak", "tiskew_invh_1 A->Y at slew 0.0186 ns, load 0.001 pF"),
+    ("f0", "tiskew_invl_1 A->Y at slew 0.0186 ns, load 0.001 pF"),
+])
+def test_failed_run_names_cell_arc_and_corner(cells, monkeypatch, tmp_path, printed, words):
+    # a stand-in for ngspice that prints the run's first lines and stops
+    plan = small_plan(cells)
+    names = list(plan.expected())
+    if printed == "leak":
+        names = [name for name in names if name.startswith("leak:")]
+    elif printed == "f0":
+        names = [name for name in names if name.startswith("leak:") or ":f0:" in name]
+    else:
+        names = names[:printed]
+    lines = "".join(f"{name} = 1e-12\\n" for name in names)
     tools = tmp_path / "bin"
     tools.mkdir()
     fake = tools / "ngspice"
-    fake.write_text("#!/bin/sh\nprintf 's0:l0:t2 = 1.7e-09\\ns0:l0:tend = 3.3e-09\\n' > measurements.txt\n"
-                    "exit 1\n")
+    fake.write_text(f"#!/bin/sh\nprintf '{lines}' > measurements.txt\nexit 1\n")
     fake.chmod(fake.stat().st_mode | stat.S_IEXEC)
     monkeypatch.setenv("PATH", f"{tools}{os.pathsep}{os.environ['PATH']}")
-    plan = small_plan(cells)
     with pytest.raises(ch.CharacterisationError,
-                       match=r"^tt: ngspice exited with 1 while measuring tiskew_invh_1 A->Y at slew 0.0186"):
+                       match=rf"^tt: ngspice exited with 1 while measuring {re.escape(words)}; see "):
         ch.run_session(plan, cells, tmp_path / "run")
 
 
@@ -448,20 +518,26 @@ def test_true_supply_is_a_port_of_headers_only():
 # ---------------------------------------------------------------- deck
 def test_header_fixture_feeds_both_supplies(cells, header):
     deck = ch.deck_text(cells + [header], TT, (0.0186,), (0.001,), 5, search=False)
-    name = header_fixture(header_plan(cells, header)).name
-    assert f"* {name}   {HEADER} EN->ENO\n" in deck
-    assert f"\nvdd_{name} vdd_{name} 0 {{vdd}}\nvtvdd_{name} vtvdd_{name} 0 {{vdd}}\n" in deck
-    assert f"\nx_{name} 0 vdd_{name} vtvdd_{name} in_{name} out_{name} {HEADER}\n" in deck
-    for window, start, end in ((1, "0", "$&t2"), (2, "$&t2", "$&tend")):
-        assert f"meas tran {name}_qvdd{window} integ i(vdd_{name}) from={start} to={end}\n" in deck
-        assert f"meas tran {name}_qtvdd{window} integ i(vtvdd_{name}) from={start} to={end}\n" in deck
+    fixture = header_fixture(header_plan(cells, header))
+    name = fixture.name
+    text = ch.circuit_text(fixture, TT, (0.0186,), (0.001,))
+    assert text.startswith(f"* {name}   {HEADER} EN->ENO, corner tt\n")
+    assert f"\nvdd_{name} vdd_{name} 0 {{vdd}}\nvtvdd_{name} vtvdd_{name} 0 {{vdd}}\n" in text
+    assert f"\nx_{name} 0 vdd_{name} vtvdd_{name} in_{name} out_{name} {HEADER}\n" in text
+    for window in (1, 2):
+        assert f"meas tran {name}_qvdd{window} integ i(vdd_{name})\n" in deck
+        assert f"meas tran {name}_qtvdd{window} integ i(vtvdd_{name})\n" in deck
     assert f"meas tran {name}_delay1 trig v(in_{name}) val=0.6 rise=1 targ v(out_{name}) val=0.6 rise=1\n" in deck
+    # ENO follows EN, so window 1 stops on a high output
+    assert f"when v(out_{name}) > 1.1988" in fixture_section(deck, name).split("\n    destroy all\n")[0]
     # the logic cells keep a single supply
-    assert "vtvdd_f0" not in deck and "qtvdd" not in deck.split(f"* {name}")[0]
+    assert "qtvdd" not in deck.split(f"* {name}   ")[0]
+    for other in ch.fixtures_of(cells)[0]:
+        assert "vtvdd" not in ch.circuit_text(other, TT, (0.0186,), (0.001,))
 
 
 def test_header_leakage_prints_both_supplies(cells, header):
-    text = ch.leakage_text([header], TT)
+    text = ch.deck_text([header], TT, (0.0186,), (0.001,), 5, search=False)
     assert "x_k0 0 vdd_k0 vtvdd_k0 in_EN_k0 open_k0_ENO tiskew_hdr_1" in text
     assert "vin_EN_k1 in_EN_k1 0 {vdd}" in text
     fixtures = ch.fixtures_of([header])[1]
@@ -471,11 +547,11 @@ def test_header_leakage_prints_both_supplies(cells, header):
 def test_header_search_follows_both_edges(cells, header):
     deck = ch.deck_text(cells + [header], TT, (0.0186,), (0.001,), 5, search=True)
     name = header_fixture(header_plan(cells, header)).name
-    search = deck.split("max_capacitance search")[1]
+    search = search_section(deck, name)
     assert f"meas tran {name}_slew1 trig v(out_{name}) val=0.24 rise=1" in search
-    assert f"meas tran {name}_slew2 trig v(out_{name}) val=0.96 fall=1 td=$&t2" in search
+    assert f"meas tran {name}_slew2 trig v(out_{name}) val=0.96 fall=1" in search
     assert "\n".join(f"  {line}" for line in ch.greatest_lines(name, (1, 2))) in search
-    assert f"  let slew_f1 = $slew_f1_2\n  if slew_f1 > 2.5074e-09" in search
+    assert f"  let slew_f1 = $slew_f1_2\n  if slew_f1 > 2.5074e-09" in search_section(deck, "f1")
 
 
 @pytest.mark.parametrize("first, second", [(2.6e-9, 2.4e-9), (2.4e-9, 2.6e-9)])
@@ -537,7 +613,7 @@ def test_missing_header_search_slew(cells, header, window):
 
 # ---------------------------------------------------------------- energy and leakage of both supplies
 def test_energy_sums_both_supplies():
-    values = {"s0:l0:t2": 2e-9, "s0:l0:tend": 4e-9,
+    values = {"s0:l0:f0:tend1": 2e-9,
               "s0:l0:f0:qvdd1": -3e-15, "s0:l0:f0:qtvdd1": -27e-15, "s0:l0:f0:qload1": 24e-15}
     energy = ch.internal_energy(values, "s0:l0", "f0", 1, "rise", 1.2, 0.0186, (0.0, 0.0), ("VDD", "TVDD"))
     assert energy == pytest.approx(1.2 * 6e-15)
@@ -571,3 +647,50 @@ def test_header_reduces_to_a_buffer_arc(cells, header):
     assert leakage == pytest.approx({"!EN&!ENO": 11 * 1.2, "EN&ENO": 111 * 1.2})
     assert ch.supply_currents(plan, header_values(plan, TT.vdd))[(HEADER, frozenset({("EN", 1)}))] == \
         pytest.approx(11e-12)
+
+
+# ============================================================================
+# Session
+# ============================================================================
+# tiskew_invh_1 falls through its stacked NMOS and tiskew_invl_1 through its
+# wide NMOS, so at a large load their first windows end far apart.
+
+SESSION_POINT = ((0.0966,), (0.3,))
+
+
+def session_run(folder):
+    extracted = ROOT / "build" / "extracted"
+    missing = [name for name in CELLS[:2] if not (extracted / f"{name}.spice").is_file()]
+    assert not missing, f"no extracted netlist for {', '.join(missing)}: run make extract"
+    session_cells = [ch.load_cell(name, ROOT / "cells", extracted) for name in CELLS[:2]]
+    fixtures, leakage = ch.fixtures_of(session_cells)
+    plan = ch.Plan(TT, *SESSION_POINT, tuple(fixtures), tuple(leakage), False, (0, 0))
+    return plan, ch.run_session(plan, session_cells, folder)
+
+
+@pytest.fixture(scope="module")
+def session(tmp_path_factory):
+    return session_run(tmp_path_factory.mktemp("session"))
+
+
+def test_each_fixture_ends_at_its_own_time(session):
+    plan, values = session
+    assert [fixture.cell.name for fixture in plan.fixtures] == ["tiskew_invh_1", "tiskew_invl_1"]
+    slow, fast = values["s0:l0:f0:tend1"], values["s0:l0:f1:tend1"]
+    assert slow > 2 * fast, f"invh_1 ends at {slow * 1e9:.3f} ns, invl_1 at {fast * 1e9:.3f} ns"
+    ch.check_settled(plan, values)
+    for fixture in plan.fixtures:
+        for window in (1, 2):
+            level = values[f"s0:l0:{fixture.name}:vend{window}"]
+            target = TT.vdd if fixture.output_edge(window) == "rise" else 0.0
+            assert abs(level - target) <= 1.01 * ch.STOP_SHARE * TT.vdd
+
+
+def test_end_time_of_the_faster_fixture_cuts_the_slower(session, monkeypatch, tmp_path):
+    _, values = session
+    edge_end = ch.FIRST_EDGE_NS * 1e-9 + SESSION_POINT[0][0] * 1e-9 / 0.6
+    monkeypatch.setattr(ch, "SETTLE_NS", (values["s0:l0:f1:tend1"] - edge_end) * 1e9)
+    monkeypatch.setattr(ch, "SETTLE_NS_PER_PF", 0.0)
+    with pytest.raises(ch.CharacterisationError, match="tiskew_invh_1 A->Y"):
+        plan, cut = session_run(tmp_path)
+        ch.reduce(plan, cut)

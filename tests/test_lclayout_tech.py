@@ -286,13 +286,12 @@ def test_placement_names_every_device(cell):
         assert {source, drain} == {source_net, drain_net}
 
 
+# The placed cells are routed by `make lclayout`, whose folders are read here.
 @pytest.mark.parametrize("cell", CELLS)
-def test_lclayout_routes_each_placed_cell(cell, tmp_path):
-    result, times = lclayout_cell.build(
-        cell, ROOT / "cells" / f"{cell}.spice", ROOT / "cells" / f"{cell}.place.json", tmp_path,
-        lclayout_cell.PLACE_MAX_CANDIDATES, lclayout_cell.ROUTE_MAX_ITER, template=False)
-    assert result.exists() and "lclayout" in times
-    assert "LVS result: SUCCESS" in (tmp_path / "lclayout.log").read_text()
+def test_lclayout_routes_each_placed_cell(cell):
+    folder = ROOT / "build" / "lclayout" / cell
+    assert (folder / "final.gds").is_file(), f"{cell} is not routed: run make lclayout"
+    assert "LVS result: SUCCESS" in (folder / "lclayout.log").read_text()
 
 
 def test_lower_case_internal_net_in_placement_fails(tmp_path):

@@ -13,8 +13,9 @@ ROOT  = Path(__file__).resolve().parents[1]
 CELLS = [cell.name for cell in LOGIC_CELLS]
 
 # The smallest slew and load give the fastest edges. The second slew is the
-# first at which the 5 ps bound, not the ramp, sets the step.
-POINT = ((ch.SLEWS_NS[0], ch.SLEWS_NS[1]), (ch.LOADS_PF[0],))
+# first at which the 5 ps bound, not the ramp, sets the step, and the largest
+# slew gives the longest ramp in flight.
+POINT = ((ch.SLEWS_NS[0], ch.SLEWS_NS[1], ch.SLEWS_NS[-1]), (ch.LOADS_PF[0],))
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
 

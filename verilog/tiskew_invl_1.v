@@ -15,8 +15,8 @@ module tiskew_invl_1 (Y, A);
 	// Timing
 
 	specify
-		(posedge A => (Y : A)) = (0.272684,0.101175);
-		(negedge A => (Y : A)) = (0.272684,0.101175);
+		(posedge A => (Y : A)) = (0.272682,0.101175);
+		(negedge A => (Y : A)) = (0.272682,0.101175);
 	endspecify
 
 endmodule

@@ -17,10 +17,10 @@ module tiskew_nor2l_1 (Y, A, B);
 	// Timing
 
 	specify
-		(posedge A => (Y : A)) = (0.272159,0.105332);
-		(negedge A => (Y : A)) = (0.272159,0.105332);
-		(posedge B => (Y : B)) = (0.270744,0.103948);
-		(negedge B => (Y : B)) = (0.270744,0.103948);
+		(posedge A => (Y : A)) = (0.273366,0.105332);
+		(negedge A => (Y : A)) = (0.273366,0.105332);
+		(posedge B => (Y : B)) = (0.270746,0.103948);
+		(negedge B => (Y : B)) = (0.270746,0.103948);
 	endspecify
 
 endmodule
