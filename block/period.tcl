@@ -47,9 +47,9 @@ for {set step 0} {$step < 16} {incr step} {
 }
 
 set slack [setup_slack $high]
-puts [format "period_ns %.3f" $high]
+puts [format "period_ns %.4f" $high]
 puts [format "setup_slack_ns %.6f" $slack]
-puts [format "failing_period_ns %.3f" $low]
+puts [format "failing_period_ns %.4f" $low]
 puts [format "failing_slack_ns %.6f" [setup_slack $low]]
 
 # ---------------------------------------------------------------- limiting path

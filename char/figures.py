@@ -53,6 +53,28 @@ def read_figures(path, names):
     return parse_figures(text, names, str(path))
 
 
+# ---------------------------------------------------------------- signoff sim runs
+# `signoff sim CONFIG BENCH --out OUT` keeps each run in OUT/spec/BENCH/RUN,
+# where RUN is the corner (tt) or the corner and its settings (ff_temp_125.0).
+# A run's figures are the lines of its deck's log and of its post script's.
+def run_folder(out, bench, corner, temp=None):
+    name = corner if temp is None else f"{corner}_temp_{float(temp):.1f}"
+    return Path(out) / "spec" / bench / name
+
+
+def sim_figures(out, bench, corner, names, temp=None):
+    """Named figures of one run of a bench, read from the folder that signoff sim left."""
+    folder = run_folder(out, bench, corner, temp)
+    log = folder / "run.log"
+    if not log.is_file():
+        raise FigureError(f"no run of bench {bench} at {folder.name}: {log} is missing")
+    text = log.read_text(errors="replace")
+    post = folder / "post.log"
+    if post.is_file():
+        text += "\n" + post.read_text(errors="replace")
+    return parse_figures(text, names, str(folder))
+
+
 def format_figures(figures):
     width = max(len(name) for name in figures)
     return "".join(f"{name:<{width}} = {value:.6g}\n" for name, value in figures.items())

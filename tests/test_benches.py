@@ -16,7 +16,7 @@ from char.cells import CELLS, Cell, arcs, cell_named, vectors
 from char.drive import DriveError, Skew, current_names, skew, worst_vector
 from char.edges import (EdgeError, Margin, delay_name, delay_names, fast_edge, margins,
                         smallest_margin)
-from char.figures import FigureError, parse_figures
+from char.figures import FigureError, parse_figures, sim_figures
 from char.liberty import read_liberty, timing_table
 from char.netlist import read_netlist
 
@@ -160,6 +160,35 @@ def test_figure_lines():
 def test_garbled_figure_lines(text, words):
     with pytest.raises(FigureError, match=re.escape(words)):
         parse_figures(text, ["x_ua", "y_ps"])
+
+
+# ---------------------------------------------------------------- signoff sim runs
+def sim_run(tmp_path, folder, log=None, post=None):
+    run = tmp_path / "spec" / "supply" / folder
+    run.mkdir(parents=True)
+    if log is not None:
+        (run / "run.log").write_text(log)
+    if post is not None:
+        (run / "post.log").write_text(post)
+    return tmp_path
+
+
+def test_sim_figures_from_the_deck_and_the_post_script(tmp_path):
+    out = sim_run(tmp_path, "ff_temp_125.0", "Doing analysis at TEMP = 125\nx_ua = 1.5\n", "y_ps = -3\n")
+    assert sim_figures(out, "supply", "ff", ["x_ua", "y_ps"], temp=125) == {"x_ua": 1.5, "y_ps": -3.0}
+
+
+@pytest.mark.parametrize("folder, log, post, words", [
+    ("tt", None, None,                "no run of bench supply at tt"),
+    ("ff", "x_ua = 1.5\n", None,      "no run of bench supply at tt"),
+    ("tt", "x_ua = 1.5\n", None,      "no line 'y_ps = number'"),
+    ("tt", "x_ua = 1.5\n", "y_ps = 3x\n", "garbled figure line 'y_ps = 3x'"),
+    ("tt", "x_ua = 1.5\n", "x_ua = 2\ny_ps = 1\n", "x_ua printed twice, 1.5 and 2"),
+])
+def test_sim_figures_refuse(tmp_path, folder, log, post, words):
+    out = sim_run(tmp_path, folder, log, post)
+    with pytest.raises(FigureError, match=re.escape(words)):
+        sim_figures(out, "supply", "tt", ["x_ua", "y_ps"])
 
 
 # ---------------------------------------------------------------- post scripts
