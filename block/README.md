@@ -76,7 +76,7 @@ The routed block holds the cells in the following table, counted on build/block/
 | sg13g2_decap_8, sg13g2_decap_4 | 37, 27 | filler on VDD_SW |
 | sg13g2_fill_2, sg13g2_fill_1 | 21, 30 | filler |
 
-The shortest clock period without a setup violation at tt is 1.554 ns (`make block-period`, block/period.tcl in OpenSTA with the kit's typical Liberty, lib/tiskew_tt.lib and the routed parasitics, bisected to 0.3 ps). The limiting path leaves on the falling clock edge through clk_buf_b and clk_inv, evaluates block 2 and ends at Y with the SDC's 0.3 ns output delay and 0.05 ns uncertainty, so half the period must hold 0.43 ns of evaluation and 0.35 ns of margin. block/pipeline.sdc states the inputs and outputs at 0.3 ns from CLK, as from and to kit flip-flops on the same clock. The flow reported no hold violation and no slew, capacitance or fanout violation at the 2 ns period of the SDC.
+The shortest clock period without a setup violation at tt is 1.553 ns (`make block-period`, block/period.tcl in OpenSTA with the kit's typical Liberty, lib/tiskew_tt.lib and the routed parasitics, bisected to 0.3 ps, 1.5533 ns in the clean-clone .ci/run of commit e15627a). It was 1.554 ns with the Liberty views of commit f5d97fd, whose second input edges started from the state that the first one left (doc/design_review.rst, D16). The limiting path leaves on the falling clock edge through clk_buf_b and clk_inv, evaluates block 2 and ends at Y with the SDC's 0.3 ns output delay and 0.05 ns uncertainty, so half the period must hold 0.43 ns of evaluation and 0.35 ns of margin. block/pipeline.sdc states the inputs and outputs at 0.3 ns from CLK, as from and to kit flip-flops on the same clock. The flow reported no hold violation and no slew, capacitance or fanout violation at the 2 ns period of the SDC.
 
 ## 6. Flow
 
