@@ -36,10 +36,23 @@ LIBS          := $(CORNERS:%=build/lib/tiskew_%.lib)
 VERILOG       := $(CELLS:%=build/verilog/%.v)
 CHAR_SOURCES  := char/characterise.py char/logic.py char/netlist.py char/spice.py
 
-.PHONY: all venv gds lef extract lclayout liberty verilog rules tech views abutment block block-period block-checks test pytest signoff pending clean
+# ---------------------------------------------------------------- kit reference
+# The kit cells that the datasheets stand beside, as signoff/kitref.toml lists them
+PDK_ROOT            ?= /opt/pdk
+KIT_VIEWS           := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+KIT_CDL             := $(KIT_VIEWS)/cdl/sg13g2_stdcell.cdl
+KIT_LIBERTY         := $(KIT_VIEWS)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+KIT_LEF             := $(KIT_VIEWS)/lef/sg13g2_stdcell.lef
+KITREF_CELLS        := $(shell python3 -c "import tomllib; \
+                         print(*tomllib.load(open('signoff/kitref.toml', 'rb'))['library']['cells'])")
+KITREF_EXTRACTED    := $(KITREF_CELLS:%=build/kitref/extracted/%.spice)
+KITREF_MEASUREMENTS := $(CORNERS:%=build/char/kitref_%/measurements.json)
+KITREF_LIBS         := $(CORNERS:%=build/kitref/kitref_%.lib)
+
+.PHONY: all venv gds lef extract lclayout liberty kitref verilog rules tech views abutment block block-period block-checks datasheets test pytest signoff pending clean
 .DELETE_ON_ERROR:
 
-all: venv gds lef extract lclayout liberty verilog block
+all: venv gds lef extract lclayout liberty kitref verilog block datasheets
 
 # ---------------------------------------------------------------- environment
 venv: $(STAMP)
@@ -94,6 +107,12 @@ $(KIT_CELLS:%=build/extracted/%.spice): build/extracted/%.spice: signoff/tiskew.
 	@mkdir -p build/extracted
 	signoff extract signoff/tiskew.toml $*
 
+# The kit reference is characterised on its own configuration's netlists,
+# which are the ones that its signoff run simulates.
+$(KITREF_EXTRACTED): build/kitref/extracted/%.spice: signoff/kitref.toml
+	@mkdir -p build/kitref/extracted
+	signoff extract signoff/kitref.toml $* --to build/kitref/extracted
+
 # ---------------------------------------------------------------- characterisation
 # One ngspice session per corner, each in its own folder.
 liberty: $(LIBS)
@@ -110,6 +129,24 @@ build/lib/tiskew_%.lib: build/char/%/measurements.json build/char/$(SEARCH_CORNE
 	@mkdir -p build/lib
 	$(PY) -m char.liberty --measurements $< --search build/char/$(SEARCH_CORNER)/measurements.json \
 	  --lef build/lef --out $@
+
+# Kit cells take their schematics from the kit's CDL and their functions
+# from its typical Liberty. Each corner is one session beside the library's.
+kitref: $(KITREF_LIBS)
+
+.SECONDARY: $(KITREF_MEASUREMENTS)
+
+$(KITREF_MEASUREMENTS): build/char/kitref_%/measurements.json: $(KITREF_EXTRACTED) $(CHAR_SOURCES) \
+                        signoff/kitref.limits.toml $(KIT_CDL) $(KIT_LIBERTY) $(STAMP)
+	@mkdir -p build/char/kitref_$*
+	$(PY) -m char.characterise --kit --corner $* --cells $(KITREF_CELLS) --config signoff/kitref.limits.toml \
+	  --extracted build/kitref/extracted --out build/char/kitref_$*
+
+$(KITREF_LIBS): build/kitref/kitref_%.lib: build/char/kitref_%/measurements.json \
+                build/char/kitref_$(SEARCH_CORNER)/measurements.json char/liberty.py char/logic.py
+	@mkdir -p build/kitref
+	$(PY) -m char.liberty --measurements $< --search build/char/kitref_$(SEARCH_CORNER)/measurements.json \
+	  --lef $(KIT_LEF) --out $@
 
 # The specify delays come from the committed tt Liberty, so that a rebuild gives the same file.
 verilog: $(VERILOG)
@@ -208,13 +245,56 @@ block-checks: build/block/6_final.odb
 	    --reference block/pipeline.v --top pipeline build/block/6_final.odb || status=1; \
 	  exit $$status
 
+# ---------------------------------------------------------------- datasheets
+# Each bench that the datasheets read runs into its own folder, which signoff
+# sim empties first, so that make -j runs them side by side. signoff sim exits
+# 1 while any row of the bench is unmet or not measured, as stage 2 rows are,
+# so only a higher status stops here. The generator fails on any figure that
+# it cannot read.
+DATASHEET_BENCHES := skew trip header wake supply
+DATASHEET_HOT     := supply header
+DATASHEET_RUNS    := $(DATASHEET_BENCHES:%=build/datasheets/%.txt) $(DATASHEET_HOT:%=build/datasheets/%_hot.txt)
+DATASHEET_IMAGES  := $(CELLS:%=build/datasheets/img/%.png)
+DATASHEET_BENCH_SOURCES := $(wildcard benches/*_post.py) char/figures.py char/cells.py char/drive.py \
+                           char/wake.py char/netlist.py char/logic.py $(GDS) $(CELLS:%=cells/%.spice) \
+                           signoff/tiskew.toml signoff/tiskew.limits.toml
+DATASHEET_SOURCES := char/datasheet.py char/liberty.py char/figures.py char/cells.py char/edges.py \
+                     char/logic.py char/netlist.py $(CELLS:%=cells/%.spice) $(CELLS:%=lef/%.lef) \
+                     $(CORNERS:%=lib/tiskew_%.lib) $(KITREF_LIBS) signoff/tiskew.toml signoff/tiskew.limits.toml
+
+datasheets: build/datasheets/index.rst
+
+$(DATASHEET_BENCHES:%=build/datasheets/%.txt): build/datasheets/%.txt: benches/%.sp $(DATASHEET_BENCH_SOURCES)
+	@mkdir -p build/datasheets
+	signoff sim signoff/tiskew.toml $* --out build/datasheets/$* > $@.tmp 2>&1; \
+	  status=$$?; test $$status -le 1 || { cat $@.tmp; exit $$status; }
+	mv $@.tmp $@
+
+# Leakage is highest on fast silicon when hot, which no shipped corner covers.
+$(DATASHEET_HOT:%=build/datasheets/%_hot.txt): build/datasheets/%_hot.txt: benches/%.sp $(DATASHEET_BENCH_SOURCES)
+	@mkdir -p build/datasheets
+	signoff sim signoff/tiskew.toml $* --corner ff --at temp=125 --out build/datasheets/$*_hot > $@.tmp 2>&1; \
+	  status=$$?; test $$status -le 1 || { cat $@.tmp; exit $$status; }
+	mv $@.tmp $@
+
+$(DATASHEET_IMAGES): build/datasheets/img/%.png: build/gds/%.gds layout/picture.py char/cells.py $(STAMP)
+	@mkdir -p build/datasheets/img
+	$(PY) -m layout.picture --cell $* --gds $< --out $@
+
+# Writes every CELL.rst beside the index; doc/datasheets holds the committed copies.
+build/datasheets/index.rst: $(DATASHEET_RUNS) $(DATASHEET_IMAGES) $(DATASHEET_SOURCES) $(STAMP)
+	$(PY) -m char.datasheet --config signoff/tiskew.toml --runs build/datasheets \
+	  --pictures build/datasheets/img --out build/datasheets
+
 # ---------------------------------------------------------------- tests
 # signoff exits 1 on FAIL and 2 on ERROR; a failed abutment or block check
-# still lets signoff run, and the pending list is printed either way.
+# still lets signoff run, the kit reference runs after the library either
+# way, and the pending list is printed either way.
 test: all pytest
 	@status=0; $(MAKE) --no-print-directory abutment || status=1; \
 	  $(MAKE) --no-print-directory block-checks || status=1; \
 	  signoff run signoff/tiskew.toml || status=$$?; \
+	  signoff run signoff/kitref.toml || status=$$?; \
 	  $(MAKE) --no-print-directory pending; exit $$status
 
 pytest: $(STAMP)

@@ -16,6 +16,7 @@ from pathlib import Path
 
 from char import spice
 from char.edges import EdgeError, fast_edge
+from char.liberty import LibertyError, attribute, group, groups, plain, read_liberty
 from char.logic import GROUND, HEADERS, LogicError, cell_logic, check_netlist, supplies
 from char.spice import Corner
 from char.netlist import NetlistError, read_netlist, read_ports
@@ -23,7 +24,24 @@ from char.netlist import NetlistError, read_netlist, read_ports
 # ---------------------------------------------------------------- grid of the kit's tables
 SLEWS_NS  = (0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074)
 LOADS_PF  = (0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3)
-REFERENCE = (1, 1)
+
+# Pin capacitance is read at the second slew and load of the kit's grid.
+REFERENCE_POINT = (SLEWS_NS[1], LOADS_PF[1])
+
+# ---------------------------------------------------------------- grid of the kit cells
+# Two loads are added in the kit's first load interval (1 fF to 23.4 fF),
+# because interpolation between its ends misses ngspice by 13% to 17% there.
+# Halfway between the first two slews (18.6 ps and 96.6 ps) a table then
+# still misses by up to 8% at loads of 2.5 fF to 18 fF, so a slew is added too.
+EXTRA_SLEWS_NS = (0.055,)
+EXTRA_LOADS_PF = (0.004, 0.012)
+KIT_SLEWS_NS   = tuple(sorted(SLEWS_NS + EXTRA_SLEWS_NS))
+KIT_LOADS_PF   = tuple(sorted(LOADS_PF + EXTRA_LOADS_PF))
+
+# ---------------------------------------------------------------- kit views
+KIT_VIEWS   = Path("libs.ref") / "sg13g2_stdcell"
+KIT_CDL     = KIT_VIEWS / "cdl" / "sg13g2_stdcell.cdl"
+KIT_LIBERTY = KIT_VIEWS / "lib" / "sg13g2_stdcell_typ_1p20V_25C.lib"
 
 # ---------------------------------------------------------------- thresholds (share of VDD)
 SLEW_LOW  = 0.2
@@ -92,7 +110,7 @@ def read_corners(config):
 @dataclass(frozen=True)
 class Cell:
     name:      str
-    skew:      float        # None for a header
+    skew:      float        # None for a header or a kit cell
     logic:     object
     ports:     tuple
     extracted: Path
@@ -114,21 +132,65 @@ class Cell:
 
 def load_cell(name, schematic_folder, extracted_folder):
     schematic = Path(schematic_folder) / f"{name}.spice"
-    extracted = Path(extracted_folder) / f"{name}.spice"
     skewed = name not in HEADERS
     try:
         netlist = read_netlist(schematic, cell=name, require_skew=skewed)
-        ports = read_ports(extracted, name)
         logic = cell_logic(name, netlist.ports)
         check_netlist(logic, netlist)
         if skewed:
             fast_edge(netlist.skew)
     except (NetlistError, LogicError, EdgeError) as error:
         raise CharacterisationError(str(error)) from None
+    return extracted_cell(name, netlist, logic, extracted_folder)
+
+
+def load_kit_cell(name, cdl, library, extracted_folder):
+    """A kit cell: its schematic from the kit's CDL and its function from the kit's Liberty.
+
+    Kit cells declare no skew, so like a header they have no fast or slow edge.
+    """
+    try:
+        netlist = read_netlist(cdl, cell=name, require_skew=False, cdl=True)
+    except NetlistError as error:
+        raise CharacterisationError(f"{name}: the kit's schematic cannot be read: {error}") from None
+    try:
+        logic = cell_logic(name, netlist.ports, {name: kit_functions(library, name)})
+        check_netlist(logic, netlist)
+    except LogicError as error:
+        raise CharacterisationError(str(error)) from None
+    return extracted_cell(name, netlist, logic, extracted_folder)
+
+
+def extracted_cell(name, netlist, logic, extracted_folder):
+    extracted = Path(extracted_folder) / f"{name}.spice"
+    try:
+        ports = read_ports(extracted, name)
+    except NetlistError as error:
+        raise CharacterisationError(str(error)) from None
     if ports != netlist.ports:
         raise CharacterisationError(f"{extracted}: ports {' '.join(ports)} differ from the "
                                     f"schematic's {' '.join(netlist.ports)}")
     return Cell(name, netlist.skew, logic, ports, extracted.resolve())
+
+
+def read_kit_liberty(path, names):
+    try:
+        return read_liberty(path, cells=names)
+    except LibertyError as error:
+        raise CharacterisationError(str(error)) from None
+
+
+def kit_functions(library, name):
+    """Function of every output pin of a kit cell, as its Liberty gives it."""
+    try:
+        cell = group(library, "cell", name)
+        outputs = [pin for pin in groups(cell, "pin") if attribute(pin, "direction") == "output"]
+        functions = {plain(pin.args)[0]: attribute(pin, "function") for pin in outputs}
+    except LibertyError as error:
+        raise CharacterisationError(f"{name}: the kit's Liberty gives no function: {error}") from None
+    if not functions:
+        raise CharacterisationError(f"{name}: the kit's Liberty gives no output pin")
+    return functions
 
 
 # ============================================================================
@@ -168,7 +230,7 @@ class Fixture:
 
     @property
     def search_windows(self):
-        """Windows whose slew the max_capacitance search follows: the slow edge's, or both in a header."""
+        """Windows whose slew the max_capacitance search follows: the slow edge's, or both without a skew."""
         if self.cell.slow_edge is None:
             return (1, 2)
         return (self.window(self.cell.slow_edge),)
@@ -389,8 +451,8 @@ def greatest_lines(name, windows):
 def search_lines(fixture, vdd, step):
     """Bisection on the fixture's load for its slow edge's slew at the largest input slew.
 
-    A header declares no slow edge, so its search follows the greater of its
-    two slews at each step.
+    A header or a kit cell declares no slow edge, so its search follows the
+    greater of its two slews at each step.
     """
     name = fixture.name
     target = f"{MAX_SLEW_NS * 1e-9:.6g}"
@@ -486,6 +548,14 @@ def parse_measurements(text, source="measurements", owners=None):
     return values
 
 
+def reference_of(slews, loads):
+    """Grid indexes of the reference point, or the first point of a reduced grid (the step test)."""
+    slew, load = REFERENCE_POINT
+    if slew in slews and load in loads:
+        return (list(slews).index(slew), list(loads).index(load))
+    return (0, 0)
+
+
 @dataclass(frozen=True)
 class Plan:
     corner:    Corner
@@ -494,7 +564,7 @@ class Plan:
     fixtures:  tuple
     leakage:   tuple
     search:    bool
-    reference: tuple = REFERENCE
+    reference: tuple = reference_of(SLEWS_NS, LOADS_PF)
 
     @property
     def points(self):
@@ -743,8 +813,7 @@ def characterise(cells, corner, folder, slews=SLEWS_NS, loads=LOADS_PF, step_ps=
     if search is None:
         search = corner.name == SEARCH_CORNER
     fixtures, leakage = fixtures_of(cells)
-    # A reduced grid (the step test) reads its capacitance at its first point.
-    reference = REFERENCE if len(slews) > REFERENCE[0] and len(loads) > REFERENCE[1] else (0, 0)
+    reference = reference_of(slews, loads)
     plan = Plan(corner, tuple(slews), tuple(loads), tuple(fixtures), tuple(leakage), search, reference)
 
     started = time.monotonic()
@@ -779,6 +848,10 @@ def main(argv=None):
     parser.add_argument("--config", default="signoff/tiskew.limits.toml")
     parser.add_argument("--schematics", default="cells")
     parser.add_argument("--extracted", default="build/extracted")
+    parser.add_argument("--kit", action="store_true",
+                        help="kit cells, read from the kit's CDL and Liberty, on the grid with the extra points")
+    parser.add_argument("--kit-cdl", default=None, help="default: the kit's CDL under $PDK_ROOT")
+    parser.add_argument("--kit-liberty", default=None, help="default: the kit's typical Liberty under $PDK_ROOT")
     parser.add_argument("--out", required=True, help="folder of the session")
     args = parser.parse_args(argv)
 
@@ -786,8 +859,16 @@ def main(argv=None):
         corners = read_corners(args.config)
         if args.corner not in corners:
             raise CharacterisationError(f"{args.config}: no corner {args.corner}")
-        cells = [load_cell(name, args.schematics, args.extracted) for name in args.cells]
-        result = characterise(cells, corners[args.corner], args.out)
+        if args.kit:
+            kit = spice.pdk_root() / spice.KIT
+            library = read_kit_liberty(args.kit_liberty or kit / KIT_LIBERTY, args.cells)
+            cells = [load_kit_cell(name, args.kit_cdl or kit / KIT_CDL, library, args.extracted)
+                     for name in args.cells]
+            grid = (KIT_SLEWS_NS, KIT_LOADS_PF)
+        else:
+            cells = [load_cell(name, args.schematics, args.extracted) for name in args.cells]
+            grid = (SLEWS_NS, LOADS_PF)
+        result = characterise(cells, corners[args.corner], args.out, *grid)
     except CharacterisationError as error:
         print(f"characterise: {error}", file=sys.stderr)
         return 1

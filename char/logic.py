@@ -197,7 +197,12 @@ def cell_logic(name, ports, functions=None):
     table = FUNCTIONS if functions is None else functions
     if name not in table:
         raise LogicError(f"{name}: no function is listed in char/logic.py")
-    outputs = {pin: parse_function(text) for pin, text in table[name].items()}
+    outputs = {}
+    for pin, text in table[name].items():
+        try:
+            outputs[pin] = parse_function(text)
+        except LogicError as error:
+            raise LogicError(f"{name}: pin {pin}: {error}") from None
 
     inputs = []
     for expr in outputs.values():

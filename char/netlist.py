@@ -152,18 +152,46 @@ def parse_device(where, line):
                   params["w"], params["l"], counts["ng"], counts["m"], params)
 
 
-def parse_netlist(text, source="<text>", cell=None, require_skew=True):
-    """One cell netlist: a single .subckt of kit devices.
+def subckt_lines(lines, cell, source):
+    """The lines of one named .subckt, where a file such as the kit's CDL holds many."""
+    cards = [line.split() or [""] for _, line in lines]
+    starts = [index for index, tokens in enumerate(cards) if tokens[0].lower() == ".subckt"]
+    if len(starts) < 2:
+        return lines
+    named = [index for index in starts if cards[index][1:2] == [cell]]
+    if not named:
+        raise NetlistError(f"{source}: no .subckt {cell}")
+    if len(named) > 1:
+        numbers = ", ".join(str(lines[index][0]) for index in named)
+        raise NetlistError(f"{source}: more than one .subckt {cell} (lines {numbers})")
+    first = named[0]
+    for index in range(first + 1, len(lines)):
+        card = cards[index][0].lower()
+        if card == ".ends":
+            return lines[first:index + 1]
+        if card == ".subckt":
+            return lines[first:index]
+    return lines[first:]
+
+
+def parse_netlist(text, source="<text>", cell=None, require_skew=True, cdl=False):
+    """One cell netlist: a single .subckt of kit devices, or the named one of many.
 
     Without require_skew the skew lines are read as plain comments and the
     skew is None, so that the layout and LEF flows never depend on them.
+    A CDL netlist, such as the kit's, gives its devices on M lines, which
+    ngspice would not take for the kit's subcircuit models.
     """
+    device_card = "m" if cdl else "x"
     name = ports = None
     devices = []
     state = "before"
     skew_lines = []
 
-    for index, (number, line) in enumerate(logical_lines(text)):
+    lines = logical_lines(text)
+    if cell is not None:
+        lines = subckt_lines(lines, cell, source)
+    for index, (number, line) in enumerate(lines):
         where = f"{source}:{number}"
         if not line:
             continue
@@ -186,7 +214,7 @@ def parse_netlist(text, source="<text>", cell=None, require_skew=True):
             state = "after"
         elif card == ".end" and state == "after":
             continue
-        elif card.startswith("x") and state == "inside":
+        elif card.startswith(device_card) and state == "inside":
             devices.append(parse_device(where, line))
         else:
             raise NetlistError(f"{where}: unexpected line {line!r}")
@@ -219,8 +247,8 @@ def parse_netlist(text, source="<text>", cell=None, require_skew=True):
     return Netlist(name, ports, skew, tuple(devices), source)
 
 
-def read_netlist(path, cell=None, require_skew=True):
-    return parse_netlist(read_text(path), str(path), cell, require_skew)
+def read_netlist(path, cell=None, require_skew=True, cdl=False):
+    return parse_netlist(read_text(path), str(path), cell, require_skew, cdl)
 
 
 # ---------------------------------------------------------------- ports only

@@ -211,7 +211,7 @@ The plan was turned toward the supply current that the user's block draws and re
      - `make test` never ran the kit reference configuration, and on the kit's own load grid the arcs check's probe between the first two loads misses ngspice by 13% to 17% for sg13g2_inv_1, so the configuration could not pass.
      - medium
      - `make test` runs signoff/kitref.toml whole, and the kit-cell tables carry extra load points near 4 fF and 12 fF beside the kit's seven.
-     - `signoff run signoff/kitref.toml` in CI (stage 1 datasheets, not built yet; the locked limits file is in place)
+     - `signoff run signoff/kitref.toml` in CI, whose reference, arcs and liberty checks pass (built, with the extra slew of D17)
    * - 18
      - The budget scaled the characteriser's cost by cells, while each transient carried every fixture with the step of the fastest and the end time of the slowest, so its cost grew with the product of the fixtures and their duration.
      - medium
@@ -243,3 +243,23 @@ Giving each fixture its own transients showed the departure from the earlier tab
    * - D16
      - The second input edge of a fixture used to start from the state that the first window left after its fixed settling allowance. The node between two stacked devices had then not reached its operating point, so the delay through the stack depended on how long the first window lasted. On tiskew_nor2l_1's A arc at tt, slew 0.0966 ns and 1 fF, cell_rise was 73.20 ps with the allowance of the earlier characteriser, 74.19 ps with a thousand times that allowance, and 74.75 ps from the operating point.
      - Each window now starts from the operating point of its input level, so no table depends on an allowance. The Liberty views were regenerated. Entries that moved by more than 1% are the cell_rise and rise_transition of tiskew_nor2l_1 at the smallest loads (at most 2.1%), rise_power of both two-input cells (at most 2.4%), the fall_capacitance of tiskew_nor2l_1's A at tt (1.1%), and fall_power entries near zero, where a change of a few hundredths of a femtojoule exceeds 1%. signoff's liberty and arcs checks pass on the regenerated views.
+
+9. Findings from the datasheets
+===============================
+
+Building the supply bench, the kit reference and the datasheets showed the departures from the plan given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 56
+
+   * - No.
+     - Finding
+     - Fix and coverage
+   * - D17
+     - The plan adds loads near 4 fF and 12 fF to the kit-cell tables. With them, signoff's probe between grid points still missed ngspice on sg13g2_nand2_1's B arc at tt (rise slew, 57.6 ps and 8 fF, 6.3% against 5%), because the delay and slew bend along the slew axis between 18.6 ps and 96.6 ps. A dense characterisation of the three kit cells at every corner, run once while choosing the point and not kept, put up to 15 midpoint probes a corner in that interval over 5%, by up to 8%, whatever the loads.
+     - The kit-cell tables carry one more input slew, 55 ps, which kept every midpoint of that characterisation within 0.71 of the allowance. signoff's reference, arcs and liberty checks pass on signoff/kitref.toml. The Tiskew tables keep the kit's seven by seven grid.
+   * - D18
+     - tiskew_invh_1 draws 1.43 times sg13g2_inv_1's peak VDD current on its rising edge at tt (258.1 uA against 181.0 uA) and 3.1 times its peak rate of change (10.6 against 3.4 mA/ns) on the supply bench, because its pull-up is two PMOS fingers of 1.11 um against the kit's one of 1.12 um. This is the design that section 2 of the plan forbids.
+     - No fix in stage 1. The datasheet and the index show the ratio, and the redrawn cell comes with stage 2 (signoff/pending, plan:review:hi_skew_pmos_width).
+

@@ -197,6 +197,29 @@ def test_search_in_the_deck(cells):
     assert "f1_slew1" not in search and "alterparam vstart = 0\n" not in search
 
 
+# ---------------------------------------------------------------- reference point
+@pytest.mark.parametrize("slews, loads, expected", [
+    (ch.SLEWS_NS, ch.LOADS_PF, (1, 1)),
+    (ch.KIT_SLEWS_NS, ch.KIT_LOADS_PF, (2, 3)),
+    ((0.0186, 0.0966, 2.5074), (0.001,), (0, 0)),
+    ((0.0966,), (0.3,), (0, 0)),
+])
+def test_reference_point(slews, loads, expected):
+    assert ch.reference_of(slews, loads) == expected
+
+
+@pytest.mark.parametrize("grid", [(ch.SLEWS_NS, ch.LOADS_PF), (ch.KIT_SLEWS_NS, ch.KIT_LOADS_PF)])
+def test_capacitance_read_at_0p0966_ns_and_0p0234_pf(cells, grid):
+    fixtures, leakage = ch.fixtures_of(cells[:1])
+    plan = ch.Plan(TT, *grid, tuple(fixtures), tuple(leakage), False, ch.reference_of(*grid))
+    values = {name: -2.4e-15 if name.endswith(":qin1") else 2.4e-15 for name in plan.expected()}
+    values["s1:l1:f0:qin1"] = -4.8e-15
+    values[f"s{grid[0].index(0.0966)}:l{grid[1].index(0.0234)}:f0:qin1"] = -3.6e-15
+    entry = ch.pin_capacitance(plan, values, fixtures, "A")
+    assert entry["rise_capacitance"] == pytest.approx(3.0e-3)
+    assert entry["fall_capacitance"] == pytest.approx(2.0e-3)
+
+
 # ---------------------------------------------------------------- internal energy
 def energy_values(qvdd, qload):
     return {"s0:l0:f0:tend1": 2e-9, "s0:l0:f0:qvdd1": qvdd, "s0:l0:f0:qload1": qload}
@@ -438,6 +461,11 @@ def test_switch_level_check_sees_an_undriven_output():
     logic = cell_logic("tiskew_invl_1", netlist.ports)
     with pytest.raises(LogicError, match="Y is undriven at A=0"):
         check_netlist(logic, netlist)
+
+
+def test_garbled_function_names_cell_and_pin():
+    with pytest.raises(LogicError, match=re.escape("case_inv: pin Y: garbled function 'A $'")):
+        cell_logic("case_inv", ("Y", "A", "VDD", "VSS"), {"case_inv": {"Y": "A $"}})
 
 
 def test_unlisted_cell():

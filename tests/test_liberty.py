@@ -2,6 +2,7 @@
 # test_liberty.py   committed Liberty views, writer and reader
 # ============================================================================
 
+import json
 import os
 import re
 from pathlib import Path
@@ -11,6 +12,7 @@ import pytest
 from char import characterise as ch
 from char import edges
 from char.cells import CELLS as LOGIC_CELLS
+from char import liberty
 from char.liberty import (LibertyError, attribute, attributes, edge_violations, group, groups, lef_area,
                           library_of, library_text, plain, read_liberty, timing_table)
 from char.netlist import read_netlist
@@ -240,6 +242,67 @@ def test_writer_needs_max_capacitance():
 def test_writer_needs_an_area():
     with pytest.raises(LibertyError, match="no LEF size"):
         library_text(measurement_data(), {"tiskew_invh_1": {"Y": 0.19}}, {}, "tiskew_tt.lib")
+
+
+# ---------------------------------------------------------------- templates of the grid
+def grid_data(slews, loads):
+    data = measurement_data()
+    data["slews"], data["loads"] = slews, loads
+    table = [[round(0.01 * (1 + i) + 0.001 * j, 6) for j in range(len(loads))] for i in range(len(slews))]
+    data["cells"]["tiskew_invh_1"]["arcs"][0] |= {name: table for name in (
+        "cell_rise", "rise_transition", "rise_power", "cell_fall", "fall_transition", "fall_power")}
+    return data
+
+
+@pytest.mark.parametrize("slews, loads, size", [
+    ([0.0186, 0.0966], [0.001, 0.0234], "2x2"),
+    ([0.0186, 0.0966], [0.001, 0.004, 0.0234], "2x3"),
+    ([0.0186, 0.055, 0.0966], [0.001, 0.0234], "3x2"),
+])
+def test_templates_follow_the_grid(slews, loads, size):
+    text = library_text(grid_data(slews, loads), {"tiskew_invh_1": {"Y": 0.19}}, {"tiskew_invh_1": 7.2576},
+                        "tiskew_tt.lib")
+    library = library_of(text)
+    for kind, name in (("lu_table_template", f"TIMING_DELAY_{size}ds1"), ("power_lut_template", f"POWER_{size}ds1")):
+        (template,) = groups(library, kind)
+        assert plain(template.args) == (name,)
+        assert attribute(template, "index_1") == (", ".join(f"{value:g}" for value in slews),)
+        assert attribute(template, "index_2") == (", ".join(f"{value:g}" for value in loads),)
+    output = group(group(library, "cell", "tiskew_invh_1"), "pin", "Y")
+    assert plain(group(group(output, "timing"), "cell_fall").args) == (f"TIMING_DELAY_{size}ds1",)
+    assert plain(group(group(output, "internal_power"), "fall_power").args) == (f"POWER_{size}ds1",)
+    table = timing_table(library, "tiskew_invh_1", "Y", "A", "cell_rise")
+    assert (table.index_1, table.index_2) == (tuple(slews), tuple(loads))
+    assert table.at(slews[-1], loads[-1]) == pytest.approx(0.01 * len(slews) + 0.001 * (len(loads) - 1))
+    assert "7x7" not in text
+
+
+def test_kit_grid_keeps_the_kit_template_names():
+    assert liberty.templates(ch.SLEWS_NS, ch.LOADS_PF) == ("TIMING_DELAY_7x7ds1", "POWER_7x7ds1")
+
+
+@pytest.mark.parametrize("cell, footprint", [("tiskew_invh_1", "invh"), ("tiskew_hdr_1", "hdr"),
+                                             ("sg13g2_nand2_1", "nand2"), ("sg13g2_inv_16", "inv")])
+def test_footprint_without_the_library_prefix(cell, footprint):
+    assert liberty.footprint(cell) == footprint
+
+
+def test_areas_from_one_lef_holding_every_cell(tmp_path):
+    data = measurement_data()
+    (tmp_path / "tt.json").write_text(json.dumps(data))
+    data["cells"]["tiskew_invh_1"]["max_capacitance"] = {"Y": 0.19}
+    (tmp_path / "ss.json").write_text(json.dumps(data))
+    lef = tmp_path / "cells.lef"
+    lef.write_text("MACRO case_other\n  SIZE 0.96 BY 3.78 ;\nEND case_other\n"
+                   "MACRO tiskew_invh_1\n  SIZE 1.92 BY 3.78 ;\nEND tiskew_invh_1\n")
+    out = tmp_path / "tiskew_tt.lib"
+    assert liberty.main(["--measurements", str(tmp_path / "tt.json"), "--search", str(tmp_path / "ss.json"),
+                         "--lef", str(lef), "--out", str(out)]) == 0
+    assert attribute(group(read_liberty(out), "cell", "tiskew_invh_1"), "area") == pytest.approx(7.2576)
+    lef.write_text("MACRO case_other\n  SIZE 0.96 BY 3.78 ;\nEND case_other\n")
+    assert liberty.main(["--measurements", str(tmp_path / "tt.json"), "--search", str(tmp_path / "ss.json"),
+                         "--lef", str(lef), "--out", str(tmp_path / "none.lib")]) == 1
+    assert not (tmp_path / "none.lib").exists()
 
 
 # ---------------------------------------------------------------- reader

@@ -1,0 +1,324 @@
+.. ===========================================================================
+.. tiskew_invl_1.rst   datasheet of tiskew_invl_1, written by char/datasheet.py
+.. ===========================================================================
+
+tiskew_invl_1
+=============
+
+tiskew_invl_1 is a LO-skew inverter of drive 1. Its declared skew is 4, so its falling output is the fast edge and its rising output the slow edge. Its nearest kit cell is sg13g2_inv_1, whose figures stand beside its own. The column Kit Liberty holds the kit's shipped Liberty files and the column Kit extracted holds sg13g2_inv_1 extracted and characterised like the Tiskew cells, which is the comparison on equal terms.
+
+1. Function
+-----------
+
+The output is Y = !(A), and the truth table follows.
+
+.. list-table:: Table 1. Truth table
+   :header-rows: 1
+
+   * - A
+     - Y
+   * - 0
+     - 1
+   * - 1
+     - 0
+
+2. Pins
+-------
+
+The pins are listed below with the capacitance of each input and the max_capacitance of the output, both in fF from the tt Liberty files. VDD and VSS are the supply and ground pins on the rails of the kit's CoreSite.
+
+.. list-table:: Table 2. Pins
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Figure
+     - Tiskew (fF)
+     - Kit Liberty (fF)
+     - Kit extracted (fF)
+   * - A
+     - input
+     - capacitance
+     - 2.288
+     - 2.867
+     - 3.094
+   * - Y
+     - output
+     - max_capacitance
+     - 122.7
+     - 300.0
+     - 300.0
+
+3. Area
+-------
+
+The area is the size of the LEF abstract, as placed in the row.
+
+.. list-table:: Table 3. Area
+   :header-rows: 1
+
+   * - Tiskew (um2)
+     - Kit (um2)
+     - Ratio to the kit
+   * - 5.443
+     - 5.443
+     - 1.00
+
+4. Skew
+-------
+
+The declared skew is the one stated in the cell's schematic netlist. The extracted skew is the worst pull-down over the worst pull-up drive current of the extracted netlist at tt, from the skew testbench, and the kit cell's is the skew of one vector of each of its networks from the same run.
+
+.. list-table:: Table 4. Skew
+   :header-rows: 1
+
+   * - Figure
+     - Tiskew
+     - Kit extracted
+   * - declared skew
+     - 4
+     - none
+   * - extracted skew
+     - 3.997
+     - 1.225
+   * - error against the declared skew (%)
+     - 0.07976
+     - none
+
+5. Trip point
+-------------
+
+The trip point is the input voltage at which the output equals the input, found by a DC sweep of the extracted tiskew_invl_1 and sg13g2_inv_1 in one run of the trip testbench.
+
+.. list-table:: Table 5. Trip point
+   :header-rows: 1
+
+   * - Corner
+     - Tiskew (mV)
+     - Kit extracted (mV)
+     - Tiskew below the kit (mV)
+   * - tt, 1.20 V, 25 C
+     - 543.4
+     - 605.6
+     - 62.16
+   * - ss, 1.08 V, 125 C
+     - 489.1
+     - 545.0
+     - 55.87
+   * - ff, 1.32 V, -40 C
+     - 592.7
+     - 667.9
+     - 75.20
+
+6. Delay and transition
+-----------------------
+
+The delays and transitions are read from the tt tables at the reference point, an input slew of 96.6 ps and a load of 23.4 fF, and are given in ps. The falling output is the fast edge.
+
+.. list-table:: Table 6. Delay and transition at the reference point
+   :header-rows: 1
+
+   * - Input
+     - Table
+     - Edge
+     - Tiskew (ps)
+     - Kit Liberty (ps)
+     - Kit extracted (ps)
+   * - A
+     - cell_fall
+     - fast
+     - 101.2
+     - 117.8
+     - 103.0
+   * - A
+     - cell_rise
+     - slow
+     - 272.7
+     - 127.4
+     - 115.4
+   * - A
+     - fall_transition
+     - fast
+     - 75.84
+     - 88.91
+     - 76.84
+   * - A
+     - rise_transition
+     - slow
+     - 313.2
+     - 110.2
+     - 101.9
+
+7. Switching energy
+-------------------
+
+The switching energy of each output edge is read from the tt internal power tables at the reference point, in fJ. rise_power is the energy drawn from VDD during a rising output less leakage and the load's C V^2, and fall_power is the energy drawn from VDD during a falling output less leakage. A fall_power value can be negative where the input edge returns gate charge to VDD through the PMOS overlap capacitance. The Kit extracted column follows the same convention. The kit's shipped Liberty files do not state theirs, so the Kit Liberty column is given for reference only.
+
+.. list-table:: Table 7. Switching energy at the reference point
+   :header-rows: 1
+
+   * - Input
+     - Table
+     - Edge
+     - Tiskew (fJ)
+     - Kit Liberty (fJ)
+     - Kit extracted (fJ)
+   * - A
+     - rise_power
+     - slow
+     - 2.820
+     - 1.711
+     - 3.922
+   * - A
+     - fall_power
+     - fast
+     - -0.1796
+     - 1.753
+     - -0.3806
+
+8. Supply current
+-----------------
+
+The supply testbench drives tiskew_invl_1 and sg13g2_inv_1 in one run at the reference slew, each loaded by the inputs of four extracted sg13g2_inv_1 and fed by its own VDD source. For each output edge it gives the peak current drawn from VDD, the peak rate of change of that current and the charge drawn from VDD.
+
+.. list-table:: Table 8. Supply current on each output edge
+   :header-rows: 1
+
+   * - Corner
+     - Output edge
+     - Peak, Tiskew (uA)
+     - Peak, kit (uA)
+     - dI/dt, Tiskew (mA/ns)
+     - dI/dt, kit (mA/ns)
+     - Charge, Tiskew (fC)
+     - Charge, kit (fC)
+   * - tt, 1.20 V, 25 C
+     - rise (slow)
+     - 70.72
+     - 181.0
+     - 1.062
+     - 3.416
+     - 17.11
+     - 18.04
+   * - tt, 1.20 V, 25 C
+     - fall (fast)
+     - 2.419
+     - 6.239
+     - 0.2095
+     - 0.4967
+     - -0.1976
+     - -0.4214
+   * - ss, 1.08 V, 125 C
+     - rise (slow)
+     - 41.18
+     - 119.1
+     - 0.6975
+     - 1.696
+     - 14.93
+     - 15.70
+   * - ss, 1.08 V, 125 C
+     - fall (fast)
+     - 3.387
+     - 7.879
+     - 0.09520
+     - 0.2030
+     - -0.1289
+     - -0.2541
+   * - ff, 1.32 V, -40 C
+     - rise (slow)
+     - 118.2
+     - 272.1
+     - 1.560
+     - 8.916
+     - 19.53
+     - 20.75
+   * - ff, 1.32 V, -40 C
+     - fall (fast)
+     - 4.053
+     - 8.737
+     - 0.2859
+     - 0.5241
+     - -0.2329
+     - -0.4620
+
+9. Leakage
+----------
+
+The leakage power at the three corners is the cell_leakage_power of the Liberty files, in pW.
+
+.. list-table:: Table 9. Leakage power
+   :header-rows: 1
+
+   * - Corner
+     - Tiskew (pW)
+     - Kit Liberty (pW)
+     - Kit extracted (pW)
+   * - tt, 1.20 V, 25 C
+     - 32.98
+     - 63.00
+     - 58.00
+   * - ss, 1.08 V, 125 C
+     - 129.3
+     - 306.5
+     - 303.5
+   * - ff, 1.32 V, -40 C
+     - 77.98
+     - 118.5
+     - 108.4
+
+Leakage is highest on fast silicon when hot, which no shipped corner covers, so the supply testbench also gives the current drawn from VDD in every input state at ff, 1.32 V, 125 C, in nA. A state lists the input levels in the order A.
+
+.. list-table:: Table 10. Leakage current at ff, 1.32 V, 125 C
+   :header-rows: 1
+
+   * - Input state
+     - Tiskew (nA)
+     - Kit extracted (nA)
+   * - 0
+     - 5.074
+     - 5.156
+   * - 1
+     - 6.306
+     - 16.82
+   * - worst
+     - 6.306
+     - 16.82
+
+10. Layout
+----------
+
+tiskew_invl_1 is drawn on the left and sg13g2_inv_1 on the right, at the same scale.
+
+.. image:: ../../build/datasheets/img/tiskew_invl_1.png
+   :alt: layout of tiskew_invl_1 beside sg13g2_inv_1
+
+11. Sources
+-----------
+
+Every figure on this page was read from the files and runs below, which ``make datasheets`` runs with the configuration signoff/tiskew.toml.
+
+.. list-table:: Table 11. Sources
+   :header-rows: 1
+
+   * - Figures
+     - Read from
+   * - declared skew
+     - the schematic netlist cells/tiskew_invl_1.spice
+   * - area
+     - lef/tiskew_invl_1.lef and $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef, read by KLayout
+   * - Tiskew pins, delays, energy and leakage power
+     - lib/tiskew_tt.lib, lib/tiskew_ss.lib, lib/tiskew_ff.lib
+   * - Kit Liberty column
+     - $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib, $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_slow_1p08V_125C.lib, $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
+   * - Kit extracted column of the Liberty figures
+     - build/kitref/kitref_tt.lib, build/kitref/kitref_ss.lib, build/kitref/kitref_ff.lib
+   * - extracted skew
+     - ``signoff sim signoff/tiskew.toml skew --out build/datasheets/skew`` at tt, on the extracted netlists
+   * - trip point
+     - ``signoff sim signoff/tiskew.toml trip --out build/datasheets/trip`` at tt, ss and ff, on the extracted netlists
+   * - supply current
+     - ``signoff sim signoff/tiskew.toml supply --out build/datasheets/supply`` at tt, ss and ff, on the extracted netlists
+   * - leakage current at ff, 1.32 V, 125 C
+     - ``signoff sim signoff/tiskew.toml supply --corner ff --at temp=125 --out build/datasheets/supply_hot`` at ff, on the extracted netlists
+   * - layout picture
+     - build/gds/tiskew_invl_1.gds and $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds, drawn by KLayout

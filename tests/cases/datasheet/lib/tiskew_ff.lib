@@ -1,0 +1,53 @@
+/* ============================================================================
+   tiskew_ff.lib   case Liberty of the datasheet tests, ff
+   ============================================================================
+   Only the leakage is read at this corner. */
+
+library (tiskew_ff) {
+  delay_model : table_lookup;
+  capacitive_load_unit (1,pf);
+  leakage_power_unit : "1pW";
+  time_unit : "1ns";
+  voltage_unit : "1V";
+  nom_temperature : -40;
+  nom_voltage : 1.32;
+  cell (tiskew_hdr_1) {
+    area : 54.432;
+    cell_leakage_power : 40;
+    pin (ENO) {
+      direction : "output";
+      function : "EN";
+      max_capacitance : 0.3;
+    }
+    pin (EN) {
+      direction : "input";
+      capacitance : 0.0036;
+    }
+  }
+  cell (tiskew_invh_1) {
+    area : 7.2576;
+    cell_leakage_power : 20;
+    pin (Y) {
+      direction : "output";
+      function : "!(A)";
+      max_capacitance : 0.19;
+    }
+    pin (A) {
+      direction : "input";
+      capacitance : 0.0039;
+    }
+  }
+  cell (tiskew_invl_1) {
+    area : 5.4432;
+    cell_leakage_power : 9;
+    pin (Y) {
+      direction : "output";
+      function : "!(A)";
+      max_capacitance : 0.12;
+    }
+    pin (A) {
+      direction : "input";
+      capacitance : 0.0022;
+    }
+  }
+}

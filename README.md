@@ -8,8 +8,8 @@ Two commands are needed on a fresh machine, from the project's root.
 
 | Command | Effect |
 |---|---|
-| `make` | installs a Python virtual environment (.venv) with lclayout, klayout, liberty-parser, pytest and pytest-xdist from PyPI, then builds every view of every cell and the routed pipeline block of section 6 into build/ |
-| `make test` | runs the unit tests with pytest on every core, the header abutment check of section 5 and the block checks of section 6, then `signoff run signoff/tiskew.toml` on what was just built, and prints signoff/pending |
+| `make` | installs a Python virtual environment (.venv) with lclayout, klayout, liberty-parser, pytest and pytest-xdist from PyPI, then builds every view of every cell, the kit reference Liberty files, the routed pipeline block of section 6 and the datasheets of section 7 into build/ |
+| `make test` | runs the unit tests with pytest on every core, the header abutment check of section 5 and the block checks of section 6, then `signoff run signoff/tiskew.toml` and `signoff run signoff/kitref.toml` on what was just built, and prints signoff/pending |
 
 `make -j` runs one job per cell, each in its own folder under build/. .ci/run installs what it needs and calls `make test`, printing the time of each step.
 
@@ -34,15 +34,15 @@ Only the verdict SIGNOFF PASS, which is the last line of `signoff run`, means th
 | rules/ | rule table generated from the kit's KLayout DRC deck, and its generator |
 | tech/ | lclayout technology file generated from the rule table, and its generator |
 | cells/ | transistor netlists with their declared skew, placement files, generators.md |
-| layout/ | template pass, fallback generator, lclayout runner, header generator, LEF writer |
-| char/ | netlist reader, characteriser, Liberty and Verilog writers, cell table of the benches, drive, edge and wake figures |
-| benches/ | signoff benches (skew, trip, edges, wake, header) with their post scripts, and design studies |
+| layout/ | template pass, fallback generator, lclayout runner, header generator, LEF writer, datasheet pictures |
+| char/ | netlist reader, characteriser, Liberty and Verilog writers, datasheet generator, cell table of the benches, drive, edge and wake figures |
+| benches/ | signoff benches (skew, trip, edges, wake, header, supply) with their post scripts, and design studies |
 | lef/ | committed LEF views (`make views` copies them from build/lef) |
 | lib/ | committed Liberty views of the tt, ss and ff corners |
 | verilog/ | committed cell models with specify delays from lib/tiskew_tt.lib |
 | block/ | pipeline netlist and its generator, flow configuration, PDN and dont_touch scripts, block checks, datasheet |
-| signoff/ | sign-off configuration, locked limits, pending list |
-| doc/ | design review table and studies |
+| signoff/ | sign-off configurations of the library (tiskew.toml) and of the kit reference (kitref.toml), locked limits, pending list |
+| doc/ | datasheets (generated), design review table and studies |
 | tests/ | pytest tests, own inputs in tests/cases, planted faults in tests/faults |
 
 Single-height cells are drawn on the kit's CoreSite (0.48 um by 3.78 um). The header tiskew_hdr_1 is drawn by layout/header.py on its own site, TiskewHdrSite (0.48 um by 7.56 um, lef/tiskew_sites.lef), over a row pair whose lower row is R0 and upper row MX. It switches the middle VDD rail from the true supply TVDD, a Metal2 pin inside the cell, while EN is high, and passes EN on to ENO for the daisy chain. Layouts are built into build/gds and never committed. The Liberty views are characterised on the extracted netlists, one ngspice session per corner in build/char/CORNER, and `make views` copies the built LEF, Liberty and Verilog views over the committed ones.
@@ -62,7 +62,7 @@ The project reads the field's formats with the readers that the field maintains,
 | DRC reports | build/abutment/*.lyrdb | KLayout (klayout.rdb) | the kit's KLayout deck |
 | SPICE netlists | cells/, build/extracted/ | char/netlist.py | cells/ by hand, `signoff extract` |
 | DRC deck | the kit's KLayout deck and its JSON values | rules/gen_sg13g2_rules.py | the kit |
-| ngspice results | build/char/, benches | char/characterise.py, char/figures.py | the project's decks |
+| ngspice results | build/char/, benches, the runs of `signoff sim` in build/datasheets/ | char/characterise.py, char/figures.py | the project's decks |
 | flow logs | build/block/flow/logs/ | block/flowlog.py | OpenROAD-flow-scripts |
 
 The Liberty, LEF and cell Verilog views are written by the project, because each one carries the project's own measurements or drawn geometry in the kit's form: the kit's Liberty units, templates and attribute order, the kit's LEF pin and antenna statements, and the kit's Verilog primitives with specify delays. signoff's rebuilt check compares each committed view with the one just built, so the writers must give the same text on every run.
@@ -96,3 +96,17 @@ block/ holds the stage 1 pipeline, which places and routes the four logic cells 
 | `python -m block.checks masters --lef LEF ... --reference block/pipeline.v --top pipeline build/block/6_final.odb` | every instance of pipeline.v keeps its master and connections |
 
 Both checks read the routed database through OpenROAD's Python odb, in one `openroad -python` run of block/read_odb.py each. The masters check also links pipeline.v in OpenROAD against the LEF files given with `--lef`, the technology LEF first and lef/tiskew_sites.lef ahead of the header. A database that OpenROAD cannot read, a crash or a missing input stops a check with exit 2. `make block-checks` runs both with the platform's and the project's LEF, and `make block-period` finds the shortest clock period without a setup violation at tt.
+
+## 7. Datasheets and the kit reference
+
+Every cell has a one-page datasheet in doc/datasheets/, written by char/datasheet.py, and doc/datasheets/index.rst gives each cell's area, fast-edge delay and fast-edge peak supply current as ratios to its nearest kit cell. A logic cell's figures stand beside those of the kit cell in two columns: the kit's shipped Liberty files, and the kit cell extracted and characterised by the project's own characteriser, which is the comparison on equal terms. The header's page gives its on-resistance, leakage, wake time and wake peaks, because the kit has no switch cell. `make datasheets` (part of `make`) runs the benches that the pages read with `signoff sim` into build/datasheets/BENCH, with the leakage benches also at ff, 1.32 V and 125 C, draws each cell and its kit cell with KLayout into build/datasheets/img, and writes the pages into build/datasheets. signoff's rebuilt check holds the committed pages equal to the built ones, and no picture is committed.
+
+The supply bench (benches/supply.sp) drives each logic cell and its nearest kit cell at the reference slew of 96.6 ps, each loaded by four extracted sg13g2_inv_1 inputs and fed by its own VDD source. On each output edge it prints the peak current drawn from VDD, its peak rate of change and the charge drawn over the edge, taken on a 1 ps step, and it prints the leakage in every input state. Its rows in signoff/tiskew.toml are stretch rows without a limit, because the specification sets none for a logic cell's supply current, so the bench runs inside `signoff run` at every corner and gates nothing.
+
+The kit column from the project's characteriser is signed off by its own configuration, signoff/kitref.toml, of kind models, which includes the locked signoff/kitref.limits.toml. `make kitref` extracts the kit cells from that configuration into build/kitref/extracted and characterises them at tt, ss and ff into build/kitref/kitref_CORNER.lib, with their schematics from the kit's CDL and their functions from the kit's typical Liberty. The kit-cell tables use the following grid, which adds points to the kit's own seven slews and seven loads so that signoff's probe between grid points stays within 5% of ngspice (doc/design_review.rst, D17).
+
+| Axis | Points |
+|---|---|
+| input slew (ns) | 0.0186, 0.055, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074 |
+| load (pF) | 0.001, 0.004, 0.012, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3 |
+
