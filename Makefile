@@ -9,13 +9,13 @@ STAMP  := $(VENV)/.installed
 
 # ---------------------------------------------------------------- cells
 # Generator of each cell, as recorded in cells/generators.md
-FALLBACK_CELLS := tiskew_invh_1 tiskew_invl_1 tiskew_nand2h_1 tiskew_nor2l_1
+FALLBACK_CELLS := tiskew_invh_1 tiskew_invl_1 tiskew_nand2h_1 tiskew_nor2l_1 tiskew_invh_4 tiskew_invl_4
 LCLAYOUT_CELLS :=
 HEADER_CELLS   := tiskew_hdr_1
 CELLS          := $(FALLBACK_CELLS) $(LCLAYOUT_CELLS) $(HEADER_CELLS)
 
 # Kit cells that the benches compare against, extracted like the Tiskew cells
-KIT_CELLS      := sg13g2_inv_1 sg13g2_nand2_1 sg13g2_nor2_1
+KIT_CELLS      := sg13g2_inv_1 sg13g2_nand2_1 sg13g2_nor2_1 sg13g2_inv_4
 
 # Cells also drawn by lclayout for the width comparison in cells/generators.md
 PLACED_CELLS   := $(basename $(basename $(notdir $(wildcard cells/*.place.json))))

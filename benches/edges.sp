@@ -19,11 +19,14 @@ VDD vdd 0 {vdd}
 .param cl_nand2h_1_b_1 = 1f
 .param cl_nor2l_1_a_0 = 1f
 .param cl_nor2l_1_b_0 = 1f
+.param cl_invh_4_a = 1f
+.param cl_invl_4_a = 1f
 .param cl_inv_1_a = 1f
 .param cl_nand2_1_a_1 = 1f
 .param cl_nand2_1_b_1 = 1f
 .param cl_nor2_1_a_0 = 1f
 .param cl_nor2_1_b_0 = 1f
+.param cl_inv_4_a = 1f
 
 * ---------------------------------------------------------------- invh_1
 VA_INVH_1_A a_invh_1_a 0 PWL(0 0 {up} 0 {up + ramp} {vdd} {down} {vdd} {down + ramp} 0)
@@ -51,6 +54,16 @@ VA_NOR2L_1_B_0 a_nor2l_1_b_0 0 PWL(0 0 {up} 0 {up + ramp} {vdd} {down} {vdd} {do
 XNOR2L_1_B_0   y_nor2l_1_b_0 0 a_nor2l_1_b_0 vdd 0 tiskew_nor2l_1
 CL_NOR2L_1_B_0 y_nor2l_1_b_0 0 {cl_nor2l_1_b_0}
 
+* ---------------------------------------------------------------- invh_4
+VA_INVH_4_A a_invh_4_a 0 PWL(0 0 {up} 0 {up + ramp} {vdd} {down} {vdd} {down + ramp} 0)
+XINVH_4_A   y_invh_4_a a_invh_4_a vdd 0 tiskew_invh_4
+CL_INVH_4_A y_invh_4_a 0 {cl_invh_4_a}
+
+* ---------------------------------------------------------------- invl_4
+VA_INVL_4_A a_invl_4_a 0 PWL(0 0 {up} 0 {up + ramp} {vdd} {down} {vdd} {down + ramp} 0)
+XINVL_4_A   y_invl_4_a a_invl_4_a vdd 0 tiskew_invl_4
+CL_INVL_4_A y_invl_4_a 0 {cl_invl_4_a}
+
 * ---------------------------------------------------------------- kit cells
 * The nearest kit cells, on the same arcs and loads, printed for comparison only
 
@@ -75,6 +88,11 @@ VA_NOR2_1_B_0 a_nor2_1_b_0 0 PWL(0 0 {up} 0 {up + ramp} {vdd} {down} {vdd} {down
 XNOR2_1_B_0   y_nor2_1_b_0 0 a_nor2_1_b_0 vdd 0 sg13g2_nor2_1
 CL_NOR2_1_B_0 y_nor2_1_b_0 0 {cl_nor2_1_b_0}
 
+* ---------------------------------------------------------------- inv_4
+VA_INV_4_A a_inv_4_a 0 PWL(0 0 {up} 0 {up + ramp} {vdd} {down} {vdd} {down + ramp} 0)
+XINV_4_A   y_inv_4_a a_inv_4_a vdd 0 sg13g2_inv_4
+CL_INV_4_A y_inv_4_a 0 {cl_inv_4_a}
+
 .control
 set num_threads=1
 
@@ -89,11 +107,14 @@ meas tran q_nand2h_1_a_1 integ i(va_nand2h_1_a_1) from=0 to=1n
 meas tran q_nand2h_1_b_1 integ i(va_nand2h_1_b_1) from=0 to=1n
 meas tran q_nor2l_1_a_0 integ i(va_nor2l_1_a_0) from=0 to=1n
 meas tran q_nor2l_1_b_0 integ i(va_nor2l_1_b_0) from=0 to=1n
+meas tran q_invh_4_a integ i(va_invh_4_a) from=0 to=1n
+meas tran q_invl_4_a integ i(va_invl_4_a) from=0 to=1n
 meas tran q_inv_1_a integ i(va_inv_1_a) from=0 to=1n
 meas tran q_nand2_1_a_1 integ i(va_nand2_1_a_1) from=0 to=1n
 meas tran q_nand2_1_b_1 integ i(va_nand2_1_b_1) from=0 to=1n
 meas tran q_nor2_1_a_0 integ i(va_nor2_1_a_0) from=0 to=1n
 meas tran q_nor2_1_b_0 integ i(va_nor2_1_b_0) from=0 to=1n
+meas tran q_inv_4_a integ i(va_inv_4_a) from=0 to=1n
 
 let invh_1_a_cin_ff  = -q_invh_1_a / supply * 1e15
 let invl_1_a_cin_ff  = -q_invl_1_a / supply * 1e15
@@ -112,6 +133,11 @@ print nor2l_1_a_0_cin_ff nor2l_1_a_0_load_ff
 let nor2l_1_b_0_cin_ff  = -q_nor2l_1_b_0 / supply * 1e15
 let nor2l_1_b_0_load_ff = 4 * nor2l_1_b_0_cin_ff
 print nor2l_1_b_0_cin_ff nor2l_1_b_0_load_ff
+let invh_4_a_cin_ff  = -q_invh_4_a / supply * 1e15
+let invl_4_a_cin_ff  = -q_invl_4_a / supply * 1e15
+let invh_4_a_load_ff = 4 * invh_4_a_cin_ff
+let invl_4_a_load_ff = 4 * invl_4_a_cin_ff
+print invh_4_a_cin_ff invh_4_a_load_ff invl_4_a_cin_ff invl_4_a_load_ff
 let inv_1_a_cin_ff  = -q_inv_1_a / supply * 1e15
 let inv_1_a_load_ff = 4 * inv_1_a_cin_ff
 print inv_1_a_cin_ff inv_1_a_load_ff
@@ -127,6 +153,9 @@ print nor2_1_a_0_cin_ff nor2_1_a_0_load_ff
 let nor2_1_b_0_cin_ff  = -q_nor2_1_b_0 / supply * 1e15
 let nor2_1_b_0_load_ff = 4 * nor2_1_b_0_cin_ff
 print nor2_1_b_0_cin_ff nor2_1_b_0_load_ff
+let inv_4_a_cin_ff  = -q_inv_4_a / supply * 1e15
+let inv_4_a_load_ff = 4 * inv_4_a_cin_ff
+print inv_4_a_cin_ff inv_4_a_load_ff
 
 * ---------------------------------------------------------------- fanout-of-four loads
 let load = invh_1_a_load_ff * 1e-15
@@ -141,6 +170,10 @@ let load = nor2l_1_a_0_load_ff * 1e-15
 alterparam cl_nor2l_1_a_0 = $&load
 let load = nor2l_1_b_0_load_ff * 1e-15
 alterparam cl_nor2l_1_b_0 = $&load
+let load = invh_4_a_load_ff * 1e-15
+alterparam cl_invh_4_a = $&load
+let load = invl_4_a_load_ff * 1e-15
+alterparam cl_invl_4_a = $&load
 let load = inv_1_a_load_ff * 1e-15
 alterparam cl_inv_1_a = $&load
 let load = nand2_1_a_1_load_ff * 1e-15
@@ -151,6 +184,8 @@ let load = nor2_1_a_0_load_ff * 1e-15
 alterparam cl_nor2_1_a_0 = $&load
 let load = nor2_1_b_0_load_ff * 1e-15
 alterparam cl_nor2_1_b_0 = $&load
+let load = inv_4_a_load_ff * 1e-15
+alterparam cl_inv_4_a = $&load
 
 * ---------------------------------------------------------------- delays
 * Vectors of the first transient stay in its plot, so the threshold is taken
@@ -171,6 +206,10 @@ meas tran t_nor2l_1_a_0_fall trig v(a_nor2l_1_a_0) val=$&half rise=1 targ v(y_no
 meas tran t_nor2l_1_a_0_rise trig v(a_nor2l_1_a_0) val=$&half fall=1 targ v(y_nor2l_1_a_0) val=$&half rise=1
 meas tran t_nor2l_1_b_0_fall trig v(a_nor2l_1_b_0) val=$&half rise=1 targ v(y_nor2l_1_b_0) val=$&half fall=1
 meas tran t_nor2l_1_b_0_rise trig v(a_nor2l_1_b_0) val=$&half fall=1 targ v(y_nor2l_1_b_0) val=$&half rise=1
+meas tran t_invh_4_a_fall trig v(a_invh_4_a) val=$&half rise=1 targ v(y_invh_4_a) val=$&half fall=1
+meas tran t_invh_4_a_rise trig v(a_invh_4_a) val=$&half fall=1 targ v(y_invh_4_a) val=$&half rise=1
+meas tran t_invl_4_a_fall trig v(a_invl_4_a) val=$&half rise=1 targ v(y_invl_4_a) val=$&half fall=1
+meas tran t_invl_4_a_rise trig v(a_invl_4_a) val=$&half fall=1 targ v(y_invl_4_a) val=$&half rise=1
 meas tran t_inv_1_a_fall trig v(a_inv_1_a) val=$&half rise=1 targ v(y_inv_1_a) val=$&half fall=1
 meas tran t_inv_1_a_rise trig v(a_inv_1_a) val=$&half fall=1 targ v(y_inv_1_a) val=$&half rise=1
 meas tran t_nand2_1_a_1_fall trig v(a_nand2_1_a_1) val=$&half rise=1 targ v(y_nand2_1_a_1) val=$&half fall=1
@@ -181,6 +220,8 @@ meas tran t_nor2_1_a_0_fall trig v(a_nor2_1_a_0) val=$&half rise=1 targ v(y_nor2
 meas tran t_nor2_1_a_0_rise trig v(a_nor2_1_a_0) val=$&half fall=1 targ v(y_nor2_1_a_0) val=$&half rise=1
 meas tran t_nor2_1_b_0_fall trig v(a_nor2_1_b_0) val=$&half rise=1 targ v(y_nor2_1_b_0) val=$&half fall=1
 meas tran t_nor2_1_b_0_rise trig v(a_nor2_1_b_0) val=$&half fall=1 targ v(y_nor2_1_b_0) val=$&half rise=1
+meas tran t_inv_4_a_fall trig v(a_inv_4_a) val=$&half rise=1 targ v(y_inv_4_a) val=$&half fall=1
+meas tran t_inv_4_a_rise trig v(a_inv_4_a) val=$&half fall=1 targ v(y_inv_4_a) val=$&half rise=1
 
 let invh_1_a_fall_ps = t_invh_1_a_fall * 1e12
 let invh_1_a_rise_ps = t_invh_1_a_rise * 1e12
@@ -199,6 +240,11 @@ print nor2l_1_a_0_fall_ps nor2l_1_a_0_rise_ps
 let nor2l_1_b_0_fall_ps = t_nor2l_1_b_0_fall * 1e12
 let nor2l_1_b_0_rise_ps = t_nor2l_1_b_0_rise * 1e12
 print nor2l_1_b_0_fall_ps nor2l_1_b_0_rise_ps
+let invh_4_a_fall_ps = t_invh_4_a_fall * 1e12
+let invh_4_a_rise_ps = t_invh_4_a_rise * 1e12
+let invl_4_a_fall_ps = t_invl_4_a_fall * 1e12
+let invl_4_a_rise_ps = t_invl_4_a_rise * 1e12
+print invh_4_a_fall_ps invh_4_a_rise_ps invl_4_a_fall_ps invl_4_a_rise_ps
 let inv_1_a_fall_ps = t_inv_1_a_fall * 1e12
 let inv_1_a_rise_ps = t_inv_1_a_rise * 1e12
 print inv_1_a_fall_ps inv_1_a_rise_ps
@@ -214,6 +260,9 @@ print nor2_1_a_0_fall_ps nor2_1_a_0_rise_ps
 let nor2_1_b_0_fall_ps = t_nor2_1_b_0_fall * 1e12
 let nor2_1_b_0_rise_ps = t_nor2_1_b_0_rise * 1e12
 print nor2_1_b_0_fall_ps nor2_1_b_0_rise_ps
+let inv_4_a_fall_ps = t_inv_4_a_fall * 1e12
+let inv_4_a_rise_ps = t_inv_4_a_rise * 1e12
+print inv_4_a_fall_ps inv_4_a_rise_ps
 
 * ---------------------------------------------------------------- reference load
 * Every arc again at the Liberty reference point (96.6 ps, 23.4 fF), printed
@@ -224,11 +273,14 @@ alterparam cl_nand2h_1_a_1 = 23.4f
 alterparam cl_nand2h_1_b_1 = 23.4f
 alterparam cl_nor2l_1_a_0 = 23.4f
 alterparam cl_nor2l_1_b_0 = 23.4f
+alterparam cl_invh_4_a = 23.4f
+alterparam cl_invl_4_a = 23.4f
 alterparam cl_inv_1_a = 23.4f
 alterparam cl_nand2_1_a_1 = 23.4f
 alterparam cl_nand2_1_b_1 = 23.4f
 alterparam cl_nor2_1_a_0 = 23.4f
 alterparam cl_nor2_1_b_0 = 23.4f
+alterparam cl_inv_4_a = 23.4f
 reset
 tran 1p 2.2n 0 1p
 let half = v(vdd)[0] / 2
@@ -244,6 +296,10 @@ meas tran r_nor2l_1_a_0_fall trig v(a_nor2l_1_a_0) val=$&half rise=1 targ v(y_no
 meas tran r_nor2l_1_a_0_rise trig v(a_nor2l_1_a_0) val=$&half fall=1 targ v(y_nor2l_1_a_0) val=$&half rise=1
 meas tran r_nor2l_1_b_0_fall trig v(a_nor2l_1_b_0) val=$&half rise=1 targ v(y_nor2l_1_b_0) val=$&half fall=1
 meas tran r_nor2l_1_b_0_rise trig v(a_nor2l_1_b_0) val=$&half fall=1 targ v(y_nor2l_1_b_0) val=$&half rise=1
+meas tran r_invh_4_a_fall trig v(a_invh_4_a) val=$&half rise=1 targ v(y_invh_4_a) val=$&half fall=1
+meas tran r_invh_4_a_rise trig v(a_invh_4_a) val=$&half fall=1 targ v(y_invh_4_a) val=$&half rise=1
+meas tran r_invl_4_a_fall trig v(a_invl_4_a) val=$&half rise=1 targ v(y_invl_4_a) val=$&half fall=1
+meas tran r_invl_4_a_rise trig v(a_invl_4_a) val=$&half fall=1 targ v(y_invl_4_a) val=$&half rise=1
 meas tran r_inv_1_a_fall trig v(a_inv_1_a) val=$&half rise=1 targ v(y_inv_1_a) val=$&half fall=1
 meas tran r_inv_1_a_rise trig v(a_inv_1_a) val=$&half fall=1 targ v(y_inv_1_a) val=$&half rise=1
 meas tran r_nand2_1_a_1_fall trig v(a_nand2_1_a_1) val=$&half rise=1 targ v(y_nand2_1_a_1) val=$&half fall=1
@@ -254,6 +310,8 @@ meas tran r_nor2_1_a_0_fall trig v(a_nor2_1_a_0) val=$&half rise=1 targ v(y_nor2
 meas tran r_nor2_1_a_0_rise trig v(a_nor2_1_a_0) val=$&half fall=1 targ v(y_nor2_1_a_0) val=$&half rise=1
 meas tran r_nor2_1_b_0_fall trig v(a_nor2_1_b_0) val=$&half rise=1 targ v(y_nor2_1_b_0) val=$&half fall=1
 meas tran r_nor2_1_b_0_rise trig v(a_nor2_1_b_0) val=$&half fall=1 targ v(y_nor2_1_b_0) val=$&half rise=1
+meas tran r_inv_4_a_fall trig v(a_inv_4_a) val=$&half rise=1 targ v(y_inv_4_a) val=$&half fall=1
+meas tran r_inv_4_a_rise trig v(a_inv_4_a) val=$&half fall=1 targ v(y_inv_4_a) val=$&half rise=1
 
 let invh_1_a_ref_fall_ps = r_invh_1_a_fall * 1e12
 let invh_1_a_ref_rise_ps = r_invh_1_a_rise * 1e12
@@ -273,6 +331,12 @@ print nor2l_1_a_0_ref_fall_ps nor2l_1_a_0_ref_rise_ps
 let nor2l_1_b_0_ref_fall_ps = r_nor2l_1_b_0_fall * 1e12
 let nor2l_1_b_0_ref_rise_ps = r_nor2l_1_b_0_rise * 1e12
 print nor2l_1_b_0_ref_fall_ps nor2l_1_b_0_ref_rise_ps
+let invh_4_a_ref_fall_ps = r_invh_4_a_fall * 1e12
+let invh_4_a_ref_rise_ps = r_invh_4_a_rise * 1e12
+print invh_4_a_ref_fall_ps invh_4_a_ref_rise_ps
+let invl_4_a_ref_fall_ps = r_invl_4_a_fall * 1e12
+let invl_4_a_ref_rise_ps = r_invl_4_a_rise * 1e12
+print invl_4_a_ref_fall_ps invl_4_a_ref_rise_ps
 let inv_1_a_ref_fall_ps = r_inv_1_a_fall * 1e12
 let inv_1_a_ref_rise_ps = r_inv_1_a_rise * 1e12
 print inv_1_a_ref_fall_ps inv_1_a_ref_rise_ps
@@ -288,5 +352,8 @@ print nor2_1_a_0_ref_fall_ps nor2_1_a_0_ref_rise_ps
 let nor2_1_b_0_ref_fall_ps = r_nor2_1_b_0_fall * 1e12
 let nor2_1_b_0_ref_rise_ps = r_nor2_1_b_0_rise * 1e12
 print nor2_1_b_0_ref_fall_ps nor2_1_b_0_ref_rise_ps
+let inv_4_a_ref_fall_ps = r_inv_4_a_fall * 1e12
+let inv_4_a_ref_rise_ps = r_inv_4_a_rise * 1e12
+print inv_4_a_ref_fall_ps inv_4_a_ref_rise_ps
 .endc
 .end

@@ -40,6 +40,18 @@ VNOR2L_1_PD_11  nor2l_1_pd_11  0   {vdd}
 XNOR2L_1_PU_00  nor2l_1_pu_00  0   0   vdd 0 tiskew_nor2l_1
 VNOR2L_1_PU_00  nor2l_1_pu_00  0   0
 
+* ---------------------------------------------------------------- invh_4
+XINVH_4_PD_1  invh_4_pd_1 vdd vdd 0 tiskew_invh_4
+VINVH_4_PD_1  invh_4_pd_1 0   {vdd}
+XINVH_4_PU_0  invh_4_pu_0 0   vdd 0 tiskew_invh_4
+VINVH_4_PU_0  invh_4_pu_0 0   0
+
+* ---------------------------------------------------------------- invl_4
+XINVL_4_PD_1  invl_4_pd_1 vdd vdd 0 tiskew_invl_4
+VINVL_4_PD_1  invl_4_pd_1 0   {vdd}
+XINVL_4_PU_0  invl_4_pu_0 0   vdd 0 tiskew_invl_4
+VINVL_4_PU_0  invl_4_pu_0 0   0
+
 * ---------------------------------------------------------------- kit cells
 * One vector of each network of the nearest kit cells, the series stack
 * where there is one, printed for comparison only
@@ -55,6 +67,10 @@ XNOR2_1_PD_01   nor2_1_pd_01   0   vdd vdd 0 sg13g2_nor2_1
 VNOR2_1_PD_01   nor2_1_pd_01   0   {vdd}
 XNOR2_1_PU_00   nor2_1_pu_00   0   0   vdd 0 sg13g2_nor2_1
 VNOR2_1_PU_00   nor2_1_pu_00   0   0
+XINV_4_PD_1     inv_4_pd_1     vdd vdd 0 sg13g2_inv_4
+VINV_4_PD_1     inv_4_pd_1     0   {vdd}
+XINV_4_PU_0     inv_4_pu_0     0   vdd 0 sg13g2_inv_4
+VINV_4_PU_0     inv_4_pu_0     0   0
 
 .control
 set num_threads=1
@@ -74,24 +90,34 @@ let nor2l_1_pd_01_ua  = -i(vnor2l_1_pd_01) * 1e6
 let nor2l_1_pd_10_ua  = -i(vnor2l_1_pd_10) * 1e6
 let nor2l_1_pd_11_ua  = -i(vnor2l_1_pd_11) * 1e6
 let nor2l_1_pu_00_ua  =  i(vnor2l_1_pu_00) * 1e6
+let invh_4_pd_1_ua    = -i(vinvh_4_pd_1) * 1e6
+let invh_4_pu_0_ua    =  i(vinvh_4_pu_0) * 1e6
+let invl_4_pd_1_ua    = -i(vinvl_4_pd_1) * 1e6
+let invl_4_pu_0_ua    =  i(vinvl_4_pu_0) * 1e6
 let inv_1_pd_1_ua     = -i(vinv_1_pd_1) * 1e6
 let inv_1_pu_0_ua     =  i(vinv_1_pu_0) * 1e6
 let nand2_1_pd_11_ua  = -i(vnand2_1_pd_11) * 1e6
 let nand2_1_pu_01_ua  =  i(vnand2_1_pu_01) * 1e6
 let nor2_1_pd_01_ua   = -i(vnor2_1_pd_01) * 1e6
 let nor2_1_pu_00_ua   =  i(vnor2_1_pu_00) * 1e6
+let inv_4_pd_1_ua     = -i(vinv_4_pd_1) * 1e6
+let inv_4_pu_0_ua     =  i(vinv_4_pu_0) * 1e6
 
 print invh_1_pd_1_ua invh_1_pu_0_ua
 print invl_1_pd_1_ua invl_1_pu_0_ua
 print nand2h_1_pd_11_ua nand2h_1_pu_00_ua nand2h_1_pu_01_ua nand2h_1_pu_10_ua
 print nor2l_1_pd_01_ua nor2l_1_pd_10_ua nor2l_1_pd_11_ua nor2l_1_pu_00_ua
+print invh_4_pd_1_ua invh_4_pu_0_ua
+print invl_4_pd_1_ua invl_4_pu_0_ua
 
 * ---------------------------------------------------------------- kit skews
 let inv_1_skew   = inv_1_pd_1_ua / inv_1_pu_0_ua
 let nand2_1_skew = nand2_1_pd_11_ua / nand2_1_pu_01_ua
 let nor2_1_skew  = nor2_1_pd_01_ua / nor2_1_pu_00_ua
+let inv_4_skew   = inv_4_pd_1_ua / inv_4_pu_0_ua
 print inv_1_pd_1_ua inv_1_pu_0_ua inv_1_skew
 print nand2_1_pd_11_ua nand2_1_pu_01_ua nand2_1_skew
 print nor2_1_pd_01_ua nor2_1_pu_00_ua nor2_1_skew
+print inv_4_pd_1_ua inv_4_pu_0_ua inv_4_skew
 .endc
 .end

@@ -80,6 +80,24 @@ XLD_NOR2L_1_2 ld_nor2l_1_2 y_nor2l_1 hold 0 sg13g2_inv_1
 XLD_NOR2L_1_3 ld_nor2l_1_3 y_nor2l_1 hold 0 sg13g2_inv_1
 XLD_NOR2L_1_4 ld_nor2l_1_4 y_nor2l_1 hold 0 sg13g2_inv_1
 
+* ---------------------------------------------------------------- invh_4
+V_INVH_4     vdd_invh_4 0 {vdd}
+VA_INVH_4    a_invh_4   0 PWL(0 0 {up} 0 {up + ramp} {vdd} {down} {vdd} {down + ramp} 0)
+XINVH_4      y_invh_4 a_invh_4 vdd_invh_4 0 tiskew_invh_4
+XLD_INVH_4_1 ld_invh_4_1 y_invh_4 hold 0 sg13g2_inv_1
+XLD_INVH_4_2 ld_invh_4_2 y_invh_4 hold 0 sg13g2_inv_1
+XLD_INVH_4_3 ld_invh_4_3 y_invh_4 hold 0 sg13g2_inv_1
+XLD_INVH_4_4 ld_invh_4_4 y_invh_4 hold 0 sg13g2_inv_1
+
+* ---------------------------------------------------------------- invl_4
+V_INVL_4     vdd_invl_4 0 {vdd}
+VA_INVL_4    a_invl_4   0 PWL(0 0 {up} 0 {up + ramp} {vdd} {down} {vdd} {down + ramp} 0)
+XINVL_4      y_invl_4 a_invl_4 vdd_invl_4 0 tiskew_invl_4
+XLD_INVL_4_1 ld_invl_4_1 y_invl_4 hold 0 sg13g2_inv_1
+XLD_INVL_4_2 ld_invl_4_2 y_invl_4 hold 0 sg13g2_inv_1
+XLD_INVL_4_3 ld_invl_4_3 y_invl_4 hold 0 sg13g2_inv_1
+XLD_INVL_4_4 ld_invl_4_4 y_invl_4 hold 0 sg13g2_inv_1
+
 * ---------------------------------------------------------------- inv_1
 V_INV_1     vdd_inv_1 0 {vdd}
 VA_INV_1    a_inv_1   0 PWL(0 0 {up} 0 {up + ramp} {vdd} {down} {vdd} {down + ramp} 0)
@@ -106,6 +124,15 @@ XLD_NOR2_1_1 ld_nor2_1_1 y_nor2_1 hold 0 sg13g2_inv_1
 XLD_NOR2_1_2 ld_nor2_1_2 y_nor2_1 hold 0 sg13g2_inv_1
 XLD_NOR2_1_3 ld_nor2_1_3 y_nor2_1 hold 0 sg13g2_inv_1
 XLD_NOR2_1_4 ld_nor2_1_4 y_nor2_1 hold 0 sg13g2_inv_1
+
+* ---------------------------------------------------------------- inv_4
+V_INV_4     vdd_inv_4 0 {vdd}
+VA_INV_4    a_inv_4   0 PWL(0 0 {up} 0 {up + ramp} {vdd} {down} {vdd} {down + ramp} 0)
+XINV_4      y_inv_4 a_inv_4 vdd_inv_4 0 sg13g2_inv_4
+XLD_INV_4_1 ld_inv_4_1 y_inv_4 hold 0 sg13g2_inv_1
+XLD_INV_4_2 ld_inv_4_2 y_inv_4 hold 0 sg13g2_inv_1
+XLD_INV_4_3 ld_inv_4_3 y_inv_4 hold 0 sg13g2_inv_1
+XLD_INV_4_4 ld_inv_4_4 y_inv_4 hold 0 sg13g2_inv_1
 
 * ============================================================================
 * Leakage: each cell in every input state, inputs held high on their own source
@@ -154,6 +181,20 @@ VK_NOR2L_1_11  kvdd_nor2l_1_11 0 {vdd}
 VKH_NOR2L_1_11 kh_nor2l_1_11   0 {vdd}
 XK_NOR2L_1_11  ky_nor2l_1_11 kh_nor2l_1_11 kh_nor2l_1_11 kvdd_nor2l_1_11 0 tiskew_nor2l_1
 
+* ---------------------------------------------------------------- invh_4
+VK_INVH_4_0  kvdd_invh_4_0 0 {vdd}
+XK_INVH_4_0  ky_invh_4_0 0 kvdd_invh_4_0 0 tiskew_invh_4
+VK_INVH_4_1  kvdd_invh_4_1 0 {vdd}
+VKH_INVH_4_1 kh_invh_4_1   0 {vdd}
+XK_INVH_4_1  ky_invh_4_1 kh_invh_4_1 kvdd_invh_4_1 0 tiskew_invh_4
+
+* ---------------------------------------------------------------- invl_4
+VK_INVL_4_0  kvdd_invl_4_0 0 {vdd}
+XK_INVL_4_0  ky_invl_4_0 0 kvdd_invl_4_0 0 tiskew_invl_4
+VK_INVL_4_1  kvdd_invl_4_1 0 {vdd}
+VKH_INVL_4_1 kh_invl_4_1   0 {vdd}
+XK_INVL_4_1  ky_invl_4_1 kh_invl_4_1 kvdd_invl_4_1 0 tiskew_invl_4
+
 * ---------------------------------------------------------------- inv_1
 VK_INV_1_0  kvdd_inv_1_0 0 {vdd}
 XK_INV_1_0  ky_inv_1_0 0 kvdd_inv_1_0 0 sg13g2_inv_1
@@ -186,6 +227,13 @@ XK_NOR2_1_10  ky_nor2_1_10 kh_nor2_1_10 0 kvdd_nor2_1_10 0 sg13g2_nor2_1
 VK_NOR2_1_11  kvdd_nor2_1_11 0 {vdd}
 VKH_NOR2_1_11 kh_nor2_1_11   0 {vdd}
 XK_NOR2_1_11  ky_nor2_1_11 kh_nor2_1_11 kh_nor2_1_11 kvdd_nor2_1_11 0 sg13g2_nor2_1
+
+* ---------------------------------------------------------------- inv_4
+VK_INV_4_0  kvdd_inv_4_0 0 {vdd}
+XK_INV_4_0  ky_inv_4_0 0 kvdd_inv_4_0 0 sg13g2_inv_4
+VK_INV_4_1  kvdd_inv_4_1 0 {vdd}
+VKH_INV_4_1 kh_inv_4_1   0 {vdd}
+XK_INV_4_1  ky_inv_4_1 kh_inv_4_1 kvdd_inv_4_1 0 sg13g2_inv_4
 
 .control
 set num_threads=1
@@ -220,6 +268,16 @@ let nor2l_1_leak_10_na = 1e9 * (-i(vk_nor2l_1_10) - i(vkh_nor2l_1_10))
 print nor2l_1_leak_10_na
 let nor2l_1_leak_11_na = 1e9 * (-i(vk_nor2l_1_11) - i(vkh_nor2l_1_11))
 print nor2l_1_leak_11_na
+* invh_4
+let invh_4_leak_0_na = 1e9 * (-i(vk_invh_4_0))
+print invh_4_leak_0_na
+let invh_4_leak_1_na = 1e9 * (-i(vk_invh_4_1) - i(vkh_invh_4_1))
+print invh_4_leak_1_na
+* invl_4
+let invl_4_leak_0_na = 1e9 * (-i(vk_invl_4_0))
+print invl_4_leak_0_na
+let invl_4_leak_1_na = 1e9 * (-i(vk_invl_4_1) - i(vkh_invl_4_1))
+print invl_4_leak_1_na
 * inv_1
 let inv_1_leak_0_na = 1e9 * (-i(vk_inv_1_0))
 print inv_1_leak_0_na
@@ -243,6 +301,11 @@ let nor2_1_leak_10_na = 1e9 * (-i(vk_nor2_1_10) - i(vkh_nor2_1_10))
 print nor2_1_leak_10_na
 let nor2_1_leak_11_na = 1e9 * (-i(vk_nor2_1_11) - i(vkh_nor2_1_11))
 print nor2_1_leak_11_na
+* inv_4
+let inv_4_leak_0_na = 1e9 * (-i(vk_inv_4_0))
+print inv_4_leak_0_na
+let inv_4_leak_1_na = 1e9 * (-i(vk_inv_4_1) - i(vkh_inv_4_1))
+print inv_4_leak_1_na
 destroy all
 
 * ---------------------------------------------------------------- edges
@@ -268,7 +331,7 @@ let rise_ramp_from  = rise_start + skip
 let rise_ramp_end   = rise_start + ramp
 let rise_ramp_to    = rise_start + ramp - skip
 let rise_after_from = rise_start + ramp + skip
-foreach cell invh_1 invl_1 nand2h_1 nor2l_1 inv_1 nand2_1 nor2_1
+foreach cell invh_1 invl_1 nand2h_1 nor2l_1 invh_4 invl_4 inv_1 nand2_1 nor2_1 inv_4
   let drawn = -i(v_{$cell})
   let slope = abs(deriv(drawn)) * 1e-6
   let level = 100 * v(y_{$cell}) / v(vdd_{$cell})

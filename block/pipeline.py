@@ -1,5 +1,5 @@
 # ============================================================================
-# pipeline.py   writes block/pipeline.v, the stage 1 pipeline netlist
+# pipeline.py   writes block/pipeline.v, the pipeline netlist
 # ============================================================================
 
 import argparse
@@ -24,11 +24,13 @@ CHAIN_END = len(CHAIN) + 1
 # ---------------------------------------------------------------- blocks
 # Block 1 evaluates while CLK is high, behind latch A (transparent low).
 # Block 2 evaluates while CLK is low, behind latch B (transparent high).
+# Block 2's last two stages drive the output ports, so a drive-4 HI-skew
+# inverter drives each Y, and a drive-4 LO-skew inverter drives its input.
 BLOCKS = (
     {"name": "b1", "latch": "sg13g2_dllrq_1", "gate_pin": "GATE_N", "clock": "CLK_A",
-     "phase": "CLK_A", "extra": {"RESET_B": "RST_N"}},
+     "phase": "CLK_A", "extra": {"RESET_B": "RST_N"}, "masters": {}},
     {"name": "b2", "latch": "sg13g2_dlhq_1", "gate_pin": "GATE", "clock": "CLK_B",
-     "phase": "CLK_N", "extra": {}},
+     "phase": "CLK_N", "extra": {}, "masters": {"inv_a": "tiskew_invl_4", "inv_b": "tiskew_invh_4"}},
 )
 
 # ---------------------------------------------------------------- clock
@@ -53,7 +55,7 @@ def instance(master, name, pins):
 def netlist():
     lines = [
         "// ==========================================================================",
-        "// pipeline.v   stage 1 skewed-logic pipeline, four lanes",
+        "// pipeline.v   skewed-logic pipeline, four lanes",
         "// ==========================================================================",
         "// Written by block/pipeline.py; edit that file and run `make block/pipeline.v`.",
         "",
@@ -98,6 +100,7 @@ def netlist():
                 else:
                     pins["Y"] = chain_net(name, lane, stage)
                     wires.append(pins["Y"])
+                master = block["masters"].get(label, master)
                 cells.append(instance(master, f"{name}_l{lane}_{label}", pins))
         cells.append("")
 
@@ -111,7 +114,7 @@ def netlist():
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="write the stage 1 pipeline netlist")
+    parser = argparse.ArgumentParser(description="write the pipeline netlist")
     parser.add_argument("--out", default="-")
     args = parser.parse_args(argv)
     text = netlist()

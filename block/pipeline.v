@@ -1,5 +1,5 @@
 // ==========================================================================
-// pipeline.v   stage 1 skewed-logic pipeline, four lanes
+// pipeline.v   skewed-logic pipeline, four lanes
 // ==========================================================================
 // Written by block/pipeline.py; edit that file and run `make block/pipeline.v`.
 
@@ -107,28 +107,28 @@ module pipeline (CLK, RST_N, WAKE, D, Y);
   tiskew_nand2h_1 b2_l0_nand_a (.A(b2_l0_n1), .B(b2_l1_n1), .Y(b2_l0_n2));
   tiskew_nor2l_1 b2_l0_nor (.A(b2_l0_n2), .B(b2_l1_n2), .Y(b2_l0_n3));
   tiskew_nand2h_1 b2_l0_nand_b (.A(b2_l0_n3), .B(b2_l1_n3), .Y(b2_l0_n4));
-  tiskew_invl_1 b2_l0_inv_a (.A(b2_l0_n4), .Y(b2_l0_n5));
-  tiskew_invh_1 b2_l0_inv_b (.A(b2_l0_n5), .Y(Y[0]));
+  tiskew_invl_4 b2_l0_inv_a (.A(b2_l0_n4), .Y(b2_l0_n5));
+  tiskew_invh_4 b2_l0_inv_b (.A(b2_l0_n5), .Y(Y[0]));
   sg13g2_dlhq_1 b2_l1_latch (.D(b1_l1_n6), .GATE(CLK_B), .Q(b2_l1_q));
   sg13g2_nand2_1 b2_l1_open (.A(b2_l1_q), .B(CLK_N), .Y(b2_l1_n1));
   tiskew_nand2h_1 b2_l1_nand_a (.A(b2_l1_n1), .B(b2_l2_n1), .Y(b2_l1_n2));
   tiskew_nor2l_1 b2_l1_nor (.A(b2_l1_n2), .B(b2_l2_n2), .Y(b2_l1_n3));
   tiskew_nand2h_1 b2_l1_nand_b (.A(b2_l1_n3), .B(b2_l2_n3), .Y(b2_l1_n4));
-  tiskew_invl_1 b2_l1_inv_a (.A(b2_l1_n4), .Y(b2_l1_n5));
-  tiskew_invh_1 b2_l1_inv_b (.A(b2_l1_n5), .Y(Y[1]));
+  tiskew_invl_4 b2_l1_inv_a (.A(b2_l1_n4), .Y(b2_l1_n5));
+  tiskew_invh_4 b2_l1_inv_b (.A(b2_l1_n5), .Y(Y[1]));
   sg13g2_dlhq_1 b2_l2_latch (.D(b1_l2_n6), .GATE(CLK_B), .Q(b2_l2_q));
   sg13g2_nand2_1 b2_l2_open (.A(b2_l2_q), .B(CLK_N), .Y(b2_l2_n1));
   tiskew_nand2h_1 b2_l2_nand_a (.A(b2_l2_n1), .B(b2_l3_n1), .Y(b2_l2_n2));
   tiskew_nor2l_1 b2_l2_nor (.A(b2_l2_n2), .B(b2_l3_n2), .Y(b2_l2_n3));
   tiskew_nand2h_1 b2_l2_nand_b (.A(b2_l2_n3), .B(b2_l3_n3), .Y(b2_l2_n4));
-  tiskew_invl_1 b2_l2_inv_a (.A(b2_l2_n4), .Y(b2_l2_n5));
-  tiskew_invh_1 b2_l2_inv_b (.A(b2_l2_n5), .Y(Y[2]));
+  tiskew_invl_4 b2_l2_inv_a (.A(b2_l2_n4), .Y(b2_l2_n5));
+  tiskew_invh_4 b2_l2_inv_b (.A(b2_l2_n5), .Y(Y[2]));
   sg13g2_dlhq_1 b2_l3_latch (.D(b1_l3_n6), .GATE(CLK_B), .Q(b2_l3_q));
   sg13g2_nand2_1 b2_l3_open (.A(b2_l3_q), .B(CLK_N), .Y(b2_l3_n1));
   tiskew_nand2h_1 b2_l3_nand_a (.A(b2_l3_n1), .B(b2_l0_n1), .Y(b2_l3_n2));
   tiskew_nor2l_1 b2_l3_nor (.A(b2_l3_n2), .B(b2_l0_n2), .Y(b2_l3_n3));
   tiskew_nand2h_1 b2_l3_nand_b (.A(b2_l3_n3), .B(b2_l0_n3), .Y(b2_l3_n4));
-  tiskew_invl_1 b2_l3_inv_a (.A(b2_l3_n4), .Y(b2_l3_n5));
-  tiskew_invh_1 b2_l3_inv_b (.A(b2_l3_n5), .Y(Y[3]));
+  tiskew_invl_4 b2_l3_inv_a (.A(b2_l3_n4), .Y(b2_l3_n5));
+  tiskew_invh_4 b2_l3_inv_b (.A(b2_l3_n5), .Y(Y[3]));
 
 endmodule

@@ -49,13 +49,15 @@ def library_cell(name, kit, unskewed=()):
 
 
 # A new cell needs its function in char/logic.py, a row here and fixtures in
-# benches/skew.sp and benches/edges.sp, and an inverter also needs its trip
-# fixture in benches/trip.sp.
+# benches/skew.sp, benches/edges.sp and benches/supply.sp, and an inverter
+# also needs its trip fixture in benches/trip.sp.
 CELLS = (
     library_cell("tiskew_invh_1", kit="sg13g2_inv_1"),
     library_cell("tiskew_invl_1", kit="sg13g2_inv_1"),
     library_cell("tiskew_nand2h_1", kit="sg13g2_nand2_1"),
     library_cell("tiskew_nor2l_1", kit="sg13g2_nor2_1"),
+    library_cell("tiskew_invh_4", kit="sg13g2_inv_4"),
+    library_cell("tiskew_invl_4", kit="sg13g2_inv_4"),
 )
 
 

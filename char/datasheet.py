@@ -71,6 +71,17 @@ def fixed(value, digits=DIGITS):
     return f"{rounded:.{max(0, digits - 1 - exponent)}f}"
 
 
+# The kit's drive-4 tables start their loads at 1 fF and 93.6 fF, so they have
+# no point at the reference load, and their column says so instead of an
+# interpolated figure.
+def milli(value):
+    return None if value is None else 1e3 * value
+
+
+def shown(value):
+    return "none" if value is None else fixed(value)
+
+
 def ratio(value, reference, what):
     if not reference > 0 or not value > 0:
         raise DatasheetError(f"{what}: cannot take the ratio of {value:g} to {reference:g}")
@@ -258,6 +269,10 @@ class View:
     def max_capacitance_pf(self, cell, pin):
         return self.number(self.pin(cell, pin), "max_capacitance", f"{cell} pin {pin}")
 
+    def has_reference(self, table):
+        return (any(math.isclose(slew, REFERENCE_SLEW_NS, rel_tol=1e-6) for slew in table.index_1)
+                and any(math.isclose(load, REFERENCE_LOAD_PF, rel_tol=1e-6) for load in table.index_2))
+
     def at_reference(self, table, what):
         for i, slew in enumerate(table.index_1):
             if not math.isclose(slew, REFERENCE_SLEW_NS, rel_tol=1e-6):
@@ -271,14 +286,18 @@ class View:
         raise DatasheetError(f"{self.shown}: {what} has no point at input slew {REFERENCE_SLEW_NS:g} ns "
                              f"and load {REFERENCE_LOAD_PF:g} pF")
 
-    def timing_ns(self, cell, output, pin, kind):
+    def timing_ns(self, cell, output, pin, kind, off_grid=False):
         what = f"{cell} {pin}->{output} {kind}"
         table = self.guarded(what, lambda: timing_table(self.library, cell, output, pin, kind))
+        if off_grid and not self.has_reference(table):
+            return None
         return self.at_reference(table, what)
 
-    def energy_pj(self, cell, output, pin, kind):
+    def energy_pj(self, cell, output, pin, kind, off_grid=False):
         what = f"{cell} {pin}->{output} {kind}"
         table = self.guarded(what, lambda: power_table(self.library, cell, output, pin, kind))
+        if off_grid and not self.has_reference(table):
+            return None
         return self.at_reference(table, what)
 
 
@@ -477,12 +496,12 @@ def logic_figures(sources, library, views, name):
                            ("{}_transition", fast), ("{}_transition", other_edge(fast))):
             table = kind.format(edge)
             cell.timing.append((pin, table, edge, [1e3 * tt.timing_ns(name, output, pin, table),
-                                                   1e3 * kit_tt.timing_ns(kit, output, pin, table),
+                                                   milli(kit_tt.timing_ns(kit, output, pin, table, True)),
                                                    1e3 * ref_tt.timing_ns(kit, output, pin, table)]))
         for edge in EDGES:
             table = f"{edge}_power"
             cell.energy.append((pin, table, edge, [1e3 * tt.energy_pj(name, output, pin, table),
-                                                   1e3 * kit_tt.energy_pj(kit, output, pin, table),
+                                                   milli(kit_tt.energy_pj(kit, output, pin, table, True)),
                                                    1e3 * ref_tt.energy_pj(kit, output, pin, table)]))
 
     # Supply current
@@ -696,10 +715,12 @@ def logic_page(sources, library, cell):
     page.text("The delays and transitions are read from the tt tables at the reference point, an input",
               f"slew of {fixed(1e3 * REFERENCE_SLEW_NS, 3)} ps and a load of {fixed(1e3 * REFERENCE_LOAD_PF, 3)} fF,",
               "and are given in ps.",
-              f"The {moving(cell.fast)} output is the fast edge.")
+              f"The {moving(cell.fast)} output is the fast edge.",
+              *(["The kit's shipped Liberty has no point at that load for this kit cell, so its column",
+                 "holds none."] if any(values[1] is None for _, _, _, values in cell.timing) else []))
     page.table("Delay and transition at the reference point",
                ["Input", "Table", "Edge", "Tiskew (ps)", "Kit Liberty (ps)", "Kit extracted (ps)"],
-               [[pin, table, "fast" if edge == cell.fast else "slow"] + [fixed(value) for value in values]
+               [[pin, table, "fast" if edge == cell.fast else "slow"] + [shown(value) for value in values]
                 for pin, table, edge, values in cell.timing])
 
     # Switching energy
@@ -714,7 +735,7 @@ def logic_page(sources, library, cell):
               "not state theirs, so the Kit Liberty column is given for reference only.")
     page.table("Switching energy at the reference point",
                ["Input", "Table", "Edge", "Tiskew (fJ)", "Kit Liberty (fJ)", "Kit extracted (fJ)"],
-               [[pin, table, "fast" if edge == cell.fast else "slow"] + [fixed(value) for value in values]
+               [[pin, table, "fast" if edge == cell.fast else "slow"] + [shown(value) for value in values]
                 for pin, table, edge, values in cell.energy])
 
     # Supply current

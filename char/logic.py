@@ -13,6 +13,8 @@ FUNCTIONS = {
     "tiskew_invl_1": {"Y": "!(A)"},
     "tiskew_nand2h_1": {"Y": "!(A&B)"},
     "tiskew_nor2l_1": {"Y": "!(A|B)"},
+    "tiskew_invh_4": {"Y": "!(A)"},
+    "tiskew_invl_4": {"Y": "!(A)"},
     "tiskew_hdr_1": {"ENO": "EN"},
 }
 

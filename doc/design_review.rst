@@ -72,7 +72,7 @@ A second reading of the plan raised five cases. Each was tested by the shortest 
      - Fix, for the part when it is built
    * - R1
      - The noise bench puts gates of one skew class in every position, which is the least sensitive arrangement. In the chain a LO-skew victim drives a HI-skew affected gate against falling noise, and the NTP inverter with CLK high is hurt by a rising disturbance on a low A.
-     - Coupling noise along the skewed chain, section 3 (benches/study_noise_direction.sp, tt, schematic). The chain fails at 30 fF against 51 fF for falling noise and at 44 fF against 74 fF for rising noise.
+     - Coupling noise along the skewed chain, section 3 (benches/study_noise_direction.sp, tt, schematic). The chain fails at 30 fF against 51 fF for falling noise and at 44 fF against 74 fF for rising noise with the first tiskew_invh_1, and at 32 fF against 51 fF and 35 fF against 67 fF with the redrawn one.
      - The skewed fall case uses a LO-skew victim, a HI-skew affected gate and a LO-skew succeeding gate, and the rise case the mirror. The NTP case also runs a rising aggressor on a low A and reports the worse.
    * - R2
      - Design and timing repair may swap a Tiskew cell for a kit cell of the same function, or buffer the chain, and DRC and LVS of the final block still pass. A header whose function is ENO = EN looks like a buffer.
@@ -226,7 +226,7 @@ The plan was turned toward the supply current that the user's block draws and re
      - Two statements of the plan allowed a HI-skew PMOS wider than the kit cell's and named lclayout for the drive-4 inverters, whose 0.96 um column pitch cannot fit 2.88 um.
      - low
      - The statements are gone, and the cell table names the narrower of the two generators.
-     - a netlist test of the HI-skew PMOS limit and the redrawn tiskew_invh_1 (stage 2, not built yet), and cells/generators.md
+     - the netlist test of the HI-skew PMOS limit in tests/test_netlists.py and the redrawn tiskew_invh_1 (built), and cells/generators.md
 
 8. Findings from the characteriser rework
 =========================================
@@ -261,5 +261,8 @@ Building the supply bench, the kit reference and the datasheets showed the depar
      - The kit-cell tables carry one more input slew, 55 ps, which kept every midpoint of that characterisation within 0.71 of the allowance. signoff's reference, arcs and liberty checks pass on signoff/kitref.toml. The Tiskew tables keep the kit's seven by seven grid.
    * - D18
      - tiskew_invh_1 draws 1.43 times sg13g2_inv_1's peak VDD current on its rising edge at tt (258.1 uA against 181.0 uA) and 3.1 times its peak rate of change (10.6 against 3.4 mA/ns) on the supply bench, because its pull-up is two PMOS fingers of 1.11 um against the kit's one of 1.12 um. This is the design that section 2 of the plan forbids.
-     - No fix in stage 1. The datasheet and the index show the ratio, and the redrawn cell comes with stage 2 (signoff/pending, plan:review:hi_skew_pmos_width).
+     - tiskew_invh_1 is redrawn with one PMOS of 1.12 um over a stack of two 0.30 um NMOS, and draws 0.985 of sg13g2_inv_1's rising peak on the supply bench at tt (178.3 uA against 181.0 uA). tests/test_netlists.py holds every HI-skew PMOS network to its kit cell's width, with the old fingers as a failing case. tiskew_nand2h_1 (1.16 um a device against 1.12 um) still fails that test and is a listed miss (signoff/pending, plan:review:hi_skew_pmos_width).
+   * - D19
+     - tiskew_invh_4, tiskew_invl_4 and the kit reference sg13g2_inv_4 are characterised on the drive-1 grid, whose loads end at 0.3 pF. Their slow edges stay inside the grid's largest slew at 0.3 pF, so their max_capacitance is the grid's end, where sg13g2_inv_4's shipped Liberty gives 1.2 pF on the kit's drive-4 grid (loads of 1 fF and then 93.6 fF to 1.2 pF). That grid also has no point at the reference load of 23.4 fF.
+     - No fix yet. A tool holds the drive-4 cells to 0.3 pF, which is safe but a quarter of the kit cell's range. The datasheets' kit Liberty column says none for sg13g2_inv_4, and the listed miss plan:miss:drive4_grid holds the change to per-cell grids.
 

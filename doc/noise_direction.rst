@@ -55,7 +55,12 @@ Every figure below was produced by benches/study_noise_direction.sp at the tt
 corner (1.2 V, 25 C) on the schematic netlists, with one ngspice thread and a
 time step of at most 1 ps. The deck is run with ngspice -b from a folder that
 holds the kit's .spiceinit, with PDK set to ihp-sg13g2, and takes about 30 s. A
-run with a 0.25 ps step gave the same failing values.
+run with a 0.25 ps step gave the same failing values for the first tiskew_invh_1.
+
+The figures are those of the redrawn tiskew_invh_1 (one 1.12 um PMOS and two
+stacked 0.30 um NMOS), and the 0.25 ps run was not repeated for it. The first
+tiskew_invh_1, with two PMOS fingers of 1.11 um, had failed the chain cases at
+30 fF and 44 fF and the plan rise case at 74 fF.
 
 The static noise margin points of the succeeding gates are given in the
 following table.
@@ -65,7 +70,7 @@ Gate          V_IL, V  V_IH, V
 ============= ======== ========
 sg13g2_inv_1  0.529    0.678
 tiskew_invl_1 0.460    0.606
-tiskew_invh_1 0.620    0.764
+tiskew_invh_1 0.632    0.764
 ============= ======== ========
 
 The failing coupling of each case is given in the following table, with the
@@ -77,9 +82,9 @@ Case         Device share, fF   Threshold, V Failing C_C, fF
 static fall  4.47               V_IL 0.529   64
 static rise  4.47               V_IH 0.678   92
 plan fall    2.83               V_IL 0.460   51
-chain fall   3.81               V_IL 0.460   30
-plan rise    5.90               V_IH 0.764   74
-chain rise   3.33               V_IH 0.764   44
+chain fall   3.33               V_IL 0.460   32
+plan rise    3.80               V_IH 0.764   67
+chain rise   2.86               V_IH 0.764   35
 ============ ================== ============ ================
 
 Every case failed at 512 fF. In a sweep of C_C over 0 fF to 512 fF in 16 fF
@@ -91,13 +96,13 @@ window.
 -------------
 
 The chain's arrangement fails at a lower coupling than the plan's in both
-directions, at 30 fF against 51 fF for falling noise and 44 fF against 74 fF
+directions, at 32 fF against 51 fF for falling noise and 35 fF against 67 fF
 for rising noise. The victim and succeeding gates are the same in each pair,
 so the difference comes from the affected gate. A HI-skew affected gate switches
 at a high input voltage and a LO-skew one at a low input voltage, so in the
 chain a shallow dip or bump on the weakly held victim node is enough to turn on
 the affected gate's strong network. The planned bench measures the least
-sensitive arrangement, and the chain fails at about 40% less coupling than it
+sensitive arrangement, and the chain fails at 37% to 48% less coupling than it
 finds.
 
 Both chain cases stay above the 10 fF floor of the specification's noise rows

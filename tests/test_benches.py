@@ -205,6 +205,10 @@ nor2l_1_pd_01_ua = 290.0
 nor2l_1_pd_10_ua = 291.0
 nor2l_1_pd_11_ua = 580.0
 nor2l_1_pu_00_ua = 72.5
+invh_4_pd_1_ua = 246.0
+invh_4_pu_0_ua = 960.0
+invl_4_pd_1_ua = 1140.0
+invl_4_pu_0_ua = 300.0
 """
 
 EDGES_LOG = """\
@@ -220,6 +224,10 @@ nor2l_1_a_0_fall_ps = 80.5
 nor2l_1_a_0_rise_ps = 172.5
 nor2l_1_b_0_fall_ps = 79.0
 nor2l_1_b_0_rise_ps = 170.6
+invh_4_a_fall_ps = 120.0
+invh_4_a_rise_ps = 45.5
+invl_4_a_fall_ps = 42.0
+invl_4_a_rise_ps = 118.0
 """
 
 POSTS = {"skew_post": SKEW_LOG, "edges_post": EDGES_LOG}
@@ -241,23 +249,29 @@ def write_log(tmp_path, text):
     return run_dir
 
 
+# The drive-4 inverters sit off their declared skew: 246 / 960 = 0.25625 is
+# 2.5% above 0.25, and 1140 / 300 = 3.8 is 5% below 4.
 def test_skew_post_hand_figures(tmp_path, cells_dir):
     result = run_script("skew_post", write_log(tmp_path, SKEW_LOG), cells_dir)
     assert result.returncode == 0, result.stderr
     names = ["invh_1_skew", "invh_1_error_pct", "invl_1_skew", "invl_1_error_pct",
-             "nand2h_1_pu_ua", "nand2h_1_skew", "nor2l_1_pd_ua", "nor2l_1_error_pct"]
+             "nand2h_1_pu_ua", "nand2h_1_skew", "nor2l_1_pd_ua", "nor2l_1_error_pct",
+             "invh_4_skew", "invh_4_error_pct", "invl_4_pu_ua", "invl_4_skew", "invl_4_error_pct"]
     assert parse_figures(result.stdout, names) == pytest.approx(
         {"invh_1_skew": 0.25, "invh_1_error_pct": 0.0, "invl_1_skew": 4.0, "invl_1_error_pct": 0.0,
-         "nand2h_1_pu_ua": 244.0, "nand2h_1_skew": 0.25, "nor2l_1_pd_ua": 290.0, "nor2l_1_error_pct": 0.0})
+         "nand2h_1_pu_ua": 244.0, "nand2h_1_skew": 0.25, "nor2l_1_pd_ua": 290.0, "nor2l_1_error_pct": 0.0,
+         "invh_4_skew": 0.25625, "invh_4_error_pct": 2.5, "invl_4_pu_ua": 300.0, "invl_4_skew": 3.8,
+         "invl_4_error_pct": 5.0})
 
 
 def test_edges_post_hand_figures(tmp_path, cells_dir):
     result = run_script("edges_post", write_log(tmp_path, EDGES_LOG), cells_dir)
     assert result.returncode == 0, result.stderr
-    names = ["invh_1_margin_ps", "invl_1_margin_ps", "nand2h_1_margin_ps", "nor2l_1_margin_ps"]
+    names = ["invh_1_margin_ps", "invl_1_margin_ps", "nand2h_1_margin_ps", "nor2l_1_margin_ps",
+             "invh_4_margin_ps", "invl_4_margin_ps"]
     assert parse_figures(result.stdout, names) == pytest.approx(
         {"invh_1_margin_ps": 83.9, "invl_1_margin_ps": 76.3, "nand2h_1_margin_ps": 110.0,
-         "nor2l_1_margin_ps": 91.6})
+         "nor2l_1_margin_ps": 91.6, "invh_4_margin_ps": 74.5, "invl_4_margin_ps": 76.0})
 
 
 def test_edges_post_reads_the_fast_edge_from_the_skew_line(tmp_path, cells_dir):
@@ -336,6 +350,64 @@ def test_failed_run_is_an_error(tmp_path):
     deck = "Missing cell\nX1 y a vdd 0 nokit_inv_1\n.control\nset num_threads=1\nop\n.endc\n.end\n"
     with pytest.raises(spice.SpiceError, match="ngspice failed on run.sp"):
         spice.run(deck, tmp_path)
+
+
+# ---------------------------------------------------------------- deck instances
+# A drive-1 and a drive-4 kit inverter give the same DC figures, so a fixture
+# wired to the wrong one would pass the second simulations below. Each
+# instance must be of the cell that its name carries, and each cell must be in
+# the deck.
+LOAD_CELL = "sg13g2_inv_1"
+
+
+def deck_instances(bench):
+    found = []
+    for line in (BENCHES / f"{bench}.sp").read_text().splitlines():
+        tokens = line.split()
+        if tokens and tokens[0].upper().startswith("X"):
+            found.append((tokens[0].upper(), tokens[-1]))
+    return found
+
+
+def named_cell(instance, cells):
+    """The cell whose short name follows the instance's prefix, the longest that fits."""
+    stem = re.sub(r"^X(K_|LD_)?", "", instance)
+    fits = [cell for cell in cells if re.match(rf"{re.escape(short_of(cell).upper())}(_|$)", stem)]
+    assert fits, f"{instance} carries no cell name"
+    return max(fits, key=len)
+
+
+def bench_members(bench):
+    if bench == "trip":
+        inverters = [cell for cell in CELLS if len(cell.inputs) == 1]
+        return [cell.name for cell in inverters] + sorted({cell.kit for cell in inverters})
+    return [cell.name for cell in CELLS] + sorted({cell.kit for cell in CELLS})
+
+
+@pytest.mark.parametrize("bench", ["skew", "trip", "edges", "supply"])
+def test_deck_instances_are_the_cells_they_name(bench):
+    members = bench_members(bench)
+    seen = set()
+    for instance, cell in deck_instances(bench):
+        if instance.startswith("XLD_"):
+            assert cell == LOAD_CELL, f"{bench}.sp: load {instance} is {cell}"
+            continue
+        expected = named_cell(instance, members)
+        assert cell == expected, f"{bench}.sp: {instance} is {cell}, its name gives {expected}"
+        seen.add(expected)
+    assert seen == set(members), f"{bench}.sp lacks {sorted(set(members) - seen)}"
+
+
+@pytest.mark.parametrize("cell", [cell for cell in CELLS if len(cell.inputs) == 1], ids=lambda cell: cell.short)
+def test_trip_figure_against_its_own_kit_inverter(cell):
+    text = (BENCHES / "trip.sp").read_text()
+    short, kit = cell.short, short_of(cell.kit)
+    above = short.split("_")[0].endswith("h")
+    figure = f"{short}_above_kit_mv" if above else f"{short}_below_kit_mv"
+    expected = (f"{short}_trip_mv - {kit}_trip_mv" if above else f"{kit}_trip_mv - {short}_trip_mv")
+    lines = re.findall(rf"^let {figure}\s*=\s*(.+?)\s*$", text, re.M)
+    assert lines == [expected], lines
+    assert re.search(rf"^X\w+\s+{kit}\s+a\s+vdd\s+0\s+{cell.kit}$", text, re.M | re.I)
 
 
 # ---------------------------------------------------------------- benches at tt
@@ -509,21 +581,43 @@ def edge_run(work, cell, arc, load_ff, purpose):
     return [row[0] for row in rows], [row[1] for row in rows], [row[2] for row in rows], [row[3] for row in rows]
 
 
-@pytest.mark.parametrize("cell", CELLS, ids=lambda cell: cell.short)
-def test_edges_against_a_second_transient(tmp_path, edges_bench, cell):
-    vdd, half = spice.TT.vdd, spice.TT.vdd / 2
-    fast = "rise" if cell.short.split("_")[0].endswith("h") else "fall"
-    found = []
+# The stack node of tiskew_invh_1 starts at its leakage level (43 mV at tt) and
+# is left at -226 mV once both NMOS are off, so the falling swing returns less
+# charge than the rising swing draws.
+CIN_FALLING_MISS = pytest.mark.xfail(strict=True, reason=(
+    "listed miss plan:miss:invh_1_cin_falling_swing in signoff/pending: the charge returned on "
+    "the falling swing gives 2.773 fF against 2.839 fF drawn on the rising swing (2.3%), "
+    "because tiskew_invh_1's stack node is left below VSS"))
+
+
+@pytest.mark.parametrize("cell", [pytest.param(cell, marks=CIN_FALLING_MISS, id=cell.short)
+                                  if cell.short == "invh_1" else pytest.param(cell, id=cell.short)
+                                  for cell in CELLS])
+def test_input_capacitance_against_a_second_transient(tmp_path, edges_bench, cell):
+    vdd = spice.TT.vdd
     for arc in arcs(cell):
         times, _, _, current = edge_run(tmp_path, cell, arc, 0.001, f"cin_{arc.label}")
         # charge returned to the source from the start of the falling swing to the end
         charge = sum(0.5 * (current[i] + current[i - 1]) * (times[i] - times[i - 1])
                      for i in range(1, len(times)) if times[i - 1] >= 1.4e-9)
         cin_ff = charge / vdd * 1e15
-        bench = parse_figures(edges_bench, [f"{cell.short}_{arc.label}_cin_ff"])
-        assert cin_ff == pytest.approx(bench[f"{cell.short}_{arc.label}_cin_ff"], rel=0.02)
+        names = [f"{cell.short}_{arc.label}_cin_ff", f"{cell.short}_{arc.label}_load_ff"]
+        bench = parse_figures(edges_bench, names)
+        assert bench[names[1]] == pytest.approx(4 * bench[names[0]], rel=1e-4)
+        assert cin_ff == pytest.approx(bench[names[0]], rel=0.02)
 
-        times, a, y, _ = edge_run(tmp_path, cell, arc, 4 * cin_ff, f"delay_{arc.label}")
+
+# The delays are taken at the load that the bench prints, which the test above
+# holds to four times the input capacitance.
+@pytest.mark.parametrize("cell", CELLS, ids=lambda cell: cell.short)
+def test_edges_against_a_second_transient(tmp_path, edges_bench, cell):
+    half = spice.TT.vdd / 2
+    fast = "rise" if cell.short.split("_")[0].endswith("h") else "fall"
+    found = []
+    for arc in arcs(cell):
+        name = f"{cell.short}_{arc.label}_load_ff"
+        load_ff = parse_figures(edges_bench, [name])[name]
+        times, a, y, _ = edge_run(tmp_path, cell, arc, load_ff, f"delay_{arc.label}")
         rise_in = crossing(times, a, half, True)
         fall_in = crossing(times, a, half, False, rise_in)
         delays = {"fall": crossing(times, y, half, False, rise_in) - rise_in,

@@ -11,6 +11,7 @@ from pathlib import Path
 import pytest
 
 from block import flowlog, pipeline
+from char.cells import CELLS as LOGIC_CELLS
 from char.liberty import read_liberty, timing_table
 
 ROOT    = Path(__file__).resolve().parents[1]
@@ -55,7 +56,7 @@ def test_chain_alternates_skew():
                 if not loads:
                     break
                 master = cells[loads[0]][0]
-                assert master.endswith(f"{expected}_1"), f"{loads[0]} is {master}"
+                assert re.search(rf"{expected}_\d+$", master), f"{loads[0]} is {master}"
                 net = cells[loads[0]][1]["Y"]
                 expected = "l" if expected == "h" else "h"
                 stages += 1
@@ -65,8 +66,18 @@ def test_chain_alternates_skew():
 
 def test_every_row_cell_is_used():
     masters = {master for master, pins in instances(pipeline.netlist()).values()}
-    for cell in ("tiskew_invh_1", "tiskew_invl_1", "tiskew_nand2h_1", "tiskew_nor2l_1"):
-        assert cell in masters
+    for cell in LOGIC_CELLS:
+        assert cell.name in masters, cell.name
+
+
+def test_drive_4_inverters_drive_the_outputs():
+    cells = instances(pipeline.netlist())
+    for lane in range(pipeline.LANES):
+        master, pins = cells[f"b2_l{lane}_inv_b"]
+        assert (master, pins["Y"]) == ("tiskew_invh_4", f"Y[{lane}]")
+        master, pins = cells[f"b2_l{lane}_inv_a"]
+        assert master == "tiskew_invl_4" and cells[f"b2_l{lane}_inv_b"][1]["A"] == pins["Y"]
+        assert cells[f"b1_l{lane}_inv_b"][0] == "tiskew_invh_1"
 
 
 # ---------------------------------------------------------------- flow logs

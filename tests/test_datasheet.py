@@ -376,24 +376,31 @@ def test_committed_pages_equal_a_fresh_generation(built_pages):
         assert committed[name] == text, f"doc/datasheets/{name} differs from a fresh generation"
 
 
-# The HI-skew inverter's fast edge rises, so its index ratio is the rising
-# edge's peak over the kit inverter's, both read here from the supply run.
-# tiskew_invl_1 cannot show a swapped edge, because its two ratios lie within 1%.
-def test_committed_peak_ratio_by_hand(built_pages):
-    figures = sim_figures(BUILD / "supply", "supply", "tt", ["invh_1_rise_peak_ua", "inv_1_rise_peak_ua",
-                                                             "invh_1_fall_peak_ua", "inv_1_fall_peak_ua"])
-    rise = figures["invh_1_rise_peak_ua"] / figures["inv_1_rise_peak_ua"]
-    fall = figures["invh_1_fall_peak_ua"] / figures["inv_1_fall_peak_ua"]
-    assert abs(rise / fall - 1) > 0.05, "the two edges' ratios are too close to tell a swap"
+# A HI-skew inverter's fast edge rises and a LO-skew one's falls, so its index
+# ratio is that edge's peak over the kit inverter's, both read here from the
+# supply run. tiskew_invl_1 cannot show a swapped edge, because its two ratios
+# lie within 1%.
+@pytest.mark.parametrize("cell, kit, fast", [("tiskew_invh_1", "sg13g2_inv_1", "rise"),
+                                             ("tiskew_invh_4", "sg13g2_inv_4", "rise"),
+                                             ("tiskew_invl_4", "sg13g2_inv_4", "fall")])
+def test_committed_peak_ratio_by_hand(built_pages, cell, kit, fast):
+    own, other = cell.removeprefix("tiskew_"), kit.removeprefix("sg13g2_")
+    figures = sim_figures(BUILD / "supply", "supply", "tt", [f"{who}_{edge}_peak_ua" for who in (own, other)
+                                                             for edge in ("rise", "fall")])
+    ratios = {edge: figures[f"{own}_{edge}_peak_ua"] / figures[f"{other}_{edge}_peak_ua"] for edge in ("rise", "fall")}
+    assert abs(ratios["rise"] / ratios["fall"] - 1) > 0.05, "the two edges' ratios are too close to tell a swap"
+    expected = ratios[fast]
     rows = table((PAGES / "index.rst").read_text(), "Ratios to the nearest kit cell")
-    assert row(rows, "`tiskew_invh_1 <tiskew_invh_1.rst>`_")[4] == (f"{rise:.3f}" if rise < 1 else f"{rise:.2f}")
+    found = row(rows, f"`{cell} <{cell}.rst>`_")
+    assert found[1] == kit
+    assert found[4] == (f"{expected:.3f}" if expected < 1 else f"{expected:.2f}")
 
 
-# The fall_power of tiskew_invh_1 at the reference point is -0.0013064 pJ in
-# lib/tiskew_tt.lib, which the page gives in fJ.
+# The fall_power of tiskew_invh_1 at the reference point is -0.000353573 pJ in
+# lib/tiskew_tt.lib, which the page gives in fJ to four figures.
 def test_committed_energy_by_hand():
     rows = table((PAGES / "tiskew_invh_1.rst").read_text(), "Switching energy at the reference point")
-    assert row(rows, "A", "fall_power")[3] == f"{-0.0013064 * 1e3:.3f}"
+    assert row(rows, "A", "fall_power")[3] == f"{-0.000353573 * 1e3:.4f}"
 
 
 def test_committed_pictures_reach_the_build():

@@ -6,13 +6,18 @@ from pathlib import Path
 
 import pytest
 
+import klayout.db as db
+
+from char import spice
 from char.netlist import read_netlist
 from layout import fallback, template
-from layout.gdsutil import LayoutError, read_gds, to_um, write_gds
+from layout.gdsutil import LayoutError, find_cell, layer_index, read_gds, to_um, write_gds
 from rules.sg13g2_rules import RULES
 
-CASES = Path(__file__).parent / "cases" / "layout"
-CELLS = Path(__file__).parent.parent / "cells"
+CASES   = Path(__file__).parent / "cases" / "layout"
+COLUMNS = Path(__file__).parent / "cases" / "fallback"
+CELLS   = Path(__file__).parent.parent / "cells"
+KIT_GDS = spice.pdk_root() / spice.KIT / "libs.ref" / "sg13g2_stdcell" / "gds" / "sg13g2_stdcell.gds"
 
 
 def load(path):
@@ -198,6 +203,66 @@ def test_order_search_step_limit(monkeypatch, steps, fails):
             fallback.CellBuilder(subckt)
     else:
         fallback.CellBuilder(subckt)
+
+
+# ---------------------------------------------------------------- rows of unequal length
+# Where one row has fewer fingers, its gate columns sit under or over some of
+# the other row's, and the remaining columns carry a device in one row only.
+UNEQUAL_ROWS = [
+    (CELLS / "tiskew_invh_1.spice",     1.92, {"nmos": 0, "pmos": 1}, (2, 1)),
+    (CELLS / "tiskew_invh_4.spice",     2.88, {"nmos": 0, "pmos": 0}, (1, 4)),
+    (CELLS / "tiskew_invl_4.spice",     2.88, {"nmos": 0, "pmos": 1}, (4, 2)),
+    (COLUMNS / "stack_single.spice",    1.92, {"nmos": 0, "pmos": 1}, (2, 1)),
+    (COLUMNS / "pair_over_four.spice",  2.88, {"nmos": 0, "pmos": 1}, (4, 2)),
+]
+
+
+@pytest.mark.parametrize("netlist, width, offsets, counts", UNEQUAL_ROWS,
+                         ids=[row[0].stem for row in UNEQUAL_ROWS])
+def test_rows_of_unequal_length(netlist, width, offsets, counts):
+    layout, cell, builder = fallback.build(load(netlist))
+    assert to_um(builder.width) == width
+    assert builder.offsets == offsets
+    assert (len(builder.rows["nmos"]), len(builder.rows["pmos"])) == counts
+    edges = template.measure_edges(layout, cell)
+    for key, value in template.expected_edges(width).items():
+        assert edges[key] == value, key
+    assert edges["pins"] == {"A": True, "VDD": True, "VSS": True, "Y": True}
+
+
+@pytest.mark.parametrize("netlist", [row[0] for row in UNEQUAL_ROWS],
+                         ids=[row[0].stem for row in UNEQUAL_ROWS])
+def test_one_gate_for_each_finger(netlist):
+    """Poly over diffusion, ties included, forms exactly the netlist's fingers."""
+    subckt = load(netlist)
+    layout, cell, _ = fallback.build(subckt)
+    poly = db.Region(cell.shapes(layer_index(layout, "GatPoly")))
+    activ = db.Region(cell.shapes(layer_index(layout, "Activ")))
+    gates = sorted((to_um(gate.bbox().width()), to_um(gate.bbox().height()))
+                   for gate in (poly & activ).merged().each())
+    fingers = sorted((device.length_um, device.finger_width_um) for device in subckt.devices
+                     for _ in range(device.ng * device.m))
+    assert gates == fingers
+
+
+@pytest.mark.parametrize("cell", ["tiskew_invh_4", "tiskew_invl_4"])
+def test_drive_4_no_wider_than_the_kit(cell):
+    kit = read_gds(KIT_GDS)
+    kit_width = template.boundary_width(kit, find_cell(kit, "sg13g2_inv_4", str(KIT_GDS)))
+    assert kit_width == 2.88
+    assert built_width(load(CELLS / f"{cell}.spice")) <= kit_width
+
+
+@pytest.mark.parametrize("case", ["long_nmos", "long_stack"])
+def test_unequal_lengths_in_a_column_fail(case):
+    with pytest.raises(LayoutError, match="no gate order is common to the NMOS and PMOS rows"):
+        fallback.build(load(COLUMNS / f"{case}.spice"))
+
+
+def test_every_column_case_used():
+    used = {row[0].name for row in UNEQUAL_ROWS if row[0].parent == COLUMNS}
+    used |= {"long_nmos.spice", "long_stack.spice"}
+    assert sorted(path.name for path in COLUMNS.glob("*.spice")) == sorted(used)
 
 
 # ---------------------------------------------------------------- bad netlists

@@ -11,6 +11,7 @@ import pytest
 
 from char import characterise as ch
 from char import spice
+from char.cells import CELLS
 from char.liberty import attribute, floats, group, groups, plain, power_table, read_liberty, timing_table
 from char.netlist import NetlistError, parse_netlist, read_netlist
 
@@ -188,12 +189,21 @@ def test_command_line_stops_on_a_kit_cell_without_function(tmp_path, capsys):
     assert not (tmp_path / "run").exists()
 
 
+# The datasheets' Kit extracted column reads each logic cell's nearest kit cell
+# from build/kitref, which holds only the cells of signoff/kitref.toml.
+def test_configuration_holds_every_nearest_kit_cell():
+    missing = sorted({cell.kit for cell in CELLS} - set(KIT_CELLS))
+    assert not missing, f"signoff/kitref.toml lacks {', '.join(missing)}"
+
+
 def test_configured_kit_cells_load_from_the_kit(kit_library):
     extracted = ROOT / "build" / "kitref" / "extracted"
     cells = [ch.load_kit_cell(name, KIT / ch.KIT_CDL, kit_library, built(extracted / f"{name}.spice").parent)
              for name in KIT_CELLS]
     assert all(cell.skew is None and cell.supplies == ("VDD",) for cell in cells)
-    assert {cell.name: cell.logic.functions for cell in cells}["sg13g2_nand2_1"] == {"Y": "!(A*B)"}
+    functions = {cell.name: cell.logic.functions for cell in cells}
+    assert functions["sg13g2_nand2_1"] == {"Y": "!(A*B)"}
+    assert functions["sg13g2_inv_4"] == {"Y": "!(A)"}
 
 
 # ============================================================================

@@ -320,9 +320,9 @@ def test_area_below_step_fails():
 # ---------------------------------------------------------------- Tiskew cells
 # Y diffusion by hand from the drawn cells: drain length beside the NMOS gate
 # times its width, plus the PMOS drain length times its width. In tiskew_invh_1
-# the drain between the two PMOS fingers is 0.38 um long and shared.
+# Y sits on the outer end of the NMOS stack and beside its one PMOS.
 DRAWN_DIFFUSION = {
-    "tiskew_invh_1": 0.34 * 0.30 + 0.38 * 1.11,
+    "tiskew_invh_1": 0.34 * 0.30 + 0.34 * 1.12,
     "tiskew_invl_1": 0.34 * 0.74 + 0.34 * 0.34,
 }
 

@@ -10,7 +10,7 @@ from pathlib import Path
 import pytest
 
 from char import spice
-from char.cells import CELLS as BENCH_CELLS, Cell, vectors
+from char.cells import CELLS as BENCH_CELLS, Cell, cell_named, vectors
 from char.logic import HEADERS as LOGIC_HEADERS
 from char.figures import parse_figures
 from char.netlist import (NetlistError, parse_netlist, parse_ports, parse_value, read_netlist,
@@ -90,6 +90,127 @@ def test_cell_ports_match_signoff(path):
     ports = {cell["name"]: tuple(cell["ports"].split()) for cell in config.get("cell", [])}
     assert path.stem in ports, f"{path.stem} has no [[cell]] entry in signoff/tiskew.toml"
     assert read_netlist(path, require_skew=False).ports == ports[path.stem]
+
+
+# ---------------------------------------------------------------- HI-skew PMOS width
+# A HI-skew cell weakens its NMOS to reach its skew and keeps every input's
+# PMOS network within the kit cell's, because that network sets the peak
+# current drawn from VDD on the fast edge.
+KIT_CDL    = spice.pdk_root() / spice.KIT / "libs.ref" / "sg13g2_stdcell" / "cdl" / "sg13g2_stdcell.cdl"
+HI_SKEW    = [path for path in LOGIC if read_netlist(path).skew < 1]
+PMOS_CASES = CASES / "hi_pmos"
+
+# HI-skew cells whose PMOS is still wider than the kit's
+PMOS_PENDING = {
+    "tiskew_nand2h_1": "plan:review:hi_skew_pmos_width, 1.16 um PMOS against the 1.12 um "
+                       "of sg13g2_nand2_1 until the cell is redrawn",
+}
+
+# case file: kit cell, and None for a network within the kit's, else words of the problem
+PMOS_EXPECTED = {
+    "invh_wide.spice":        ("sg13g2_inv_1",   "input A is 2.22 um, wider than the 1.12 um"),
+    "invh_at_kit.spice":      ("sg13g2_inv_1",   None),
+    "invh_past_kit.spice":    ("sg13g2_inv_1",   "input A is 1.125 um, wider than the 1.12 um"),
+    "invh_multiplier.spice":  ("sg13g2_inv_1",   "input A is 1.2 um, wider than the 1.12 um"),
+    "invh_fingers.spice":     ("sg13g2_inv_1",   None),
+    "invh4_at_kit.spice":     ("sg13g2_inv_4",   None),
+    "invh4_past_kit.spice":   ("sg13g2_inv_4",   "input A is 4.485 um, wider than the 4.48 um"),
+    "nand2h_at_kit.spice":    ("sg13g2_nand2_1", None),
+    "nand2h_wide_a.spice":    ("sg13g2_nand2_1", "input A is 1.16 um, wider than the 1.12 um"),
+    "nand2h_wide_b.spice":    ("sg13g2_nand2_1", "input B is 1.16 um, wider than the 1.12 um"),
+    "nand2h_missing_b.spice": ("sg13g2_nand2_1", "no PMOS on input B"),
+}
+
+
+def pmos_networks(netlist):
+    """PMOS width of each input in nm, every device's w times its m."""
+    widths = {}
+    for device in netlist.devices:
+        if device.kind == "pmos":
+            widths[device.gate] = widths.get(device.gate, 0) + round(device.w * 1e9) * device.m
+    return widths
+
+
+def pmos_width_problems(netlist, kit, cdl=KIT_CDL):
+    """Inputs whose PMOS network is wider than the kit cell's, or has no counterpart."""
+    reference = pmos_networks(read_netlist(cdl, cell=kit, require_skew=False, cdl=True))
+    own = pmos_networks(netlist)
+    if not own:
+        return [f"{netlist.name}: no PMOS"]
+    problems = []
+    for net in sorted(set(own) | set(reference)):
+        if net not in own:
+            problems.append(f"{netlist.name}: no PMOS on input {net}, which {kit} has")
+        elif net not in reference:
+            problems.append(f"{netlist.name}: input {net} has no PMOS in {kit}")
+        elif own[net] > reference[net]:
+            problems.append(f"{netlist.name}: PMOS on input {net} is {own[net] / 1000:g} um, "
+                            f"wider than the {reference[net] / 1000:g} um of {kit}")
+    return problems
+
+
+def hi_skew_param(path):
+    reason = PMOS_PENDING.get(path.stem)
+    marks = [pytest.mark.xfail(strict=True, reason=reason)] if reason else []
+    return pytest.param(path, id=path.stem, marks=marks)
+
+
+def test_hi_skew_cells_present():
+    assert {"tiskew_invh_1", "tiskew_invh_4", "tiskew_nand2h_1"} <= {path.stem for path in HI_SKEW}
+
+
+@pytest.mark.parametrize("path", [hi_skew_param(path) for path in HI_SKEW])
+def test_hi_skew_pmos_within_kit(path):
+    assert pmos_width_problems(read_netlist(path), cell_named(path.stem).kit) == []
+
+
+def test_every_pmos_case_listed():
+    assert sorted(path.name for path in PMOS_CASES.glob("*.spice")) == sorted(PMOS_EXPECTED)
+
+
+@pytest.mark.parametrize("name", sorted(PMOS_EXPECTED))
+def test_pmos_case(name):
+    kit, words = PMOS_EXPECTED[name]
+    problems = pmos_width_problems(read_netlist(PMOS_CASES / name), kit)
+    if words is None:
+        assert problems == []
+    else:
+        assert len(problems) == 1 and words in problems[0], problems
+
+
+def test_kit_pmos_networks():
+    widths = {kit: pmos_networks(read_netlist(KIT_CDL, cell=kit, require_skew=False, cdl=True))
+              for kit in ("sg13g2_inv_1", "sg13g2_inv_4", "sg13g2_nand2_1")}
+    assert widths == {"sg13g2_inv_1": {"A": 1120}, "sg13g2_inv_4": {"A": 4480},
+                      "sg13g2_nand2_1": {"A": 1120, "B": 1120}}
+
+
+def test_pmos_input_missing_from_kit():
+    problems = pmos_width_problems(read_netlist(PMOS_CASES / "nand2h_at_kit.spice"), "sg13g2_inv_1")
+    assert problems == ["case_nand2h: input B has no PMOS in sg13g2_inv_1"]
+
+
+def test_pmos_without_pmos():
+    netlist = parse_netlist(INVERTER.replace("XP0 Y A VDD VDD sg13_lv_pmos w=0.34u l=0.13u ng=1 m=1\n", ""))
+    assert pmos_width_problems(netlist, "sg13g2_inv_1") == ["case_inv: no PMOS"]
+
+
+def test_pmos_unknown_kit_cell():
+    with pytest.raises(NetlistError, match="no .subckt nokit_inv_1"):
+        pmos_width_problems(read_netlist(PMOS_CASES / "invh_at_kit.spice"), "nokit_inv_1")
+
+
+def test_pmos_missing_kit_netlist(tmp_path):
+    with pytest.raises(NetlistError, match="cannot read"):
+        pmos_width_problems(read_netlist(PMOS_CASES / "invh_at_kit.spice"), "sg13g2_inv_1",
+                            tmp_path / "sg13g2_stdcell.cdl")
+
+
+def test_pmos_garbled_kit_netlist(tmp_path):
+    cdl = tmp_path / "sg13g2_stdcell.cdl"
+    cdl.write_text(LIBRARY.replace("lib_inv", "sg13g2_inv_1").replace("w=1.12u", "w=1.12q"))
+    with pytest.raises(NetlistError, match="not a SPICE number"):
+        pmos_width_problems(read_netlist(PMOS_CASES / "invh_at_kit.spice"), "sg13g2_inv_1", cdl)
 
 
 # ---------------------------------------------------------------- limit cases
@@ -366,7 +487,9 @@ def drive_figures(cells, singles, work, folder=ROOT / "cells"):
 
 @pytest.fixture(scope="module")
 def drive(tmp_path_factory):
-    singles = [(kind, stack_width(ROOT / "cells" / f"{cell}.spice", kind)) for cell, kind in STACKS.values()]
+    # stacks of one width share their single device
+    singles = sorted({(kind, stack_width(ROOT / "cells" / f"{cell}.spice", kind))
+                      for cell, kind in STACKS.values()})
     return drive_figures(BENCH_CELLS, singles, tmp_path_factory.mktemp("drive"))
 
 
@@ -388,7 +511,8 @@ def test_drive_skew(drive, cell):
 
 
 # The worst pull-up of these cells is one PMOS, or parallel fingers of one input.
-SINGLE_PMOS = {"tiskew_invh_1": 2, "tiskew_invl_1": 1, "tiskew_nand2h_1": 1}
+SINGLE_PMOS = {"tiskew_invh_1": 1, "tiskew_invl_1": 1, "tiskew_nand2h_1": 1,
+               "tiskew_invh_4": 4, "tiskew_invl_4": 2}
 
 
 @pytest.mark.parametrize("cell", sorted(SINGLE_PMOS))
@@ -405,7 +529,8 @@ def test_drive_pmos_hand_figure(drive, cell):
 
 # Two equal devices in series carry about half of one, a little more because
 # the lower device's drain voltage stays small.
-STACKS      = {"nand2h_1": ("tiskew_nand2h_1", "nmos"), "nor2l_1": ("tiskew_nor2l_1", "pmos")}
+STACKS      = {"invh_1": ("tiskew_invh_1", "nmos"), "nand2h_1": ("tiskew_nand2h_1", "nmos"),
+               "nor2l_1": ("tiskew_nor2l_1", "pmos")}
 STACK_SHARE = (0.45, 0.62)
 
 

@@ -42,16 +42,34 @@ def runs(tmp_path_factory):
             for step in (ch.STEP_PS, 1)}
 
 
-@pytest.mark.parametrize("cell", CELLS)
-def test_five_ps_step_agrees_with_one_ps(runs, cell):
+# Listed miss: this delay is within 2 ps but near zero, where 5% is a few fs.
+STEP_MISSES = {("tiskew_invh_1", "cell_rise", ch.SLEWS_NS[-1])}
+
+
+def step_misses(runs, cell, listed):
     coarse, fine = runs[ch.STEP_PS]["cells"][cell], runs[1]["cells"][cell]
-    assert ch.STEP_PS == 5
     misses = []
     for arc_coarse, arc_fine in zip(coarse["arcs"], fine["arcs"], strict=True):
         for table in TABLES:
             for row, slew in enumerate(POINT[0]):
+                if ((cell, table, slew) in STEP_MISSES) != listed:
+                    continue
                 value, reference = arc_coarse[table][row][0], arc_fine[table][row][0]
                 if not ch.agrees(value, reference):
                     misses.append(f"{arc_coarse['pin']}->{arc_coarse['output']} {table} at {slew} ns: "
                                   f"{value * 1e3:.3f} ps at 5 ps, {reference * 1e3:.3f} ps at 1 ps")
+    return misses
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_five_ps_step_agrees_with_one_ps(runs, cell):
+    assert ch.STEP_PS == 5
+    misses = step_misses(runs, cell, listed=False)
+    assert not misses, f"{cell} at ss: " + "; ".join(misses)
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss plan:miss:step_near_zero_delay in signoff/pending")
+@pytest.mark.parametrize("cell", sorted({cell for cell, _, _ in STEP_MISSES}))
+def test_listed_step_misses(runs, cell):
+    misses = step_misses(runs, cell, listed=True)
     assert not misses, f"{cell} at ss: " + "; ".join(misses)

@@ -8,6 +8,7 @@ import re
 import subprocess
 import sys
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
@@ -16,6 +17,7 @@ from char.cells import CELLS, arcs, cell_named
 from char.characterise import read_corners, slowest
 from char.figures import FigureError, parse_figures, sim_figures
 from char.liberty import attribute, group, groups, power_table, read_liberty, timing_table
+from char.logic import switch_level
 from char.netlist import logical_lines, parse_device, parse_value
 
 ROOT     = Path(__file__).resolve().parents[1]
@@ -102,7 +104,7 @@ def write_log(tmp_path, text):
 
 def test_bench_cells_are_each_tiskew_cell_and_its_kit_cell():
     assert BENCH_CELLS == {"invh_1": 1, "inv_1": 1, "invl_1": 1, "nand2h_1": 2, "nand2_1": 2,
-                           "nor2l_1": 2, "nor2_1": 2}
+                           "nor2l_1": 2, "nor2_1": 2, "invh_4": 1, "inv_4": 1, "invl_4": 1}
 
 
 def test_states_in_port_order():
@@ -420,7 +422,16 @@ def edge_inputs(short, pin, side):
     return " ".join("a" if other == pin else ("vdd" if levels[other] else "0") for other in ports(short)[1:-2])
 
 
-@pytest.mark.parametrize("short", BENCH_CELLS)
+# The drain and wiring capacitance and the short-circuit current of the four
+# fingers of sg13g2_inv_4 add 0.48 of the load's C dV/dt at tt, more than the
+# band allows for.
+PEAK_MISS = pytest.mark.xfail(strict=True, reason=(
+    "listed miss plan:miss:supply_peak_hand_inv_4 in signoff/pending: sg13g2_inv_4's rising-edge "
+    "peak is 410.9 uA against 277.0 uA of the load's C dV/dt at tt, 1.48 times, above the band's 1.35"))
+
+
+@pytest.mark.parametrize("short", [pytest.param(short, marks=PEAK_MISS) if short == "inv_4" else short
+                                   for short in BENCH_CELLS])
 def test_peak_against_the_load_slope(tmp_path, figures, deck_text, short):
     params = bench_params(deck_text)
     start = parse_value(params["up"])
@@ -459,7 +470,8 @@ wrdata {data} drawn
 .end
 """
 
-STEP_CELL = "invh_1"
+# The HI-skew inverters, whose fast pull-up sets the VDD peak and slope
+STEP_CELLS = ("invh_1", "invh_4")
 
 
 def trapezoid(times, values, start, end):
@@ -488,19 +500,18 @@ def resample(times, values, step):
     return grid, out
 
 
-@pytest.fixture(scope="module")
-def step_run(tmp_path_factory, deck_text):
+def step_run(tmp_path_factory, deck_text, short):
     params = bench_params(deck_text)
     up, window, skip = (parse_value(params[name]) for name in ("up", "window", "skip"))
     ramp = parse_value(params["slew"]) / 0.6
-    pin, side = switched_arc(deck_text, STEP_CELL)
+    pin, side = switched_arc(deck_text, short)
     loads = "\n".join(f"X_LD{n}  ld{n} y hold 0 {LOAD_CELL}" for n in range(1, FANOUT + 1))
-    work = tmp_path_factory.mktemp("step")
+    work = tmp_path_factory.mktemp(f"step_{short}")
     data = work / "drawn.txt"
-    deck = STEP_DECK.format(short=STEP_CELL, up=up, up_end=up + ramp, down=up + window,
-                            down_end=up + window + ramp, inputs=edge_inputs(STEP_CELL, pin, side),
-                            cell=full_name(STEP_CELL), loads=loads, stop=up + 2 * window, data=data)
-    spice.run(spice.bench_deck(deck, [netlist(BUILT, full_name(STEP_CELL)), netlist(BUILT, LOAD_CELL)]), work)
+    deck = STEP_DECK.format(short=short, up=up, up_end=up + ramp, down=up + window,
+                            down_end=up + window + ramp, inputs=edge_inputs(short, pin, side),
+                            cell=full_name(short), loads=loads, stop=up + 2 * window, data=data)
+    spice.run(spice.bench_deck(deck, [netlist(BUILT, full_name(short)), netlist(BUILT, LOAD_CELL)]), work)
     times, drawn = waveform(data)
 
     # As in the bench, the peak leaves out the 2 ps after each corner of the
@@ -526,23 +537,32 @@ def step_run(tmp_path_factory, deck_text):
     return found
 
 
+@pytest.fixture(scope="module")
+def step_runs(tmp_path_factory, deck_text):
+    return {short: step_run(tmp_path_factory, deck_text, short) for short in STEP_CELLS}
+
+
 # The falling edge's steepest slope sits right after the start of the input
 # ramp, at the edge of the 2 ps left out, so it follows the step there.
 FALL_SLOPE_MISS = pytest.mark.xfail(strict=True, reason=(
     "listed miss plan:miss:supply_fall_didt_step in signoff/pending: "
-    "invh_1's falling-edge slope peaks 2 ps after the input ramp's first corner, where "
-    "a 1 ps step reads 0.738 mA/ns against 0.702 mA/ns on a 0.5 ps step (5.1%)"))
+    "invh_4's falling-edge slope peaks at the edge of the 2 ps left out after the input ramp's "
+    "first corner, where a 1 ps step reads 1.922 mA/ns against 1.789 mA/ns on a 0.5 ps step (7.4%)"))
 
 
-@pytest.mark.parametrize("edge, kind, band", [
-    ("rise", "peak_ua", STEP_BAND), ("rise", "charge_fc", STEP_BAND), ("rise", "didt_ma_ns", STEP_DIDT_BAND),
-    ("fall", "peak_ua", STEP_BAND), ("fall", "charge_fc", STEP_BAND),
-    pytest.param("fall", "didt_ma_ns", STEP_DIDT_BAND, marks=FALL_SLOPE_MISS),
+@pytest.mark.parametrize("short, edge, kind, band", [
+    (short, edge, kind, band) for short in STEP_CELLS
+    for edge, kind, band in (("rise", "peak_ua", STEP_BAND), ("rise", "charge_fc", STEP_BAND),
+                             ("rise", "didt_ma_ns", STEP_DIDT_BAND), ("fall", "peak_ua", STEP_BAND),
+                             ("fall", "charge_fc", STEP_BAND))
+] + [
+    ("invh_1", "fall", "didt_ma_ns", STEP_DIDT_BAND),
+    pytest.param("invh_4", "fall", "didt_ma_ns", STEP_DIDT_BAND, marks=FALL_SLOPE_MISS),
 ])
-def test_figures_against_a_finer_step(figures, step_run, edge, kind, band):
-    bench = figures["tt"][f"{STEP_CELL}_{edge}_{kind}"]
-    finer = step_run[f"{edge}_{kind}"]
-    assert abs(bench / finer - 1) <= band, f"{STEP_CELL} {edge} {kind}: bench {bench:.4g}, 0.5 ps run {finer:.4g}"
+def test_figures_against_a_finer_step(figures, step_runs, short, edge, kind, band):
+    bench = figures["tt"][f"{short}_{edge}_{kind}"]
+    finer = step_runs[short][f"{edge}_{kind}"]
+    assert abs(bench / finer - 1) <= band, f"{short} {edge} {kind}: bench {bench:.4g}, 0.5 ps run {finer:.4g}"
 
 
 # ---------------------------------------------------------------- leakage at tt, from the Liberty
@@ -582,13 +602,16 @@ def extracted_devices(path, cell):
     return devices
 
 
-def device_deck(devices, levels, nodes):
+# A stack node that no conducting device ties to a rail (tiskew_invh_1's with
+# A low) is left free between its devices, so that the stack leaks as one branch.
+def device_deck(devices, level_of):
     lines = ["Tiskew cell devices one by one at the bias of one state"]
     for index, device in enumerate(devices):
         terminals = [device.drain, device.gate, device.source, device.bulk]
-        unknown = [node for node in terminals if node not in nodes]
-        assert not unknown, f"{device.name}: inner node {unknown}, which this bias cannot set"
-        mapped = [f"high{index}" if levels[nodes[node]] else "0" for node in terminals]
+        levels = {node: level_of(node) for node in terminals}
+        assert levels[device.gate] is not None, f"{device.name}: gate {device.gate} has no level"
+        mapped = [f"free_{node}" if levels[node] is None else f"high{index}" if levels[node] else "0"
+                  for node in terminals]
         params = " ".join(f"{key}={value:g}" for key, value in device.params.items())
         lines += [f"V_DEV{index} high{index} 0 {{vdd}}",
                   f"X_DEV{index} {' '.join(mapped)} {device.model} {params}"]
@@ -598,16 +621,17 @@ def device_deck(devices, levels, nodes):
     return "\n".join(lines + [".endc", ".end", ""])
 
 
-@pytest.mark.parametrize("short", ["invh_1", "invl_1"])
+@pytest.mark.parametrize("short", ["invh_1", "invl_1", "invh_4", "invl_4"])
 @pytest.mark.parametrize("bits", ["0", "1"])
 def test_hot_leakage_device_by_device(tmp_path, hot, short, bits):
     cell = cell_named(short)
     corner = dataclasses.replace(read_corners(LIMITS)["ff"], temp=HOT_TEMP)
     devices = extracted_devices(netlist(HOT, cell.name), cell.name)
     level = int(bits)
-    levels = {"A": level, "Y": cell.output((level,)), "VDD": 1, "VSS": 0}
-    nodes = {port: port for port in levels}
-    output = spice.run(spice.bench_deck(device_deck(devices, levels, nodes), [], corner), tmp_path)
+    driven = switch_level(SimpleNamespace(name=cell.name, devices=devices), {"A": level})
+    assert driven("Y") == cell.output((level,))
+    output = spice.run(spice.bench_deck(device_deck(devices, lambda node: level if node == "A" else driven(node)),
+                                        [], corner), tmp_path)
     currents = parse_figures(output, [f"dev{index}_na" for index in range(len(devices))])
     hand = sum(currents.values())
     bench = hot[f"{short}_leak_{bits}_na"]

@@ -15,8 +15,8 @@ module tiskew_invh_1 (Y, A);
 	// Timing
 
 	specify
-		(posedge A => (Y : A)) = (0.0801858,0.193303);
-		(negedge A => (Y : A)) = (0.0801858,0.193303);
+		(posedge A => (Y : A)) = (0.114237,0.317914);
+		(negedge A => (Y : A)) = (0.114237,0.317914);
 	endspecify
 
 endmodule

@@ -18,8 +18,8 @@ Each cell of the library has a datasheet of one page. The table gives each cell'
    * - `tiskew_invh_1 <tiskew_invh_1.rst>`_
      - sg13g2_inv_1
      - 1.33
-     - 0.695
-     - 1.43
+     - 0.990
+     - 0.985
    * - `tiskew_invl_1 <tiskew_invl_1.rst>`_
      - sg13g2_inv_1
      - 1.00
@@ -35,6 +35,16 @@ Each cell of the library has a datasheet of one page. The table gives each cell'
      - 1.00
      - 0.986
      - 0.766
+   * - `tiskew_invh_4 <tiskew_invh_4.rst>`_
+     - sg13g2_inv_4
+     - 1.00
+     - 0.948
+     - 0.903
+   * - `tiskew_invl_4 <tiskew_invl_4.rst>`_
+     - sg13g2_inv_4
+     - 1.00
+     - 0.955
+     - 0.697
    * - `tiskew_hdr_1 <tiskew_hdr_1.rst>`_
      - none
      - none

@@ -39,13 +39,13 @@ The pins are listed below with the capacitance of each input and the max_capacit
    * - A
      - input
      - capacitance
-     - 4.013
+     - 2.801
      - 2.867
      - 3.094
    * - Y
      - output
      - max_capacitance
-     - 193.1
+     - 104.8
      - 300.0
      - 300.0
 
@@ -79,10 +79,10 @@ The declared skew is the one stated in the cell's schematic netlist. The extract
      - 0.25
      - none
    * - extracted skew
-     - 0.2496
+     - 0.2575
      - 1.225
    * - error against the declared skew (%)
-     - 0.1648
+     - 2.997
      - none
 
 5. Trip point
@@ -98,17 +98,17 @@ The trip point is the input voltage at which the output equals the input, found 
      - Kit extracted (mV)
      - Tiskew above the kit (mV)
    * - tt, 1.20 V, 25 C
-     - 681.5
+     - 687.6
      - 605.6
-     - 75.88
+     - 82.03
    * - ss, 1.08 V, 125 C
-     - 615.9
+     - 622.5
      - 545.0
-     - 70.91
+     - 77.47
    * - ff, 1.32 V, -40 C
-     - 760.5
+     - 767.0
      - 667.9
-     - 92.65
+     - 99.17
 
 6. Delay and transition
 -----------------------
@@ -127,25 +127,25 @@ The delays and transitions are read from the tt tables at the reference point, a
    * - A
      - cell_rise
      - fast
-     - 80.19
+     - 114.2
      - 127.4
      - 115.4
    * - A
      - cell_fall
      - slow
-     - 193.3
+     - 317.9
      - 117.8
      - 103.0
    * - A
      - rise_transition
      - fast
-     - 58.89
+     - 100.5
      - 110.2
      - 101.9
    * - A
      - fall_transition
      - slow
-     - 191.4
+     - 343.3
      - 88.91
      - 76.84
 
@@ -166,13 +166,13 @@ The switching energy of each output edge is read from the tt internal power tabl
    * - A
      - rise_power
      - fast
-     - 5.367
+     - 3.342
      - 1.711
      - 3.922
    * - A
      - fall_power
      - slow
-     - -1.306
+     - -0.3536
      - 1.753
      - -0.3806
 
@@ -194,51 +194,51 @@ The supply testbench drives tiskew_invh_1 and sg13g2_inv_1 in one run at the ref
      - Charge, kit (fC)
    * - tt, 1.20 V, 25 C
      - rise (fast)
-     - 258.1
+     - 178.3
      - 181.0
-     - 10.63
+     - 3.508
      - 3.416
-     - 19.24
+     - 17.59
      - 18.04
    * - tt, 1.20 V, 25 C
      - fall (slow)
-     - 7.405
+     - 3.482
      - 6.239
-     - 0.7381
+     - 0.2447
      - 0.4967
-     - -1.253
+     - -0.4122
      - -0.4214
    * - ss, 1.08 V, 125 C
      - rise (fast)
-     - 187.8
+     - 117.8
      - 119.1
-     - 3.876
+     - 1.671
      - 1.696
-     - 16.72
+     - 15.29
      - 15.70
    * - ss, 1.08 V, 125 C
      - fall (slow)
-     - 4.739
+     - 2.147
      - 7.879
-     - 0.4852
+     - 0.1543
      - 0.2030
-     - -0.9225
+     - -0.2185
      - -0.2541
    * - ff, 1.32 V, -40 C
      - rise (fast)
-     - 371.0
+     - 268.6
      - 272.1
-     - 19.35
+     - 9.136
      - 8.916
-     - 22.09
+     - 20.13
      - 20.75
    * - ff, 1.32 V, -40 C
      - fall (slow)
-     - 8.631
+     - 4.942
      - 8.737
-     - 1.087
+     - 0.3820
      - 0.5241
-     - -1.476
+     - -0.6172
      - -0.4620
 
 9. Leakage
@@ -254,15 +254,15 @@ The leakage power at the three corners is the cell_leakage_power of the Liberty 
      - Kit Liberty (pW)
      - Kit extracted (pW)
    * - tt, 1.20 V, 25 C
-     - 78.57
+     - 43.46
      - 63.00
      - 58.00
    * - ss, 1.08 V, 125 C
-     - 491.2
+     - 244.5
      - 306.5
      - 303.5
    * - ff, 1.32 V, -40 C
-     - 104.2
+     - 73.24
      - 118.5
      - 108.4
 
@@ -275,13 +275,13 @@ Leakage is highest on fast silicon when hot, which no shipped corner covers, so 
      - Tiskew (nA)
      - Kit extracted (nA)
    * - 0
-     - 2.267
+     - 0.6444
      - 5.156
    * - 1
-     - 32.97
+     - 16.70
      - 16.82
    * - worst
-     - 32.98
+     - 16.70
      - 16.82
 
 10. Layout

@@ -238,7 +238,7 @@ The supply testbench drives tiskew_nand2h_1 and sg13g2_nand2_1 in one run at the
      - rise (fast)
      - 121.8
      - 121.0
-     - 1.735
+     - 1.736
      - 1.740
      - 16.26
      - 17.25
@@ -248,8 +248,8 @@ The supply testbench drives tiskew_nand2h_1 and sg13g2_nand2_1 in one run at the
      - 6.166
      - 0.1359
      - 0.2497
-     - 0.003497
-     - 0.01291
+     - 0.003514
+     - 0.01293
    * - ff, 1.32 V, -40 C
      - rise (fast)
      - 279.6

@@ -238,8 +238,8 @@ The supply testbench drives tiskew_nor2l_1 and sg13g2_nor2_1 in one run at the r
      - rise (slow)
      - 43.86
      - 65.32
-     - 0.7688
-     - 1.043
+     - 0.7657
+     - 1.040
      - 16.50
      - 17.17
    * - ss, 1.08 V, 125 C
@@ -264,8 +264,8 @@ The supply testbench drives tiskew_nor2l_1 and sg13g2_nor2_1 in one run at the r
      - 8.463
      - 0.4065
      - 0.5382
-     - -0.1169
-     - -0.2935
+     - -0.1170
+     - -0.2936
 
 8. Leakage
 ----------

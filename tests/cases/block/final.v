@@ -177,9 +177,9 @@ module pipeline (CLK,
  sg13g2_nand2_1 b1_l3_open (.Y(b1_l3_n1),
     .A(b1_l3_q),
     .B(CLK_A));
- tiskew_invl_1 b2_l0_inv_a (.Y(b2_l0_n5),
+ tiskew_invl_4 b2_l0_inv_a (.Y(b2_l0_n5),
     .A(b2_l0_n4));
- tiskew_invh_1 b2_l0_inv_b (.Y(Y[0]),
+ tiskew_invh_4 b2_l0_inv_b (.Y(Y[0]),
     .A(b2_l0_n5));
  sg13g2_dlhq_1 b2_l0_latch (.D(b1_l0_n6),
     .GATE(CLK_B),
@@ -196,9 +196,9 @@ module pipeline (CLK,
  sg13g2_nand2_1 b2_l0_open (.Y(b2_l0_n1),
     .A(b2_l0_q),
     .B(CLK_N));
- tiskew_invl_1 b2_l1_inv_a (.Y(b2_l1_n5),
+ tiskew_invl_4 b2_l1_inv_a (.Y(b2_l1_n5),
     .A(b2_l1_n4));
- tiskew_invh_1 b2_l1_inv_b (.Y(Y[1]),
+ tiskew_invh_4 b2_l1_inv_b (.Y(Y[1]),
     .A(b2_l1_n5));
  sg13g2_dlhq_1 b2_l1_latch (.D(b1_l1_n6),
     .GATE(CLK_B),
@@ -215,9 +215,9 @@ module pipeline (CLK,
  sg13g2_nand2_1 b2_l1_open (.Y(b2_l1_n1),
     .A(b2_l1_q),
     .B(CLK_N));
- tiskew_invl_1 b2_l2_inv_a (.Y(b2_l2_n5),
+ tiskew_invl_4 b2_l2_inv_a (.Y(b2_l2_n5),
     .A(b2_l2_n4));
- tiskew_invh_1 b2_l2_inv_b (.Y(Y[2]),
+ tiskew_invh_4 b2_l2_inv_b (.Y(Y[2]),
     .A(b2_l2_n5));
  sg13g2_dlhq_1 b2_l2_latch (.D(b1_l2_n6),
     .GATE(CLK_B),
@@ -234,9 +234,9 @@ module pipeline (CLK,
  sg13g2_nand2_1 b2_l2_open (.Y(b2_l2_n1),
     .A(b2_l2_q),
     .B(CLK_N));
- tiskew_invl_1 b2_l3_inv_a (.Y(b2_l3_n5),
+ tiskew_invl_4 b2_l3_inv_a (.Y(b2_l3_n5),
     .A(b2_l3_n4));
- tiskew_invh_1 b2_l3_inv_b (.Y(Y[3]),
+ tiskew_invh_4 b2_l3_inv_b (.Y(Y[3]),
     .A(b2_l3_n5));
  sg13g2_dlhq_1 b2_l3_latch (.D(b1_l3_n6),
     .GATE(CLK_B),

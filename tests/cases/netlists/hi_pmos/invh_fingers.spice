@@ -1,0 +1,8 @@
+* ============================================================================
+* invh_fingers.spice   one 1.12 um PMOS of two fingers
+* ============================================================================
+.subckt case_invh Y A VDD VSS
+* skew 0.25
+XN0 Y A VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
+XP0 Y A VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=2 m=1
+.ends

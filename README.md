@@ -73,7 +73,7 @@ Four formats are still parsed by the project. char/netlist.py reads the cell net
 
 A session sources one circuit for each arc fixture in turn, so every transient carries one fixture and one input edge. Each transient starts from the operating point of its input level and stops once the input ramp is over and the output is within 0.1% of its rail, or at the settling allowance (1.5 ns and 80 ns per pF of load) if that comes first. The corner stops with an error if an output ends more than 1% from its rail. The step is at most 5 ps and a twentieth of the input ramp. Each corner prints its fixtures, transients, wall time and seconds per fixture at one grid point, which .ci/run's log shows.
 
-The internal energy tables hold the energy drawn from VDD during an output edge, less leakage, and rise_power also leaves out the load's C V^2. A fall_power value can therefore be negative, as in tiskew_invh_1, whose fall_power in lib/tiskew_tt.lib is -0.0013064 pJ (about -1.3 fJ) at input slew 0.0966 ns and load 0.0234 pF, because the rising input returns gate charge to VDD through the overlap and channel capacitance of the PMOS on its VDD side while the output is still high.
+The internal energy tables hold the energy drawn from VDD during an output edge, less leakage, and rise_power also leaves out the load's C V^2. A fall_power value can therefore be negative, as in tiskew_invh_1, whose fall_power in lib/tiskew_tt.lib is -0.000353573 pJ (about -0.35 fJ) at input slew 0.0966 ns and load 0.0234 pF, because the rising input returns gate charge to VDD through the overlap and channel capacitance of the PMOS on its VDD side while the output is still high.
 
 A header's gate driver and ENO inverter run from TVDD, and its VDD pin is the switch's output. The header is characterised with TVDD and VDD both held at the corner's supply, so its energy tables and leakage states count the charge drawn from both. As in every cell, a leakage state also counts the power drawn through an input held high. A header declares no skew, so its ENO max_capacitance is the load at which the slower of the two ENO edges reaches the grid's largest slew at ss. The header cells carry dont_use and dont_touch, because a cell whose function is ENO = EN looks like a buffer to design and timing repair.
 

@@ -1,10 +1,10 @@
 # Pipeline block, stage 1
 
-The block is the two-half-cycle pipeline of "Skewed CMOS: Noise-Immune High-Performance Low-Power Static Circuit Family", section 3 (Figs. 5 to 7), four lanes wide. It is built from kit latches and the stage 1 Tiskew cells, powered through inserted tiskew_hdr_1 headers, and routed by OpenROAD-flow-scripts on the ihp-sg13g2 platform. `make block` builds it into build/block/, and signoff's routed check holds build/block/6_final.odb and build/block/6_final.gds to DRC and LVS.
+The block is the two-half-cycle pipeline of "Skewed CMOS: Noise-Immune High-Performance Low-Power Static Circuit Family", section 3 (Figs. 5 to 7), four lanes wide. It is built from kit latches, the stage 1 Tiskew cells and the two drive-4 inverters, powered through inserted tiskew_hdr_1 headers, and routed by OpenROAD-flow-scripts on the ihp-sg13g2 platform. `make block` builds it into build/block/, and signoff's routed check holds build/block/6_final.odb and build/block/6_final.gds to DRC and LVS.
 
 ## 1. Logic
 
-Latch A (sg13g2_dllrq_1, transparent while CLK is low) feeds logic block 1, which evaluates while CLK is high. Latch B (sg13g2_dlhq_1, transparent while CLK is high) feeds logic block 2, which evaluates while CLK is low. Each logic block opens with a kit sg13g2_nand2_1 on its half-phase clock, whose output is held high while that clock is low, and goes on with the chain tiskew_nand2h_1, tiskew_nor2l_1, tiskew_nand2h_1, tiskew_invl_1, tiskew_invh_1. Every gate of the chain flips the precharge level of the one before, so a HI-skew cell stands wherever the evaluating edge rises and a LO-skew cell wherever it falls. The two-input gates of each lane take their second input from the next lane, which ties the four lanes into one logic block.
+Latch A (sg13g2_dllrq_1, transparent while CLK is low) feeds logic block 1, which evaluates while CLK is high. Latch B (sg13g2_dlhq_1, transparent while CLK is high) feeds logic block 2, which evaluates while CLK is low. Each logic block opens with a kit sg13g2_nand2_1 on its half-phase clock, whose output is held high while that clock is low, and goes on with the chain tiskew_nand2h_1, tiskew_nor2l_1, tiskew_nand2h_1, tiskew_invl_1, tiskew_invh_1. In block 2 the last two stages are the drive-4 tiskew_invl_4 and tiskew_invh_4, so that each Y port is driven by a drive-4 HI-skew inverter on its fast rising edge, and the drive-4 LO-skew inverter before it drives that inverter's larger input on its fast falling edge. Every gate of the chain flips the precharge level of the one before, so a HI-skew cell stands wherever the evaluating edge rises and a LO-skew cell wherever it falls. The two-input gates of each lane take their second input from the next lane, which ties the four lanes into one logic block.
 
 block/pipeline.v is structural, with no synthesis, and is written by block/pipeline.py. The block has the following ports.
 
@@ -59,24 +59,26 @@ block/dont_touch.tcl runs before the floorplan. It joins every instance's supply
 
 ## 5. Cells and timing
 
-The routed block holds the cells in the following table, counted on build/block/6_final.odb of the run in section 6.
+The routed block holds the cells in the following table, counted on build/block/6_final.odb of the block built with the drive-4 inverters (`make block`, the same flow and seed as the run in section 6).
 
 | Master | Count | Use |
 |---|---|---|
 | tiskew_nand2h_1 | 16 | chain |
 | tiskew_nor2l_1 | 8 | chain |
-| tiskew_invl_1 | 8 | chain |
-| tiskew_invh_1 | 8 | chain |
+| tiskew_invl_1 | 4 | block 1 chain |
+| tiskew_invh_1 | 4 | block 1 chain, drives latch B |
+| tiskew_invl_4 | 4 | block 2 chain, drives tiskew_invh_4 |
+| tiskew_invh_4 | 4 | block 2 chain, drives the Y ports |
 | tiskew_hdr_1 | 12 | inserted headers |
 | sg13g2_nand2_1 | 8 | clocked opening gates |
 | sg13g2_dllrq_1 | 4 | latch A |
 | sg13g2_dlhq_1 | 4 | latch B |
 | sg13g2_buf_2 | 2 | clock buffers |
 | sg13g2_inv_1 | 1 | CLK_N |
-| sg13g2_decap_8, sg13g2_decap_4 | 37, 27 | filler on VDD_SW |
-| sg13g2_fill_2, sg13g2_fill_1 | 21, 30 | filler |
+| sg13g2_decap_8, sg13g2_decap_4 | 31, 32 | filler on VDD_SW |
+| sg13g2_fill_2, sg13g2_fill_1 | 21, 32 | filler |
 
-The shortest clock period without a setup violation at tt is 1.553 ns (`make block-period`, block/period.tcl in OpenSTA with the kit's typical Liberty, lib/tiskew_tt.lib and the routed parasitics, bisected to 0.3 ps, 1.5533 ns in the clean-clone .ci/run of commit e15627a). It was 1.554 ns with the Liberty views of commit f5d97fd, whose second input edges started from the state that the first one left (doc/design_review.rst, D16). The limiting path leaves on the falling clock edge through clk_buf_b and clk_inv, evaluates block 2 and ends at Y with the SDC's 0.3 ns output delay and 0.05 ns uncertainty, so half the period must hold 0.43 ns of evaluation and 0.35 ns of margin. block/pipeline.sdc states the inputs and outputs at 0.3 ns from CLK, as from and to kit flip-flops on the same clock. The flow reported no hold violation and no slew, capacitance or fanout violation at the 2 ns period of the SDC.
+The shortest clock period without a setup violation at tt is 1.541 ns (`make block-period`, block/period.tcl in OpenSTA with the kit's typical Liberty, lib/tiskew_tt.lib and the routed parasitics, bisected to 0.3 ps, 1.5408 ns on the block of the table above). It was 1.553 ns with drive-1 inverters at block 2's outputs (1.5533 ns in the clean-clone .ci/run of commit e15627a), and 1.554 ns with the Liberty views of commit f5d97fd, whose second input edges started from the state that the first one left (doc/design_review.rst, D16). The limiting path leaves on the falling clock edge through clk_buf_b and clk_inv, evaluates block 2 and ends at Y with the SDC's 0.3 ns output delay and 0.05 ns uncertainty, so half the period must hold 0.43 ns of evaluation and 0.35 ns of margin. block/pipeline.sdc states the inputs and outputs at 0.3 ns from CLK, as from and to kit flip-flops on the same clock. The flow reported no hold violation and no slew, capacitance or fanout violation at the 2 ns period of the SDC.
 
 ## 6. Flow
 

@@ -12,14 +12,18 @@ The table gives the generator of each cell and the widths that both generators r
 | tiskew_invl_1 | fallback | 1.44 um | 1.92 um | lclayout's cell is clean but 0.48 um wider, and the fallback matches sg13g2_inv_1 |
 | tiskew_nand2h_1 | fallback | 1.92 um | 2.88 um | lclayout's cell is clean but 0.96 um wider, and the fallback matches sg13g2_nand2_1 |
 | tiskew_nor2l_1 | fallback | 1.92 um | 2.88 um | lclayout's cell is clean but 0.96 um wider, and the fallback matches sg13g2_nor2_1 |
+| tiskew_invh_4 | fallback | 2.88 um | 4.80 um | lclayout's cell is clean but 1.92 um wider, and the fallback matches sg13g2_inv_4 |
+| tiskew_invl_4 | fallback | 2.88 um | 4.80 um | lclayout's cell is clean but 1.92 um wider, and the fallback matches sg13g2_inv_4 |
 
-All four lclayout cells finished placement, routing, lclayout's own LVS and the template pass with no failure line in build/lclayout/CELL/lclayout.log, and were clean in signoff's drc and lvs checks. Each cell took 2 s to 4 s for lclayout and the template pass together. The only warning in the log is `Failed to route well-taps.` with a Metal1 point, which does not matter because the template pass draws the ties.
+Both drive-4 inverters are drawn as wide as sg13g2_inv_4 (2.88 um, six sites), which is the limit for a drive-4 cell. tiskew_invh_1 is one site wider than sg13g2_inv_1, because its NMOS stack needs two gate columns.
+
+All six lclayout cells finished placement, routing, lclayout's own LVS and the template pass with no failure line in build/lclayout/CELL/lclayout.log, and were clean in signoff's drc and lvs checks (for the three inverters of the second stage, a copy of signoff/tiskew.toml under /tmp that points at build/lclayout/CELL/final.gds, run with `--only drc,lvs`). Each cell took 2 s to 6 s for lclayout and the template pass together. The only warning in the log is `Failed to route well-taps.` with a Metal1 point, which does not matter because the template pass draws the ties.
 
 The placement files of the two-input cells put gate A in the first column and gate B in the second, so that each network is one diffusion and the stack node between the series devices needs no contact. lclayout reads net names in upper case, so a placement file names the internal nets N1 and P1 and fails with `Source/drain net mismatch` on n1.
 
-lclayout 0.0.18 does not route the two-input cells identically on every run, even with the placement fixed. It picks among electrically equal Metal1 routes (the output strap and which supply contact reaches the rail), and three NAND2 and two NOR2 variants came out of repeated builds. Every variant was clean in signoff's drc and lvs checks, but a rebuild of these cells can differ from the last one.
+lclayout 0.0.18 does not route every cell identically on every run, even with the placement fixed. It picks among electrically equal routes (the output strap, the poly between the rows and which supply contact reaches the rail). Three NAND2 and two NOR2 variants came out of repeated builds, and four builds of each drive-4 inverter gave two variants of tiskew_invh_4 and four of tiskew_invl_4, while tiskew_invh_1 came out the same each time. Every variant was clean in signoff's drc and lvs checks, but a rebuild of these cells can differ from the last one.
 
-A wider cell costs area and adds wiring capacitance on the output, which the block charges from the shared supply on every evaluation. All four cells are therefore drawn by the fallback generator.
+A wider cell costs area and adds wiring capacitance on the output, which the block charges from the shared supply on every evaluation. All six cells are therefore drawn by the fallback generator.
 
 ## 2. Why lclayout cells are wider
 
@@ -44,7 +48,48 @@ The following table gives the result for the two-input cells.
 | tiskew_nand2h_1 | B, A | NMOS row, from the NMOS stack's end to the PMOS middle | B 0.48 um, Y 0.96 um, A 1.44 um |
 | tiskew_nor2l_1 | A, B | PMOS row, from the PMOS stack's end to the NMOS middle | A 0.48 um, Y 0.96 um, B 1.44 um |
 
-## 5. Header switches
+## 5. Rows of unequal length
+
+A row with fewer fingers than the other takes some of the other row's gate columns, and the remaining columns carry a device in one row only. The order search of section 4 tries every offset of the shorter row under or over the longer one, with the same cost order. The poly of a column with one device runs from that device's end cap to the input strap between the rows, so it forms no gate over the other row's diffusion or over a tie. A slot that holds a contact in either row is spaced for the contact in both rows. The following table gives the result for the single-input cells with rows of unequal length.
+
+| Cell | NMOS | PMOS | Columns | Output join | Pins (x) |
+|---|---|---|---|---|---|
+| tiskew_invh_1 | stack of 2 x 0.30 um | 1 x 1.12 um | 2, PMOS over the second, gates 0.51 um apart (VDD contact between them) | straight, one column | A 0.48 um, Y 1.44 um |
+| tiskew_invh_4 | 1 x 0.61 um | 4 x 1.12 um | 4, NMOS under the first | NMOS row | A 0.48 um, Y 0.96 um |
+| tiskew_invl_4 | 4 x 0.74 um | 2 x 0.68 um | 4, PMOS over the middle two | midway between the rows | A 0.48 um, Y 0.96 um |
+
+The generator still stops with a LayoutError where a column holds an NMOS and a PMOS gate of different lengths, as a longer slow channel under a fast device of L = 0.13 um would need. No Tiskew cell uses a longer channel. tests/cases/fallback holds a stack under one PMOS, two PMOS fingers over four NMOS fingers, and the two refused cases (one 0.30 um NMOS at L = 0.60 um, and a stack at L = 0.15 um under PMOS at 0.13 um).
+
+## 6. Input capacitance of the extracted inverters
+
+The schematic models add an estimated fringe and overlap capacitance to every device (pre_layout = 1), and the extracted netlists replace it by the drawn wiring. Where the candidates of cells/sizing/sizing.sp came within 1% of each other in schematic input capacitance, each was drawn by the fallback generator, extracted by signoff's pex check (a copy of signoff/tiskew.toml under /tmp, `--only pex`) and driven by the candidate fixture of sizing.sp: four kit inverters of the same drive as load, a 96.6 ps input ramp, tt, 1.2 V and 25 C, with the kit cells from build/extracted. The capacitance is the mean input charge of the two edges divided by 1.2 V. The following table gives the figures. The committed sizing of each cell is the row that names the cell, and the row below it is the alternative.
+
+| Sizing | Input capacitance | Rising-edge VDD peak | Falling-edge VDD peak |
+|---|---|---|---|
+| sg13g2_inv_1 | 3.095 fF | 181.0 uA | 7.43 uA |
+| tiskew_invh_1, 1 x 1.12 um PMOS, stack of 2 x 0.30 um NMOS | 2.807 fF | 178.3 uA | 3.57 uA |
+| 2 x 0.56 um PMOS, stack of 2 x 0.30 um NMOS | 3.144 fF | 186.2 uA | 2.31 uA |
+| sg13g2_inv_4 | 12.217 fF | 719.9 uA | 16.49 uA |
+| tiskew_invh_4, 4 x 1.12 um PMOS, 1 x 0.61 um NMOS | 7.667 fF | 702.7 uA | 9.71 uA |
+| 4 x 1.12 um PMOS, 2 x 0.30 um NMOS | 7.790 fF | 703.2 uA | 9.67 uA |
+| tiskew_invl_4, 4 x 0.74 um NMOS, 2 x 0.68 um PMOS | 7.985 fF | 276.6 uA | 9.57 uA |
+| 4 x 0.74 um NMOS, 4 x 0.34 um PMOS | 8.192 fF | 282.0 uA | 7.14 uA |
+
+Fewer and wider fingers need less poly and Metal1 on the input, which outweighs the small schematic advantage of the narrow fingers. tiskew_invl_4 draws 9.6 uA from VDD on its fast (falling) edge against 7.1 uA for four 0.34 um fingers, which is 0.58 of sg13g2_inv_4's figure.
+
+The redrawn tiskew_invh_1 is compared with the first one in the following table, against sg13g2_inv_1 at tt on the extracted netlists. The peaks come from the supply bench (a 96.6 ps ramp, four extracted sg13g2_inv_1 inputs as load), the input capacitance and the rising delay at the reference point (96.6 ps, 23.4 fF) from lib/tiskew_tt.lib and the kit reference build/kitref/kitref_tt.lib, and the first cell's figures from its datasheet at commit 9848b18.
+
+| Figure | First tiskew_invh_1 | Redrawn tiskew_invh_1 | sg13g2_inv_1 |
+|---|---|---|---|
+| rising-edge VDD peak | 258.1 uA (1.43) | 178.3 uA (0.985) | 181.0 uA |
+| input capacitance | 4.013 fF (1.30) | 2.801 fF (0.905) | 3.094 fF |
+| rising delay, fast edge | 80.19 ps (0.695) | 114.2 ps (0.990) | 115.4 ps |
+| width and area | 1.92 um, 7.258 um2 (1.33) | 1.92 um, 7.258 um2 (1.33) | 1.44 um, 5.443 um2 |
+
+The first cell's rising edge was fast because its pull-up was twice the kit's, and the same PMOS drew 1.43 times the kit's peak current. The redrawn cell gives up that delay to keep the peak at the kit's, and it still loads its driver less than sg13g2_inv_1 does.
+
+## 7. Header switches
+
 
 Headers are drawn by layout/header.py on TiskewHdrSite (0.48 um by 7.56 um), with no template pass. The switch fingers stand vertically across the middle VDD rail, so every drain column reaches the rail directly and every source column is cut into a lower and an upper piece, each joined to the TVDD plate on Metal2 by two Via1 cuts. The gate driver's PMOS and the ENO inverter's PMOS sit below and above the rail on the first source column, and their NMOS in the p-substrate below and above the well. The gate driver's output reaches the switch fingers through a Metal1 bar over their lower poly pads, each with two stacked contacts, and a poly bridge at the top joins the first finger to the gate of the ENO inverter. The NWell tie sits above the switch on the last source column.
 
