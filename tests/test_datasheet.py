@@ -29,14 +29,19 @@ def pictures(folder, cells=CASE_CELLS):
     return folder
 
 
-def case_sources(tmp_path, root=CASE):
+def case_sources(tmp_path, root=None):
+    root = root or case_copy(tmp_path)
     return ds.Sources(root=root, config="tiskew.toml", runs="runs", kitref="kitref/kitref_{corner}.lib",
                       kit=root / "kit", pictures=str(pictures(tmp_path / "img")))
 
 
+# The case runs keep signoff sim's logs as .txt, because the project commits
+# no .log file, and each copy names them as signoff sim does.
 def case_copy(tmp_path):
     root = tmp_path / "case"
     shutil.copytree(CASE, root)
+    for path in (root / "runs").rglob("*.txt"):
+        path.rename(path.with_suffix(".log"))
     return root
 
 
