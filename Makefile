@@ -49,10 +49,10 @@ KITREF_EXTRACTED    := $(KITREF_CELLS:%=build/kitref/extracted/%.spice)
 KITREF_MEASUREMENTS := $(CORNERS:%=build/char/kitref_%/measurements.json)
 KITREF_LIBS         := $(CORNERS:%=build/kitref/kitref_%.lib)
 
-.PHONY: all venv gds lef extract lclayout liberty kitref verilog rules tech views abutment block block-period block-checks datasheets test pytest signoff pending clean
+.PHONY: all venv gds lef extract lclayout liberty kitref verilog rules tech views abutment block block-period block-checks block-wake datasheets test pytest signoff pending clean
 .DELETE_ON_ERROR:
 
-all: venv gds lef extract lclayout liberty kitref verilog block datasheets
+all: venv gds lef extract lclayout liberty kitref verilog block datasheets block-wake
 
 # ---------------------------------------------------------------- environment
 venv: $(STAMP)
@@ -244,6 +244,29 @@ block-checks: build/block/6_final.odb
 	  $(PY) -m block.checks masters $(BLOCK_CHECK_LEFS:%=--lef %) \
 	    --reference block/pipeline.v --top pipeline build/block/6_final.odb || status=1; \
 	  exit $$status
+
+# ---------------------------------------------------------------- block wake
+# The routed block's header tree woken in ngspice, one job per corner, and
+# the reduced parasitics at tt beside the full ones. The figures are printed
+# each time, so that the build log carries them.
+BLOCK_WAKE         := $(CORNERS:%=build/block/wake/%/figures.txt)
+BLOCK_WAKE_REDUCED := build/block/wake/reduced/tt/figures.txt
+BLOCK_WAKE_SOURCES := build/block/6_final.odb build/block/6_final.spef block/wake.py block/spice.py \
+                      benches/wake.sp signoff/tiskew.limits.toml $(CELLS:%=build/extracted/%.spice) $(STAMP)
+
+block-wake: $(BLOCK_WAKE) $(BLOCK_WAKE_REDUCED)
+	@for corner in $(CORNERS); do echo "---- block wake $$corner"; cat build/block/wake/$$corner/figures.txt; done
+	@echo "---- block wake tt, reduced parasitics"; cat $(BLOCK_WAKE_REDUCED)
+
+$(BLOCK_WAKE): build/block/wake/%/figures.txt: $(BLOCK_WAKE_SOURCES)
+	@mkdir -p build/block/wake
+	$(PY) -m block.wake --corner $* --out build/block/wake > build/block/wake/$*.log 2>&1 \
+	  || { cat build/block/wake/$*.log; exit 1; }
+
+$(BLOCK_WAKE_REDUCED): $(BLOCK_WAKE_SOURCES)
+	@mkdir -p build/block/wake/reduced
+	$(PY) -m block.wake --corner tt --reduced --out build/block/wake/reduced > build/block/wake/reduced/tt.log 2>&1 \
+	  || { cat build/block/wake/reduced/tt.log; exit 1; }
 
 # ---------------------------------------------------------------- datasheets
 # Each bench that the datasheets read runs into its own folder, which signoff

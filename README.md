@@ -64,10 +64,11 @@ The project reads the field's formats with the readers that the field maintains,
 | DRC deck | the kit's KLayout deck and its JSON values | rules/gen_sg13g2_rules.py | the kit |
 | ngspice results | build/char/, benches, the runs of `signoff sim` in build/datasheets/ | char/characterise.py, char/figures.py | the project's decks |
 | flow logs | build/block/flow/logs/ | block/flowlog.py | OpenROAD-flow-scripts |
+| parasitics (SPEF) | build/block/6_final.spef | block/spice.py | OpenROAD (OpenRCX) in the flow |
 
 The Liberty, LEF and cell Verilog views are written by the project, because each one carries the project's own measurements or drawn geometry in the kit's form: the kit's Liberty units, templates and attribute order, the kit's LEF pin and antenna statements, and the kit's Verilog primitives with specify delays. signoff's rebuilt check compares each committed view with the one just built, so the writers must give the same text on every run.
 
-Four formats are still parsed by the project. char/netlist.py reads the cell netlists, because the skew is declared on a comment line (`* skew 4`) that a SPICE reader drops, and the same reader takes the device lines of the extracted netlists. KLayout's SPICE reader (klayout.db.Netlist) could take the device lines, and that change has not been made. rules/gen_sg13g2_rules.py reads the kit's rule values from the JSON file beside the deck with Python's json module and the rule names from the deck's output() calls, for which no reader of the Ruby deck exists. The ngspice decks print `name = value` lines of the project's own form, and the flow logs are plain text.
+Five formats are still parsed by the project. char/netlist.py reads the cell netlists, because the skew is declared on a comment line (`* skew 4`) that a SPICE reader drops, and the same reader takes the device lines of the extracted netlists. KLayout's SPICE reader (klayout.db.Netlist) could take the device lines, and that change has not been made. rules/gen_sg13g2_rules.py reads the kit's rule values from the JSON file beside the deck with Python's json module and the rule names from the deck's output() calls, for which no reader of the Ruby deck exists. The ngspice decks print `name = value` lines of the project's own form, and the flow logs are plain text. block/spice.py reads the routed block's SPEF itself (the header's units, *NAME_MAP, and *D_NET with *CONN, *CAP and *RES), because no maintained Python reader of SPEF is installed.
 
 ## 4. Liberty views
 
@@ -95,7 +96,7 @@ block/ holds the stage 1 pipeline, which places and routes the four logic cells 
 | `python -m block.checks enable-chain build/block/6_final.odb` | every header's EN comes from WAKE or another header's ENO, with no other cell between |
 | `python -m block.checks masters --lef LEF ... --reference block/pipeline.v --top pipeline build/block/6_final.odb` | every instance of pipeline.v keeps its master and connections |
 
-Both checks read the routed database through OpenROAD's Python odb, in one `openroad -python` run of block/read_odb.py each. The masters check also links pipeline.v in OpenROAD against the LEF files given with `--lef`, the technology LEF first and lef/tiskew_sites.lef ahead of the header. A database that OpenROAD cannot read, a crash or a missing input stops a check with exit 2. `make block-checks` runs both with the platform's and the project's LEF, and `make block-period` finds the shortest clock period without a setup violation at tt.
+Both checks read the routed database through OpenROAD's Python odb, in one `openroad -python` run of block/read_odb.py each. The masters check also links pipeline.v in OpenROAD against the LEF files given with `--lef`, the technology LEF first and lef/tiskew_sites.lef ahead of the header. A database that OpenROAD cannot read, a crash or a missing input stops a check with exit 2. `make block-checks` runs both with the platform's and the project's LEF, and `make block-period` finds the shortest clock period without a setup violation at tt. `make block-wake` (part of `make`) writes the routed block as a SPICE netlist with its SPEF parasitics (block/spice.py) and wakes its real header tree in ngspice at tt, ss and ff, through the DAISY tree and with every EN driven together, behind the wake bench's package path (block/wake.py). signoff runs the same wake as the bench block_wake, and doc/wake.rst is the study of its figures.
 
 ## 7. Datasheets and the kit reference
 
