@@ -254,6 +254,10 @@ BLOCK_WAKE_REDUCED := build/block/wake/reduced/tt/figures.txt
 BLOCK_WAKE_SOURCES := build/block/6_final.odb build/block/6_final.spef block/wake.py block/spice.py \
                       benches/wake.sp signoff/tiskew.limits.toml $(CELLS:%=build/extracted/%.spice) $(STAMP)
 
+# The block's recipe copies the parasitics beside the database.
+build/block/6_final.spef: build/block/6_final.odb
+	@test -f $@ || { echo "$@ is missing after make block"; exit 1; }
+
 block-wake: $(BLOCK_WAKE) $(BLOCK_WAKE_REDUCED)
 	@for corner in $(CORNERS); do echo "---- block wake $$corner"; cat build/block/wake/$$corner/figures.txt; done
 	@echo "---- block wake tt, reduced parasitics"; cat $(BLOCK_WAKE_REDUCED)
