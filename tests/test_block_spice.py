@@ -5,6 +5,7 @@
 import os
 import subprocess
 import sys
+import tempfile
 from pathlib import Path
 
 import pytest
@@ -15,7 +16,12 @@ from block.spice import SpiceError
 ROOT      = Path(__file__).resolve().parents[1]
 CASES     = ROOT / "tests" / "cases" / "block_spice"
 SMALL_V   = CASES / "small.v"
-SMALL     = CASES / "small.spef"
+SMALL_RC  = CASES / "small_spef.txt"
+
+# The case SPEF is kept as .txt, because the project commits no .spef file,
+# and the tests read a copy under a .spef name.
+SMALL = Path(tempfile.mkdtemp(prefix="block_spice_")) / "small.spef"
+SMALL.write_text(SMALL_RC.read_text())
 WRITE_ODB = CASES / "write_odb.py"
 BUILT     = ROOT / "build" / "block" / "6_final.odb"
 BUILT_RC  = ROOT / "build" / "block" / "6_final.spef"
