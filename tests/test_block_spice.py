@@ -22,7 +22,7 @@ SMALL_RC  = CASES / "small_spef.txt"
 # and the tests read a copy under a .spef name.
 SMALL = Path(tempfile.mkdtemp(prefix="block_spice_")) / "small.spef"
 SMALL.write_text(SMALL_RC.read_text())
-WRITE_ODB = CASES / "write_odb.py"
+WRITE_ODB = ROOT / "tests" / "cases" / "block" / "write_odb.py"
 BUILT     = ROOT / "build" / "block" / "6_final.odb"
 BUILT_RC  = ROOT / "build" / "block" / "6_final.spef"
 KIT_LEF   = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow")) / "platforms/ihp-sg13g2/lef"
