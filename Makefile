@@ -49,7 +49,7 @@ KITREF_EXTRACTED    := $(KITREF_CELLS:%=build/kitref/extracted/%.spice)
 KITREF_MEASUREMENTS := $(CORNERS:%=build/char/kitref_%/measurements.json)
 KITREF_LIBS         := $(CORNERS:%=build/kitref/kitref_%.lib)
 
-.PHONY: all venv gds lef extract lclayout liberty kitref verilog rules tech views abutment block block-period block-checks block-wake datasheets test pytest signoff pending clean
+.PHONY: all venv gds lef extract lclayout liberty kitref verilog rules tech views abutment block block-period block-checks block-wake study datasheets test pytest signoff pending clean
 .DELETE_ON_ERROR:
 
 all: venv gds lef extract lclayout liberty kitref verilog block datasheets block-wake
@@ -180,56 +180,72 @@ build/abutment/%/passed: build/gds/%.gds layout/abutment.py layout/gdsutil.py ru
 	$(PY) -m layout.abutment --cell $* --gds $< --out build/abutment
 
 # ---------------------------------------------------------------- block
-# The stage 1 pipeline through OpenROAD-flow-scripts. It reads the committed
-# LEF and Liberty, so it runs beside characterisation.
+# The stage 1 pipeline through OpenROAD-flow-scripts, and its kit-cell twin
+# for the pipeline study, with the same floorplan, PDN, headers and seed.
+# Both read the committed LEF and Liberty, so they run beside characterisation.
 FLOW_HOME     ?= /opt/orfs/flow
-BLOCK_WORK    := build/block/flow
-BLOCK_RESULTS := $(BLOCK_WORK)/results/ihp-sg13g2/pipeline/base
-BLOCK_LOGS    := $(BLOCK_WORK)/logs/ihp-sg13g2/pipeline/base
-BLOCK_FLOW    := env -u MAKEFLAGS -u MFLAGS make --no-print-directory -f $(FLOW_HOME)/Makefile \
-                 DESIGN_CONFIG=$(CURDIR)/block/config.mk WORK_HOME=$(CURDIR)/$(BLOCK_WORK)
 BLOCK_STAGES  := 2_1_floorplan 2_4_floorplan_pdn 3_3_place_gp 3_5_place_dp 5_1_grt 5_2_route \
                  6_1_merge 6_report
-BLOCK_SOURCES := block/pipeline.v block/pipeline.sdc block/config.mk $(wildcard block/*.tcl) \
-                 $(CELLS:%=lef/%.lef) lef/tiskew_sites.lef $(CORNERS:%=lib/tiskew_%.lib) $(GDS)
+BLOCK_SOURCES := block/pipeline.sdc block/config.mk $(wildcard block/*.tcl) \
+                 $(CELLS:%=lef/%.lef) lef/tiskew_sites.lef $(CORNERS:%=lib/tiskew_%.lib) $(GDS) \
+                 block/flowlog.py $(STAMP)
+PERIOD_KIT_LIB := $(FLOW_HOME)/platforms/ihp-sg13g2/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 
-block: build/block/6_final.odb build/block/period.txt
+block: build/block/6_final.odb build/block/period.txt build/block_kit/6_final.odb build/block_kit/period.txt
 
 block/pipeline.v: block/pipeline.py
 	python3 block/pipeline.py --out $@
 
-# The flow's own make is not safe under -j, so it runs on one job and takes
-# its threads from NUM_CORES. Clock tree synthesis would have to rewire
-# dont_touch clock loads, so the placed database stands in for its result
-# and pipeline.v carries the clock buffers. ORD-2011 in any log stops the build.
-build/block/6_final.odb: $(BLOCK_SOURCES) block/flowlog.py $(STAMP)
-	rm -rf $(BLOCK_WORK) build/block/6_final.*
-	@mkdir -p build/block
-	@date +%s > build/block/started
-	$(BLOCK_FLOW) place > build/block/place.log 2>&1 || { tail -40 build/block/place.log; exit 1; }
-	$(PY) -m block.flowlog $(BLOCK_LOGS) > build/block/stages.txt || { cat build/block/stages.txt; exit 1; }
-	cp $(BLOCK_RESULTS)/3_place.odb $(BLOCK_RESULTS)/4_1_cts.odb
-	cp $(BLOCK_RESULTS)/3_place.odb $(BLOCK_RESULTS)/4_cts.odb
-	cp $(BLOCK_RESULTS)/3_place.sdc $(BLOCK_RESULTS)/4_cts.sdc
-	$(BLOCK_FLOW) do-route do-finish do-gds > build/block/finish.log 2>&1 \
-	  || { tail -40 build/block/finish.log; exit 1; }
-	$(PY) -m block.flowlog $(BLOCK_LOGS) --expect $(BLOCK_STAGES) > build/block/stages.txt \
-	  || { cat build/block/stages.txt; exit 1; }
-	@cat build/block/stages.txt
-	@echo "block flow wall time: $$(( $$(date +%s) - $$(cat build/block/started) )) s"
-	cp $(addprefix $(BLOCK_RESULTS)/6_final.,gds v sdc spef) build/block/
-	cp $(BLOCK_RESULTS)/6_final.odb $@
+block/pipeline_kit.v: block/pipeline.py
+	python3 block/pipeline.py --twin --out $@
 
-# Shortest period at tt with the Tiskew Liberty and the routed parasitics
-block-period: build/block/period.txt
+# The flow's own make is not safe under -j, so each block runs it on one job
+# and takes its threads from NUM_CORES. Clock tree synthesis would have to
+# rewire dont_touch clock loads, so the placed database stands in for its
+# result and the netlist carries the clock buffers. ORD-2011 in any log
+# stops the build. $(1) is the block's folder, $(2) its flow configuration,
+# $(3) its netlist.
+define BLOCK_FLOW_RULES
+$(1)/6_final.odb: $(3) $(2) $$(BLOCK_SOURCES)
+	rm -rf $(1)/flow $(1)/6_final.*
+	@mkdir -p $(1)
+	@date +%s > $(1)/started
+	$$(call block_flow,$(1),$(2)) place > $(1)/place.log 2>&1 || { tail -40 $(1)/place.log; exit 1; }
+	$$(PY) -m block.flowlog $(1)/flow/logs/ihp-sg13g2/pipeline/base > $(1)/stages.txt \
+	  || { cat $(1)/stages.txt; exit 1; }
+	cp $(1)/flow/results/ihp-sg13g2/pipeline/base/3_place.odb $(1)/flow/results/ihp-sg13g2/pipeline/base/4_1_cts.odb
+	cp $(1)/flow/results/ihp-sg13g2/pipeline/base/3_place.odb $(1)/flow/results/ihp-sg13g2/pipeline/base/4_cts.odb
+	cp $(1)/flow/results/ihp-sg13g2/pipeline/base/3_place.sdc $(1)/flow/results/ihp-sg13g2/pipeline/base/4_cts.sdc
+	$$(call block_flow,$(1),$(2)) do-route do-finish do-gds > $(1)/finish.log 2>&1 \
+	  || { tail -40 $(1)/finish.log; exit 1; }
+	$$(PY) -m block.flowlog $(1)/flow/logs/ihp-sg13g2/pipeline/base --expect $$(BLOCK_STAGES) > $(1)/stages.txt \
+	  || { cat $(1)/stages.txt; exit 1; }
+	@echo "---- $(1)"; cat $(1)/stages.txt
+	@echo "$(1) flow wall time: $$$$(( $$$$(date +%s) - $$$$(cat $(1)/started) )) s"
+	cp $$(addprefix $(1)/flow/results/ihp-sg13g2/pipeline/base/6_final.,gds v sdc spef) $(1)/
+	cp $(1)/flow/results/ihp-sg13g2/pipeline/base/6_final.odb $$@
 
-build/block/period.txt: build/block/6_final.odb block/period.tcl
-	PERIOD_LIBS="$(FLOW_HOME)/platforms/ihp-sg13g2/lib/sg13g2_stdcell_typ_1p20V_25C.lib lib/tiskew_tt.lib" \
-	PERIOD_NETLIST=build/block/6_final.v PERIOD_SPEF=build/block/6_final.spef \
-	PERIOD_SDC=build/block/6_final.sdc sta -no_init -no_splash -exit block/period.tcl > $@.tmp
-	@grep -q '^period_ns ' $@.tmp || { cat $@.tmp; exit 1; }
-	mv $@.tmp $@
-	@grep -m 4 _ns $@
+# The block's recipe copies the parasitics beside the database.
+$(1)/6_final.spef: $(1)/6_final.odb
+	@test -f $$@ || { echo "$$@ is missing after make block"; exit 1; }
+
+# Shortest period at tt with the kit's and the Tiskew Liberty and the routed parasitics
+$(1)/period.txt: $(1)/6_final.odb block/period.tcl
+	PERIOD_LIBS="$$(PERIOD_KIT_LIB) lib/tiskew_tt.lib" \
+	PERIOD_NETLIST=$(1)/6_final.v PERIOD_SPEF=$(1)/6_final.spef \
+	PERIOD_SDC=$(1)/6_final.sdc sta -no_init -no_splash -exit block/period.tcl > $$@.tmp
+	@grep -q '^period_ns ' $$@.tmp || { cat $$@.tmp; exit 1; }
+	mv $$@.tmp $$@
+	@echo "---- $(1) period"; grep -m 4 _ns $$@
+endef
+
+block_flow = env -u MAKEFLAGS -u MFLAGS make --no-print-directory -f $(FLOW_HOME)/Makefile \
+             DESIGN_CONFIG=$(CURDIR)/$(2) WORK_HOME=$(CURDIR)/$(1)/flow
+
+$(eval $(call BLOCK_FLOW_RULES,build/block,block/config.mk,block/pipeline.v))
+$(eval $(call BLOCK_FLOW_RULES,build/block_kit,block/config_kit.mk,block/pipeline_kit.v))
+
+block-period: build/block/period.txt build/block_kit/period.txt
 
 # Both checks read the routed database through OpenROAD, since signoff's LVS
 # does not judge buffered enables or swapped masters. OpenROAD links the
@@ -238,11 +254,14 @@ BLOCK_CHECK_LEFS := $(FLOW_HOME)/platforms/ihp-sg13g2/lef/sg13g2_tech.lef \
                     $(FLOW_HOME)/platforms/ihp-sg13g2/lef/sg13g2_stdcell.lef \
                     lef/tiskew_sites.lef $(CELLS:%=lef/%.lef)
 
-block-checks: build/block/6_final.odb
+block-checks: build/block/6_final.odb build/block_kit/6_final.odb
 	@status=0; \
 	  $(PY) -m block.checks enable-chain build/block/6_final.odb || status=1; \
 	  $(PY) -m block.checks masters $(BLOCK_CHECK_LEFS:%=--lef %) \
 	    --reference block/pipeline.v --top pipeline build/block/6_final.odb || status=1; \
+	  $(PY) -m block.checks enable-chain build/block_kit/6_final.odb || status=1; \
+	  $(PY) -m block.checks masters $(BLOCK_CHECK_LEFS:%=--lef %) \
+	    --reference block/pipeline_kit.v --top pipeline build/block_kit/6_final.odb || status=1; \
 	  exit $$status
 
 # ---------------------------------------------------------------- block wake
@@ -253,10 +272,6 @@ BLOCK_WAKE         := $(CORNERS:%=build/block/wake/%/figures.txt)
 BLOCK_WAKE_REDUCED := build/block/wake/reduced/tt/figures.txt
 BLOCK_WAKE_SOURCES := build/block/6_final.odb build/block/6_final.spef block/wake.py block/spice.py \
                       benches/wake.sp signoff/tiskew.limits.toml $(CELLS:%=build/extracted/%.spice) $(STAMP)
-
-# The block's recipe copies the parasitics beside the database.
-build/block/6_final.spef: build/block/6_final.odb
-	@test -f $@ || { echo "$@ is missing after make block"; exit 1; }
 
 block-wake: $(BLOCK_WAKE) $(BLOCK_WAKE_REDUCED)
 	@for corner in $(CORNERS); do echo "---- block wake $$corner"; cat build/block/wake/$$corner/figures.txt; done
@@ -271,6 +286,25 @@ $(BLOCK_WAKE_REDUCED): $(BLOCK_WAKE_SOURCES)
 	@mkdir -p build/block/wake/reduced
 	$(PY) -m block.wake --corner tt --reduced --out build/block/wake/reduced > build/block/wake/reduced/tt.log 2>&1 \
 	  || { cat build/block/wake/reduced/tt.log; exit 1; }
+
+# ---------------------------------------------------------------- pipeline study
+# The Tiskew block and its kit-cell twin on the true supply for sixteen
+# cycles at tt, outside CI because each run simulates the whole routed block.
+# The supply bench's single-cell peaks go into the peak's second figure.
+STUDY_SOURCES := build/block/6_final.odb build/block/6_final.spef build/block/period.txt \
+                 build/block_kit/6_final.odb build/block_kit/6_final.spef build/block_kit/period.txt \
+                 block/study.py block/model.py block/energy.py block/spice.py benches/pipeline.sp \
+                 build/datasheets/supply.txt $(CELLS:%=build/extracted/%.spice) \
+                 $(KIT_CELLS:%=build/extracted/%.spice) $(STAMP)
+
+study: build/study/report.txt
+	@cat build/study/report.txt
+
+build/study/report.txt: $(STUDY_SOURCES)
+	@mkdir -p build/study
+	$(PY) -m block.study --out build/study --supply build/datasheets/supply > build/study/run.log 2>&1 \
+	  || { cat build/study/run.log; exit 1; }
+	@test -f $@ || { cat build/study/run.log; exit 1; }
 
 # ---------------------------------------------------------------- datasheets
 # Each bench that the datasheets read runs into its own folder, which signoff

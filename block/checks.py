@@ -53,6 +53,7 @@ class Netlist:
     ports:       dict = field(default_factory=dict)
     instances:   dict = field(default_factory=dict)
     supply_nets: frozenset = frozenset()
+    sizes:       dict = field(default_factory=dict)
 
     @classmethod
     def load(cls, data, source):
@@ -60,7 +61,8 @@ class Netlist:
                  for name, port in data["ports"].items()}
         instances = {name: Instance(name, item["master"], dict(item["pins"]), frozenset(item["supplies"]))
                      for name, item in data["instances"].items()}
-        return cls(source, data["module"], ports, instances, frozenset(data["supply_nets"]))
+        sizes = {name: tuple(size) for name, size in data.get("sizes", {}).items()}
+        return cls(source, data["module"], ports, instances, frozenset(data["supply_nets"]), sizes)
 
     def pins_on_nets(self):
         """Instance pins by net, with ports as (None, port)."""
@@ -100,14 +102,16 @@ def failure(result, database):
 
 def read_block(database, reference=None, top=None, lefs=()):
     """Netlists of the database and, when given, of the reference, by role."""
-    readable(database, "the database")
-    arguments = ["--database", str(database)]
+    if database is not None:
+        readable(database, "the database")
+    arguments = ["--database", str(database)] if database is not None else []
     if reference is not None:
         readable(reference, "the reference")
         for lef in lefs:
             readable(lef, "the LEF")
         arguments += ["--reference", str(reference), "--top", top]
         arguments += [item for lef in lefs for item in ("--lef", str(lef))]
+    source = database if database is not None else reference
 
     with tempfile.TemporaryDirectory(prefix="block_checks_") as folder:
         out = Path(folder) / "netlists.json"
@@ -116,21 +120,28 @@ def read_block(database, reference=None, top=None, lefs=()):
             result = subprocess.run(command + arguments, capture_output=True, text=True,
                                     errors="replace", timeout=TIMEOUT)
         except FileNotFoundError:
-            raise NetlistError(f"{OPENROAD} is not on PATH, so {database} cannot be read") from None
+            raise NetlistError(f"{OPENROAD} is not on PATH, so {source} cannot be read") from None
         except OSError as error:
-            raise NetlistError(f"{OPENROAD} cannot be started ({error}), so {database} cannot be read") from None
+            raise NetlistError(f"{OPENROAD} cannot be started ({error}), so {source} cannot be read") from None
         except subprocess.TimeoutExpired:
-            raise NetlistError(f"{OPENROAD} took longer than {TIMEOUT} s reading {database}") from None
+            raise NetlistError(f"{OPENROAD} took longer than {TIMEOUT} s reading {source}") from None
         if result.returncode != 0:
-            raise NetlistError(failure(result, database))
+            raise NetlistError(failure(result, source))
         try:
             data = json.loads(out.read_text())
-            found = {"database": Netlist.load(data["database"], str(database))}
+            found = {}
+            if database is not None:
+                found["database"] = Netlist.load(data["database"], str(database))
             if reference is not None:
                 found["reference"] = Netlist.load(data["reference"], str(reference))
         except (OSError, ValueError, KeyError, TypeError) as error:
-            raise NetlistError(f"{database}: openroad exited 0 but left no netlist ({error})") from None
+            raise NetlistError(f"{source}: openroad exited 0 but left no netlist ({error})") from None
     return found
+
+
+def read_reference(reference, top, lefs):
+    """The Verilog netlist alone, linked against the LEFs."""
+    return read_block(None, reference, top, lefs)["reference"]
 
 
 # ============================================================================

@@ -43,6 +43,19 @@ CLOCK_TREE = (
 )
 
 
+# ---------------------------------------------------------------- kit twin
+# The twin of the pipeline study takes the kit cell of each Tiskew logic
+# cell's function and drive, and keeps everything else.
+KIT_TWIN = {
+    "tiskew_invh_1":   "sg13g2_inv_1",
+    "tiskew_invl_1":   "sg13g2_inv_1",
+    "tiskew_invh_4":   "sg13g2_inv_4",
+    "tiskew_invl_4":   "sg13g2_inv_4",
+    "tiskew_nand2h_1": "sg13g2_nand2_1",
+    "tiskew_nor2l_1":  "sg13g2_nor2_1",
+}
+
+
 def chain_net(block, lane, stage):
     return f"{block}_l{lane % LANES}_n{stage}"
 
@@ -52,12 +65,14 @@ def instance(master, name, pins):
     return f"  {master} {name} ({joined});"
 
 
-def netlist():
+def netlist(twin=False):
+    target = "pipeline_kit.v" if twin else "pipeline.v"
+    title = "kit-cell twin of the skewed-logic pipeline" if twin else "skewed-logic pipeline, four lanes"
     lines = [
         "// ==========================================================================",
-        "// pipeline.v   skewed-logic pipeline, four lanes",
+        f"// {target}   {title}",
         "// ==========================================================================",
-        "// Written by block/pipeline.py; edit that file and run `make block/pipeline.v`.",
+        f"// Written by block/pipeline.py; edit that file and run `make block/{target}`.",
         "",
         "module pipeline (CLK, RST_N, WAKE, D, Y);",
         "  input        CLK;",
@@ -101,6 +116,8 @@ def netlist():
                     pins["Y"] = chain_net(name, lane, stage)
                     wires.append(pins["Y"])
                 master = block["masters"].get(label, master)
+                if twin:
+                    master = KIT_TWIN[master]
                 cells.append(instance(master, f"{name}_l{lane}_{label}", pins))
         cells.append("")
 
@@ -116,8 +133,9 @@ def netlist():
 def main(argv=None):
     parser = argparse.ArgumentParser(description="write the pipeline netlist")
     parser.add_argument("--out", default="-")
+    parser.add_argument("--twin", action="store_true", help="every Tiskew logic cell as its kit cell")
     args = parser.parse_args(argv)
-    text = netlist()
+    text = netlist(args.twin)
     if args.out == "-":
         sys.stdout.write(text)
     else:

@@ -48,8 +48,13 @@ def netlist(block):
         }
 
     supply_nets = [net.getName() for net in block.getNets() if net.getSigType() in SUPPLY]
+    micron = block.getDbUnitsPerMicron()
+    sizes = {}
+    for instance in block.getInsts():
+        master = instance.getMaster()
+        sizes[master.getName()] = [master.getWidth() / micron, master.getHeight() / micron]
     return {"module": block.getName(), "ports": ports, "instances": instances,
-            "supply_nets": supply_nets}
+            "supply_nets": supply_nets, "sizes": sizes}
 
 
 # ---------------------------------------------------------------- sources
@@ -82,16 +87,19 @@ def read_verilog(path, top, lefs):
 def main():
     parser = argparse.ArgumentParser(prog="read_odb.py")
     parser.add_argument("--out", required=True)
-    parser.add_argument("--database", required=True)
+    parser.add_argument("--database")
     parser.add_argument("--reference")
     parser.add_argument("--top")
     parser.add_argument("--lef", action="append", default=[])
     args = parser.parse_args()
 
+    if not (args.database or args.reference):
+        parser.error("give --database, --reference or both")
     found = {}
     if args.reference:
         found["reference"] = read_verilog(args.reference, args.top, args.lef)
-    found["database"] = read_database(args.database)
+    if args.database:
+        found["database"] = read_database(args.database)
 
     with open(args.out, "w") as out:
         json.dump(found, out)

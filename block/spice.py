@@ -21,6 +21,7 @@ EXTRACTED   = ROOT / "build" / "extracted"
 PDK_ROOT    = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 KIT_NETLIST = PDK_ROOT / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
 PREFIX      = "tiskew_"
+EXTRACTED_SUFFIX = "_extracted"
 BUILD_HINT  = "`make block` builds the routed block"
 
 SUBCIRCUIT = "pipeline_block"
@@ -281,17 +282,29 @@ def read_spef(path):
 # ============================================================================
 
 class Cells:
-    """Subcircuit port order of every master, Tiskew or kit."""
+    """Subcircuit port order of every master, Tiskew or kit.
 
-    def __init__(self, extracted=EXTRACTED, kit=KIT_NETLIST):
+    A kit master named in extracted_kit takes its extracted netlist from the
+    same folder as the Tiskew cells. The kit's file defines every kit cell, so
+    that netlist goes into the block under a name of its own.
+    """
+
+    def __init__(self, extracted=EXTRACTED, kit=KIT_NETLIST, extracted_kit=()):
         self.extracted = Path(extracted)
         self.kit = Path(kit)
+        self.extracted_kit = frozenset(extracted_kit)
         self.ports = {}
 
+    def from_layout(self, master):
+        return master.startswith(PREFIX) or master in self.extracted_kit
+
     def source(self, master):
-        if master.startswith(PREFIX):
+        if self.from_layout(master):
             return self.extracted / f"{master}.spice"
         return self.kit
+
+    def model(self, master):
+        return f"{master}{EXTRACTED_SUFFIX}" if master in self.extracted_kit else master
 
     def port_order(self, master, instance):
         if master in self.ports:
@@ -307,10 +320,24 @@ class Cells:
 
     def includes(self, masters):
         lines = []
-        if any(not master.startswith(PREFIX) for master in masters):
+        if any(not self.from_layout(master) for master in masters):
             lines.append(f".include {self.kit.name}")
         for master in sorted(master for master in masters if master.startswith(PREFIX)):
             lines.append(f".include {self.source(master).resolve()}")
+        for master in sorted(master for master in masters if master in self.extracted_kit):
+            lines += ["", f"* {master} as extracted in {self.source(master).resolve()}", *self.renamed(master)]
+        return lines
+
+    def renamed(self, master):
+        path = self.source(master)
+        readable(path, f"the extracted netlist of {master}")
+        text = path.read_text()
+        body = re.search(rf"^\.subckt\s+{master}\b.*?^\.ends\b[^\n]*", text, re.M | re.S | re.I)
+        if body is None:
+            raise SpiceError(f"{path}: no subcircuit {master}")
+        lines = body.group(0).splitlines()
+        lines[0] = re.sub(rf"^(\.subckt\s+){master}\b", rf"\g<1>{self.model(master)}", lines[0], flags=re.I)
+        lines[-1] = f".ends {self.model(master)}"
         return lines
 
 
@@ -356,6 +383,7 @@ class Block:
     spef:    Spef
     mode:    str
     reduced: bool
+    probes:  tuple = ()
 
 
 def port_nets(netlist):
@@ -454,7 +482,7 @@ def build(block, cells, odb_name, spef_name):
                 connected.append(wake_node)
             else:
                 connected.append(pin_node(instance, pin))
-        lines.append(f"X{element(name)} {' '.join(connected)} {instance.master}")
+        lines.append(f"X{element(name)} {' '.join(connected)} {cells.model(instance.master)}")
 
     # parasitics
     parasitics = []
@@ -477,6 +505,24 @@ def build(block, cells, odb_name, spef_name):
         for first, second, value in spef.couplings():
             add("C", spef_node(first), spef_node(second), value)
 
+    # probes
+    # A pin's node name holds ':', which ngspice cannot take in v(), so each
+    # probed pin is brought out as a port after the block's own.
+    probed = []
+    for probe in block.probes:
+        instance_name, colon, pin = probe.rpartition(":")
+        instance = netlist.instances.get(instance_name)
+        if not colon or instance is None:
+            raise SpiceError(f"probe {probe}: no instance {instance_name or probe} in {netlist.source}")
+        if pin not in instance.pins:
+            raise SpiceError(f"probe {probe}: {instance_name} ({instance.master}) has no connected pin {pin}")
+        node = pin_node(instance, pin)
+        if node in PORTS:
+            raise SpiceError(f"probe {probe} is on port {node} already")
+        if node in probed:
+            raise SpiceError(f"probe {probe} is given twice")
+        probed.append(node)
+
     # listing
     counts = ", ".join(f"{master} {masters[master]}" for master in sorted(masters))
     power = sorted(net for net in supplies if net not in spef.nets)
@@ -495,8 +541,10 @@ def build(block, cells, odb_name, spef_name):
     ]
     if open_pins:
         text.append(f"* open pins   {', '.join(open_pins)}")
+    if probed:
+        text.append(f"* probes      {', '.join(block.probes)}, after the ports, in this order")
     text += cells.includes(masters)
-    text += ["", f".subckt {SUBCIRCUIT} {' '.join(PORTS)}", "", "* instances", *lines,
+    text += ["", f".subckt {SUBCIRCUIT} {' '.join(PORTS + tuple(probed))}", "", "* instances", *lines,
              "", "* parasitics", *parasitics, "", f".ends {SUBCIRCUIT}"]
     summary = {"instances": len(netlist.instances), "masters": masters, "headers": headers,
                "nets": len(spef.nets), "elements": len(parasitics), "open_pins": open_pins}
@@ -511,11 +559,13 @@ def read_database(path):
         raise SpiceError(str(error)) from None
 
 
-def write(odb, spef_path, mode, reduced, out, extracted=EXTRACTED, kit=KIT_NETLIST):
+def write(odb, spef_path, mode, reduced, out, extracted=EXTRACTED, kit=KIT_NETLIST, probes=(),
+          extracted_kit=()):
     netlist = read_database(odb)
     spef = read_spef(spef_path)
     readable(kit, "the kit's cell netlist")
-    text, summary = build(Block(netlist, spef, mode, reduced), Cells(extracted, kit), odb, spef_path)
+    text, summary = build(Block(netlist, spef, mode, reduced, tuple(probes)), Cells(extracted, kit, extracted_kit),
+                          odb, spef_path)
     Path(out).write_text(text)
     return summary
 
@@ -533,11 +583,16 @@ def main(argv=None):
     parser.add_argument("--reduced", action="store_true", help="each net as its total capacitance")
     parser.add_argument("--extracted", default=str(EXTRACTED), help="folder of the Tiskew CELL.spice")
     parser.add_argument("--kit", default=str(KIT_NETLIST), help="the kit's ngspice cell netlist")
+    parser.add_argument("--probe", action="append", default=[], metavar="INSTANCE:PIN",
+                        help="bring out this pin's node as a port after the block's own")
+    parser.add_argument("--extracted-kit", action="append", default=[], metavar="MASTER",
+                        help="kit master to take from the extracted folder rather than the kit's netlist")
     parser.add_argument("--out", required=True)
     args = parser.parse_args(argv)
 
     try:
-        summary = write(args.odb, args.spef, args.mode, args.reduced, args.out, args.extracted, args.kit)
+        summary = write(args.odb, args.spef, args.mode, args.reduced, args.out, args.extracted, args.kit,
+                        args.probe, args.extracted_kit)
     except SpiceError as error:
         print(f"spice: ERROR {error}", file=sys.stderr)
         return 2

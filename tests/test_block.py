@@ -10,7 +10,7 @@ from pathlib import Path
 
 import pytest
 
-from block import flowlog, pipeline
+from block import checks, flowlog, pipeline, study
 from char.cells import CELLS as LOGIC_CELLS
 from char.liberty import read_liberty, timing_table
 
@@ -242,3 +242,23 @@ def test_last_stage_delay_by_hand_from_the_liberty(period_report):
     table = timing_table(library, cell, "Y", "A", kind)
     hand = bilinear(table, float(previous[1]), float(cap))
     assert float(delay) == pytest.approx(hand, rel=HAND_DELAY_BAND)
+
+
+# ---------------------------------------------------------------- kit twin
+def test_committed_twin_is_generated():
+    assert (ROOT / "block" / "pipeline_kit.v").read_text() == pipeline.netlist(twin=True)
+
+
+def test_twin_swaps_only_the_tiskew_logic_cells():
+    lefs = study.lefs()
+    tiskew = checks.read_reference(ROOT / "block" / "pipeline.v", "pipeline", lefs)
+    twin = checks.read_reference(ROOT / "block" / "pipeline_kit.v", "pipeline", lefs)
+    assert set(twin.instances) == set(tiskew.instances)
+    assert twin.ports == tiskew.ports
+    for name, instance in tiskew.instances.items():
+        other = twin.instances[name]
+        assert other.pins == instance.pins, name
+        assert other.master == pipeline.KIT_TWIN.get(instance.master, instance.master), name
+        assert not other.master.startswith("tiskew_"), name
+    swapped = {instance.master for instance in tiskew.instances.values() if instance.master.startswith("tiskew_")}
+    assert swapped == set(pipeline.KIT_TWIN)

@@ -364,6 +364,53 @@ def test_garbled_database_fails(cases):
 
 
 # ============================================================================
+# Probes and extracted kit cells
+# ============================================================================
+
+def test_probes_follow_the_ports(cases):
+    text = generate(cases, probes=("latch:Q", "inv:A"))
+    assert f"{SUBCKT} latch:Q inv:A\n" in text
+    assert "* probes      latch:Q, inv:A, after the ports, in this order" in text
+    reduced = generate(cases, reduced=True, probes=("latch:Q",))
+    assert f"{SUBCKT} q\n" in reduced
+
+
+@pytest.mark.parametrize("probe, words", [
+    ("nolatch:Q", "no instance nolatch"),
+    ("latch", "no instance latch"),
+    ("latch:QN", r"latch \(sg13g2_dllrq_1\) has no connected pin QN"),
+    ("inv:Y", "is on port Y_0 already"),
+])
+def test_probe_refused(cases, probe, words):
+    with pytest.raises(SpiceError, match=words):
+        generate(cases, reduced=True, probes=(probe,))
+
+
+def test_probe_given_twice(cases):
+    with pytest.raises(SpiceError, match="given twice"):
+        generate(cases, probes=("latch:Q", "latch:Q"))
+
+
+def test_extracted_kit_cell(cases):
+    folder = cases["folder"] / "extracted_kit"
+    folder.mkdir(exist_ok=True)
+    for path in (ROOT / "build" / "extracted").glob("tiskew_*.spice"):
+        (folder / path.name).write_text(path.read_text())
+    (folder / "sg13g2_inv_1.spice").write_text(
+        "* case\n.subckt sg13g2_inv_1 A Y VSS VDD\nC1 A VSS 1f\n.ends sg13g2_inv_1\n")
+    text = generate(cases, extracted=folder, extracted_kit=("sg13g2_inv_1",))
+    assert instances(text)["Xinv"] == ["inv:A", "inv:Y", "VSS", "VDD_SW", "sg13g2_inv_1_extracted"]
+    assert ".subckt sg13g2_inv_1_extracted A Y VSS VDD\nC1 A VSS 1f\n.ends sg13g2_inv_1_extracted" in text
+    assert instances(text)["Xlatch"][-1] == "sg13g2_dllrq_1"
+    assert ".include sg13g2_stdcell.spice" in text.splitlines()
+
+
+def test_extracted_kit_cell_missing(cases):
+    with pytest.raises(SpiceError, match="master sg13g2_decap_4 of instance decap is in neither"):
+        generate(cases, extracted_kit=("sg13g2_decap_4",))
+
+
+# ============================================================================
 # Routed block
 # ============================================================================
 

@@ -98,6 +98,8 @@ block/ holds the stage 1 pipeline, which places and routes the four logic cells 
 
 Both checks read the routed database through OpenROAD's Python odb, in one `openroad -python` run of block/read_odb.py each. The masters check also links pipeline.v in OpenROAD against the LEF files given with `--lef`, the technology LEF first and lef/tiskew_sites.lef ahead of the header. A database that OpenROAD cannot read, a crash or a missing input stops a check with exit 2. `make block-checks` runs both with the platform's and the project's LEF, and `make block-period` finds the shortest clock period without a setup violation at tt. `make block-wake` (part of `make`) writes the routed block as a SPICE netlist with its SPEF parasitics (block/spice.py) and wakes its real header tree in ngspice at tt, ss and ff, through the DAISY tree and with every EN driven together, behind the wake bench's package path (block/wake.py). signoff runs the same wake as the bench block_wake, and doc/wake.rst is the study of its figures.
 
+`make block` also routes the kit-cell twin of the block into build/block_kit, and `make block-checks` and `make block-period` run on both. `make study` (not part of `make` or `make test`, because its three runs take about 13 minutes on 8 cores) clocks both routed blocks in ngspice at tt for 16 cycles of one fixed input sequence behind the package path (benches/pipeline.sp, block/study.py), compares their latch and Y outputs with a zero-delay model of each netlist (block/model.py), sets the charge per cycle beside an estimate from the Liberty energies (block/energy.py), and writes build/study/report.txt. doc/pipeline.rst is the study, and doc/pipeline_study.txt the report that its figures come from.
+
 ## 7. Datasheets and the kit reference
 
 Every cell has a one-page datasheet in doc/datasheets/, written by char/datasheet.py, and doc/datasheets/index.rst gives each cell's area, fast-edge delay and fast-edge peak supply current as ratios to its nearest kit cell. A logic cell's figures stand beside those of the kit cell in two columns: the kit's shipped Liberty files, and the kit cell extracted and characterised by the project's own characteriser, which is the comparison on equal terms. The header's page gives its on-resistance, leakage, wake time and wake peaks, because the kit has no switch cell. `make datasheets` (part of `make`) runs the benches that the pages read with `signoff sim` into build/datasheets/BENCH, with the leakage benches also at ff, 1.32 V and 125 C, draws each cell and its kit cell with KLayout into build/datasheets/img, and writes the pages into build/datasheets. signoff's rebuilt check holds the committed pages equal to the built ones, and no picture is committed.

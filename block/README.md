@@ -84,6 +84,8 @@ The shortest clock period without a setup violation at tt is 1.541 ns (`make blo
 
 `make block` runs the flow in build/block/flow with block/config.mk and copies the final database, GDS, netlist, SDC and parasitics to build/block/. The Tiskew LEF, GDS and Liberty go in through ADDITIONAL_LEFS, ADDITIONAL_GDS and ADDITIONAL_TYP_LIBS, ADDITIONAL_SLOW_LIBS and ADDITIONAL_FAST_LIBS, and the header site through ADDITIONAL_SITES. The flow uses OR_SEED = 7 and NUM_CORES from `nproc`. block/flowlog.py stops the build when any log holds ORD-2011 (a LEF master without a Liberty cell), once after placement and once at the end, and prints each stage's time. The flow's own `make lvs` is not used.
 
+`make block` also builds the kit-cell twin of the pipeline study (doc/pipeline.rst) into build/block_kit/ with block/config_kit.mk, which includes block/config.mk and takes block/pipeline_kit.v as its netlist. block/pipeline.py writes that netlist with every Tiskew logic cell replaced by the kit cell of its function and drive, and `make test` runs the enable-chain and masters checks on both blocks. Its shortest period at tt is 1.6677 ns (build/block_kit/period.txt).
+
 No metal fill is drawn, and the kit's density rules were not run on the block, because signoff's routed check leaves density out. Metal fill is left to the chip that holds the block. Clock tree synthesis is not run. Every clock load is dont_touch, and the flow's clock_tree_synthesis stopped with ODB-0370 when it tried to disconnect them, so the placed database stands in for its result, and pipeline.v carries the clock buffers instead.
 
 The stage times below are from .ci/run on a clean clone of commit 86c6358, 2026-12-20, on an 8-core machine, where the block ran beside the three characterisation corners. The flow's own make spends the rest of the wall time between stages, so the block took 161 s in all, within the 282 s of the whole build step.
