@@ -95,7 +95,7 @@ block/model.py holds a zero-delay model of the block's Verilog netlist, which Op
 4. Results
 ----------
 
-Table 5 gives the figures printed by ``make study`` (``python -m block.study --out build/study --supply build/datasheets/supply``) on 2026-12-20. doc/pipeline_study.txt holds its report. Every run gave the outputs of the model. The ratio is the Tiskew block's figure over the twin's.
+Table 5 gives the figures printed by ``make study`` (``python -m block.study --out build/study --supply build/datasheets/supply``) in a clean clone of commit 1e0dba8 after its .ci/run, on 2026-12-20. doc/pipeline_study.txt holds its report, which the run reproduced byte for byte. Every run gave the outputs of the model. The ratio is the Tiskew block's figure over the twin's.
 
 .. list-table:: Table 5. Supply figures at tt, 16 cycles
    :header-rows: 1
@@ -207,4 +207,4 @@ It draws more sharply. Its largest rate of change of supply current is 1.26 time
 8. Running the study
 --------------------
 
-``make study`` builds what it needs and runs the three runs side by side, one ngspice thread each. It is not part of ``make test``, because each run simulates the whole routed block for about 29 ns and took 11 to 13 minutes on the 8-core machine. The twin's flow runs in ``make`` and took 86 s of stage time (272 s of wall time beside the Tiskew block's flow), so both blocks stay within the build step's budget.
+``make study`` builds what it needs and runs the three runs side by side, one ngspice thread each. It is not part of ``make test``, because each run simulates the whole routed block for about 29 ns, and the three took 12 min 49 s of wall time together in the run of section 4 on the 8-core machine. The twin's flow runs in ``make``. In the clean-clone .ci/run of commit 1e0dba8 it took 103.7 s of stage time and 264 s of wall time beside the Tiskew block's flow and the characterisation, and the whole .ci/run took 864 s (build 431 s, test 372 s).
