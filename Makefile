@@ -9,13 +9,14 @@ STAMP  := $(VENV)/.installed
 
 # ---------------------------------------------------------------- cells
 # Generator of each cell, as recorded in cells/generators.md
-FALLBACK_CELLS := tiskew_invh_1 tiskew_invl_1 tiskew_nand2h_1 tiskew_nor2l_1 tiskew_invh_4 tiskew_invl_4
+FALLBACK_CELLS := tiskew_invh_1 tiskew_invl_1 tiskew_nand2h_1 tiskew_nor2l_1 tiskew_invh_4 tiskew_invl_4 \
+                  tiskew_a21oil_1 tiskew_a21oilc_1
 LCLAYOUT_CELLS :=
 HEADER_CELLS   := tiskew_hdr_1
 CELLS          := $(FALLBACK_CELLS) $(LCLAYOUT_CELLS) $(HEADER_CELLS)
 
 # Kit cells that the benches compare against, extracted like the Tiskew cells
-KIT_CELLS      := sg13g2_inv_1 sg13g2_nand2_1 sg13g2_nor2_1 sg13g2_inv_4
+KIT_CELLS      := sg13g2_inv_1 sg13g2_nand2_1 sg13g2_nor2_1 sg13g2_inv_4 sg13g2_a21oi_1
 
 # Cells also drawn by lclayout for the width comparison in cells/generators.md
 PLACED_CELLS   := $(basename $(basename $(notdir $(wildcard cells/*.place.json))))
@@ -312,14 +313,14 @@ build/study/report.txt: $(STUDY_SOURCES)
 # 1 while any row of the bench is unmet or not measured, as stage 2 rows are,
 # so only a higher status stops here. The generator fails on any figure that
 # it cannot read.
-DATASHEET_BENCHES := skew trip header wake supply
-DATASHEET_HOT     := supply header
+DATASHEET_BENCHES := skew trip header wake supply hold
+DATASHEET_HOT     := supply header hold
 DATASHEET_RUNS    := $(DATASHEET_BENCHES:%=build/datasheets/%.txt) $(DATASHEET_HOT:%=build/datasheets/%_hot.txt)
 DATASHEET_IMAGES  := $(CELLS:%=build/datasheets/img/%.png)
 DATASHEET_BENCH_SOURCES := $(wildcard benches/*_post.py) char/figures.py char/cells.py char/drive.py \
                            char/wake.py char/netlist.py char/logic.py $(GDS) $(CELLS:%=cells/%.spice) \
                            signoff/tiskew.toml signoff/tiskew.limits.toml
-DATASHEET_SOURCES := char/datasheet.py char/liberty.py char/figures.py char/cells.py char/edges.py \
+DATASHEET_SOURCES := char/datasheet.py char/liberty.py char/figures.py char/cells.py char/edges.py char/characterise.py \
                      char/logic.py char/netlist.py $(CELLS:%=cells/%.spice) $(CELLS:%=lef/%.lef) \
                      $(CORNERS:%=lib/tiskew_%.lib) $(KITREF_LIBS) signoff/tiskew.toml signoff/tiskew.limits.toml
 

@@ -21,12 +21,25 @@ VDD vdd 0 {vdd}
 .param cl_nor2l_1_b_0 = 1f
 .param cl_invh_4_a = 1f
 .param cl_invl_4_a = 1f
+.param cl_a21oil_1_a1_10 = 1f
+.param cl_a21oil_1_a2_10 = 1f
+.param cl_a21oil_1_b1_00 = 1f
+.param cl_a21oil_1_b1_01 = 1f
+.param cl_a21oil_1_b1_10 = 1f
+.param cl_a21oilc_1_a1_10 = 1f
+.param cl_a21oilc_1_b1_00 = 1f
+.param cl_a21oilc_1_b1_01 = 1f
 .param cl_inv_1_a = 1f
 .param cl_nand2_1_a_1 = 1f
 .param cl_nand2_1_b_1 = 1f
 .param cl_nor2_1_a_0 = 1f
 .param cl_nor2_1_b_0 = 1f
 .param cl_inv_4_a = 1f
+.param cl_a21oi_1_a1_10 = 1f
+.param cl_a21oi_1_a2_10 = 1f
+.param cl_a21oi_1_b1_00 = 1f
+.param cl_a21oi_1_b1_01 = 1f
+.param cl_a21oi_1_b1_10 = 1f
 
 * ---------------------------------------------------------------- invh_1
 VA_INVH_1_A a_invh_1_a 0 PWL(0 0 {up} 0 {up + ramp} {vdd} {down} {vdd} {down + ramp} 0)
@@ -64,6 +77,36 @@ VA_INVL_4_A a_invl_4_a 0 PWL(0 0 {up} 0 {up + ramp} {vdd} {down} {vdd} {down + r
 XINVL_4_A   y_invl_4_a a_invl_4_a vdd 0 tiskew_invl_4
 CL_INVL_4_A y_invl_4_a 0 {cl_invl_4_a}
 
+* ---------------------------------------------------------------- a21oil_1
+* Arcs are named by the switching pin and the levels of the others in port order.
+VA_A21OIL_1_A1_10 a_a21oil_1_a1_10 0 PWL(0 0 {up} 0 {up + ramp} {vdd} {down} {vdd} {down + ramp} 0)
+XA21OIL_1_A1_10   y_a21oil_1_a1_10 a_a21oil_1_a1_10 vdd 0 vdd 0 tiskew_a21oil_1
+CL_A21OIL_1_A1_10 y_a21oil_1_a1_10 0 {cl_a21oil_1_a1_10}
+VA_A21OIL_1_A2_10 a_a21oil_1_a2_10 0 PWL(0 0 {up} 0 {up + ramp} {vdd} {down} {vdd} {down + ramp} 0)
+XA21OIL_1_A2_10   y_a21oil_1_a2_10 vdd a_a21oil_1_a2_10 0 vdd 0 tiskew_a21oil_1
+CL_A21OIL_1_A2_10 y_a21oil_1_a2_10 0 {cl_a21oil_1_a2_10}
+VA_A21OIL_1_B1_00 a_a21oil_1_b1_00 0 PWL(0 0 {up} 0 {up + ramp} {vdd} {down} {vdd} {down + ramp} 0)
+XA21OIL_1_B1_00   y_a21oil_1_b1_00 0 0 a_a21oil_1_b1_00 vdd 0 tiskew_a21oil_1
+CL_A21OIL_1_B1_00 y_a21oil_1_b1_00 0 {cl_a21oil_1_b1_00}
+VA_A21OIL_1_B1_01 a_a21oil_1_b1_01 0 PWL(0 0 {up} 0 {up + ramp} {vdd} {down} {vdd} {down + ramp} 0)
+XA21OIL_1_B1_01   y_a21oil_1_b1_01 0 vdd a_a21oil_1_b1_01 vdd 0 tiskew_a21oil_1
+CL_A21OIL_1_B1_01 y_a21oil_1_b1_01 0 {cl_a21oil_1_b1_01}
+VA_A21OIL_1_B1_10 a_a21oil_1_b1_10 0 PWL(0 0 {up} 0 {up + ramp} {vdd} {down} {vdd} {down + ramp} 0)
+XA21OIL_1_B1_10   y_a21oil_1_b1_10 vdd 0 a_a21oil_1_b1_10 vdd 0 tiskew_a21oil_1
+CL_A21OIL_1_B1_10 y_a21oil_1_b1_10 0 {cl_a21oil_1_b1_10}
+
+* ---------------------------------------------------------------- a21oilc_1
+* A2 and B1 with A1 high and the other low would leave Y undriven, so they have no arc.
+VA_A21OILC_1_A1_10 a_a21oilc_1_a1_10 0 PWL(0 0 {up} 0 {up + ramp} {vdd} {down} {vdd} {down + ramp} 0)
+XA21OILC_1_A1_10   y_a21oilc_1_a1_10 a_a21oilc_1_a1_10 vdd 0 vdd 0 tiskew_a21oilc_1
+CL_A21OILC_1_A1_10 y_a21oilc_1_a1_10 0 {cl_a21oilc_1_a1_10}
+VA_A21OILC_1_B1_00 a_a21oilc_1_b1_00 0 PWL(0 0 {up} 0 {up + ramp} {vdd} {down} {vdd} {down + ramp} 0)
+XA21OILC_1_B1_00   y_a21oilc_1_b1_00 0 0 a_a21oilc_1_b1_00 vdd 0 tiskew_a21oilc_1
+CL_A21OILC_1_B1_00 y_a21oilc_1_b1_00 0 {cl_a21oilc_1_b1_00}
+VA_A21OILC_1_B1_01 a_a21oilc_1_b1_01 0 PWL(0 0 {up} 0 {up + ramp} {vdd} {down} {vdd} {down + ramp} 0)
+XA21OILC_1_B1_01   y_a21oilc_1_b1_01 0 vdd a_a21oilc_1_b1_01 vdd 0 tiskew_a21oilc_1
+CL_A21OILC_1_B1_01 y_a21oilc_1_b1_01 0 {cl_a21oilc_1_b1_01}
+
 * ---------------------------------------------------------------- kit cells
 * The nearest kit cells, on the same arcs and loads, printed for comparison only
 
@@ -93,6 +136,23 @@ VA_INV_4_A a_inv_4_a 0 PWL(0 0 {up} 0 {up + ramp} {vdd} {down} {vdd} {down + ram
 XINV_4_A   y_inv_4_a a_inv_4_a vdd 0 sg13g2_inv_4
 CL_INV_4_A y_inv_4_a 0 {cl_inv_4_a}
 
+* ---------------------------------------------------------------- a21oi_1
+VA_A21OI_1_A1_10 a_a21oi_1_a1_10 0 PWL(0 0 {up} 0 {up + ramp} {vdd} {down} {vdd} {down + ramp} 0)
+XA21OI_1_A1_10   y_a21oi_1_a1_10 a_a21oi_1_a1_10 vdd 0 vdd 0 sg13g2_a21oi_1
+CL_A21OI_1_A1_10 y_a21oi_1_a1_10 0 {cl_a21oi_1_a1_10}
+VA_A21OI_1_A2_10 a_a21oi_1_a2_10 0 PWL(0 0 {up} 0 {up + ramp} {vdd} {down} {vdd} {down + ramp} 0)
+XA21OI_1_A2_10   y_a21oi_1_a2_10 vdd a_a21oi_1_a2_10 0 vdd 0 sg13g2_a21oi_1
+CL_A21OI_1_A2_10 y_a21oi_1_a2_10 0 {cl_a21oi_1_a2_10}
+VA_A21OI_1_B1_00 a_a21oi_1_b1_00 0 PWL(0 0 {up} 0 {up + ramp} {vdd} {down} {vdd} {down + ramp} 0)
+XA21OI_1_B1_00   y_a21oi_1_b1_00 0 0 a_a21oi_1_b1_00 vdd 0 sg13g2_a21oi_1
+CL_A21OI_1_B1_00 y_a21oi_1_b1_00 0 {cl_a21oi_1_b1_00}
+VA_A21OI_1_B1_01 a_a21oi_1_b1_01 0 PWL(0 0 {up} 0 {up + ramp} {vdd} {down} {vdd} {down + ramp} 0)
+XA21OI_1_B1_01   y_a21oi_1_b1_01 0 vdd a_a21oi_1_b1_01 vdd 0 sg13g2_a21oi_1
+CL_A21OI_1_B1_01 y_a21oi_1_b1_01 0 {cl_a21oi_1_b1_01}
+VA_A21OI_1_B1_10 a_a21oi_1_b1_10 0 PWL(0 0 {up} 0 {up + ramp} {vdd} {down} {vdd} {down + ramp} 0)
+XA21OI_1_B1_10   y_a21oi_1_b1_10 vdd 0 a_a21oi_1_b1_10 vdd 0 sg13g2_a21oi_1
+CL_A21OI_1_B1_10 y_a21oi_1_b1_10 0 {cl_a21oi_1_b1_10}
+
 .control
 set num_threads=1
 
@@ -109,12 +169,25 @@ meas tran q_nor2l_1_a_0 integ i(va_nor2l_1_a_0) from=0 to=1n
 meas tran q_nor2l_1_b_0 integ i(va_nor2l_1_b_0) from=0 to=1n
 meas tran q_invh_4_a integ i(va_invh_4_a) from=0 to=1n
 meas tran q_invl_4_a integ i(va_invl_4_a) from=0 to=1n
+meas tran q_a21oil_1_a1_10 integ i(va_a21oil_1_a1_10) from=0 to=1n
+meas tran q_a21oil_1_a2_10 integ i(va_a21oil_1_a2_10) from=0 to=1n
+meas tran q_a21oil_1_b1_00 integ i(va_a21oil_1_b1_00) from=0 to=1n
+meas tran q_a21oil_1_b1_01 integ i(va_a21oil_1_b1_01) from=0 to=1n
+meas tran q_a21oil_1_b1_10 integ i(va_a21oil_1_b1_10) from=0 to=1n
+meas tran q_a21oilc_1_a1_10 integ i(va_a21oilc_1_a1_10) from=0 to=1n
+meas tran q_a21oilc_1_b1_00 integ i(va_a21oilc_1_b1_00) from=0 to=1n
+meas tran q_a21oilc_1_b1_01 integ i(va_a21oilc_1_b1_01) from=0 to=1n
 meas tran q_inv_1_a integ i(va_inv_1_a) from=0 to=1n
 meas tran q_nand2_1_a_1 integ i(va_nand2_1_a_1) from=0 to=1n
 meas tran q_nand2_1_b_1 integ i(va_nand2_1_b_1) from=0 to=1n
 meas tran q_nor2_1_a_0 integ i(va_nor2_1_a_0) from=0 to=1n
 meas tran q_nor2_1_b_0 integ i(va_nor2_1_b_0) from=0 to=1n
 meas tran q_inv_4_a integ i(va_inv_4_a) from=0 to=1n
+meas tran q_a21oi_1_a1_10 integ i(va_a21oi_1_a1_10) from=0 to=1n
+meas tran q_a21oi_1_a2_10 integ i(va_a21oi_1_a2_10) from=0 to=1n
+meas tran q_a21oi_1_b1_00 integ i(va_a21oi_1_b1_00) from=0 to=1n
+meas tran q_a21oi_1_b1_01 integ i(va_a21oi_1_b1_01) from=0 to=1n
+meas tran q_a21oi_1_b1_10 integ i(va_a21oi_1_b1_10) from=0 to=1n
 
 let invh_1_a_cin_ff  = -q_invh_1_a / supply * 1e15
 let invl_1_a_cin_ff  = -q_invl_1_a / supply * 1e15
@@ -138,6 +211,30 @@ let invl_4_a_cin_ff  = -q_invl_4_a / supply * 1e15
 let invh_4_a_load_ff = 4 * invh_4_a_cin_ff
 let invl_4_a_load_ff = 4 * invl_4_a_cin_ff
 print invh_4_a_cin_ff invh_4_a_load_ff invl_4_a_cin_ff invl_4_a_load_ff
+let a21oil_1_a1_10_cin_ff  = -q_a21oil_1_a1_10 / supply * 1e15
+let a21oil_1_a1_10_load_ff = 4 * a21oil_1_a1_10_cin_ff
+print a21oil_1_a1_10_cin_ff a21oil_1_a1_10_load_ff
+let a21oil_1_a2_10_cin_ff  = -q_a21oil_1_a2_10 / supply * 1e15
+let a21oil_1_a2_10_load_ff = 4 * a21oil_1_a2_10_cin_ff
+print a21oil_1_a2_10_cin_ff a21oil_1_a2_10_load_ff
+let a21oil_1_b1_00_cin_ff  = -q_a21oil_1_b1_00 / supply * 1e15
+let a21oil_1_b1_00_load_ff = 4 * a21oil_1_b1_00_cin_ff
+print a21oil_1_b1_00_cin_ff a21oil_1_b1_00_load_ff
+let a21oil_1_b1_01_cin_ff  = -q_a21oil_1_b1_01 / supply * 1e15
+let a21oil_1_b1_01_load_ff = 4 * a21oil_1_b1_01_cin_ff
+print a21oil_1_b1_01_cin_ff a21oil_1_b1_01_load_ff
+let a21oil_1_b1_10_cin_ff  = -q_a21oil_1_b1_10 / supply * 1e15
+let a21oil_1_b1_10_load_ff = 4 * a21oil_1_b1_10_cin_ff
+print a21oil_1_b1_10_cin_ff a21oil_1_b1_10_load_ff
+let a21oilc_1_a1_10_cin_ff  = -q_a21oilc_1_a1_10 / supply * 1e15
+let a21oilc_1_a1_10_load_ff = 4 * a21oilc_1_a1_10_cin_ff
+print a21oilc_1_a1_10_cin_ff a21oilc_1_a1_10_load_ff
+let a21oilc_1_b1_00_cin_ff  = -q_a21oilc_1_b1_00 / supply * 1e15
+let a21oilc_1_b1_00_load_ff = 4 * a21oilc_1_b1_00_cin_ff
+print a21oilc_1_b1_00_cin_ff a21oilc_1_b1_00_load_ff
+let a21oilc_1_b1_01_cin_ff  = -q_a21oilc_1_b1_01 / supply * 1e15
+let a21oilc_1_b1_01_load_ff = 4 * a21oilc_1_b1_01_cin_ff
+print a21oilc_1_b1_01_cin_ff a21oilc_1_b1_01_load_ff
 let inv_1_a_cin_ff  = -q_inv_1_a / supply * 1e15
 let inv_1_a_load_ff = 4 * inv_1_a_cin_ff
 print inv_1_a_cin_ff inv_1_a_load_ff
@@ -156,6 +253,21 @@ print nor2_1_b_0_cin_ff nor2_1_b_0_load_ff
 let inv_4_a_cin_ff  = -q_inv_4_a / supply * 1e15
 let inv_4_a_load_ff = 4 * inv_4_a_cin_ff
 print inv_4_a_cin_ff inv_4_a_load_ff
+let a21oi_1_a1_10_cin_ff  = -q_a21oi_1_a1_10 / supply * 1e15
+let a21oi_1_a1_10_load_ff = 4 * a21oi_1_a1_10_cin_ff
+print a21oi_1_a1_10_cin_ff a21oi_1_a1_10_load_ff
+let a21oi_1_a2_10_cin_ff  = -q_a21oi_1_a2_10 / supply * 1e15
+let a21oi_1_a2_10_load_ff = 4 * a21oi_1_a2_10_cin_ff
+print a21oi_1_a2_10_cin_ff a21oi_1_a2_10_load_ff
+let a21oi_1_b1_00_cin_ff  = -q_a21oi_1_b1_00 / supply * 1e15
+let a21oi_1_b1_00_load_ff = 4 * a21oi_1_b1_00_cin_ff
+print a21oi_1_b1_00_cin_ff a21oi_1_b1_00_load_ff
+let a21oi_1_b1_01_cin_ff  = -q_a21oi_1_b1_01 / supply * 1e15
+let a21oi_1_b1_01_load_ff = 4 * a21oi_1_b1_01_cin_ff
+print a21oi_1_b1_01_cin_ff a21oi_1_b1_01_load_ff
+let a21oi_1_b1_10_cin_ff  = -q_a21oi_1_b1_10 / supply * 1e15
+let a21oi_1_b1_10_load_ff = 4 * a21oi_1_b1_10_cin_ff
+print a21oi_1_b1_10_cin_ff a21oi_1_b1_10_load_ff
 
 * ---------------------------------------------------------------- fanout-of-four loads
 let load = invh_1_a_load_ff * 1e-15
@@ -174,6 +286,22 @@ let load = invh_4_a_load_ff * 1e-15
 alterparam cl_invh_4_a = $&load
 let load = invl_4_a_load_ff * 1e-15
 alterparam cl_invl_4_a = $&load
+let load = a21oil_1_a1_10_load_ff * 1e-15
+alterparam cl_a21oil_1_a1_10 = $&load
+let load = a21oil_1_a2_10_load_ff * 1e-15
+alterparam cl_a21oil_1_a2_10 = $&load
+let load = a21oil_1_b1_00_load_ff * 1e-15
+alterparam cl_a21oil_1_b1_00 = $&load
+let load = a21oil_1_b1_01_load_ff * 1e-15
+alterparam cl_a21oil_1_b1_01 = $&load
+let load = a21oil_1_b1_10_load_ff * 1e-15
+alterparam cl_a21oil_1_b1_10 = $&load
+let load = a21oilc_1_a1_10_load_ff * 1e-15
+alterparam cl_a21oilc_1_a1_10 = $&load
+let load = a21oilc_1_b1_00_load_ff * 1e-15
+alterparam cl_a21oilc_1_b1_00 = $&load
+let load = a21oilc_1_b1_01_load_ff * 1e-15
+alterparam cl_a21oilc_1_b1_01 = $&load
 let load = inv_1_a_load_ff * 1e-15
 alterparam cl_inv_1_a = $&load
 let load = nand2_1_a_1_load_ff * 1e-15
@@ -186,6 +314,16 @@ let load = nor2_1_b_0_load_ff * 1e-15
 alterparam cl_nor2_1_b_0 = $&load
 let load = inv_4_a_load_ff * 1e-15
 alterparam cl_inv_4_a = $&load
+let load = a21oi_1_a1_10_load_ff * 1e-15
+alterparam cl_a21oi_1_a1_10 = $&load
+let load = a21oi_1_a2_10_load_ff * 1e-15
+alterparam cl_a21oi_1_a2_10 = $&load
+let load = a21oi_1_b1_00_load_ff * 1e-15
+alterparam cl_a21oi_1_b1_00 = $&load
+let load = a21oi_1_b1_01_load_ff * 1e-15
+alterparam cl_a21oi_1_b1_01 = $&load
+let load = a21oi_1_b1_10_load_ff * 1e-15
+alterparam cl_a21oi_1_b1_10 = $&load
 
 * ---------------------------------------------------------------- delays
 * Vectors of the first transient stay in its plot, so the threshold is taken
@@ -210,6 +348,22 @@ meas tran t_invh_4_a_fall trig v(a_invh_4_a) val=$&half rise=1 targ v(y_invh_4_a
 meas tran t_invh_4_a_rise trig v(a_invh_4_a) val=$&half fall=1 targ v(y_invh_4_a) val=$&half rise=1
 meas tran t_invl_4_a_fall trig v(a_invl_4_a) val=$&half rise=1 targ v(y_invl_4_a) val=$&half fall=1
 meas tran t_invl_4_a_rise trig v(a_invl_4_a) val=$&half fall=1 targ v(y_invl_4_a) val=$&half rise=1
+meas tran t_a21oil_1_a1_10_fall trig v(a_a21oil_1_a1_10) val=$&half rise=1 targ v(y_a21oil_1_a1_10) val=$&half fall=1
+meas tran t_a21oil_1_a1_10_rise trig v(a_a21oil_1_a1_10) val=$&half fall=1 targ v(y_a21oil_1_a1_10) val=$&half rise=1
+meas tran t_a21oil_1_a2_10_fall trig v(a_a21oil_1_a2_10) val=$&half rise=1 targ v(y_a21oil_1_a2_10) val=$&half fall=1
+meas tran t_a21oil_1_a2_10_rise trig v(a_a21oil_1_a2_10) val=$&half fall=1 targ v(y_a21oil_1_a2_10) val=$&half rise=1
+meas tran t_a21oil_1_b1_00_fall trig v(a_a21oil_1_b1_00) val=$&half rise=1 targ v(y_a21oil_1_b1_00) val=$&half fall=1
+meas tran t_a21oil_1_b1_00_rise trig v(a_a21oil_1_b1_00) val=$&half fall=1 targ v(y_a21oil_1_b1_00) val=$&half rise=1
+meas tran t_a21oil_1_b1_01_fall trig v(a_a21oil_1_b1_01) val=$&half rise=1 targ v(y_a21oil_1_b1_01) val=$&half fall=1
+meas tran t_a21oil_1_b1_01_rise trig v(a_a21oil_1_b1_01) val=$&half fall=1 targ v(y_a21oil_1_b1_01) val=$&half rise=1
+meas tran t_a21oil_1_b1_10_fall trig v(a_a21oil_1_b1_10) val=$&half rise=1 targ v(y_a21oil_1_b1_10) val=$&half fall=1
+meas tran t_a21oil_1_b1_10_rise trig v(a_a21oil_1_b1_10) val=$&half fall=1 targ v(y_a21oil_1_b1_10) val=$&half rise=1
+meas tran t_a21oilc_1_a1_10_fall trig v(a_a21oilc_1_a1_10) val=$&half rise=1 targ v(y_a21oilc_1_a1_10) val=$&half fall=1
+meas tran t_a21oilc_1_a1_10_rise trig v(a_a21oilc_1_a1_10) val=$&half fall=1 targ v(y_a21oilc_1_a1_10) val=$&half rise=1
+meas tran t_a21oilc_1_b1_00_fall trig v(a_a21oilc_1_b1_00) val=$&half rise=1 targ v(y_a21oilc_1_b1_00) val=$&half fall=1
+meas tran t_a21oilc_1_b1_00_rise trig v(a_a21oilc_1_b1_00) val=$&half fall=1 targ v(y_a21oilc_1_b1_00) val=$&half rise=1
+meas tran t_a21oilc_1_b1_01_fall trig v(a_a21oilc_1_b1_01) val=$&half rise=1 targ v(y_a21oilc_1_b1_01) val=$&half fall=1
+meas tran t_a21oilc_1_b1_01_rise trig v(a_a21oilc_1_b1_01) val=$&half fall=1 targ v(y_a21oilc_1_b1_01) val=$&half rise=1
 meas tran t_inv_1_a_fall trig v(a_inv_1_a) val=$&half rise=1 targ v(y_inv_1_a) val=$&half fall=1
 meas tran t_inv_1_a_rise trig v(a_inv_1_a) val=$&half fall=1 targ v(y_inv_1_a) val=$&half rise=1
 meas tran t_nand2_1_a_1_fall trig v(a_nand2_1_a_1) val=$&half rise=1 targ v(y_nand2_1_a_1) val=$&half fall=1
@@ -222,6 +376,16 @@ meas tran t_nor2_1_b_0_fall trig v(a_nor2_1_b_0) val=$&half rise=1 targ v(y_nor2
 meas tran t_nor2_1_b_0_rise trig v(a_nor2_1_b_0) val=$&half fall=1 targ v(y_nor2_1_b_0) val=$&half rise=1
 meas tran t_inv_4_a_fall trig v(a_inv_4_a) val=$&half rise=1 targ v(y_inv_4_a) val=$&half fall=1
 meas tran t_inv_4_a_rise trig v(a_inv_4_a) val=$&half fall=1 targ v(y_inv_4_a) val=$&half rise=1
+meas tran t_a21oi_1_a1_10_fall trig v(a_a21oi_1_a1_10) val=$&half rise=1 targ v(y_a21oi_1_a1_10) val=$&half fall=1
+meas tran t_a21oi_1_a1_10_rise trig v(a_a21oi_1_a1_10) val=$&half fall=1 targ v(y_a21oi_1_a1_10) val=$&half rise=1
+meas tran t_a21oi_1_a2_10_fall trig v(a_a21oi_1_a2_10) val=$&half rise=1 targ v(y_a21oi_1_a2_10) val=$&half fall=1
+meas tran t_a21oi_1_a2_10_rise trig v(a_a21oi_1_a2_10) val=$&half fall=1 targ v(y_a21oi_1_a2_10) val=$&half rise=1
+meas tran t_a21oi_1_b1_00_fall trig v(a_a21oi_1_b1_00) val=$&half rise=1 targ v(y_a21oi_1_b1_00) val=$&half fall=1
+meas tran t_a21oi_1_b1_00_rise trig v(a_a21oi_1_b1_00) val=$&half fall=1 targ v(y_a21oi_1_b1_00) val=$&half rise=1
+meas tran t_a21oi_1_b1_01_fall trig v(a_a21oi_1_b1_01) val=$&half rise=1 targ v(y_a21oi_1_b1_01) val=$&half fall=1
+meas tran t_a21oi_1_b1_01_rise trig v(a_a21oi_1_b1_01) val=$&half fall=1 targ v(y_a21oi_1_b1_01) val=$&half rise=1
+meas tran t_a21oi_1_b1_10_fall trig v(a_a21oi_1_b1_10) val=$&half rise=1 targ v(y_a21oi_1_b1_10) val=$&half fall=1
+meas tran t_a21oi_1_b1_10_rise trig v(a_a21oi_1_b1_10) val=$&half fall=1 targ v(y_a21oi_1_b1_10) val=$&half rise=1
 
 let invh_1_a_fall_ps = t_invh_1_a_fall * 1e12
 let invh_1_a_rise_ps = t_invh_1_a_rise * 1e12
@@ -245,6 +409,30 @@ let invh_4_a_rise_ps = t_invh_4_a_rise * 1e12
 let invl_4_a_fall_ps = t_invl_4_a_fall * 1e12
 let invl_4_a_rise_ps = t_invl_4_a_rise * 1e12
 print invh_4_a_fall_ps invh_4_a_rise_ps invl_4_a_fall_ps invl_4_a_rise_ps
+let a21oil_1_a1_10_fall_ps = t_a21oil_1_a1_10_fall * 1e12
+let a21oil_1_a1_10_rise_ps = t_a21oil_1_a1_10_rise * 1e12
+print a21oil_1_a1_10_fall_ps a21oil_1_a1_10_rise_ps
+let a21oil_1_a2_10_fall_ps = t_a21oil_1_a2_10_fall * 1e12
+let a21oil_1_a2_10_rise_ps = t_a21oil_1_a2_10_rise * 1e12
+print a21oil_1_a2_10_fall_ps a21oil_1_a2_10_rise_ps
+let a21oil_1_b1_00_fall_ps = t_a21oil_1_b1_00_fall * 1e12
+let a21oil_1_b1_00_rise_ps = t_a21oil_1_b1_00_rise * 1e12
+print a21oil_1_b1_00_fall_ps a21oil_1_b1_00_rise_ps
+let a21oil_1_b1_01_fall_ps = t_a21oil_1_b1_01_fall * 1e12
+let a21oil_1_b1_01_rise_ps = t_a21oil_1_b1_01_rise * 1e12
+print a21oil_1_b1_01_fall_ps a21oil_1_b1_01_rise_ps
+let a21oil_1_b1_10_fall_ps = t_a21oil_1_b1_10_fall * 1e12
+let a21oil_1_b1_10_rise_ps = t_a21oil_1_b1_10_rise * 1e12
+print a21oil_1_b1_10_fall_ps a21oil_1_b1_10_rise_ps
+let a21oilc_1_a1_10_fall_ps = t_a21oilc_1_a1_10_fall * 1e12
+let a21oilc_1_a1_10_rise_ps = t_a21oilc_1_a1_10_rise * 1e12
+print a21oilc_1_a1_10_fall_ps a21oilc_1_a1_10_rise_ps
+let a21oilc_1_b1_00_fall_ps = t_a21oilc_1_b1_00_fall * 1e12
+let a21oilc_1_b1_00_rise_ps = t_a21oilc_1_b1_00_rise * 1e12
+print a21oilc_1_b1_00_fall_ps a21oilc_1_b1_00_rise_ps
+let a21oilc_1_b1_01_fall_ps = t_a21oilc_1_b1_01_fall * 1e12
+let a21oilc_1_b1_01_rise_ps = t_a21oilc_1_b1_01_rise * 1e12
+print a21oilc_1_b1_01_fall_ps a21oilc_1_b1_01_rise_ps
 let inv_1_a_fall_ps = t_inv_1_a_fall * 1e12
 let inv_1_a_rise_ps = t_inv_1_a_rise * 1e12
 print inv_1_a_fall_ps inv_1_a_rise_ps
@@ -263,6 +451,21 @@ print nor2_1_b_0_fall_ps nor2_1_b_0_rise_ps
 let inv_4_a_fall_ps = t_inv_4_a_fall * 1e12
 let inv_4_a_rise_ps = t_inv_4_a_rise * 1e12
 print inv_4_a_fall_ps inv_4_a_rise_ps
+let a21oi_1_a1_10_fall_ps = t_a21oi_1_a1_10_fall * 1e12
+let a21oi_1_a1_10_rise_ps = t_a21oi_1_a1_10_rise * 1e12
+print a21oi_1_a1_10_fall_ps a21oi_1_a1_10_rise_ps
+let a21oi_1_a2_10_fall_ps = t_a21oi_1_a2_10_fall * 1e12
+let a21oi_1_a2_10_rise_ps = t_a21oi_1_a2_10_rise * 1e12
+print a21oi_1_a2_10_fall_ps a21oi_1_a2_10_rise_ps
+let a21oi_1_b1_00_fall_ps = t_a21oi_1_b1_00_fall * 1e12
+let a21oi_1_b1_00_rise_ps = t_a21oi_1_b1_00_rise * 1e12
+print a21oi_1_b1_00_fall_ps a21oi_1_b1_00_rise_ps
+let a21oi_1_b1_01_fall_ps = t_a21oi_1_b1_01_fall * 1e12
+let a21oi_1_b1_01_rise_ps = t_a21oi_1_b1_01_rise * 1e12
+print a21oi_1_b1_01_fall_ps a21oi_1_b1_01_rise_ps
+let a21oi_1_b1_10_fall_ps = t_a21oi_1_b1_10_fall * 1e12
+let a21oi_1_b1_10_rise_ps = t_a21oi_1_b1_10_rise * 1e12
+print a21oi_1_b1_10_fall_ps a21oi_1_b1_10_rise_ps
 
 * ---------------------------------------------------------------- reference load
 * Every arc again at the Liberty reference point (96.6 ps, 23.4 fF), printed
@@ -275,12 +478,25 @@ alterparam cl_nor2l_1_a_0 = 23.4f
 alterparam cl_nor2l_1_b_0 = 23.4f
 alterparam cl_invh_4_a = 23.4f
 alterparam cl_invl_4_a = 23.4f
+alterparam cl_a21oil_1_a1_10 = 23.4f
+alterparam cl_a21oil_1_a2_10 = 23.4f
+alterparam cl_a21oil_1_b1_00 = 23.4f
+alterparam cl_a21oil_1_b1_01 = 23.4f
+alterparam cl_a21oil_1_b1_10 = 23.4f
+alterparam cl_a21oilc_1_a1_10 = 23.4f
+alterparam cl_a21oilc_1_b1_00 = 23.4f
+alterparam cl_a21oilc_1_b1_01 = 23.4f
 alterparam cl_inv_1_a = 23.4f
 alterparam cl_nand2_1_a_1 = 23.4f
 alterparam cl_nand2_1_b_1 = 23.4f
 alterparam cl_nor2_1_a_0 = 23.4f
 alterparam cl_nor2_1_b_0 = 23.4f
 alterparam cl_inv_4_a = 23.4f
+alterparam cl_a21oi_1_a1_10 = 23.4f
+alterparam cl_a21oi_1_a2_10 = 23.4f
+alterparam cl_a21oi_1_b1_00 = 23.4f
+alterparam cl_a21oi_1_b1_01 = 23.4f
+alterparam cl_a21oi_1_b1_10 = 23.4f
 reset
 tran 1p 2.2n 0 1p
 let half = v(vdd)[0] / 2
@@ -300,6 +516,22 @@ meas tran r_invh_4_a_fall trig v(a_invh_4_a) val=$&half rise=1 targ v(y_invh_4_a
 meas tran r_invh_4_a_rise trig v(a_invh_4_a) val=$&half fall=1 targ v(y_invh_4_a) val=$&half rise=1
 meas tran r_invl_4_a_fall trig v(a_invl_4_a) val=$&half rise=1 targ v(y_invl_4_a) val=$&half fall=1
 meas tran r_invl_4_a_rise trig v(a_invl_4_a) val=$&half fall=1 targ v(y_invl_4_a) val=$&half rise=1
+meas tran r_a21oil_1_a1_10_fall trig v(a_a21oil_1_a1_10) val=$&half rise=1 targ v(y_a21oil_1_a1_10) val=$&half fall=1
+meas tran r_a21oil_1_a1_10_rise trig v(a_a21oil_1_a1_10) val=$&half fall=1 targ v(y_a21oil_1_a1_10) val=$&half rise=1
+meas tran r_a21oil_1_a2_10_fall trig v(a_a21oil_1_a2_10) val=$&half rise=1 targ v(y_a21oil_1_a2_10) val=$&half fall=1
+meas tran r_a21oil_1_a2_10_rise trig v(a_a21oil_1_a2_10) val=$&half fall=1 targ v(y_a21oil_1_a2_10) val=$&half rise=1
+meas tran r_a21oil_1_b1_00_fall trig v(a_a21oil_1_b1_00) val=$&half rise=1 targ v(y_a21oil_1_b1_00) val=$&half fall=1
+meas tran r_a21oil_1_b1_00_rise trig v(a_a21oil_1_b1_00) val=$&half fall=1 targ v(y_a21oil_1_b1_00) val=$&half rise=1
+meas tran r_a21oil_1_b1_01_fall trig v(a_a21oil_1_b1_01) val=$&half rise=1 targ v(y_a21oil_1_b1_01) val=$&half fall=1
+meas tran r_a21oil_1_b1_01_rise trig v(a_a21oil_1_b1_01) val=$&half fall=1 targ v(y_a21oil_1_b1_01) val=$&half rise=1
+meas tran r_a21oil_1_b1_10_fall trig v(a_a21oil_1_b1_10) val=$&half rise=1 targ v(y_a21oil_1_b1_10) val=$&half fall=1
+meas tran r_a21oil_1_b1_10_rise trig v(a_a21oil_1_b1_10) val=$&half fall=1 targ v(y_a21oil_1_b1_10) val=$&half rise=1
+meas tran r_a21oilc_1_a1_10_fall trig v(a_a21oilc_1_a1_10) val=$&half rise=1 targ v(y_a21oilc_1_a1_10) val=$&half fall=1
+meas tran r_a21oilc_1_a1_10_rise trig v(a_a21oilc_1_a1_10) val=$&half fall=1 targ v(y_a21oilc_1_a1_10) val=$&half rise=1
+meas tran r_a21oilc_1_b1_00_fall trig v(a_a21oilc_1_b1_00) val=$&half rise=1 targ v(y_a21oilc_1_b1_00) val=$&half fall=1
+meas tran r_a21oilc_1_b1_00_rise trig v(a_a21oilc_1_b1_00) val=$&half fall=1 targ v(y_a21oilc_1_b1_00) val=$&half rise=1
+meas tran r_a21oilc_1_b1_01_fall trig v(a_a21oilc_1_b1_01) val=$&half rise=1 targ v(y_a21oilc_1_b1_01) val=$&half fall=1
+meas tran r_a21oilc_1_b1_01_rise trig v(a_a21oilc_1_b1_01) val=$&half fall=1 targ v(y_a21oilc_1_b1_01) val=$&half rise=1
 meas tran r_inv_1_a_fall trig v(a_inv_1_a) val=$&half rise=1 targ v(y_inv_1_a) val=$&half fall=1
 meas tran r_inv_1_a_rise trig v(a_inv_1_a) val=$&half fall=1 targ v(y_inv_1_a) val=$&half rise=1
 meas tran r_nand2_1_a_1_fall trig v(a_nand2_1_a_1) val=$&half rise=1 targ v(y_nand2_1_a_1) val=$&half fall=1
@@ -312,6 +544,16 @@ meas tran r_nor2_1_b_0_fall trig v(a_nor2_1_b_0) val=$&half rise=1 targ v(y_nor2
 meas tran r_nor2_1_b_0_rise trig v(a_nor2_1_b_0) val=$&half fall=1 targ v(y_nor2_1_b_0) val=$&half rise=1
 meas tran r_inv_4_a_fall trig v(a_inv_4_a) val=$&half rise=1 targ v(y_inv_4_a) val=$&half fall=1
 meas tran r_inv_4_a_rise trig v(a_inv_4_a) val=$&half fall=1 targ v(y_inv_4_a) val=$&half rise=1
+meas tran r_a21oi_1_a1_10_fall trig v(a_a21oi_1_a1_10) val=$&half rise=1 targ v(y_a21oi_1_a1_10) val=$&half fall=1
+meas tran r_a21oi_1_a1_10_rise trig v(a_a21oi_1_a1_10) val=$&half fall=1 targ v(y_a21oi_1_a1_10) val=$&half rise=1
+meas tran r_a21oi_1_a2_10_fall trig v(a_a21oi_1_a2_10) val=$&half rise=1 targ v(y_a21oi_1_a2_10) val=$&half fall=1
+meas tran r_a21oi_1_a2_10_rise trig v(a_a21oi_1_a2_10) val=$&half fall=1 targ v(y_a21oi_1_a2_10) val=$&half rise=1
+meas tran r_a21oi_1_b1_00_fall trig v(a_a21oi_1_b1_00) val=$&half rise=1 targ v(y_a21oi_1_b1_00) val=$&half fall=1
+meas tran r_a21oi_1_b1_00_rise trig v(a_a21oi_1_b1_00) val=$&half fall=1 targ v(y_a21oi_1_b1_00) val=$&half rise=1
+meas tran r_a21oi_1_b1_01_fall trig v(a_a21oi_1_b1_01) val=$&half rise=1 targ v(y_a21oi_1_b1_01) val=$&half fall=1
+meas tran r_a21oi_1_b1_01_rise trig v(a_a21oi_1_b1_01) val=$&half fall=1 targ v(y_a21oi_1_b1_01) val=$&half rise=1
+meas tran r_a21oi_1_b1_10_fall trig v(a_a21oi_1_b1_10) val=$&half rise=1 targ v(y_a21oi_1_b1_10) val=$&half fall=1
+meas tran r_a21oi_1_b1_10_rise trig v(a_a21oi_1_b1_10) val=$&half fall=1 targ v(y_a21oi_1_b1_10) val=$&half rise=1
 
 let invh_1_a_ref_fall_ps = r_invh_1_a_fall * 1e12
 let invh_1_a_ref_rise_ps = r_invh_1_a_rise * 1e12
@@ -337,6 +579,30 @@ print invh_4_a_ref_fall_ps invh_4_a_ref_rise_ps
 let invl_4_a_ref_fall_ps = r_invl_4_a_fall * 1e12
 let invl_4_a_ref_rise_ps = r_invl_4_a_rise * 1e12
 print invl_4_a_ref_fall_ps invl_4_a_ref_rise_ps
+let a21oil_1_a1_10_ref_fall_ps = r_a21oil_1_a1_10_fall * 1e12
+let a21oil_1_a1_10_ref_rise_ps = r_a21oil_1_a1_10_rise * 1e12
+print a21oil_1_a1_10_ref_fall_ps a21oil_1_a1_10_ref_rise_ps
+let a21oil_1_a2_10_ref_fall_ps = r_a21oil_1_a2_10_fall * 1e12
+let a21oil_1_a2_10_ref_rise_ps = r_a21oil_1_a2_10_rise * 1e12
+print a21oil_1_a2_10_ref_fall_ps a21oil_1_a2_10_ref_rise_ps
+let a21oil_1_b1_00_ref_fall_ps = r_a21oil_1_b1_00_fall * 1e12
+let a21oil_1_b1_00_ref_rise_ps = r_a21oil_1_b1_00_rise * 1e12
+print a21oil_1_b1_00_ref_fall_ps a21oil_1_b1_00_ref_rise_ps
+let a21oil_1_b1_01_ref_fall_ps = r_a21oil_1_b1_01_fall * 1e12
+let a21oil_1_b1_01_ref_rise_ps = r_a21oil_1_b1_01_rise * 1e12
+print a21oil_1_b1_01_ref_fall_ps a21oil_1_b1_01_ref_rise_ps
+let a21oil_1_b1_10_ref_fall_ps = r_a21oil_1_b1_10_fall * 1e12
+let a21oil_1_b1_10_ref_rise_ps = r_a21oil_1_b1_10_rise * 1e12
+print a21oil_1_b1_10_ref_fall_ps a21oil_1_b1_10_ref_rise_ps
+let a21oilc_1_a1_10_ref_fall_ps = r_a21oilc_1_a1_10_fall * 1e12
+let a21oilc_1_a1_10_ref_rise_ps = r_a21oilc_1_a1_10_rise * 1e12
+print a21oilc_1_a1_10_ref_fall_ps a21oilc_1_a1_10_ref_rise_ps
+let a21oilc_1_b1_00_ref_fall_ps = r_a21oilc_1_b1_00_fall * 1e12
+let a21oilc_1_b1_00_ref_rise_ps = r_a21oilc_1_b1_00_rise * 1e12
+print a21oilc_1_b1_00_ref_fall_ps a21oilc_1_b1_00_ref_rise_ps
+let a21oilc_1_b1_01_ref_fall_ps = r_a21oilc_1_b1_01_fall * 1e12
+let a21oilc_1_b1_01_ref_rise_ps = r_a21oilc_1_b1_01_rise * 1e12
+print a21oilc_1_b1_01_ref_fall_ps a21oilc_1_b1_01_ref_rise_ps
 let inv_1_a_ref_fall_ps = r_inv_1_a_fall * 1e12
 let inv_1_a_ref_rise_ps = r_inv_1_a_rise * 1e12
 print inv_1_a_ref_fall_ps inv_1_a_ref_rise_ps
@@ -355,5 +621,20 @@ print nor2_1_b_0_ref_fall_ps nor2_1_b_0_ref_rise_ps
 let inv_4_a_ref_fall_ps = r_inv_4_a_fall * 1e12
 let inv_4_a_ref_rise_ps = r_inv_4_a_rise * 1e12
 print inv_4_a_ref_fall_ps inv_4_a_ref_rise_ps
+let a21oi_1_a1_10_ref_fall_ps = r_a21oi_1_a1_10_fall * 1e12
+let a21oi_1_a1_10_ref_rise_ps = r_a21oi_1_a1_10_rise * 1e12
+print a21oi_1_a1_10_ref_fall_ps a21oi_1_a1_10_ref_rise_ps
+let a21oi_1_a2_10_ref_fall_ps = r_a21oi_1_a2_10_fall * 1e12
+let a21oi_1_a2_10_ref_rise_ps = r_a21oi_1_a2_10_rise * 1e12
+print a21oi_1_a2_10_ref_fall_ps a21oi_1_a2_10_ref_rise_ps
+let a21oi_1_b1_00_ref_fall_ps = r_a21oi_1_b1_00_fall * 1e12
+let a21oi_1_b1_00_ref_rise_ps = r_a21oi_1_b1_00_rise * 1e12
+print a21oi_1_b1_00_ref_fall_ps a21oi_1_b1_00_ref_rise_ps
+let a21oi_1_b1_01_ref_fall_ps = r_a21oi_1_b1_01_fall * 1e12
+let a21oi_1_b1_01_ref_rise_ps = r_a21oi_1_b1_01_rise * 1e12
+print a21oi_1_b1_01_ref_fall_ps a21oi_1_b1_01_ref_rise_ps
+let a21oi_1_b1_10_ref_fall_ps = r_a21oi_1_b1_10_fall * 1e12
+let a21oi_1_b1_10_ref_rise_ps = r_a21oi_1_b1_10_rise * 1e12
+print a21oi_1_b1_10_ref_fall_ps a21oi_1_b1_10_ref_rise_ps
 .endc
 .end

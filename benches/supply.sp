@@ -41,8 +41,12 @@ VHOLD hold 0 {vdd}
 * slowest-side-state rule takes: tiskew_nand2h_1 switches B with A high (B's
 * NMOS sits next to VSS, so the node between the stacked NMOS follows it), and
 * tiskew_nor2l_1 switches A with B low (A's PMOS sits next to VDD). Each kit
-* cell takes the same arc as its Tiskew counterpart. The load inverters'
-* outputs are left open.
+* cell takes the same arc as its Tiskew counterpart. tiskew_a21oil_1 and
+* sg13g2_a21oi_1 switch A2 with A1 high and B1 low, their slowest arc by the
+* same rule (A2's NMOS sits next to VSS). tiskew_a21oilc_1's A2 only enables
+* and disables Y, so it switches A1 with A2 high and B1 low, its slowest
+* combinational arc, and the kit cell keeps tiskew_a21oil_1's arc. The load
+* inverters' outputs are left open.
 
 * ---------------------------------------------------------------- invh_1
 V_INVH_1     vdd_invh_1 0 {vdd}
@@ -98,6 +102,24 @@ XLD_INVL_4_2 ld_invl_4_2 y_invl_4 hold 0 sg13g2_inv_1
 XLD_INVL_4_3 ld_invl_4_3 y_invl_4 hold 0 sg13g2_inv_1
 XLD_INVL_4_4 ld_invl_4_4 y_invl_4 hold 0 sg13g2_inv_1
 
+* ---------------------------------------------------------------- a21oil_1, A2 with A1 high and B1 low
+V_A21OIL_1     vdd_a21oil_1 0 {vdd}
+VA_A21OIL_1    a_a21oil_1   0 PWL(0 0 {up} 0 {up + ramp} {vdd} {down} {vdd} {down + ramp} 0)
+XA21OIL_1      y_a21oil_1 hold a_a21oil_1 0 vdd_a21oil_1 0 tiskew_a21oil_1
+XLD_A21OIL_1_1 ld_a21oil_1_1 y_a21oil_1 hold 0 sg13g2_inv_1
+XLD_A21OIL_1_2 ld_a21oil_1_2 y_a21oil_1 hold 0 sg13g2_inv_1
+XLD_A21OIL_1_3 ld_a21oil_1_3 y_a21oil_1 hold 0 sg13g2_inv_1
+XLD_A21OIL_1_4 ld_a21oil_1_4 y_a21oil_1 hold 0 sg13g2_inv_1
+
+* ---------------------------------------------------------------- a21oilc_1, A1 with A2 high and B1 low
+V_A21OILC_1     vdd_a21oilc_1 0 {vdd}
+VA_A21OILC_1    a_a21oilc_1   0 PWL(0 0 {up} 0 {up + ramp} {vdd} {down} {vdd} {down + ramp} 0)
+XA21OILC_1      y_a21oilc_1 a_a21oilc_1 hold 0 vdd_a21oilc_1 0 tiskew_a21oilc_1
+XLD_A21OILC_1_1 ld_a21oilc_1_1 y_a21oilc_1 hold 0 sg13g2_inv_1
+XLD_A21OILC_1_2 ld_a21oilc_1_2 y_a21oilc_1 hold 0 sg13g2_inv_1
+XLD_A21OILC_1_3 ld_a21oilc_1_3 y_a21oilc_1 hold 0 sg13g2_inv_1
+XLD_A21OILC_1_4 ld_a21oilc_1_4 y_a21oilc_1 hold 0 sg13g2_inv_1
+
 * ---------------------------------------------------------------- inv_1
 V_INV_1     vdd_inv_1 0 {vdd}
 VA_INV_1    a_inv_1   0 PWL(0 0 {up} 0 {up + ramp} {vdd} {down} {vdd} {down + ramp} 0)
@@ -134,12 +156,23 @@ XLD_INV_4_2 ld_inv_4_2 y_inv_4 hold 0 sg13g2_inv_1
 XLD_INV_4_3 ld_inv_4_3 y_inv_4 hold 0 sg13g2_inv_1
 XLD_INV_4_4 ld_inv_4_4 y_inv_4 hold 0 sg13g2_inv_1
 
+* ---------------------------------------------------------------- a21oi_1, A2 with A1 high and B1 low
+V_A21OI_1     vdd_a21oi_1 0 {vdd}
+VA_A21OI_1    a_a21oi_1   0 PWL(0 0 {up} 0 {up + ramp} {vdd} {down} {vdd} {down + ramp} 0)
+XA21OI_1      y_a21oi_1 hold a_a21oi_1 0 vdd_a21oi_1 0 sg13g2_a21oi_1
+XLD_A21OI_1_1 ld_a21oi_1_1 y_a21oi_1 hold 0 sg13g2_inv_1
+XLD_A21OI_1_2 ld_a21oi_1_2 y_a21oi_1 hold 0 sg13g2_inv_1
+XLD_A21OI_1_3 ld_a21oi_1_3 y_a21oi_1 hold 0 sg13g2_inv_1
+XLD_A21OI_1_4 ld_a21oi_1_4 y_a21oi_1 hold 0 sg13g2_inv_1
+
 * ============================================================================
 * Leakage: each cell in every input state, inputs held high on their own source
 * ============================================================================
 * Outputs are left open, as in the characteriser's leakage states, and the
 * figure counts the current drawn from VDD and through the inputs held high.
-* States are named by the input levels in port order (A, then B).
+* States are named by the input levels in port order (A, then B, or A1, A2,
+* then B1). In state 100 nothing drives the output of tiskew_a21oilc_1, which
+* settles where the leakage of its two networks balances.
 
 * ---------------------------------------------------------------- invh_1
 VK_INVH_1_0  kvdd_invh_1_0 0 {vdd}
@@ -195,6 +228,56 @@ VK_INVL_4_1  kvdd_invl_4_1 0 {vdd}
 VKH_INVL_4_1 kh_invl_4_1   0 {vdd}
 XK_INVL_4_1  ky_invl_4_1 kh_invl_4_1 kvdd_invl_4_1 0 tiskew_invl_4
 
+* ---------------------------------------------------------------- a21oil_1
+VK_A21OIL_1_000  kvdd_a21oil_1_000 0 {vdd}
+XK_A21OIL_1_000  ky_a21oil_1_000 0 0 0 kvdd_a21oil_1_000 0 tiskew_a21oil_1
+VK_A21OIL_1_001  kvdd_a21oil_1_001 0 {vdd}
+VKH_A21OIL_1_001 kh_a21oil_1_001   0 {vdd}
+XK_A21OIL_1_001  ky_a21oil_1_001 0 0 kh_a21oil_1_001 kvdd_a21oil_1_001 0 tiskew_a21oil_1
+VK_A21OIL_1_010  kvdd_a21oil_1_010 0 {vdd}
+VKH_A21OIL_1_010 kh_a21oil_1_010   0 {vdd}
+XK_A21OIL_1_010  ky_a21oil_1_010 0 kh_a21oil_1_010 0 kvdd_a21oil_1_010 0 tiskew_a21oil_1
+VK_A21OIL_1_011  kvdd_a21oil_1_011 0 {vdd}
+VKH_A21OIL_1_011 kh_a21oil_1_011   0 {vdd}
+XK_A21OIL_1_011  ky_a21oil_1_011 0 kh_a21oil_1_011 kh_a21oil_1_011 kvdd_a21oil_1_011 0 tiskew_a21oil_1
+VK_A21OIL_1_100  kvdd_a21oil_1_100 0 {vdd}
+VKH_A21OIL_1_100 kh_a21oil_1_100   0 {vdd}
+XK_A21OIL_1_100  ky_a21oil_1_100 kh_a21oil_1_100 0 0 kvdd_a21oil_1_100 0 tiskew_a21oil_1
+VK_A21OIL_1_101  kvdd_a21oil_1_101 0 {vdd}
+VKH_A21OIL_1_101 kh_a21oil_1_101   0 {vdd}
+XK_A21OIL_1_101  ky_a21oil_1_101 kh_a21oil_1_101 0 kh_a21oil_1_101 kvdd_a21oil_1_101 0 tiskew_a21oil_1
+VK_A21OIL_1_110  kvdd_a21oil_1_110 0 {vdd}
+VKH_A21OIL_1_110 kh_a21oil_1_110   0 {vdd}
+XK_A21OIL_1_110  ky_a21oil_1_110 kh_a21oil_1_110 kh_a21oil_1_110 0 kvdd_a21oil_1_110 0 tiskew_a21oil_1
+VK_A21OIL_1_111  kvdd_a21oil_1_111 0 {vdd}
+VKH_A21OIL_1_111 kh_a21oil_1_111   0 {vdd}
+XK_A21OIL_1_111  ky_a21oil_1_111 kh_a21oil_1_111 kh_a21oil_1_111 kh_a21oil_1_111 kvdd_a21oil_1_111 0 tiskew_a21oil_1
+
+* ---------------------------------------------------------------- a21oilc_1
+VK_A21OILC_1_000  kvdd_a21oilc_1_000 0 {vdd}
+XK_A21OILC_1_000  ky_a21oilc_1_000 0 0 0 kvdd_a21oilc_1_000 0 tiskew_a21oilc_1
+VK_A21OILC_1_001  kvdd_a21oilc_1_001 0 {vdd}
+VKH_A21OILC_1_001 kh_a21oilc_1_001   0 {vdd}
+XK_A21OILC_1_001  ky_a21oilc_1_001 0 0 kh_a21oilc_1_001 kvdd_a21oilc_1_001 0 tiskew_a21oilc_1
+VK_A21OILC_1_010  kvdd_a21oilc_1_010 0 {vdd}
+VKH_A21OILC_1_010 kh_a21oilc_1_010   0 {vdd}
+XK_A21OILC_1_010  ky_a21oilc_1_010 0 kh_a21oilc_1_010 0 kvdd_a21oilc_1_010 0 tiskew_a21oilc_1
+VK_A21OILC_1_011  kvdd_a21oilc_1_011 0 {vdd}
+VKH_A21OILC_1_011 kh_a21oilc_1_011   0 {vdd}
+XK_A21OILC_1_011  ky_a21oilc_1_011 0 kh_a21oilc_1_011 kh_a21oilc_1_011 kvdd_a21oilc_1_011 0 tiskew_a21oilc_1
+VK_A21OILC_1_100  kvdd_a21oilc_1_100 0 {vdd}
+VKH_A21OILC_1_100 kh_a21oilc_1_100   0 {vdd}
+XK_A21OILC_1_100  ky_a21oilc_1_100 kh_a21oilc_1_100 0 0 kvdd_a21oilc_1_100 0 tiskew_a21oilc_1
+VK_A21OILC_1_101  kvdd_a21oilc_1_101 0 {vdd}
+VKH_A21OILC_1_101 kh_a21oilc_1_101   0 {vdd}
+XK_A21OILC_1_101  ky_a21oilc_1_101 kh_a21oilc_1_101 0 kh_a21oilc_1_101 kvdd_a21oilc_1_101 0 tiskew_a21oilc_1
+VK_A21OILC_1_110  kvdd_a21oilc_1_110 0 {vdd}
+VKH_A21OILC_1_110 kh_a21oilc_1_110   0 {vdd}
+XK_A21OILC_1_110  ky_a21oilc_1_110 kh_a21oilc_1_110 kh_a21oilc_1_110 0 kvdd_a21oilc_1_110 0 tiskew_a21oilc_1
+VK_A21OILC_1_111  kvdd_a21oilc_1_111 0 {vdd}
+VKH_A21OILC_1_111 kh_a21oilc_1_111   0 {vdd}
+XK_A21OILC_1_111  ky_a21oilc_1_111 kh_a21oilc_1_111 kh_a21oilc_1_111 kh_a21oilc_1_111 kvdd_a21oilc_1_111 0 tiskew_a21oilc_1
+
 * ---------------------------------------------------------------- inv_1
 VK_INV_1_0  kvdd_inv_1_0 0 {vdd}
 XK_INV_1_0  ky_inv_1_0 0 kvdd_inv_1_0 0 sg13g2_inv_1
@@ -234,6 +317,31 @@ XK_INV_4_0  ky_inv_4_0 0 kvdd_inv_4_0 0 sg13g2_inv_4
 VK_INV_4_1  kvdd_inv_4_1 0 {vdd}
 VKH_INV_4_1 kh_inv_4_1   0 {vdd}
 XK_INV_4_1  ky_inv_4_1 kh_inv_4_1 kvdd_inv_4_1 0 sg13g2_inv_4
+
+* ---------------------------------------------------------------- a21oi_1
+VK_A21OI_1_000  kvdd_a21oi_1_000 0 {vdd}
+XK_A21OI_1_000  ky_a21oi_1_000 0 0 0 kvdd_a21oi_1_000 0 sg13g2_a21oi_1
+VK_A21OI_1_001  kvdd_a21oi_1_001 0 {vdd}
+VKH_A21OI_1_001 kh_a21oi_1_001   0 {vdd}
+XK_A21OI_1_001  ky_a21oi_1_001 0 0 kh_a21oi_1_001 kvdd_a21oi_1_001 0 sg13g2_a21oi_1
+VK_A21OI_1_010  kvdd_a21oi_1_010 0 {vdd}
+VKH_A21OI_1_010 kh_a21oi_1_010   0 {vdd}
+XK_A21OI_1_010  ky_a21oi_1_010 0 kh_a21oi_1_010 0 kvdd_a21oi_1_010 0 sg13g2_a21oi_1
+VK_A21OI_1_011  kvdd_a21oi_1_011 0 {vdd}
+VKH_A21OI_1_011 kh_a21oi_1_011   0 {vdd}
+XK_A21OI_1_011  ky_a21oi_1_011 0 kh_a21oi_1_011 kh_a21oi_1_011 kvdd_a21oi_1_011 0 sg13g2_a21oi_1
+VK_A21OI_1_100  kvdd_a21oi_1_100 0 {vdd}
+VKH_A21OI_1_100 kh_a21oi_1_100   0 {vdd}
+XK_A21OI_1_100  ky_a21oi_1_100 kh_a21oi_1_100 0 0 kvdd_a21oi_1_100 0 sg13g2_a21oi_1
+VK_A21OI_1_101  kvdd_a21oi_1_101 0 {vdd}
+VKH_A21OI_1_101 kh_a21oi_1_101   0 {vdd}
+XK_A21OI_1_101  ky_a21oi_1_101 kh_a21oi_1_101 0 kh_a21oi_1_101 kvdd_a21oi_1_101 0 sg13g2_a21oi_1
+VK_A21OI_1_110  kvdd_a21oi_1_110 0 {vdd}
+VKH_A21OI_1_110 kh_a21oi_1_110   0 {vdd}
+XK_A21OI_1_110  ky_a21oi_1_110 kh_a21oi_1_110 kh_a21oi_1_110 0 kvdd_a21oi_1_110 0 sg13g2_a21oi_1
+VK_A21OI_1_111  kvdd_a21oi_1_111 0 {vdd}
+VKH_A21OI_1_111 kh_a21oi_1_111   0 {vdd}
+XK_A21OI_1_111  ky_a21oi_1_111 kh_a21oi_1_111 kh_a21oi_1_111 kh_a21oi_1_111 kvdd_a21oi_1_111 0 sg13g2_a21oi_1
 
 .control
 set num_threads=1
@@ -278,6 +386,40 @@ let invl_4_leak_0_na = 1e9 * (-i(vk_invl_4_0))
 print invl_4_leak_0_na
 let invl_4_leak_1_na = 1e9 * (-i(vk_invl_4_1) - i(vkh_invl_4_1))
 print invl_4_leak_1_na
+* a21oil_1
+let a21oil_1_leak_000_na = 1e9 * (-i(vk_a21oil_1_000))
+print a21oil_1_leak_000_na
+let a21oil_1_leak_001_na = 1e9 * (-i(vk_a21oil_1_001) - i(vkh_a21oil_1_001))
+print a21oil_1_leak_001_na
+let a21oil_1_leak_010_na = 1e9 * (-i(vk_a21oil_1_010) - i(vkh_a21oil_1_010))
+print a21oil_1_leak_010_na
+let a21oil_1_leak_011_na = 1e9 * (-i(vk_a21oil_1_011) - i(vkh_a21oil_1_011))
+print a21oil_1_leak_011_na
+let a21oil_1_leak_100_na = 1e9 * (-i(vk_a21oil_1_100) - i(vkh_a21oil_1_100))
+print a21oil_1_leak_100_na
+let a21oil_1_leak_101_na = 1e9 * (-i(vk_a21oil_1_101) - i(vkh_a21oil_1_101))
+print a21oil_1_leak_101_na
+let a21oil_1_leak_110_na = 1e9 * (-i(vk_a21oil_1_110) - i(vkh_a21oil_1_110))
+print a21oil_1_leak_110_na
+let a21oil_1_leak_111_na = 1e9 * (-i(vk_a21oil_1_111) - i(vkh_a21oil_1_111))
+print a21oil_1_leak_111_na
+* a21oilc_1
+let a21oilc_1_leak_000_na = 1e9 * (-i(vk_a21oilc_1_000))
+print a21oilc_1_leak_000_na
+let a21oilc_1_leak_001_na = 1e9 * (-i(vk_a21oilc_1_001) - i(vkh_a21oilc_1_001))
+print a21oilc_1_leak_001_na
+let a21oilc_1_leak_010_na = 1e9 * (-i(vk_a21oilc_1_010) - i(vkh_a21oilc_1_010))
+print a21oilc_1_leak_010_na
+let a21oilc_1_leak_011_na = 1e9 * (-i(vk_a21oilc_1_011) - i(vkh_a21oilc_1_011))
+print a21oilc_1_leak_011_na
+let a21oilc_1_leak_100_na = 1e9 * (-i(vk_a21oilc_1_100) - i(vkh_a21oilc_1_100))
+print a21oilc_1_leak_100_na
+let a21oilc_1_leak_101_na = 1e9 * (-i(vk_a21oilc_1_101) - i(vkh_a21oilc_1_101))
+print a21oilc_1_leak_101_na
+let a21oilc_1_leak_110_na = 1e9 * (-i(vk_a21oilc_1_110) - i(vkh_a21oilc_1_110))
+print a21oilc_1_leak_110_na
+let a21oilc_1_leak_111_na = 1e9 * (-i(vk_a21oilc_1_111) - i(vkh_a21oilc_1_111))
+print a21oilc_1_leak_111_na
 * inv_1
 let inv_1_leak_0_na = 1e9 * (-i(vk_inv_1_0))
 print inv_1_leak_0_na
@@ -306,6 +448,23 @@ let inv_4_leak_0_na = 1e9 * (-i(vk_inv_4_0))
 print inv_4_leak_0_na
 let inv_4_leak_1_na = 1e9 * (-i(vk_inv_4_1) - i(vkh_inv_4_1))
 print inv_4_leak_1_na
+* a21oi_1
+let a21oi_1_leak_000_na = 1e9 * (-i(vk_a21oi_1_000))
+print a21oi_1_leak_000_na
+let a21oi_1_leak_001_na = 1e9 * (-i(vk_a21oi_1_001) - i(vkh_a21oi_1_001))
+print a21oi_1_leak_001_na
+let a21oi_1_leak_010_na = 1e9 * (-i(vk_a21oi_1_010) - i(vkh_a21oi_1_010))
+print a21oi_1_leak_010_na
+let a21oi_1_leak_011_na = 1e9 * (-i(vk_a21oi_1_011) - i(vkh_a21oi_1_011))
+print a21oi_1_leak_011_na
+let a21oi_1_leak_100_na = 1e9 * (-i(vk_a21oi_1_100) - i(vkh_a21oi_1_100))
+print a21oi_1_leak_100_na
+let a21oi_1_leak_101_na = 1e9 * (-i(vk_a21oi_1_101) - i(vkh_a21oi_1_101))
+print a21oi_1_leak_101_na
+let a21oi_1_leak_110_na = 1e9 * (-i(vk_a21oi_1_110) - i(vkh_a21oi_1_110))
+print a21oi_1_leak_110_na
+let a21oi_1_leak_111_na = 1e9 * (-i(vk_a21oi_1_111) - i(vkh_a21oi_1_111))
+print a21oi_1_leak_111_na
 destroy all
 
 * ---------------------------------------------------------------- edges
@@ -331,7 +490,7 @@ let rise_ramp_from  = rise_start + skip
 let rise_ramp_end   = rise_start + ramp
 let rise_ramp_to    = rise_start + ramp - skip
 let rise_after_from = rise_start + ramp + skip
-foreach cell invh_1 invl_1 nand2h_1 nor2l_1 invh_4 invl_4 inv_1 nand2_1 nor2_1 inv_4
+foreach cell invh_1 invl_1 nand2h_1 nor2l_1 invh_4 invl_4 a21oil_1 a21oilc_1 inv_1 nand2_1 nor2_1 inv_4 a21oi_1
   let drawn = -i(v_{$cell})
   let slope = abs(deriv(drawn)) * 1e-6
   let level = 100 * v(y_{$cell}) / v(vdd_{$cell})

@@ -27,10 +27,11 @@ class Latch:
 
 @dataclass(frozen=True)
 class Behaviour:
-    name:    str
-    inputs:  tuple
-    outputs: dict           # output pin -> Expr
-    latch:   Latch = None
+    name:      str
+    inputs:    tuple
+    outputs:   dict         # output pin -> Expr
+    latch:     Latch = None
+    undriven:  dict = None  # output pin -> Expr of its three_state condition
 
 
 def expression(cell, what, text):
@@ -42,7 +43,7 @@ def expression(cell, what, text):
 
 def behaviour(cell):
     name = plain(cell.args)[0]
-    inputs, outputs = [], {}
+    inputs, outputs, undriven = [], {}, {}
     for pin in groups(cell, "pin"):
         pin_name = plain(pin.args)[0]
         direction = attribute(pin, "direction")
@@ -52,6 +53,9 @@ def behaviour(cell):
             if not pin.get_attributes("function"):
                 raise ModelError(f"{name}: output {pin_name} has no function")
             outputs[pin_name] = expression(name, f"function of {pin_name}", attribute(pin, "function"))
+            if pin.get_attributes("three_state"):
+                undriven[pin_name] = expression(name, f"three_state of {pin_name}",
+                                                attribute(pin, "three_state"))
         else:
             raise ModelError(f"{name}: pin {pin_name} is {direction}, which the model does not handle")
 
@@ -76,7 +80,7 @@ def behaviour(cell):
         raise ModelError(f"{name}: flip-flops are not modelled")
     if not outputs:
         raise ModelError(f"{name}: no output pin")
-    return Behaviour(name, tuple(inputs), outputs, latch)
+    return Behaviour(name, tuple(inputs), outputs, latch, undriven)
 
 
 def behaviours(liberty_paths, masters):
@@ -105,8 +109,9 @@ class Model:
     """Settled net levels of a netlist after each change of its input ports.
 
     Every net and latch starts low. A latch follows its data while enabled,
-    and a netlist that keeps changing after one round per instance is refused
-    as a loop.
+    an output whose three_state condition holds keeps the level that its net
+    had, and a netlist that keeps changing after one round per instance is
+    refused as a loop.
     """
 
     def __init__(self, netlist, cells):
@@ -179,6 +184,8 @@ class Model:
                 for pin, expr in cell.outputs.items():
                     net = instance.pins.get(pin)
                     if net is None:
+                        continue
+                    if cell.undriven and pin in cell.undriven and cell.undriven[pin].value(levels):
                         continue
                     level = expr.value(levels)
                     if self.values[net] != level:

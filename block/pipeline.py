@@ -21,6 +21,16 @@ CHAIN = (
 )
 CHAIN_END = len(CHAIN) + 1
 
+# ---------------------------------------------------------------- AND-NOR lane
+# Lane 0 takes an AND-NOR (aoi) in place of the NOR, which evaluates on a
+# falling edge like it, with B1 from the lane after next. The collapsed cell leaves Y
+# undriven for A1 & !A2 & !B1, where Y holds its precharged high level, which
+# is the value of the function there.
+LANE_STAGES = {
+    ("b1", 0): {"nor": ("aoi", "tiskew_a21oil_1",  {"A1": (2, 0), "A2": (2, 1), "B1": (2, 2)})},
+    ("b2", 0): {"nor": ("aoi", "tiskew_a21oilc_1", {"A1": (2, 0), "A2": (2, 1), "B1": (2, 2)})},
+}
+
 # ---------------------------------------------------------------- blocks
 # Block 1 evaluates while CLK is high, behind latch A (transparent low).
 # Block 2 evaluates while CLK is low, behind latch B (transparent high).
@@ -53,6 +63,8 @@ KIT_TWIN = {
     "tiskew_invl_4":   "sg13g2_inv_4",
     "tiskew_nand2h_1": "sg13g2_nand2_1",
     "tiskew_nor2l_1":  "sg13g2_nor2_1",
+    "tiskew_a21oil_1":  "sg13g2_a21oi_1",
+    "tiskew_a21oilc_1": "sg13g2_a21oi_1",
 }
 
 
@@ -108,6 +120,7 @@ def netlist(twin=False):
                                   {"A": latched, "B": block["phase"], "Y": opening}))
 
             for stage, (label, master, inputs) in enumerate(CHAIN, start=2):
+                label, master, inputs = LANE_STAGES.get((name, lane), {}).get(label, (label, master, inputs))
                 pins = {pin: chain_net(name, lane + offset, source)
                         for pin, (source, offset) in inputs.items()}
                 if index == len(BLOCKS) - 1 and stage == CHAIN_END:

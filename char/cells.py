@@ -6,7 +6,7 @@ from dataclasses import dataclass
 from itertools import product
 from typing import Callable
 
-from char.logic import FUNCTIONS, parse_function
+from char.logic import FUNCTIONS, THREE_STATE, parse_function
 
 PREFIX = "tiskew_"
 
@@ -41,11 +41,22 @@ class Arc:
 
 # ---------------------------------------------------------------- cell table
 def library_cell(name, kit, unskewed=()):
-    """A cell whose inputs and function come from its Liberty function in char/logic.py."""
+    """A cell whose inputs and function come from its Liberty function in char/logic.py.
+
+    Where the cell has a three-state condition, Y is None while it holds.
+    """
     expression = parse_function(FUNCTIONS[name]["Y"])
     inputs = expression.pins()
-    return Cell(name, inputs, lambda *bits: expression.value(dict(zip(inputs, bits))),
-                kit=kit, unskewed=unskewed)
+    undriven = THREE_STATE.get(name, {}).get("Y")
+    condition = parse_function(undriven) if undriven else None
+
+    def output(*bits):
+        levels = dict(zip(inputs, bits))
+        if condition is not None and condition.value(levels):
+            return None
+        return expression.value(levels)
+
+    return Cell(name, inputs, output, kit=kit, unskewed=unskewed)
 
 
 # A new cell needs its function in char/logic.py, a row here and fixtures in
@@ -58,6 +69,8 @@ CELLS = (
     library_cell("tiskew_nor2l_1", kit="sg13g2_nor2_1"),
     library_cell("tiskew_invh_4", kit="sg13g2_inv_4"),
     library_cell("tiskew_invl_4", kit="sg13g2_inv_4"),
+    library_cell("tiskew_a21oil_1", kit="sg13g2_a21oi_1"),
+    library_cell("tiskew_a21oilc_1", kit="sg13g2_a21oi_1"),
 )
 
 

@@ -53,12 +53,14 @@ DELAY_MID = 0.5
 # slew and load a 5 ps step puts the output transition 6% off a 1 ps run.
 # Each window is its own transient, which stops once the input ramp is over
 # and the output is within STOP_SHARE of its rail, and at the latest after
-# the settling allowance.
+# the settling allowance. The allowance covers the weakest pull-up, the two
+# 0.38 um PMOS of tiskew_a21oil_1, which at ss take 37.6 ns to bring 300 fF
+# within STOP_SHARE of the rail.
 STEP_PS          = 5
 RAMP_STEPS       = 20
 FIRST_EDGE_NS    = 0.1
 SETTLE_NS        = 1.5
-SETTLE_NS_PER_PF = 80.0
+SETTLE_NS_PER_PF = 130.0
 STOP_SHARE       = 0.001
 SETTLED_SHARE    = 0.01
 
@@ -70,6 +72,30 @@ MAX_SLEW_NS   = SLEWS_NS[-1]
 # ---------------------------------------------------------------- step agreement
 AGREE_SHARE = 0.05
 AGREE_NS    = 0.002
+
+# ---------------------------------------------------------------- three-state arcs
+# An undriven output settles at a leakage-balanced level, so every enable
+# starts with the output held at the opposite rail of its final level. The
+# hold lets go over HOLD_CUT_PS, ending as the input starts to move, which is
+# how signoff's arcs check starts an enabled output. Held on to the input's
+# 50% point, it fought a driver that conducts before mid-swing and put 15% on
+# the A2 enable at ss and the largest slew.
+# A disable holds the output HELD_SHARE of VDD off its driven rail and times
+# the driver's current: the delay runs from the input's 50% point until the
+# current is down to RELEASED_SHARE of its value before the edge, and the
+# transition from 80% to 20% of it. The output hardly moves, so neither
+# depends on the load.
+HOLD_SIEMENS      = 0.01
+HOLD_CUT_PS       = 1
+RELEASE_SHARE     = 0.0
+HELD_SHARE        = 0.1
+RELEASED_SHARE    = 0.1
+DISABLE_SETTLE_NS = 0.2
+
+# ---------------------------------------------------------------- output pin capacitance
+# Charge that a ramp at the reference slew draws through the pin of a
+# three-state output with the driver off, over the swing
+OUTPUT_SETTLE_NS = 0.2
 
 SEED = 1
 
@@ -154,7 +180,8 @@ def load_kit_cell(name, cdl, library, extracted_folder):
     except NetlistError as error:
         raise CharacterisationError(f"{name}: the kit's schematic cannot be read: {error}") from None
     try:
-        logic = cell_logic(name, netlist.ports, {name: kit_functions(library, name)})
+        logic = cell_logic(name, netlist.ports, {name: kit_functions(library, name)},
+                           {name: kit_three_state(library, name)})
         check_netlist(logic, netlist)
     except LogicError as error:
         raise CharacterisationError(str(error)) from None
@@ -193,6 +220,17 @@ def kit_functions(library, name):
     return functions
 
 
+def kit_three_state(library, name):
+    """three_state condition of every output pin of a kit cell that has one."""
+    try:
+        cell = group(library, "cell", name)
+        return {plain(pin.args)[0]: plain(pin.get_attributes("three_state")[0])
+                for pin in groups(cell, "pin")
+                if attribute(pin, "direction") == "output" and pin.get_attributes("three_state")}
+    except LibertyError as error:
+        raise CharacterisationError(f"{name}: the kit's Liberty cannot be read: {error}") from None
+
+
 # ============================================================================
 # Fixtures
 # ============================================================================
@@ -205,9 +243,29 @@ class Fixture:
     state: tuple
 
     @property
-    def quantities(self):
+    def three_state(self):
+        return self.arc.kind == "three_state"
+
+    @property
+    def enable_window(self):
+        """Window whose input edge drives the output out of its three-state condition."""
+        if not self.three_state:
+            return None
+        return 1 if self.arc.sense == "positive_unate" else 2
+
+    def disables(self, window):
+        return self.three_state and window != self.enable_window
+
+    @property
+    def driven_level(self):
+        """Output level on the driven side of a three-state fixture."""
+        enabling = 1 if self.arc.sense == "positive_unate" else 0
+        return self.cell.logic.level(self.arc.output, dict(self.state, **{self.arc.pin: enabling}))
+
+    def quantities(self, window):
         charges = tuple(f"q{supply.lower()}" for supply in self.cell.supplies)
-        return ("delay", "slew", "qin", *charges, "qload", "vend", "tend")
+        ends = ("ion", "iend") if self.disables(window) else ("vend",)
+        return ("delay", "slew", "qin", *charges, "qload", *ends, "tend")
 
     @property
     def circuit(self):
@@ -221,7 +279,14 @@ class Fixture:
         return text
 
     def output_edge(self, window):
-        """Output edge in window 1 (input rises) or window 2 (input falls)."""
+        """Output edge in window 1 (input rises) or window 2 (input falls).
+
+        Liberty names a disable by the level that the output leaves, so 0 to Z
+        is a rise and 1 to Z a fall.
+        """
+        if self.three_state:
+            rises = (self.driven_level == 1) != self.disables(window)
+            return "rise" if rises else "fall"
         rises_first = self.arc.sense == "positive_unate"
         return "rise" if rises_first == (window == 1) else "fall"
 
@@ -230,7 +295,14 @@ class Fixture:
 
     @property
     def search_windows(self):
-        """Windows whose slew the max_capacitance search follows: the slow edge's, or both without a skew."""
+        """Windows whose slew the max_capacitance search follows: the slow edge's, or both without a skew.
+
+        Of a three-state fixture only the enable drives the load, so a fast
+        enable is not searched.
+        """
+        if self.three_state:
+            window = self.enable_window
+            return (window,) if self.cell.slow_edge in (None, self.output_edge(window)) else ()
         if self.cell.slow_edge is None:
             return (1, 2)
         return (self.window(self.cell.slow_edge),)
@@ -250,6 +322,34 @@ class LeakageFixture:
         """The supplies and the inputs held high, whose currents are printed."""
         return ([supply_source(supply) for supply in self.cell.supplies]
                 + [f"vin_{pin}" for pin, level in self.levels if level])
+
+
+@dataclass(frozen=True)
+class OutputFixture:
+    """A three-state output with its driver off, swung by a source on the pin."""
+    name:   str
+    cell:   Cell
+    output: str
+    levels: tuple
+
+    @property
+    def circuit(self):
+        return f"{self.name}.cir"
+
+    @property
+    def label(self):
+        state = " ".join(f"{pin}={level}" for pin, level in self.levels)
+        return f"{self.cell.name} {self.output} with the driver off at {state}"
+
+
+def output_fixtures(cells):
+    found = []
+    for cell in cells:
+        for output in cell.logic.undriven:
+            for levels in cell.logic.vectors():
+                if cell.logic.level(output, levels) is None:
+                    found.append(OutputFixture(f"z{len(found)}", cell, output, tuple(levels.items())))
+    return found
 
 
 def fixtures_of(cells):
@@ -296,6 +396,30 @@ def fixture_lines(fixture):
     lines += [instance(name, cell, nodes),
               f"vld_{name} out_{name} ld_{name} 0",
               f"cld_{name} ld_{name} 0 {{load}}"]
+    if fixture.three_state:
+        lines += hold_lines(name)
+    return lines
+
+
+def hold_lines(name):
+    """A conductance from the output to vheld, ghold until it lets go at release."""
+    cut = f"{HOLD_CUT_PS * 1e-12:.6g}"
+    return [f"vhold_{name} hold_{name} 0 pwl(0 {{ghold}} {{release - {cut}}} {{ghold}} {{release}} 0)",
+            f"vheld_{name} held_{name} 0 {{vheld}}",
+            f"bhold_{name} out_{name} held_{name} i=v(hold_{name})*v(out_{name},held_{name})"]
+
+
+def output_lines(fixture):
+    name, cell = fixture.name, fixture.cell
+    nodes = {GROUND: "0", fixture.output: f"out_{name}"}
+    lines = [*supply_lines(cell, name, nodes),
+             f"vout_{name} out_{name} 0 pwl(0 {{vstart}} {{t1}} {{vstart}} {{t1+ramp}} {{vfinal}})"]
+    for pin, level in fixture.levels:
+        nodes[pin] = f"in_{pin}_{name}"
+        lines.append(f"vin_{pin}_{name} in_{pin}_{name} 0 {'{vdd}' if level else '0'}")
+    for pin in cell.logic.outputs:
+        nodes.setdefault(pin, f"open_{name}_{pin}")
+    lines.append(instance(name, cell, nodes))
     return lines
 
 
@@ -339,8 +463,25 @@ def circuit_text(fixture, corner, slews, loads):
              f".param t1 = {FIRST_EDGE_NS * 1e-9:.6g}",
              ".param vstart = 0",
              ".param vfinal = {vdd}",
+             *([".param ghold = 0", ".param vheld = 0", ".param release = 1"] if fixture.three_state else []),
              "",
              *fixture_lines(fixture),
+             ".end",
+             ""]
+    return "\n".join(lines)
+
+
+def output_circuit_text(fixture, corner, slew):
+    lines = [f"* {fixture.name}   {fixture.label}, corner {corner.name}",
+             "",
+             *model_lines([fixture.cell], corner),
+             f".param slew = {slew * 1e-9:.6g}",
+             ".param ramp = {slew / 0.6}",
+             f".param t1 = {FIRST_EDGE_NS * 1e-9:.6g}",
+             ".param vstart = 0",
+             ".param vfinal = {vdd}",
+             "",
+             *output_lines(fixture),
              ".end",
              ""]
     return "\n".join(lines)
@@ -371,23 +512,45 @@ def stop_line(fixture, vdd, window):
     return f"stop when time > $&edge_end when {settled}"
 
 
+def hold_alter_lines(fixture, vdd, window):
+    """The hold of a three-state fixture: at the opposite rail until the enable's release, or off the driven rail."""
+    level = fixture.driven_level
+    if fixture.disables(window):
+        held = (1 - HELD_SHARE) * vdd if level else HELD_SHARE * vdd
+        return [f"alterparam ghold = {HOLD_SIEMENS:g}",
+                f"alterparam vheld = {held:.6g}",
+                "alterparam release = 1"]
+    return [f"let release = t1 + ramp * {RELEASE_SHARE:g}",
+            f"alterparam ghold = {HOLD_SIEMENS:g}",
+            f"alterparam vheld = {0 if level else vdd:g}",
+            "alterparam release = $&release"]
+
+
 def transient_lines(fixture, vdd, window, slew, load, step):
     """One window of one fixture: alter, run until settled, and read the end time."""
     ramp_steps = f"{RAMP_STEPS}"
     start, final = ("0", f"{vdd:g}") if window == 1 else (f"{vdd:g}", "0")
+    if fixture.disables(window):
+        settle = f"let tstop = edge_end + {DISABLE_SETTLE_NS * 1e-9:.6g}"
+    else:
+        settle = f"let tstop = edge_end + {SETTLE_NS * 1e-9:.6g} + {load} * {SETTLE_NS_PER_PF * 1e3:.6g}"
+    hold = hold_alter_lines(fixture, vdd, window) if fixture.three_state else []
+    # A disable window runs to its fixed end, since the held output never settles at a rail.
+    stop = [] if fixture.disables(window) else [stop_line(fixture, vdd, window)]
     return [f"let ramp = {slew} / 0.6",
             f"let edge_end = t1 + ramp",
-            f"let tstop = edge_end + {SETTLE_NS * 1e-9:.6g} + {load} * {SETTLE_NS_PER_PF * 1e3:.6g}",
+            settle,
             f"alterparam slew = {slew}",
             f"alterparam load = {load}",
             f"alterparam vstart = {start}",
             f"alterparam vfinal = {final}",
+            *hold,
             "reset",
             f"let tmax = ramp / {ramp_steps}",
             f"if tmax > {step}",
             f"  let tmax = {step}",
             "end",
-            stop_line(fixture, vdd, window),
+            *stop,
             "tran 1e-12 $&tstop 0 $&tmax",
             "delete all",
             f"let {fixture.name}_tend{window} = time[length(time) - 1]"]
@@ -399,21 +562,46 @@ def transient_lines(fixture, vdd, window, slew, load, step):
 def measure_lines(fixture, vdd, window):
     name = fixture.name
     mid = DELAY_MID * vdd
+    charges = [f"meas tran {name}_qin{window} integ i(vin_{name})",
+               *[f"meas tran {name}_q{supply.lower()}{window} integ i({supply_source(supply)}_{name})"
+                 for supply in fixture.cell.supplies],
+               f"meas tran {name}_qload{window} integ i(vld_{name})"]
+    if fixture.disables(window):
+        return disable_lines(fixture, vdd, window) + charges
     return [
         f"meas tran {name}_delay{window} trig {crossing(f'in_{name}', mid, input_edge(window))} "
         f"targ {crossing(f'out_{name}', mid, fixture.output_edge(window))}",
         slew_line(fixture, vdd, window),
-        f"meas tran {name}_qin{window} integ i(vin_{name})",
-        *[f"meas tran {name}_q{supply.lower()}{window} integ i({supply_source(supply)}_{name})"
-          for supply in fixture.cell.supplies],
-        f"meas tran {name}_qload{window} integ i(vld_{name})",
+        *charges,
         f"let {name}_vend{window} = v(out_{name})[length(time) - 1]",
     ]
 
 
+def disable_lines(fixture, vdd, window):
+    """Delay and transition of the driver's current as it lets go of the held output.
+
+    The driver's current is what the hold and the load take from the output
+    together. A low driver draws it out of them (negative) and a high one
+    pushes it in (positive), so either falls toward zero in magnitude.
+    """
+    name = fixture.name
+    current = f"{name}_idrive{window}"
+    toward = "rise" if fixture.driven_level == 0 else "fall"
+    on = f"{name}_ion{window}"
+    levels = {"off": RELEASED_SHARE, "high": SLEW_HIGH, "low": SLEW_LOW}
+    return [f"let {current} = i(vheld_{name}) + i(vld_{name})",
+            f"meas tran {on} find {current} at={FIRST_EDGE_NS * 1e-9:.6g}",
+            *[f"let {name}_i{key}{window} = {share:g} * {on}" for key, share in levels.items()],
+            f"meas tran {name}_delay{window} trig {crossing(f'in_{name}', DELAY_MID * vdd, input_edge(window))} "
+            f"targ {current} val=$&{name}_ioff{window} {toward}=1",
+            f"meas tran {name}_slew{window} trig {current} val=$&{name}_ihigh{window} {toward}=1 "
+            f"targ {current} val=$&{name}_ilow{window} {toward}=1",
+            f"let {name}_iend{window} = {current}[length(time) - 1]"]
+
+
 def echo_lines(fixture, window):
     lines = []
-    for quantity in fixture.quantities:
+    for quantity in fixture.quantities(window):
         vector = f"{fixture.name}_{quantity}{window}"
         lines.append(f'echo "s$&i:l$&j:{vector.replace("_", ":", 1)} = $&{vector}" >> measurements.txt')
     return lines
@@ -484,8 +672,32 @@ def search_lines(fixture, vdd, step):
     return lines
 
 
+def output_window_lines(fixture, vdd, window, slew, step):
+    name = fixture.name
+    start, final = ("0", f"{vdd:g}") if window == 1 else (f"{vdd:g}", "0")
+    return [f"alterparam vstart = {start}",
+            f"alterparam vfinal = {final}",
+            "reset",
+            f"tran 1e-12 {(FIRST_EDGE_NS + slew / 0.6 + OUTPUT_SETTLE_NS) * 1e-9:.6g} 0 "
+            f"{min(step, slew * 1e-9 / 0.6 / RAMP_STEPS):.6g}",
+            f"meas tran {name}_q{window} integ i(vout_{name})",
+            f'echo "cap:{name}:q{window} = $&{name}_q{window}" >> measurements.txt',
+            "destroy all"]
+
+
+def output_section(fixtures, vdd, slew, step):
+    lines = []
+    for fixture in fixtures:
+        lines += ["", f"* {fixture.name}   {fixture.label}", f"source {fixture.circuit}"]
+        for window in (1, 2):
+            lines += output_window_lines(fixture, vdd, window, slew, step)
+        lines.append("remcirc")
+    return lines
+
+
 def deck_text(cells, corner, slews, loads, step_ps, search):
     fixtures, leakage = fixtures_of(cells)
+    outputs = output_fixtures(cells)
     step = f"{step_ps * 1e-12:.6g}"
     lines = [f"* Tiskew characterisation, corner {corner.name}", "", *model_lines(cells, corner), ""]
     for fixture in leakage:
@@ -503,11 +715,12 @@ def deck_text(cells, corner, slews, loads, step_ps, search):
             lines += [f"let {vector} = i({source}_{fixture.name})",
                       f'echo "leak:{fixture.name}:{source} = $&{vector}" >> measurements.txt']
     lines.append("destroy all")
+    lines += output_section(outputs, corner.vdd, slews[reference_of(slews, loads)[0]], step_ps * 1e-12)
 
     for fixture in fixtures:
         lines += ["", f"* {fixture.name}   {fixture.label}", f"source {fixture.circuit}"]
         lines += grid_lines(fixture, corner.vdd, slews, loads, step)
-        if search:
+        if search and fixture.search_windows:
             lines += search_lines(fixture, corner.vdd, step)
         # The fixture's circuit is dropped once measured, so that the session
         # never holds more than the leakage circuit and one fixture.
@@ -565,6 +778,7 @@ class Plan:
     leakage:   tuple
     search:    bool
     reference: tuple = reference_of(SLEWS_NS, LOADS_PF)
+    outputs:   tuple = ()
 
     @property
     def points(self):
@@ -575,7 +789,7 @@ class Plan:
     def transients(self):
         grid = 2 * len(self.slews) * len(self.loads) * len(self.fixtures)
         search = sum(len(fixture.search_windows) for fixture in self.fixtures) * SEARCH_STEPS
-        return grid + (search if self.search else 0)
+        return grid + (search if self.search else 0) + 2 * len(self.outputs)
 
     def expected(self):
         """Every name that the run must print, with what it belongs to, in the order of the run."""
@@ -583,14 +797,17 @@ class Plan:
         for fixture in self.leakage:
             for source in fixture.sources():
                 names[f"leak:{fixture.name}:{source}"] = f"{fixture.cell.name} leakage at {fixture.state}"
+        for fixture in self.outputs:
+            for window in (1, 2):
+                names[f"cap:{fixture.name}:q{window}"] = fixture.label
         for fixture in self.fixtures:
-            quantities = [f"{quantity}{window}" for window in (1, 2) for quantity in fixture.quantities]
+            quantities = [f"{quantity}{window}" for window in (1, 2) for quantity in fixture.quantities(window)]
             for i, slew in enumerate(self.slews):
                 for j, load in enumerate(self.loads):
                     owner = f"{fixture.label} at slew {slew:g} ns, load {load:g} pF"
                     for quantity in quantities:
                         names[f"s{i}:l{j}:{fixture.name}:{quantity}"] = owner
-            if self.search:
+            if self.search and fixture.search_windows:
                 owner = f"{fixture.label} in the max_capacitance search"
                 for n in range(SEARCH_STEPS):
                     for quantity in ("load", *[f"slew{window}" for window in fixture.search_windows]):
@@ -663,13 +880,29 @@ def check_settled(plan, values):
         for j, load in enumerate(plan.loads):
             for fixture in plan.fixtures:
                 for window in (1, 2):
+                    where = f"{plan.corner.name}: {fixture.label} at slew {slew:g} ns, load {load:g} pF"
+                    if fixture.disables(window):
+                        check_released(values, f"s{i}:l{j}:{fixture.name}", fixture, window, where)
+                        continue
                     level = values[f"s{i}:l{j}:{fixture.name}:vend{window}"]
                     target = vdd if fixture.output_edge(window) == "rise" else 0.0
                     if abs(level - target) > SETTLED_SHARE * vdd:
                         raise CharacterisationError(
-                            f"{plan.corner.name}: {fixture.label} at slew {slew:g} ns, load {load:g} pF: "
-                            f"output at {level:.4g} V at the end of window {window}, not settled "
+                            f"{where}: output at {level:.4g} V at the end of window {window}, not settled "
                             f"within {SETTLED_SHARE:.0%} of {target:g} V")
+
+
+def check_released(values, prefix, fixture, window, where):
+    """The driver pushed its level into the hold before the disable, and had let go at the end."""
+    on, end = values[f"{prefix}:ion{window}"], values[f"{prefix}:iend{window}"]
+    sign = 1 if fixture.driven_level else -1
+    if sign * on <= 0:
+        raise CharacterisationError(f"{where}: the driver carries {on:.4g} A into the hold before the "
+                                    f"disable in window {window}, not toward its level {fixture.driven_level}")
+    # Inner nodes that the output charges through a device left on can keep a small current flowing.
+    if abs(end) > RELEASED_SHARE * abs(on):
+        raise CharacterisationError(f"{where}: the driver still carries {end:.4g} A at the end of window "
+                                    f"{window}, more than {RELEASED_SHARE:.0%} of its {on:.4g} A before the disable")
 
 
 def supply_currents(plan, values):
@@ -708,6 +941,56 @@ def arc_tables(plan, values, fixtures, arc, currents):
     return tables
 
 
+def three_state_tables(plan, values, fixtures, arc):
+    """The enable and the disable of a three-state arc, each edge from the slowest state that gives it.
+
+    A disable takes the sense of its own input edge, the opposite of the enable's.
+    """
+    own = [fixture for fixture in fixtures if fixture.arc == arc]
+    opposite = {"positive_unate": "negative_unate", "negative_unate": "positive_unate"}
+    found = []
+    for timing_type, disable in (("three_state_enable", False), ("three_state_disable", True)):
+        tables = {"pin": arc.pin, "output": arc.output, "timing_type": timing_type,
+                  "sense": opposite[arc.sense] if disable else arc.sense}
+        for edge in ("rise", "fall"):
+            windows = {}
+            for fixture in own:
+                window = 3 - fixture.enable_window if disable else fixture.enable_window
+                if fixture.output_edge(window) == edge:
+                    windows[fixture.state] = (fixture, window)
+            if not windows:
+                continue
+            delay, transition = [], []
+            for i in range(len(plan.slews)):
+                rows = ([], [])
+                for j in range(len(plan.loads)):
+                    point = f"s{i}:l{j}"
+                    delays = {state: values[f"{point}:{fixture.name}:delay{window}"]
+                              for state, (fixture, window) in windows.items()}
+                    chosen, window = windows[slowest(delays)]
+                    rows[0].append(delays[chosen.state] * 1e9)
+                    rows[1].append(values[f"{point}:{chosen.name}:slew{window}"] * 1e9)
+                delay.append(rows[0])
+                transition.append(rows[1])
+            tables[f"cell_{edge}"] = delay
+            tables[f"{edge}_transition"] = transition
+        found.append(tables)
+    return found
+
+
+def output_capacitance(plan, values, cell, output):
+    """Charge over swing (pF) of a three-state output with its driver off, the worst state of each edge."""
+    own = [fixture for fixture in plan.outputs if fixture.cell.name == cell.name and fixture.output == output]
+    if not own:
+        raise CharacterisationError(f"{plan.corner.name}: {cell.name} {output}: no fixture with the driver off")
+    entry = {}
+    for edge, window, sign in (("rise", 1, -1), ("fall", 2, 1)):
+        entry[f"{edge}_capacitance"] = max(sign * values[f"cap:{fixture.name}:q{window}"] / plan.corner.vdd * 1e12
+                                           for fixture in own)
+    entry["capacitance"] = (entry["rise_capacitance"] + entry["fall_capacitance"]) / 2
+    return entry
+
+
 def pin_capacitance(plan, values, fixtures, pin):
     """Charge over swing (pF): the reference point's worst state, and the range over the grid."""
     own = [fixture for fixture in fixtures if fixture.arc.pin == pin]
@@ -744,18 +1027,27 @@ def reduce(plan, values):
     for name, cell in cells.items():
         fixtures = [fixture for fixture in plan.fixtures if fixture.cell.name == name]
         leakage = leakage_power(plan, values, cell)
+        arcs = cell.logic.arcs()
         entry = {"skew": cell.skew, "fast_edge": cell.fast_edge, "slow_edge": cell.slow_edge,
                  "functions": cell.logic.functions,
-                 "arcs": [arc_tables(plan, values, fixtures, arc, currents) for arc in cell.logic.arcs()],
+                 "arcs": [arc_tables(plan, values, fixtures, arc, currents)
+                          for arc in arcs if arc.kind == "combinational"],
                  "pins": {pin: pin_capacitance(plan, values, fixtures, pin) for pin in cell.logic.inputs},
                  "leakage": leakage,
                  "cell_leakage_power": sum(item["value"] for item in leakage) / len(leakage)}
+        # Enable and disable groups hold one edge each, so they stand apart from the full arcs.
+        if cell.logic.conditions:
+            entry["three_state"] = cell.logic.conditions
+            entry["three_state_arcs"] = [tables for arc in arcs if arc.kind == "three_state"
+                                         for tables in three_state_tables(plan, values, fixtures, arc)]
+            entry["outputs"] = {output: output_capacitance(plan, values, cell, output)
+                                for output in cell.logic.conditions}
 
         if plan.search:
             limits = {}
             for output in cell.logic.outputs:
                 found = {fixture.name: search_result(values, fixture)
-                         for fixture in fixtures if fixture.arc.output == output}
+                         for fixture in fixtures if fixture.arc.output == output and fixture.search_windows}
                 limits[output] = found[least(found)]
             entry["max_capacitance"] = limits
 
@@ -791,6 +1083,9 @@ def run_session(plan, cells, folder, step_ps=STEP_PS):
     deck.write_text(deck_text(cells, plan.corner, plan.slews, plan.loads, step_ps, plan.search))
     for fixture in plan.fixtures:
         (folder / fixture.circuit).write_text(circuit_text(fixture, plan.corner, plan.slews, plan.loads))
+    for fixture in plan.outputs:
+        (folder / fixture.circuit).write_text(
+            output_circuit_text(fixture, plan.corner, plan.slews[plan.reference[0]]))
     output = folder / "measurements.txt"
     output.unlink(missing_ok=True)
     log = folder / "ngspice.log"
@@ -814,7 +1109,8 @@ def characterise(cells, corner, folder, slews=SLEWS_NS, loads=LOADS_PF, step_ps=
         search = corner.name == SEARCH_CORNER
     fixtures, leakage = fixtures_of(cells)
     reference = reference_of(slews, loads)
-    plan = Plan(corner, tuple(slews), tuple(loads), tuple(fixtures), tuple(leakage), search, reference)
+    plan = Plan(corner, tuple(slews), tuple(loads), tuple(fixtures), tuple(leakage), search, reference,
+                tuple(output_fixtures(cells)))
 
     started = time.monotonic()
     values = run_session(plan, cells, folder, step_ps)

@@ -8,15 +8,15 @@ import os
 import sys
 import tomllib
 from dataclasses import dataclass, field
-from itertools import product
 from pathlib import Path
 
 from char.cells import cell_named
+from char.characterise import DELAY_MID, RELEASED_SHARE, SLEW_HIGH, SLEW_LOW
 from char.edges import EdgeError, fast_edge
 from char.figures import FigureError, sim_figures
-from char.liberty import (LibertyError, attribute, group, groups, lef_area, plain, power_table,
-                          read_liberty, timing_table)
-from char.logic import HEADERS, LogicError, parse_function
+from char.liberty import (LibertyError, attribute, group, groups, lef_area, plain, read_liberty, table_of,
+                          timing_type)
+from char.logic import HEADERS, LogicError, cell_logic
 from char.netlist import NetlistError, read_netlist
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -35,6 +35,9 @@ KIT_PREFIX = "sg13g2_"
 DIGITS       = 4
 RATIO_DIGITS = 3
 
+# Droop of the undriven output, as a share of VDD, that the hold testbench times
+HOLD_DROOP = 0.1
+
 # ---------------------------------------------------------------- kit views
 KIT_STDCELL = Path("ihp-sg13g2/libs.ref/sg13g2_stdcell")
 KIT_LIBERTY = {"tt": "sg13g2_stdcell_typ_1p20V_25C.lib",
@@ -43,7 +46,15 @@ KIT_LIBERTY = {"tt": "sg13g2_stdcell_typ_1p20V_25C.lib",
 KIT_LEF     = "sg13g2_stdcell.lef"
 
 # ---------------------------------------------------------------- words
-KINDS = {"inv": "inverter", "nand2": "two-input NAND gate", "nor2": "two-input NOR gate"}
+KINDS = {"inv": "inverter", "nand2": "two-input NAND gate", "nor2": "two-input NOR gate",
+         "a21oi": "AND-NOR gate"}
+
+# The arcs that the supply testbench switches in a cell of more than two
+# inputs, as a sentence of the page
+SUPPLY_ARCS = {"tiskew_a21oil_1":  "Both switch A2 with A1 high and B1 low.",
+               "tiskew_a21oilc_1": "tiskew_a21oilc_1 switches A1 with A2 high and B1 low, because its A2 "
+                                   "only enables and disables Y, and sg13g2_a21oi_1 switches A2 with A1 "
+                                   "high and B1 low, its slowest arc."}
 
 HEADER_PINS = {"VSS":  ("ground", "ground, on both outer rails"),
                "VDD":  ("power", "switched supply on the middle rail, the output of the switch"),
@@ -225,6 +236,7 @@ class View:
 
     def __init__(self, path, shown, cells):
         self.path, self.shown = Path(path), shown
+        self.defaults = set()
         if not self.path.is_file():
             raise DatasheetError(f"cannot read {shown}: no such file")
         try:
@@ -260,6 +272,11 @@ class View:
     def function(self, cell, output):
         return self.guarded(f"{cell} pin {output}", lambda: attribute(self.pin(cell, output), "function"))
 
+    def three_state(self, cell, output):
+        """The three_state condition of an output, or None where it is always driven."""
+        found = self.guarded(f"{cell} pin {output}", lambda: self.pin(cell, output).get_attributes("three_state"))
+        return plain(found[0]) if found else None
+
     def leakage_pw(self, cell):
         return self.number(self.cell(cell), "cell_leakage_power", cell)
 
@@ -286,16 +303,41 @@ class View:
         raise DatasheetError(f"{self.shown}: {what} has no point at input slew {REFERENCE_SLEW_NS:g} ns "
                              f"and load {REFERENCE_LOAD_PF:g} pF")
 
-    def timing_ns(self, cell, output, pin, kind, off_grid=False):
-        what = f"{cell} {pin}->{output} {kind}"
-        table = self.guarded(what, lambda: timing_table(self.library, cell, output, pin, kind))
+    # The kit's Liberty gives some arcs once per state of the other inputs
+    # (B1 of sg13g2_a21oi_1) beside a default group without a when condition.
+    # The default is taken there, which is the arc that a timer without
+    # state information uses, and the arc is noted in defaults.
+    def arc(self, cell, output, pin, group_name, timing="combinational"):
+        what = f"{cell} {pin}->{output} {timing if group_name == 'timing' else group_name}"
+        found = [item for item in groups(self.pin(cell, output), group_name)
+                 if pin in plain(item.get_attributes("related_pin"))
+                 and (group_name != "timing" or timing_type(item) == timing)]
+        if not found:
+            raise DatasheetError(f"{self.shown}: {what}: no such group")
+        if len(found) == 1:
+            return found[0]
+        defaults = [item for item in found if not item.get_attributes("when")]
+        if len(defaults) != 1:
+            raise DatasheetError(f"{self.shown}: {what}: {len(found)} groups, of which {len(defaults)} "
+                                 "without a when condition")
+        self.defaults.add((cell, pin))
+        return defaults[0]
+
+    def table(self, cell, output, pin, kind, group_name, timing="combinational"):
+        what = f"{cell} {pin}->{output} {kind}" + ("" if timing == "combinational" else f" {timing}")
+        item = self.arc(cell, output, pin, group_name, timing)
+        return self.guarded(what, lambda: table_of(group(item, kind), what))
+
+    def timing_ns(self, cell, output, pin, kind, off_grid=False, timing="combinational"):
+        what = f"{cell} {pin}->{output} {kind}" + ("" if timing == "combinational" else f" {timing}")
+        table = self.table(cell, output, pin, kind, "timing", timing)
         if off_grid and not self.has_reference(table):
             return None
         return self.at_reference(table, what)
 
     def energy_pj(self, cell, output, pin, kind, off_grid=False):
         what = f"{cell} {pin}->{output} {kind}"
-        table = self.guarded(what, lambda: power_table(self.library, cell, output, pin, kind))
+        table = self.table(cell, output, pin, kind, "internal_power")
         if off_grid and not self.has_reference(table):
             return None
         return self.at_reference(table, what)
@@ -333,7 +375,9 @@ RUNS = {"skew":       Run("skew", "skew", ("tt",)),
         "supply_hot": Run("supply", "supply_hot", ("ff",), HOT[1]),
         "header":     Run("header", "header", CORNERS),
         "header_hot": Run("header", "header_hot", ("ff",), HOT[1]),
-        "wake":       Run("wake", "wake", CORNERS)}
+        "wake":       Run("wake", "wake", CORNERS),
+        "hold":       Run("hold", "hold", CORNERS),
+        "hold_hot":   Run("hold", "hold_hot", ("ff",), HOT[1])}
 
 
 def bench_figures(sources, run, corner, names):
@@ -396,23 +440,29 @@ def input_order(library, cell, view):
 
 @dataclass
 class Logic:
-    name:      str
-    kit:       str
-    declared:  float
-    fast:      str
-    inputs:    list
-    output:    str
-    function:  str
-    table:     list
-    pins:      list = field(default_factory=list)
-    area:      tuple = ()
-    skew:      dict = field(default_factory=dict)
-    trip:      dict = field(default_factory=dict)
-    timing:    list = field(default_factory=list)
-    energy:    list = field(default_factory=list)
-    supply:    list = field(default_factory=list)
-    leakage:   list = field(default_factory=list)
-    hot:       list = field(default_factory=list)
+    name:             str
+    kit:              str
+    declared:         float
+    fast:             str
+    inputs:           list
+    output:           str
+    function:         str
+    undriven:         str = None
+    table:            list = field(default_factory=list)
+    floating:         list = field(default_factory=list)
+    three_state_only: list = field(default_factory=list)
+    pins:             list = field(default_factory=list)
+    area:             tuple = ()
+    skew:             dict = field(default_factory=dict)
+    trip:             dict = field(default_factory=dict)
+    timing:           list = field(default_factory=list)
+    three_state_arcs: list = field(default_factory=list)
+    energy:           list = field(default_factory=list)
+    defaults:         list = field(default_factory=list)
+    supply:           list = field(default_factory=list)
+    leakage:          list = field(default_factory=list)
+    hot:              list = field(default_factory=list)
+    hold:             list = field(default_factory=list)
 
     @property
     def short(self):
@@ -430,16 +480,51 @@ class Logic:
     def skew_class(self):
         return "HI" if self.fast == "rise" else "LO"
 
+    @property
+    def undriven_words(self):
+        """When the output floats, in words."""
+        if len(self.floating) == 1:
+            return f"while {levels_words(self.inputs, self.floating[0])}"
+        return f"while {self.undriven} holds"
 
-def truth_table(function, inputs):
+
+def listed(items):
+    items = list(items)
+    return items[0] if len(items) == 1 else ", ".join(items[:-1]) + f" and {items[-1]}"
+
+
+def levels_words(inputs, state):
+    """Input levels in words, as in A1 is high and A2 and B1 are low."""
+    parts = []
+    for bit, word in (("1", "high"), ("0", "low")):
+        pins = [pin for pin, level in zip(inputs, state) if level == bit]
+        if pins:
+            parts.append(f"{listed(pins)} {'is' if len(pins) == 1 else 'are'} {word}")
+    return " and ".join(parts)
+
+
+def read_logic(view, library, name, output, function, condition):
+    """The cell's logic from its Liberty function and three_state condition, with its arcs."""
     try:
-        expression = parse_function(function)
-        rows = []
-        for bits in product((0, 1), repeat=len(inputs)):
-            rows.append((bits, expression.value(dict(zip(inputs, bits)))))
+        logic = cell_logic(name, library.ports.get(name, ()), {name: {output: function}},
+                           {name: {output: condition}} if condition else {})
+        return logic, logic.arcs()
     except LogicError as error:
-        raise DatasheetError(f"function {function!r}: {error}") from None
-    return rows
+        raise DatasheetError(f"{view.shown}: {error}") from None
+
+
+def enable_edges(logic, arc):
+    """Output edges of a three-state arc's enable: rise where it drives the output high."""
+    enabling = 1 if arc.sense == "positive_unate" else 0
+    levels = {logic.level(arc.output, dict(state, **{arc.pin: enabling})) for state in arc.states}
+    return [edge for edge, level in (("rise", 1), ("fall", 0)) if level in levels]
+
+
+def output_change(timing, edge):
+    """Z to 1 for an enable that rises, and 0 to Z for a disable that Liberty calls a rise."""
+    if timing == "three_state_enable":
+        return f"Z to {1 if edge == 'rise' else 0}"
+    return f"{0 if edge == 'rise' else 1} to Z"
 
 
 def logic_figures(sources, library, views, name):
@@ -459,17 +544,35 @@ def logic_figures(sources, library, views, name):
     for view in (kit_tt, ref_tt):
         if sorted(view.pins(kit, "input")) != sorted(inputs) or view.pins(kit, "output") != [output]:
             raise DatasheetError(f"{view.shown}: {kit} has other pins than {name}")
+    if len(inputs) > 2 and name not in SUPPLY_ARCS:
+        raise DatasheetError(f"{name}: the arc of the supply testbench is not named in SUPPLY_ARCS "
+                             "of char/datasheet.py")
     function = tt.function(name, output)
-    cell = Logic(name, kit, declared, fast, inputs, output, function, truth_table(function, inputs))
+    condition = tt.three_state(name, output)
+    logic, arcs = read_logic(tt, library, name, output, function, condition)
+    cell = Logic(name, kit, declared, fast, inputs, output, function, condition)
+
+    # Truth table, Z where nothing drives the output
+    for levels in logic.vectors():
+        state = "".join(str(levels[pin]) for pin in inputs)
+        level = logic.level(output, levels)
+        cell.table.append((state, "Z" if level is None else str(level)))
+        if level is None:
+            cell.floating.append(state)
+    combinational = [arc.pin for arc in arcs if arc.kind == "combinational"]
+    cell.three_state_only = [pin for pin in inputs if pin not in combinational]
 
     # Pins
     for pin in inputs:
-        cell.pins.append((pin, "input", [1e3 * tt.capacitance_pf(name, pin),
-                                         1e3 * kit_tt.capacitance_pf(kit, pin),
-                                         1e3 * ref_tt.capacitance_pf(kit, pin)]))
-    cell.pins.append((output, "output", [1e3 * tt.max_capacitance_pf(name, output),
-                                         1e3 * kit_tt.max_capacitance_pf(kit, output),
-                                         1e3 * ref_tt.max_capacitance_pf(kit, output)]))
+        cell.pins.append((pin, "input", "capacitance", [1e3 * tt.capacitance_pf(name, pin),
+                                                        1e3 * kit_tt.capacitance_pf(kit, pin),
+                                                        1e3 * ref_tt.capacitance_pf(kit, pin)]))
+    cell.pins.append((output, "output", "max_capacitance", [1e3 * tt.max_capacitance_pf(name, output),
+                                                            1e3 * kit_tt.max_capacitance_pf(kit, output),
+                                                            1e3 * ref_tt.max_capacitance_pf(kit, output)]))
+    if condition:
+        cell.pins.append((output, "output", "capacitance, driver off",
+                          [1e3 * tt.capacitance_pf(name, output), None, None]))
 
     # Area
     lef = sources.path(library.lef.format(cell=name))
@@ -491,7 +594,7 @@ def logic_figures(sources, library, views, name):
                                  figures[against])
 
     # Delay, transition and energy at the reference point
-    for pin in inputs:
+    for pin in combinational:
         for kind, edge in (("cell_{}", fast), ("cell_{}", other_edge(fast)),
                            ("{}_transition", fast), ("{}_transition", other_edge(fast))):
             table = kind.format(edge)
@@ -503,6 +606,19 @@ def logic_figures(sources, library, views, name):
             cell.energy.append((pin, table, edge, [1e3 * tt.energy_pj(name, output, pin, table),
                                                    milli(kit_tt.energy_pj(kit, output, pin, table, True)),
                                                    1e3 * ref_tt.energy_pj(kit, output, pin, table)]))
+    cell.defaults = [pin for pin in combinational if (kit, pin) in kit_tt.defaults]
+
+    # Three-state enable and disable
+    for arc in arcs:
+        if arc.kind != "three_state":
+            continue
+        enables = enable_edges(logic, arc)
+        for timing, edges in (("three_state_enable", enables),
+                              ("three_state_disable", [other_edge(edge) for edge in enables])):
+            for edge in edges:
+                for table in (f"cell_{edge}", f"{edge}_transition"):
+                    value = 1e3 * tt.timing_ns(name, output, arc.pin, table, timing=timing)
+                    cell.three_state_arcs.append((arc.pin, timing, table, output_change(timing, edge), value))
 
     # Supply current
     kinds = ("peak_ua", "didt_ma_ns", "charge_fc")
@@ -519,7 +635,7 @@ def logic_figures(sources, library, views, name):
         cell.leakage.append((corner, [views.own[corner].leakage_pw(name),
                                       views.kit[corner].leakage_pw(kit),
                                       views.kitref[corner].leakage_pw(kit)]))
-    states = ["".join(map(str, bits)) for bits in product((0, 1), repeat=len(inputs))]
+    states = [state for state, _ in cell.table]
     names = [f"{who}_leak_{state}_na" for state in states for who in (cell.short, cell.kit_short)]
     names += [f"{cell.short}_leak_na", f"{cell.kit_short}_leak_na"]
     figures = bench_figures(sources, RUNS["supply_hot"], HOT[0], names)
@@ -527,6 +643,15 @@ def logic_figures(sources, library, views, name):
         cell.hot.append((state, [figures[f"{cell.short}_leak_{state}_na"],
                                  figures[f"{cell.kit_short}_leak_{state}_na"]]))
     cell.hot.append(("worst", [figures[f"{cell.short}_leak_na"], figures[f"{cell.kit_short}_leak_na"]]))
+
+    # Hold of the undriven output
+    if condition:
+        names = [f"{cell.short}_hold_high_us", f"{cell.short}_hold_low_us"]
+        for corner in CORNERS:
+            figures = bench_figures(sources, RUNS["hold"], corner, names)
+            cell.hold.append((library.corners[corner].label(), [figures[figure] for figure in names]))
+        figures = bench_figures(sources, RUNS["hold_hot"], HOT[0], names)
+        cell.hold.append((library.corners[HOT[0]].label(HOT[1]), [figures[figure] for figure in names]))
     return cell
 
 
@@ -651,8 +776,7 @@ def corners_label(corners):
 
 
 def kind_of(cell):
-    stem = cell.short.rsplit("_", 1)[0]
-    return KINDS.get(stem[:-1], "gate")
+    return KINDS.get(cell.kit_short.rsplit("_", 1)[0], "gate")
 
 
 def logic_page(sources, library, cell):
@@ -663,6 +787,8 @@ def logic_page(sources, library, cell):
     page.text(f"{cell.name} is a {cell.skew_class}-skew {kind_of(cell)} of drive {drive}.",
               f"Its declared skew is {cell.declared:g}, so its {moving(cell.fast)} output is the fast",
               f"edge and its {moving(slow)} output the slow edge.",
+              *([f"It leaves {cell.output} undriven {cell.undriven_words}, as section 1 describes."]
+                if cell.undriven else []),
               f"Its nearest kit cell is {cell.kit}, whose figures stand beside its own.",
               "The column Kit Liberty holds the kit's shipped Liberty files and the column Kit extracted",
               f"holds {cell.kit} extracted and characterised like the Tiskew cells, which is the",
@@ -670,18 +796,28 @@ def logic_page(sources, library, cell):
 
     # Function
     page.section("Function")
-    page.text(f"The output is {cell.output} = {cell.function}, and the truth table follows.")
+    if cell.undriven:
+        page.text(f"The output is {cell.output} = {cell.function}, except that nothing drives {cell.output}",
+                  f"{cell.undriven_words}, which the Liberty files state as the three_state condition",
+                  f"{cell.undriven}.",
+                  f"{cell.output} then floats and holds its last level by the charge on the net, for the",
+                  "time that the Hold time section gives.",
+                  f"Z marks that state in the truth table, which follows.")
+    else:
+        page.text(f"The output is {cell.output} = {cell.function}, and the truth table follows.")
     page.table("Truth table", cell.inputs + [cell.output],
-               [[str(bit) for bit in bits] + [str(level)] for bits, level in cell.table])
+               [list(state) + [level] for state, level in cell.table])
 
     # Pins
     page.section("Pins")
     page.text("The pins are listed below with the capacitance of each input and the max_capacitance",
               "of the output, both in fF from the tt Liberty files.",
+              *([f"The capacitance of {cell.output} is taken with its driver off {cell.undriven_words}.",
+                 f"{cell.kit} always drives its output, so it has no such figure."] if cell.undriven else []),
               "VDD and VSS are the supply and ground pins on the rails of the kit's CoreSite.")
     page.table("Pins", ["Pin", "Direction", "Figure", "Tiskew (fF)", "Kit Liberty (fF)", "Kit extracted (fF)"],
-               [[pin, direction, "capacitance" if direction == "input" else "max_capacitance"]
-                + [fixed(value) for value in values] for pin, direction, values in cell.pins])
+               [[pin, direction, figure] + [shown(value) for value in values]
+                for pin, direction, figure, values in cell.pins])
 
     # Area
     page.section("Area")
@@ -711,17 +847,42 @@ def logic_page(sources, library, cell):
                     for corner, values in cell.trip.items()])
 
     # Delay and transition
+    alone = listed(cell.three_state_only) if cell.three_state_only else None
     page.section("Delay and transition")
     page.text("The delays and transitions are read from the tt tables at the reference point, an input",
               f"slew of {fixed(1e3 * REFERENCE_SLEW_NS, 3)} ps and a load of {fixed(1e3 * REFERENCE_LOAD_PF, 3)} fF,",
               "and are given in ps.",
               f"The {moving(cell.fast)} output is the fast edge.",
               *(["The kit's shipped Liberty has no point at that load for this kit cell, so its column",
-                 "holds none."] if any(values[1] is None for _, _, _, values in cell.timing) else []))
+                 "holds none."] if any(values[1] is None for _, _, _, values in cell.timing) else []),
+              *([f"The kit's shipped Liberty gives the {listed(cell.defaults)} arc once for each state of the",
+                 "other inputs and once without a when condition, and its column takes the latter."]
+                if cell.defaults else []),
+              *([f"{alone} of {cell.name} has no combinational arc, because every edge of it that",
+                 f"changes {cell.output} starts or ends with {cell.output} undriven. Its arcs are three-state",
+                 f"ones, given in Table {page.tables + 2}."] if alone else []))
     page.table("Delay and transition at the reference point",
                ["Input", "Table", "Edge", "Tiskew (ps)", "Kit Liberty (ps)", "Kit extracted (ps)"],
                [[pin, table, "fast" if edge == cell.fast else "slow"] + [shown(value) for value in values]
                 for pin, table, edge, values in cell.timing])
+
+    # Three-state enable and disable
+    if cell.three_state_arcs:
+        page.section("Three-state enable and disable")
+        page.text("An enable drives the output out of the undriven state and a disable returns it there.",
+                  f"The enable delay runs from the input's {DELAY_MID:.0%} point to the output's, with the",
+                  "output held at the opposite rail until the input starts to move.",
+                  "A disable hardly moves the output, so its delay runs from the input's",
+                  f"{DELAY_MID:.0%} point until the driver's current into the held output is down to",
+                  f"{RELEASED_SHARE:.0%} of its value before the edge, and its transition is the time that the",
+                  f"current takes from {SLEW_HIGH:.0%} to {SLEW_LOW:.0%} of that value. Neither depends on the load.",
+                  "The figures are read from the tt three_state_enable and three_state_disable tables at the",
+                  "reference point, in ps.",
+                  f"{cell.kit} always drives its output, so no kit figure stands beside these.")
+        page.table("Three-state arcs at the reference point",
+                   ["Input", "Timing type", "Table", "Output", "Tiskew (ps)"],
+                   [[pin, timing, table, change, fixed(value)]
+                    for pin, timing, table, change, value in cell.three_state_arcs])
 
     # Switching energy
     page.section("Switching energy")
@@ -732,7 +893,11 @@ def logic_page(sources, library, cell):
               "A fall_power value can be negative where the input edge returns gate charge to VDD through",
               "the PMOS overlap capacitance.",
               "The Kit extracted column follows the same convention. The kit's shipped Liberty files do",
-              "not state theirs, so the Kit Liberty column is given for reference only.")
+              "not state theirs, so the Kit Liberty column is given for reference only.",
+              *([f"The kit's {listed(cell.defaults)} figure again comes from its group without a when",
+                 "condition."] if cell.defaults else []),
+              *([f"The three-state arcs carry no internal power table{f', so {alone} has no row' if alone else ''}."]
+                if cell.three_state_arcs else []))
     page.table("Switching energy at the reference point",
                ["Input", "Table", "Edge", "Tiskew (fJ)", "Kit Liberty (fJ)", "Kit extracted (fJ)"],
                [[pin, table, "fast" if edge == cell.fast else "slow"] + [shown(value) for value in values]
@@ -742,6 +907,7 @@ def logic_page(sources, library, cell):
     page.section("Supply current")
     page.text(f"The supply testbench drives {cell.name} and {cell.kit} in one run at the reference slew,",
               "each loaded by the inputs of four extracted sg13g2_inv_1 and fed by its own VDD source.",
+              *([SUPPLY_ARCS[cell.name]] if cell.name in SUPPLY_ARCS else []),
               "For each output edge it gives the peak current drawn from VDD, the peak rate of change",
               "of that current and the charge drawn from VDD.")
     page.table("Supply current on each output edge",
@@ -760,9 +926,31 @@ def logic_page(sources, library, cell):
     hot = library.corners[HOT[0]].label(HOT[1])
     page.text(f"Leakage is highest on fast silicon when hot, which no shipped corner covers, so the supply",
               f"testbench also gives the current drawn from VDD in every input state at {hot}, in nA.",
-              f"A state lists the input levels in the order {' '.join(cell.inputs)}.")
+              f"A state lists the input levels in the order {' '.join(cell.inputs)}.",
+              *([f"In state {listed(cell.floating)} nothing drives {cell.output} of {cell.name}, which settles",
+                 "where the leakage of its two networks balances."] if cell.floating else []))
     page.table(f"Leakage current at {hot}", ["Input state", "Tiskew (nA)", "Kit extracted (nA)"],
                [[state] + [fixed(value) for value in values] for state, values in cell.hot])
+
+    # Hold time
+    if cell.hold:
+        page.section("Hold time")
+        page.text(f"Nothing drives {cell.output} {cell.undriven_words}, so it keeps its last level only by",
+                  "the charge on the net, which the leakage of the two networks drains.",
+                  f"The hold testbench lets go of {cell.output} at each rail in that state and gives the time",
+                  f"for it to move by {HOLD_DROOP:.0%} of VDD, in us.",
+                  f"The cell alone loads {cell.output}. The hold grows in proportion to the capacitance on the",
+                  f"net, so wire and added load lengthen it, but the inputs that {cell.output} drives also draw",
+                  "gate leakage from it, which shortens the hold and weighs most at ff and -40 C.")
+        page.table("Hold time of the undriven output",
+                   ["Corner", f"From VDD, {cell.output} high (us)", f"From 0 V, {cell.output} low (us)"],
+                   [[corner] + [fixed(value) for value in values] for corner, values in cell.hold])
+        corner, rail, hold = min(((corner, rail, value) for corner, values in cell.hold
+                                  for rail, value in zip(("VDD", "0 V"), values)), key=lambda item: item[2])
+        page.text(f"{cell.output} must be driven again within the hold time once it is left undriven.",
+                  "In a precharged pipeline it is driven every half cycle, so the half period must stay",
+                  f"below the shortest hold, {fixed(hold)} us from {rail} at {corner}.",
+                  f"That sets a lowest clock frequency of {fixed(1 / (2 * hold))} MHz at an even duty cycle.")
 
     # Layout
     page.section("Layout")
@@ -782,8 +970,10 @@ def logic_page(sources, library, cell):
         ("extracted skew", run_words(sources, RUNS["skew"]))]
         + ([("trip point", run_words(sources, RUNS["trip"]))] if cell.inverter else [])
         + [("supply current", run_words(sources, RUNS["supply"])),
-           (f"leakage current at {hot}", run_words(sources, RUNS["supply_hot"])),
-           ("layout picture", f"build/gds/{cell.name}.gds and {sources.kit_gds_shown()}, drawn by KLayout")])
+           (f"leakage current at {hot}", run_words(sources, RUNS["supply_hot"]))]
+        + ([("hold time", run_words(sources, RUNS["hold"])),
+            (f"hold time at {hot}", run_words(sources, RUNS["hold_hot"]))] if cell.hold else [])
+        + [("layout picture", f"build/gds/{cell.name}.gds and {sources.kit_gds_shown()}, drawn by KLayout")])
     return page.result()
 
 
@@ -861,14 +1051,17 @@ def header_page(sources, library, cell):
     return page.result()
 
 
-def index_page(sources, library, rows):
+def index_page(sources, library, rows, alone):
     page = Page("index", "index of the cell datasheets")
     page.title("Tiskew cell datasheets")
     page.text("Each cell of the library has a datasheet of one page. The table gives each cell's area,",
               "fast-edge delay and fast-edge peak supply current as ratios to its nearest kit cell.",
-              "The delay is that of the slower arc at the reference point of the tt Liberty files, against",
+              "The delay is that of the slowest arc at the reference point of the tt Liberty files, against",
               "the kit cell extracted and characterised like the Tiskew cells, and the peak current is",
-              "that of the supply testbench at tt. The kit has no switch cell, so a header has no ratios.")
+              "that of the supply testbench at tt.",
+              *([f"An input with only three-state arcs ({'; '.join(alone)}) is left out of the delay, and so is",
+                 "the kit cell's arc from it."] if alone else []),
+              "The kit has no switch cell, so a header has no ratios.")
     page.table("Ratios to the nearest kit cell",
                ["Cell", "Kit cell", "Area", "Fast-edge delay", "Fast-edge peak current"],
                [[f"`{name} <{name}.rst>`_", kit] + [value if isinstance(value, str) else fixed(value, RATIO_DIGITS)
@@ -897,7 +1090,7 @@ def generate(sources):
                 kits.append(kit)
     views = read_views(sources, library, kits)
 
-    pages, rows = {}, []
+    pages, rows, alone = {}, [], []
     for name in library.cells:
         if name in HEADERS:
             cell = header_figures(sources, library, views, name)
@@ -907,7 +1100,9 @@ def generate(sources):
             cell = logic_figures(sources, library, views, name)
             pages[f"{name}.rst"] = logic_page(sources, library, cell)
             rows.append((name, cell.kit, list(index_row(cell))))
-    pages["index.rst"] = index_page(sources, library, rows)
+            if cell.three_state_only:
+                alone.append(f"{listed(cell.three_state_only)} of {name}")
+    pages["index.rst"] = index_page(sources, library, rows, alone)
     return pages
 
 

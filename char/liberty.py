@@ -19,6 +19,8 @@ RULE = "=" * 76
 
 CELL_PREFIXES = ("tiskew_", "sg13g2_")
 
+EDGE_TABLES = {"rise": ("cell_rise", "rise_transition"), "fall": ("cell_fall", "fall_transition")}
+
 
 class LibertyError(ValueError):
     pass
@@ -83,18 +85,19 @@ def cell_lines(name, entry, slews, loads, area, max_capacitance):
             raise LibertyError(f"{name}: no max_capacitance for pin {output}")
         lines += [f"    pin ({output}) {{",
                   '      direction : "output";',
-                  f'      function : "{function}";',
-                  f"      min_capacitance : {number(loads[0])};",
+                  f'      function : "{function}";']
+        condition = entry.get("three_state", {}).get(output)
+        if condition:
+            if output not in entry.get("outputs", {}):
+                raise LibertyError(f"{name}: no capacitance for the three-state pin {output}")
+            lines += [f'      three_state : "{condition}";',
+                      f"      capacitance : {number(entry['outputs'][output]['capacitance'])};"]
+        lines += [f"      min_capacitance : {number(loads[0])};",
                   f"      max_capacitance : {number(max_capacitance[output])};"]
         arcs = [arc for arc in entry["arcs"] if arc["output"] == output]
-        for arc in arcs:
-            lines += ["      timing () {",
-                      f'        related_pin : "{arc["pin"]}";',
-                      f"        timing_sense : {arc['sense']};",
-                      "        timing_type : combinational;"]
-            for table in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
-                lines += table_lines(table, timing_template, slews, loads, arc[table], 8)
-            lines.append("      }")
+        three_state = [arc for arc in entry.get("three_state_arcs", []) if arc["output"] == output]
+        for arc in arcs + three_state:
+            lines += timing_lines(name, arc, condition, timing_template, slews, loads)
         for arc in arcs:
             lines += ["      internal_power () {",
                       f'        related_pin : "{arc["pin"]}";']
@@ -114,6 +117,31 @@ def cell_lines(name, entry, slews, loads, area, max_capacitance):
                       f"      {edge}_capacitance_range ({number(low)}, {number(high)});"]
         lines.append("    }")
     lines.append("  }")
+    return lines
+
+
+def timing_lines(name, arc, condition, template, slews, loads):
+    """One timing group. A three-state group carries the edges that its arc has, each with its transition."""
+    kind = arc.get("timing_type", "combinational")
+    what = f"{name} {arc['pin']}->{arc['output']} {kind}"
+    if kind == "combinational":
+        edges = ("rise", "fall")
+    else:
+        if not condition:
+            raise LibertyError(f"{what}: pin {arc['output']} has no three_state condition")
+        edges = [edge for edge, (delay, _) in EDGE_TABLES.items() if delay in arc]
+        if not edges:
+            raise LibertyError(f"{what}: no delay table")
+    lines = ["      timing () {",
+             f'        related_pin : "{arc["pin"]}";',
+             f"        timing_sense : {arc['sense']};",
+             f"        timing_type : {kind};"]
+    for edge in edges:
+        for table in EDGE_TABLES[edge]:
+            if table not in arc and kind != "combinational":
+                raise LibertyError(f"{what}: {EDGE_TABLES[edge][0]} without {table}")
+            lines += table_lines(table, template, slews, loads, arc[table], 8)
+    lines.append("      }")
     return lines
 
 
@@ -312,18 +340,26 @@ def table_of(table_group, what):
     return Table(index_1, index_2, rows)
 
 
-def arc_table(library, cell, output, related, kind, group_name):
+def timing_type(item):
+    """timing_type of a timing group, which Liberty takes as combinational where it is left out."""
+    found = item.get_attributes("timing_type")
+    return plain(found[0]) if found else "combinational"
+
+
+def arc_table(library, cell, output, related, kind, group_name, timing="combinational"):
     what = f"{cell} {related}->{output} {kind}"
     pin = group(group(library, "cell", cell), "pin", output)
     found = [item for item in groups(pin, group_name)
-             if related in plain(item.get_attributes("related_pin"))]
+             if related in plain(item.get_attributes("related_pin"))
+             and (group_name != "timing" or timing_type(item) == timing)]
     if len(found) != 1:
-        raise LibertyError(f"{what}: expected one {group_name} group, found {len(found)}")
+        kind_name = f"{timing} {group_name}" if group_name == "timing" else group_name
+        raise LibertyError(f"{what}: expected one {kind_name} group, found {len(found)}")
     return table_of(group(found[0], kind), what)
 
 
-def timing_table(library, cell, output, related, kind):
-    return arc_table(library, cell, output, related, kind, "timing")
+def timing_table(library, cell, output, related, kind, timing="combinational"):
+    return arc_table(library, cell, output, related, kind, "timing", timing)
 
 
 def power_table(library, cell, output, related, kind):

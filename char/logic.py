@@ -4,7 +4,7 @@
 
 import itertools
 import re
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 # ---------------------------------------------------------------- cell functions
 # Liberty syntax. The switch-level check holds each netlist to its entry.
@@ -15,7 +15,15 @@ FUNCTIONS = {
     "tiskew_nor2l_1": {"Y": "!(A|B)"},
     "tiskew_invh_4": {"Y": "!(A)"},
     "tiskew_invl_4": {"Y": "!(A)"},
+    "tiskew_a21oil_1": {"Y": "!((A1&A2)|B1)"},
+    "tiskew_a21oilc_1": {"Y": "!((A1&A2)|B1)"},
     "tiskew_hdr_1": {"ENO": "EN"},
+}
+
+# ---------------------------------------------------------------- three-state outputs
+# Liberty's three_state condition: the output is undriven while it holds.
+THREE_STATE = {
+    "tiskew_a21oilc_1": {"Y": "A1&!A2&!B1"},
 }
 
 POWER  = "VDD"
@@ -148,55 +156,76 @@ def parse_function(text):
 class Arc:
     pin:    str
     output: str
-    sense:  str           # "negative_unate" or "positive_unate"
+    sense:  str           # "negative_unate" or "positive_unate"; of the enabling edge for a three-state arc
     states: tuple         # side states, each a tuple of (pin, level)
+    kind:   str = "combinational"     # "three_state": one side of each state leaves the output undriven
 
 
 @dataclass(frozen=True)
 class CellLogic:
-    name:      str
-    inputs:    tuple
-    outputs:   dict       # output pin -> Expr
-    functions: dict       # output pin -> Liberty text
+    name:       str
+    inputs:     tuple
+    outputs:    dict      # output pin -> Expr
+    functions:  dict      # output pin -> Liberty text
+    undriven:   dict = field(default_factory=dict)    # output pin -> Expr of its three_state condition
+    conditions: dict = field(default_factory=dict)    # output pin -> Liberty text of that condition
 
     def vectors(self):
         for levels in itertools.product((0, 1), repeat=len(self.inputs)):
             yield dict(zip(self.inputs, levels))
 
+    def level(self, output, levels):
+        """Level of one output, or None while its three-state condition holds."""
+        condition = self.undriven.get(output)
+        if condition is not None and condition.value(levels):
+            return None
+        return self.outputs[output].value(levels)
+
     def outputs_at(self, levels):
-        return {pin: expr.value(levels) for pin, expr in self.outputs.items()}
+        return {pin: self.level(pin, levels) for pin in self.outputs}
 
     def when(self, levels):
-        values = dict(levels, **self.outputs_at(levels))
-        return "&".join(pin if values[pin] else f"!{pin}" for pin in self.inputs + tuple(self.outputs))
+        """Liberty condition of one input state; an undriven output is left out."""
+        driven = {pin: value for pin, value in self.outputs_at(levels).items() if value is not None}
+        values = dict(levels, **driven)
+        return "&".join(pin if values[pin] else f"!{pin}" for pin in self.inputs + tuple(driven))
 
     def arcs(self):
+        """Combinational arcs, driven on both sides, and three-state arcs, undriven on one side."""
         found = []
         for output, expr in self.outputs.items():
+            condition = self.undriven.get(output)
+            used = expr.pins() + (condition.pins() if condition is not None else ())
             for pin in self.inputs:
-                if pin not in expr.pins():
+                if pin not in used:
                     continue
                 sides = [other for other in self.inputs if other != pin]
-                states, directions = [], set()
+                driven, floating = {}, {}
                 for levels in itertools.product((0, 1), repeat=len(sides)):
                     state = tuple(zip(sides, levels))
-                    low = expr.value(dict(state, **{pin: 0}))
-                    high = expr.value(dict(state, **{pin: 1}))
-                    if low != high:
-                        states.append(state)
-                        directions.add(high - low)
-                if not states:
-                    continue
-                if len(directions) > 1:
-                    raise LogicError(f"{self.name}: arc {pin} -> {output} is not unate, "
-                                     "which the characteriser does not handle")
-                sense = "positive_unate" if directions == {1} else "negative_unate"
-                found.append(Arc(pin, output, sense, tuple(states)))
+                    low = self.level(output, dict(state, **{pin: 0}))
+                    high = self.level(output, dict(state, **{pin: 1}))
+                    if low == high:
+                        continue
+                    if low is None or high is None:
+                        floating[state] = 1 if low is None else -1
+                    else:
+                        driven[state] = high - low
+                for kind, states in (("combinational", driven), ("three_state", floating)):
+                    if not states:
+                        continue
+                    if len(set(states.values())) > 1:
+                        what = "is not unate" if kind == "combinational" else "enables on both input edges"
+                        raise LogicError(f"{self.name}: {kind.replace('_', '-')} arc {pin} -> {output} {what}, "
+                                         "which the characteriser does not handle")
+                    sense = "positive_unate" if set(states.values()) == {1} else "negative_unate"
+                    found.append(Arc(pin, output, sense, tuple(states), kind))
         return found
 
 
-def cell_logic(name, ports, functions=None):
+def cell_logic(name, ports, functions=None, three_state=None):
     table = FUNCTIONS if functions is None else functions
+    conditions = THREE_STATE if three_state is None else three_state
     if name not in table:
         raise LogicError(f"{name}: no function is listed in char/logic.py")
     outputs = {}
@@ -206,8 +235,17 @@ def cell_logic(name, ports, functions=None):
         except LogicError as error:
             raise LogicError(f"{name}: pin {pin}: {error}") from None
 
+    undriven = {}
+    for pin, text in conditions.get(name, {}).items():
+        if pin not in outputs:
+            raise LogicError(f"{name}: three_state of pin {pin}, which has no function")
+        try:
+            undriven[pin] = parse_function(text)
+        except LogicError as error:
+            raise LogicError(f"{name}: pin {pin}: three_state: {error}") from None
+
     inputs = []
-    for expr in outputs.values():
+    for expr in [*outputs.values(), *undriven.values()]:
         inputs += [pin for pin in expr.pins() if pin not in inputs]
     rails = [*supplies(name), GROUND]
     for pin in list(outputs) + inputs + rails:
@@ -218,7 +256,7 @@ def cell_logic(name, ports, functions=None):
         raise LogicError(f"{name}: port {', '.join(unused)} is neither an input, an output nor a supply")
 
     ordered = tuple(port for port in ports if port in inputs)
-    return CellLogic(name, ordered, outputs, dict(table[name]))
+    return CellLogic(name, ordered, outputs, dict(table[name]), undriven, dict(conditions.get(name, {})))
 
 
 # ============================================================================
@@ -276,12 +314,17 @@ def switch_level(netlist, levels, power=(POWER,)):
 
 
 def check_netlist(logic, netlist):
+    """Each output at its function's level in every input state, and undriven exactly where its three_state holds."""
     for levels in logic.vectors():
         level = switch_level(netlist, levels, supplies(logic.name))
         for pin, value in logic.outputs_at(levels).items():
             found = level(pin)
-            if found != value:
-                state = " ".join(f"{name}={bit}" for name, bit in levels.items())
-                shown = "undriven" if found is None else found
-                raise LogicError(f"{logic.name}: {pin} is {shown} at {state}, "
-                                 f"the function {logic.functions[pin]} gives {value}")
+            if found == value:
+                continue
+            state = " ".join(f"{name}={bit}" for name, bit in levels.items())
+            if value is None:
+                raise LogicError(f"{logic.name}: {pin} is driven to {found} at {state}, "
+                                 f"where its three_state {logic.conditions[pin]} holds")
+            shown = "undriven" if found is None else found
+            raise LogicError(f"{logic.name}: {pin} is {shown} at {state}, "
+                             f"the function {logic.functions[pin]} gives {value}")

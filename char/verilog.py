@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 from char.liberty import (LibertyError, attribute, group, groups, plain, read_liberty,
-                          table_of)
+                          table_of, timing_type)
 from char.logic import LogicError, parse_function
 
 # ---------------------------------------------------------------- reference point
@@ -49,15 +49,34 @@ def reference_delay(timing, kind, what):
 
 
 def specify_delays(library, cell):
-    """(related pin, output, rise, fall) of each timing arc, at the reference point."""
+    """(related pin, output, rise, fall) of each input's path, at the reference point.
+
+    A pin with a combinational arc takes its delays. A pin whose arcs are all
+    three-state takes, for each edge, the longest of its groups that have one,
+    because Verilog's rise delay also serves 0 to Z and Z to 1, and its fall
+    delay 1 to Z and Z to 0.
+    """
     arcs = []
     for pin in groups(group(library, "cell", cell), "pin"):
         output = plain(pin.args[0])
+        related = {}
         for timing in groups(pin, "timing"):
-            related = attribute(timing, "related_pin")
-            what = f"{cell} {related}->{output}"
-            arcs.append((related, output, reference_delay(timing, "cell_rise", what),
-                         reference_delay(timing, "cell_fall", what)))
+            related.setdefault(attribute(timing, "related_pin"), []).append(timing)
+        for name, timings in related.items():
+            what = f"{cell} {name}->{output}"
+            driven = [timing for timing in timings if timing_type(timing) == "combinational"]
+            if driven:
+                arcs += [(name, output, reference_delay(timing, "cell_rise", what),
+                          reference_delay(timing, "cell_fall", what)) for timing in driven]
+                continue
+            delays = []
+            for edge in ("rise", "fall"):
+                found = [reference_delay(timing, f"cell_{edge}", what) for timing in timings
+                         if timing.get_groups(f"cell_{edge}")]
+                if not found:
+                    raise VerilogError(f"{what}: no three-state group has a cell_{edge} table")
+                delays.append(max(found))
+            arcs.append((name, output, *delays))
     if not arcs:
         raise VerilogError(f"{cell}: the Liberty has no timing arc")
     return arcs
@@ -68,13 +87,15 @@ def delay_text(value):
 
 
 def module_text(library, cell, source):
-    outputs, inputs, functions = [], [], {}
+    outputs, inputs, functions, conditions = [], [], {}, {}
     for pin in groups(group(library, "cell", cell), "pin"):
         name = plain(pin.args[0])
         direction = attribute(pin, "direction")
         if direction == "output":
             outputs.append(name)
             functions[name] = attribute(pin, "function")
+            if pin.get_attributes("three_state"):
+                conditions[name] = attribute(pin, "three_state")
         elif direction == "input":
             inputs.append(name)
         else:
@@ -85,7 +106,15 @@ def module_text(library, cell, source):
     body, wires = [], []
     for output, function in functions.items():
         try:
-            body += gates(parse_function(function), output, wires)
+            if output not in conditions:
+                body += gates(parse_function(function), output, wires)
+                continue
+            # The output floats while its three_state condition holds.
+            value, off = f"int_fwire_{len(wires)}", f"int_fwire_{len(wires) + 1}"
+            wires += [value, off]
+            body += gates(parse_function(function), value, wires)
+            body += gates(parse_function(conditions[output]), off, wires)
+            body.append(f"bufif0 ({output}, {value}, {off});")
         except LogicError as error:
             raise VerilogError(f"{cell} pin {output}: {error}") from None
 

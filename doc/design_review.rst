@@ -266,3 +266,22 @@ Building the supply bench, the kit reference and the datasheets showed the depar
      - tiskew_invh_4, tiskew_invl_4 and the kit reference sg13g2_inv_4 are characterised on the drive-1 grid, whose loads end at 0.3 pF. Their slow edges stay inside the grid's largest slew at 0.3 pF, so their max_capacitance is the grid's end, where sg13g2_inv_4's shipped Liberty gives 1.2 pF on the kit's drive-4 grid (loads of 1 fF and then 93.6 fF to 1.2 pF). That grid also has no point at the reference load of 23.4 fF.
      - No fix yet. A tool holds the drive-4 cells to 0.3 pF, which is safe but a quarter of the kit cell's range. The datasheets' kit Liberty column says none for sg13g2_inv_4, and the listed miss plan:miss:drive4_grid holds the change to per-cell grids.
 
+
+10. Findings from the AND-NOR cells
+===================================
+
+Characterising tiskew_a21oil_1 and tiskew_a21oilc_1 and running signoff's models checks on them showed the departures from the plan given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 56
+
+   * - No.
+     - Finding
+     - Fix and coverage
+   * - D20
+     - The plan releases the opposite-rail hold of every enable arc at the input's 50% point. tiskew_a21oilc_1's A1-A2 NMOS stack conducts well before mid-swing, so the hold fought the driver, and the A2 enable at ss, 1263 ps and 1 fF came out 14.8% slower than signoff's arcs check, which lets go before the input moves.
+     - The characteriser lets go of the hold as the input starts to move (RELEASE_SHARE = 0 in char/characterise.py), as signoff does. tests/test_characterise.py holds the deck text and an ngspice probe of the release.
+   * - D21
+     - The delay of an enable out of the undriven state depends on how long the output was held before the edge, because the A1-A2 stack node charges through the A1 NMOS from the held output. From the settled hold the node starts at 0.91 V and the A2 enable at ss, 1263 ps and 1 fF takes 189.0 ps in ngspice, and after holds of 1 ns to 5.6 ns it takes 178.8 ps to 182.3 ps. signoff's arcs check holds for a time that it sets from the slew and reads 179.3 ps, 5.4% off the table.
+     - No fix. The table keeps the settled start, which gives the slower edge, and tests/test_three_state.py holds it to an ngspice run from that start. The two arcs items stand in signoff/pending with a reason starting 'tool:'. signoff does not simulate three_state_disable tables at all, and the same test holds the A2 disable at the reference point to a run of its own.

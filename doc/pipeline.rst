@@ -8,7 +8,7 @@ Pipeline supply study
 1. Blocks
 ---------
 
-The study compares the stage 1 pipeline block (block/README.md) with a twin in which every Tiskew logic cell is replaced by the kit cell of its function and drive. The pipeline is the two-half-cycle pipeline of "Skewed CMOS: Noise-Immune High-Performance Low-Power Static Circuit Family", section 3, four lanes wide. block/pipeline.py writes the twin as block/pipeline_kit.v with the same instance names and connections, and the mapping below.
+The study compares the stage 1 pipeline block of commit 1e0dba8, whose lanes all had NOR gates in their third stage, with a twin in which every Tiskew logic cell is replaced by the kit cell of its function and drive. The pipeline is the two-half-cycle pipeline of "Skewed CMOS: Noise-Immune High-Performance Low-Power Static Circuit Family", section 3, four lanes wide. block/pipeline.py writes the twin as block/pipeline_kit.v with the same instance names and connections, and the mapping below.
 
 .. list-table:: Table 1. Cells of the Tiskew block and of the twin
    :header-rows: 1
@@ -24,7 +24,7 @@ The study compares the stage 1 pipeline block (block/README.md) with a twin in w
    * - tiskew_invh_4, tiskew_invl_4
      - sg13g2_inv_4
 
-Everything else is the same in both. The latches, the clocked opening NAND gates and the clock buffers are kit cells, and both blocks go through the same OpenROAD-flow-scripts run (block/config_kit.mk includes block/config.mk and changes only the netlist), with the same 60.48 um square die, the same PDN with twelve inserted tiskew_hdr_1 headers and OR_SEED = 7. ``make`` builds the twin into build/block_kit beside the Tiskew block, and ``make test`` holds it to block/pipeline_kit.v with the masters check and to the enable-chain check.
+Everything else is the same in both. The block has since taken AND-NOR gates in lane 0 (block/README.md), and the figures below are of the block before that change. The latches, the clocked opening NAND gates and the clock buffers are kit cells, and both blocks go through the same OpenROAD-flow-scripts run (block/config_kit.mk includes block/config.mk and changes only the netlist), with the same 60.48 um square die, the same PDN with twelve inserted tiskew_hdr_1 headers and OR_SEED = 7. ``make`` builds the twin into build/block_kit beside the Tiskew block, and ``make test`` holds it to block/pipeline_kit.v with the masters check and to the enable-chain check.
 
 Table 2 gives the instances of both routed blocks, as the study printed them from the routed databases. The logic area counts every instance other than the fillers and the headers.
 
@@ -90,7 +90,7 @@ The lane inputs of each cycle are four bits of Python's random.Random with the s
    * - mean_ma
      - mean current from the ideal source
 
-block/model.py holds a zero-delay model of the block's Verilog netlist, which OpenROAD reads, with each cell's function and latch from the Liberty. Each run reads the outputs of both latch ranks and every Y once a cycle, just before the clock edge that ends their hold, and compares them with the model over the same sequence. A sample must lie within 20% of the model's rail, and a run with any other sample fails and is not quoted. In every cycle both logic blocks hand each lane the OR of the four inputs that latch A took, so Y is high in 15 of the 16 measured cycles and every chain evaluates and precharges in those cycles.
+block/model.py holds a zero-delay model of the block's Verilog netlist, which OpenROAD reads, with each cell's function and latch from the Liberty. Each run reads the outputs of both latch ranks and every Y once a cycle, just before the clock edge that ends their hold, and compares them with the model over the same sequence. A sample must lie within 20% of the model's rail, and a run with any other sample fails and is not quoted. In the block of commit 1e0dba8 both logic blocks hand each lane the OR of the four inputs that latch A took in every cycle, so Y is high in 15 of the 16 measured cycles and every chain evaluates and precharges in those cycles.
 
 4. Results
 ----------

@@ -37,7 +37,7 @@ The study runs the block in two modes. In the chain mode every EN is wired as ro
 
 Every row cell sits on VDD_SW, which the headers drive from their VDD pins. The SPEF of the routed block carries no power net, so VDD_SW is one node in the netlist, with no wire resistance between headers and no wire capacitance of its own. The rail's capacitance is that of the cells on it and of the signal wires that they charge.
 
-The rail's capacitance is taken from a charge run. With WAKE low, so that every header is off, a source ramps VDD_SW from 0 V to VDD in 1 ns, and the charge that it delivers, less the leakage after the ramp, is divided by VDD. The headers' TVDD side stays on the steady VDD and is not counted. The table below gives the rail capacitance printed by ``make block-wake`` (``python -m block.wake --corner CORNER --out build/block/wake``, full parasitics) on 2026-12-20, on the block of build/block/6_final.odb built from commit 80c1a86.
+The rail's capacitance is taken from a charge run. With WAKE low, so that every header is off, a source ramps VDD_SW from 0 V to VDD in 1 ns, and the charge that it delivers, less the leakage after the ramp, is divided by VDD. The headers' TVDD side stays on the steady VDD and is not counted. The table below gives the rail capacitance printed by ``make block-wake`` (``python -m block.wake --corner CORNER --out build/block/wake``, full parasitics) on 2026-12-20, on the block of build/block/6_final.odb with AND-NOR gates in lane 0 (block/README.md), built from the sources of the commit that added them. The figures of the block of commit 80c1a86, whose lanes all had NOR gates, were within 5% of these.
 
 .. list-table:: Table 2. Switched rail capacitance
    :header-rows: 1
@@ -47,19 +47,19 @@ The rail's capacitance is taken from a charge run. With WAKE low, so that every 
      - ss
      - ff
    * - rail_pf
-     - 1.731
      - 1.646
-     - 1.852
+     - 1.567
+     - 1.760
    * - decap cells, one at a time (pF)
-     - 1.262
-     - 1.176
-     - 1.379
+     - 1.181
+     - 1.101
+     - 1.291
    * - every cell, one at a time (pF)
-     - 1.652
-     - 1.560
-     - 1.779
+     - 1.570
+     - 1.484
+     - 1.690
 
-The block carries 31 sg13g2_decap_8 and 32 sg13g2_decap_4 on VDD_SW, which hold about three quarters of the rail. The rows of single cells come from tests/test_block_wake.py, which charges one instance of each master from its own source in the same way, with its inputs low and its outputs open, and multiplies by the master's count in the netlist. The rail is thus 0.14 pF a header, where the wake bench gives each header 1 pF.
+The block carries 30 sg13g2_decap_8 and 28 sg13g2_decap_4 on VDD_SW, which hold about three quarters of the rail. The rows of single cells come from tests/test_block_wake.py, which charges one instance of each master from its own source in the same way, with its inputs low and its outputs open, and multiplies by the master's count in the netlist. The rail is thus 0.14 pF a header, where the wake bench gives each header 1 pF.
 
 3. Bench
 --------
@@ -84,7 +84,7 @@ block/wake.py writes the block's netlist in each mode with block/spice.py from b
 
 With WAKE low, the leakage of the twelve off headers would hold the rail part way up at the operating point, so VDD_SW is held at 0 V there and let go when the run starts. The run lasts 6 ns with a maximum step of 1 ps. The peak current is the largest current delivered by the ideal source, and the largest dI/dt is the largest voltage across the package inductor divided by its inductance. The wake time runs from the 50% point of WAKE behind the driver to the last upward crossing of 95% of the VDD node behind the package. A run whose rail ends below 95% of VDD, or whose figures are not all printed, fails. At every corner VDD_SW ended the run above 99.99% of VDD.
 
-signoff runs the same command as the bench block_wake of signoff/tiskew.toml at every corner, with signoff's own extracted tiskew_hdr_1 in place of the build's, and prints the figures of section 4 in stretch rows without limits. ``signoff sim signoff/tiskew.toml block_wake`` printed the figures of Table 4 unchanged on 2026-12-20, in 131 s for the three corners.
+signoff runs the same command as the bench block_wake of signoff/tiskew.toml at every corner, with signoff's own extracted tiskew_hdr_1 in place of the build's, and prints the figures of section 4 in stretch rows without limits. On the block of commit 80c1a86, ``signoff sim signoff/tiskew.toml block_wake`` printed the figures that ``make block-wake`` gave unchanged, in 131 s for the three corners.
 
 4. Figures
 ----------
@@ -99,41 +99,41 @@ The table below lists the figures printed by ``make block-wake`` on 2026-12-20, 
      - ss
      - ff
    * - peak_chain_ma
-     - 6.188
-     - 3.501
-     - 10.88
+     - 6.076
+     - 3.434
+     - 10.50
    * - peak_all_ma
-     - 13.52
-     - 8.066
-     - 20.80
+     - 13.36
+     - 7.968
+     - 20.49
    * - peak_ratio
-     - 0.4576
-     - 0.4340
-     - 0.5230
+     - 0.4549
+     - 0.4309
+     - 0.5122
    * - didt_chain_ma_ns
-     - 60.89
-     - 22.27
-     - 117.6
+     - 60.74
+     - 22.18
+     - 116.9
    * - didt_all_ma_ns
-     - 204.0
-     - 100.3
-     - 321.0
+     - 202.6
+     - 99.48
+     - 319.3
    * - didt_ratio
-     - 0.2985
-     - 0.2220
-     - 0.3662
+     - 0.2997
+     - 0.2229
+     - 0.3663
    * - wake_chain_ns
-     - 0.5772
-     - 0.8501
-     - 0.4204
+     - 0.5680
+     - 0.8338
+     - 0.4099
    * - wake_all_ns
-     - 0.2999
-     - 0.3922
-     - 0.2510
+     - 0.2928
+     - 0.3822
+     - 0.2447
    * - wake_ratio
-     - 1.925
-     - 2.168
-     - 1.675
+     - 1.940
+     - 2.182
+     - 1.676
 
 The wake bench's figures for eight tiskew_hdr_1 on its 8 pF rail are listed below for comparison. They were printed by ``signoff sim signoff/tiskew.toml wake`` into build/datasheets/wake for the datasheets of the same build.
 
@@ -191,24 +191,24 @@ tests/test_block_wake.py holds each kind of figure against a second figure that 
      - Band
    * - rail_pf
      - every cell charged alone, times its count
-     - 1.048
-     - 1.055
-     - 1.041
+     - 1.049
+     - 1.056
+     - 1.042
      - 0.75 to 1.33
    * - wake_all_ns
      - half the wake ramp, one EN to ENO stage and three time constants
-     - 1.078
-     - 1.068
-     - 1.132
+     - 1.073
+     - 1.062
+     - 1.123
      - 0.75 to 1.33
    * - peak_all_ma
      - the wake bench's all-together peak times 12/8
-     - 0.710
-     - 0.734
-     - 0.657
+     - 0.701
+     - 0.725
+     - 0.647
      - 0.6 to 1.6
 
-The rail's single-cell sum leaves out the signal wires and the inputs that the block's own logic holds high, and the block's rail lies 4% to 6% above it. The wake time's time constant is the rail capacitance times the header bench's on-resistance (build/datasheets/header) over twelve plus the 0.5 ohm of the package. With three time constants and one EN to ENO stage alone, the block's wake time was 1.37 to 1.78 times the estimate. EN reaches the headers as the wake driver's 161 ps ramp, so the estimate takes the switches to conduct fully only once that ramp has finished, half a ramp after its 50% point, which brings it to within 14% of the block. The block's all-together peak is 0.66 to 0.73 of the bench's peak scaled to twelve headers. Two things differ. Each header of the block charges a seventh of the bench's capacitance, and twelve headers share the package path where the bench has eight. The study did not separate them.
+The rail's single-cell sum leaves out the signal wires and the inputs that the block's own logic holds high, and the block's rail lies 4% to 6% above it. The wake time's time constant is the rail capacitance times the header bench's on-resistance (build/datasheets/header) over twelve plus the 0.5 ohm of the package. With three time constants and one EN to ENO stage alone, the block's wake time was 1.37 to 1.78 times the estimate. EN reaches the headers as the wake driver's 161 ps ramp, so the estimate takes the switches to conduct fully only once that ramp has finished, half a ramp after its 50% point, which brings it to within 14% of the block. The block's all-together peak is 0.65 to 0.73 of the bench's peak scaled to twelve headers. Two things differ. Each header of the block charges a seventh of the bench's capacitance, and twelve headers share the package path where the bench has eight. The study did not separate them.
 
 6. Reduced parasitics
 ---------------------
@@ -223,40 +223,40 @@ block/spice.py can also write each signal net as its total capacitance on one no
      - Reduced
      - Change (%)
    * - peak_chain_ma
-     - 6.188
-     - 6.213
-     - 0.40
-   * - peak_all_ma
-     - 13.52
-     - 13.55
+     - 6.076
+     - 6.090
      - 0.22
+   * - peak_all_ma
+     - 13.36
+     - 13.39
+     - 0.21
    * - didt_chain_ma_ns
-     - 60.89
-     - 61.07
-     - 0.29
+     - 60.74
+     - 60.92
+     - 0.30
    * - didt_all_ma_ns
-     - 204.0
-     - 204.8
-     - 0.40
+     - 202.6
+     - 203.4
+     - 0.39
    * - wake_chain_ns
-     - 0.5772
-     - 0.5767
-     - -0.10
+     - 0.5680
+     - 0.5675
+     - -0.09
    * - wake_all_ns
-     - 0.2999
-     - 0.3008
-     - 0.31
+     - 0.2928
+     - 0.2936
+     - 0.26
    * - rail_pf
-     - 1.731
-     - 1.737
-     - 0.36
+     - 1.646
+     - 1.651
+     - 0.28
 
-The reduced form moves no figure by more than 0.4%, so the study of section 7 uses it. It runs hardly faster. Each corner took 161 s to 163 s of wall time and the reduced run 149 s, with the three decks of a run side by side and the four runs together on the 8-core machine.
+The reduced form moves no figure by more than 0.4%, so the study of section 7 uses it. It runs hardly faster. In the runs of Table 4 each corner took 183 s to 194 s of wall time and the reduced run 188 s, with the three decks of a run side by side, the four runs together and other jobs on the 8-core machine.
 
 7. Consequences for tiskew_hdr_4
 --------------------------------
 
-A project row holds wake.hdr_4_peak_ratio to at most 0.5 on the wake bench, and tiskew_hdr_4 is meant to reach it by a slow turn-on (doc/wake_shared_rail.rst, section 5). The block study estimates how slow a turn-on the routed tree needs. Each run below uses a copy of the reduced netlist in which every header is replaced by a copy of the extracted tiskew_hdr_1 with a resistor between its gate driver NMOS and the switch gate, so that only the gate's fall is slowed. The gate fall is the time from 90% to 10% of VDD on the gate of PSW_ROW_12_0, the header that WAKE drives, in the chain run. The runs were made with ``python -m block.wake --corner CORNER --reduced --gate-ohms R --out build/block/wake/study/rR`` on 2026-12-20. The resistance of 1 ohm stands for the cell as drawn.
+A project row holds wake.hdr_4_peak_ratio to at most 0.5 on the wake bench, and tiskew_hdr_4 is meant to reach it by a slow turn-on (doc/wake_shared_rail.rst, section 5). The block study estimates how slow a turn-on the routed tree needs. Each run below uses a copy of the reduced netlist in which every header is replaced by a copy of the extracted tiskew_hdr_1 with a resistor between its gate driver NMOS and the switch gate, so that only the gate's fall is slowed. The gate fall is the time from 90% to 10% of VDD on the gate of PSW_ROW_12_0, the header that WAKE drives, in the chain run. The runs were made with ``python -m block.wake --corner CORNER --reduced --gate-ohms R --out build/block/wake/study/rR`` on 2026-12-20, on the block of commit 80c1a86, before the AND-NOR gates. The resistance of 1 ohm stands for the cell as drawn.
 
 .. list-table:: Table 8. Peak ratio against the header's gate fall
    :header-rows: 1

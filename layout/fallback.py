@@ -20,9 +20,14 @@ RAIL_NET     = {"nmos": "VSS", "pmos": "VDD"}
 PAD_HEIGHT   = 500         # input pad, dbu
 LONG_RUN     = 1000        # parallel run beyond which M1.e applies, dbu
 ORDER_STEPS  = 100000      # finger order search, steps per row
-ORDER_TRIES  = 8           # gate orders planned before giving up
+ORDER_TRIES  = 8           # cheapest gate orders planned
 PAD_CHOICES  = 4           # pad positions tried per input
+PAD_BANDS    = ("middle", "low", "high")
 FAR          = 10 ** 9
+
+# Grid passes: pads over their contacts, then pads that reach a grid point
+# beside their contact, then centred off the grid.
+GRID_PADS, REACHED_PADS, CENTRED_PADS = range(3)
 
 
 # ---------------------------------------------------------------- rules (dbu)
@@ -284,17 +289,28 @@ class CellBuilder:
             raise LayoutError(f"{subckt.name}: no gate order is common to the NMOS and "
                               f"PMOS rows (nets and lengths by position)")
 
-        # The cheapest order that can be drawn wins; its error is kept.
+        # The narrowest plan wins, then the better grid pass, then the cheaper
+        # order. Where no order can be drawn, the first order's error is raised.
+        best = None
         first_error = None
         for arrangement in orders[:ORDER_TRIES]:
             try:
-                self._plan(arrangement)
-                return
+                plan = self._plan(arrangement, best and best[0])
             except LayoutError as error:
                 first_error = first_error or error
-        raise first_error
+                continue
+            if plan:
+                best = plan
+        if best is None:
+            raise first_error
+        vars(self).update(best[1])
 
-    def _plan(self, arrangement):
+    def _plan(self, arrangement, bound=None):
+        """Narrowest drawing of one order as (sites, grid pass) and its state.
+
+        Only a plan that beats the bound is returned. Joins and pad bands
+        are tried in order, so that the first of equal plans is kept.
+        """
         self.rows = arrangement.rows
         self.offsets = arrangement.offsets
         self.order = tuple(net for net, _ in arrangement.gates)
@@ -303,9 +319,26 @@ class CellBuilder:
         self.contacted = contacted_nets(self.slot_nets, self.subckt.ports)
         self._place_columns()
         self._place_rows()
-        self._plan_metal()
-        self._plan_pads()
-        self._place_in_cell()
+
+        best = None
+        first_error = None
+        for _ in self._plan_metal():
+            heights = set()
+            for band in PAD_BANDS:
+                try:
+                    self._plan_pads(band)
+                    if self.contact_y in heights:
+                        continue
+                    heights.add(self.contact_y)
+                    fit = self._place_in_cell(best[0] if best else bound)
+                except LayoutError as error:
+                    first_error = first_error or error
+                    continue
+                if fit:
+                    best = (fit, dict(vars(self)))
+        if best is None and bound is None:
+            raise first_error
+        return best
 
     # -------------------------------------------------------------- x, relative to slot 0
     def _place_columns(self):
@@ -370,6 +403,12 @@ class CellBuilder:
 
     # -------------------------------------------------------------- Metal1 of the rows
     def _plan_metal(self):
+        """Every Metal1 plan of the rows, one at a time, the greedy plan first.
+
+        Each signal net tries its joins in order and keeps the first that
+        clears the nets before it. Every order of the nets is tried, because
+        a track can leave room for another only when it is laid first.
+        """
         r = self.rules
         half_bar = r.contact // 2 + r.metal_endcap
         for kind, columns in self.columns.items():
@@ -380,7 +419,7 @@ class CellBuilder:
         self.metal_room = (n_metal + r.metal_space, p_metal - r.metal_space)
 
         # bars, supplies to their rails
-        self.metal = {}
+        metal = {}
         places = {}
         for kind, columns in self.columns.items():
             for column in columns:
@@ -393,11 +432,11 @@ class CellBuilder:
                     top = to_dbu(template.CELL_HEIGHT)
                 else:
                     places.setdefault(column.net, []).append((kind, column))
-                self.metal.setdefault(column.net, []).append(
+                metal.setdefault(column.net, []).append(
                     db.Box(column.x - half_bar, bottom, column.x + half_bar, top))
 
         # joins of each signal net
-        self.levels = {}
+        joins = {}
         for net in sorted(places):
             kinds = {kind for kind, _ in places[net]}
             xs = {column.x for _, column in places[net]}
@@ -407,19 +446,41 @@ class CellBuilder:
                 levels = ["straight"]
             else:
                 levels = [kind for kind in ("nmos", "pmos") if kind in kinds] + ["middle"]
-            for level in levels:
-                boxes = self._join(places[net], level)
-                foreign = [box for other, found in self.metal.items() if other != net
-                           for box in found]
-                if all(metal_clear(box, other, r) for box in boxes for other in foreign):
-                    self.metal[net] = boxes
-                    self.levels[net] = level
-                    break
-            else:
-                raise LayoutError(f"{self.subckt.name}: no room for a Metal1 track that "
-                                  f"joins the columns of net {net}")
+            joins[net] = [(level, "full") for level in levels]
+            joins[net] += [(level, style) for level in ("low", "high")
+                           for style in ("full", "left", "right")]
 
-        # labels of the diffusion ports
+        found = False
+        blocked = []
+        for sequence in itertools.permutations(joins):
+            for plan, levels in self._lay_joins(sequence, metal, {}, places, joins, blocked):
+                found = True
+                self.metal, self.levels = plan, levels
+                self._place_labels(places)
+                yield
+        if not found:
+            raise LayoutError(f"{self.subckt.name}: no room for a Metal1 track that "
+                              f"joins the columns of net {blocked[0]}")
+
+    def _lay_joins(self, sequence, metal, levels, places, joins, blocked):
+        """Joins of the nets in sequence that clear each other, depth first."""
+        if not sequence:
+            yield metal, levels
+            return
+        net = sequence[0]
+        foreign = [box for other, found in metal.items() if other != net for box in found]
+        cleared = False
+        for level, style in joins[net]:
+            boxes = self._join(places[net], level, style, foreign)
+            if boxes:
+                cleared = True
+                yield from self._lay_joins(sequence[1:], {**metal, net: boxes},
+                                           {**levels, net: level}, places, joins, blocked)
+        if not cleared:
+            blocked.append(net)
+
+    def _place_labels(self, places):
+        half_bar = self.rules.contact // 2 + self.rules.metal_endcap
         self.label_y = down((self.metal_room[0] + self.metal_room[1]) // 2)
         self.labels = {}
         for net in sorted(places):
@@ -437,35 +498,68 @@ class CellBuilder:
         self.output = sorted(self.labels)[0]
         self.output_x = self.labels[self.output][0]
 
-    def _join(self, places, level):
-        """Metal1 of one net's columns, joined straight or along a track at one level."""
+    def _join(self, places, level, style, foreign):
+        """Metal1 of one net's columns, joined straight or along a track, if clear.
+
+        A low or high track sits as near the NMOS or PMOS row as the other
+        nets allow. Its thin styles leave the bars on a vertical of M1.a
+        along their left or right edge, which gives an input pad room beside it.
+        """
         r = self.rules
-        half_bar = r.contact // 2 + r.metal_endcap
         height = r.contact + 2 * r.metal_endcap
-        bars = [column.bar for _, column in places]
+        half_bar = r.contact // 2 + r.metal_endcap
         xs = [column.x for _, column in places]
+        near = half_bar + r.metal_space_long
+        foreign = [box for box in foreign
+                   if box.right > min(xs) - near and box.left < max(xs) + near]
         if level == "straight":
-            low, high = min(b[0] for b in bars), max(b[1] for b in bars)
+            low = min(column.bar[0] for _, column in places)
+            high = max(column.bar[1] for _, column in places)
         elif level == "nmos":
             high = min(column.bar[1] for kind, column in places if kind == "nmos")
             low = high - height
         elif level == "pmos":
             low = max(column.bar[0] for kind, column in places if kind == "pmos")
             high = low + height
-        else:
+        elif level == "middle":
             room = self.metal_room[1] - self.metal_room[0]
             height = min(height, down(room))
             if height < r.metal_width:
-                raise LayoutError(f"{self.subckt.name}: no room between the rows for a track")
+                return None
             middle = down((self.metal_room[0] + self.metal_room[1]) // 2)
-            low, high = middle - height // 2, middle - height // 2 + height
-        boxes = [db.Box(x - half_bar, min(bar[0], low), x + half_bar, max(bar[1], high))
-                 for x, bar in zip(xs, bars)]
+            low = middle - height // 2
+            high = low + height
+        else:
+            bottoms = range(self.metal_room[0], self.metal_room[1] - height + 1, GRID)
+            for bottom in (bottoms if level == "low" else reversed(bottoms)):
+                boxes = self._join_boxes(places, bottom, bottom + height, style)
+                if self._clear(boxes, foreign):
+                    return boxes
+            return None
+        boxes = self._join_boxes(places, low, high, style)
+        return boxes if self._clear(boxes, foreign) else None
+
+    def _join_boxes(self, places, low, high, style):
+        r = self.rules
+        half_bar = r.contact // 2 + r.metal_endcap
+        xs = [column.x for _, column in places]
+        boxes = []
+        for x, (bottom, top) in ((column.x, column.bar) for _, column in places):
+            if style == "full":
+                boxes.append(db.Box(x - half_bar, min(bottom, low), x + half_bar, max(top, high)))
+                continue
+            left = x - half_bar if style == "left" else x + half_bar - r.metal_width
+            boxes.append(db.Box(x - half_bar, bottom, x + half_bar, top))
+            boxes.append(db.Box(left, min(bottom, low), left + r.metal_width, max(top, high)))
         boxes.append(db.Box(min(xs) - half_bar, low, max(xs) + half_bar, high))
         return boxes
 
+    def _clear(self, boxes, foreign):
+        """True where no box comes too near a foreign one, the track tried first."""
+        return all(metal_clear(box, other, self.rules) for box in reversed(boxes) for other in foreign)
+
     # -------------------------------------------------------------- input contacts
-    def _plan_pads(self):
+    def _plan_pads(self, band="middle"):
         r = self.rules
         n_activ = max(span[1] for span in self.activ["nmos"])
         p_activ = min(span[0] for span in self.activ["pmos"])
@@ -481,11 +575,11 @@ class CellBuilder:
         if low > high:
             raise LayoutError(f"{self.subckt.name}: no room between the rows for the "
                               f"input contacts ({to_um(low)} > {to_um(high)} um)")
-        self.contact_y = down((low + high) // 2)
+        self.contact_y = {"middle": down((low + high) // 2), "low": up(low), "high": down(high)}[band]
         self.pad_span = self._pad_span()
 
-        # Each pad keeps to its own gates' gap in the poly and clear of wires
-        # that cross between the rows.
+        # Each contact keeps to its own gates' gap in the poly, and each pad
+        # stays clear of wires that cross between the rows.
         self.gate_spans = {}
         for position, net in enumerate(self.order):
             left = self.gate_lefts[position]
@@ -493,6 +587,12 @@ class CellBuilder:
             found = self.gate_spans.get(net, (left, right))
             self.gate_spans[net] = (min(found[0], left), max(found[1], right))
         pad_low, pad_high = self.pad_span
+        crossing = [box for found in self.metal.values() for box in found
+                    if box.bottom < pad_high + r.metal_space and box.top > pad_low - r.metal_space]
+        self.pin_room = [(-FAR, FAR)]
+        for box in crossing:
+            self.pin_room = subtract(self.pin_room, box.left - r.metal_space,
+                                     box.right + r.metal_space)
         self.pad_room = {}
         for net in self.inputs:
             own = self.gate_spans[net]
@@ -502,10 +602,9 @@ class CellBuilder:
                       if other != net and left >= own[1]]
             margin = r.poly_space + self.poly_half
             room = [(max(lefts, default=-FAR) + margin, min(rights, default=FAR) - margin)]
-            for box in (box for found in self.metal.values() for box in found):
-                if box.bottom < pad_high + r.metal_space and box.top > pad_low - r.metal_space:
-                    room = subtract(room, box.left - r.metal_space - self.pad_x_half,
-                                    box.right + r.metal_space + self.pad_x_half)
+            for box in crossing:
+                room = subtract(room, box.left - r.metal_space - self.pad_x_half,
+                                box.right + r.metal_space + self.pad_x_half)
             room = [(start, end) for start, end in room if start <= end]
             if not room:
                 raise LayoutError(f"{self.subckt.name}: no room for the contact of input {net}")
@@ -525,54 +624,86 @@ class CellBuilder:
         top = max(bottom + height, self.contact_y + self.pad_half)
         return bottom, top
 
-    def _pad_choices(self, shift, width):
-        """Pad centres of every input in cell x, nearest to its own gates first.
+    def _pad_choices(self, shift, width, reach=False):
+        """Pins and contacts of every input in cell x, nearest to its own gates first.
 
-        With a width the pads sit on the site grid inside the cell, without
-        one they sit at the nearest free point.
+        With a width the pins sit on the site grid inside the cell, over
+        their contacts or, with reach, at the end of a pad that runs from
+        the contact to the grid. Without a width they sit over their
+        contacts at the nearest free point.
         """
         choices = []
         for net in self.inputs:
             centres = [shift + self.gates[p] for p, name in enumerate(self.order) if name == net]
-            found = set()
-            for start, end in self.pad_room[net]:
-                start, end = start + shift, end + shift
-                for centre in centres:
-                    nearest = min(max(centre, start), end)
-                    if width is None:
-                        found.add(down(nearest) if down(nearest) >= start else up(nearest))
-                        continue
-                    for x in (nearest // SITE * SITE, -(-nearest // SITE) * SITE):
-                        if max(start, 0) <= x <= min(end, width):
-                            found.add(x)
-            ranked = sorted(found, key=lambda x: (min(abs(x - c) for c in centres), x))
+            if reach:
+                ranked = self._reaching_pads(net, shift, width, centres)
+            else:
+                found = set()
+                for start, end in self.pad_room[net]:
+                    start, end = start + shift, end + shift
+                    for centre in centres:
+                        nearest = min(max(centre, start), end)
+                        if width is None:
+                            found.add(down(nearest) if down(nearest) >= start else up(nearest))
+                            continue
+                        for x in (nearest // SITE * SITE, -(-nearest // SITE) * SITE):
+                            if max(start, 0) <= x <= min(end, width):
+                                found.add(x)
+                ranked = [(x, x, min(abs(x - c) for c in centres))
+                          for x in sorted(found, key=lambda x: (min(abs(x - c) for c in centres), x))]
             if not ranked:
                 return []
-            choices.append([(x, min(abs(x - c) for c in centres)) for x in ranked[:PAD_CHOICES]])
+            choices.append(ranked[:PAD_CHOICES])
 
         combos = sorted(itertools.product(*choices),
-                        key=lambda combo: (sum(d for _, d in combo), [x for x, _ in combo]))
-        return [dict(zip(self.inputs, (x for x, _ in combo))) for combo in combos
-                if self._pads_apart(shift, {n: x for n, (x, _) in zip(self.inputs, combo)})]
+                        key=lambda combo: (sum(d for _, _, d in combo), [x for x, _, _ in combo]))
+        usable = []
+        for combo in combos:
+            pins = {net: pin for net, (pin, _, _) in zip(self.inputs, combo)}
+            contacts = {net: contact for net, (_, contact, _) in zip(self.inputs, combo)}
+            if self._pads_apart(shift, pins, contacts):
+                usable.append((pins, contacts))
+        return usable
 
-    def _pads_apart(self, shift, pads):
-        """Pads a site apart, so that a router reaches each, and straps Gat.b apart."""
+    def _reaching_pads(self, net, shift, width, centres):
+        """(pin, contact, distance) of every grid pin that a pad from a free contact reaches."""
+        found = {}
+        for pin in range(0, width + 1, SITE):
+            for start, end in self.pad_room[net]:
+                contact = min(max(pin, start + shift), end + shift)
+                low, high = self._pad_metal(pin - shift, contact - shift)
+                if not any(free[0] <= low and high <= free[1] for free in self.pin_room):
+                    continue
+                distance = abs(pin - contact) + min(abs(contact - c) for c in centres)
+                if pin not in found or distance < found[pin][2]:
+                    found[pin] = (pin, contact, distance)
+        return sorted(found.values(), key=lambda choice: (choice[2], choice[0]))
+
+    def _pad_metal(self, pin, contact):
+        return min(pin, contact) - self.pad_x_half, max(pin, contact) + self.pad_x_half
+
+    def _pads_apart(self, shift, pins, contacts):
+        """Pins a site apart, so that a router reaches each, pads M1.b and straps Gat.b apart."""
         r = self.rules
-        straps = {net: self._strap(net, x - shift) for net, x in pads.items()}
-        for first, second in itertools.combinations(pads, 2):
-            if abs(pads[first] - pads[second]) < max(SITE, 2 * self.pad_x_half + r.metal_space):
+        pads = {net: self._pad_metal(pins[net], contacts[net]) for net in pins}
+        straps = {net: self._strap(net, x - shift) for net, x in contacts.items()}
+        for first, second in itertools.combinations(pins, 2):
+            if abs(pins[first] - pins[second]) < SITE:
+                return False
+            (a, b), (c, d) = pads[first], pads[second]
+            if max(a - d, c - b) < r.metal_space:
                 return False
             (a, b), (c, d) = straps[first], straps[second]
             if max(a - d, c - b) < r.poly_space:
                 return False
         return True
 
-    def _strap(self, net, pad_x):
+    def _strap(self, net, contact_x):
         left, right = self.gate_spans[net]
-        return min(pad_x - self.poly_half, left), max(pad_x + self.poly_half, right)
+        return min(contact_x - self.poly_half, left), max(contact_x + self.poly_half, right)
 
     # -------------------------------------------------------------- x, in the cell
-    def _extent(self, shift, pads):
+    def _extent(self, shift, pins, contacts):
         """Leftmost and rightmost clearances needed, as (left, right) edges in dbu."""
         r = self.rules
         activ_margin = max(up((r.activ_space + 1) // 2),
@@ -582,37 +713,52 @@ class CellBuilder:
         poly_margin = up(r.poly_space // 2)
         overhang = r.contact // 2 + r.contact_in_activ
         boxes = [box for found in self.metal.values() for box in found]
+        pads = [self._pad_metal(pins[net], contacts[net]) for net in pins]
         lefts = [shift + self.slots[self.offsets[kind]] - overhang - activ_margin
                  for kind in self.rows]
         lefts += [shift + box.left - metal_margin for box in boxes]
-        lefts += [x - self.pad_x_half - max(metal_margin, poly_margin) for x in pads.values()]
+        lefts += [low - max(metal_margin, poly_margin) for low, _ in pads]
         rights = [shift + self.slots[self.offsets[kind] + len(row)] + overhang + activ_margin
                   for kind, row in self.rows.items()]
         rights += [shift + box.right + metal_margin for box in boxes]
-        rights += [x + self.pad_x_half + max(metal_margin, poly_margin) for x in pads.values()]
+        rights += [high + max(metal_margin, poly_margin) for _, high in pads]
         return min(lefts), max(rights)
 
-    def _place_in_cell(self):
+    def _place_in_cell(self, bound=None):
+        """Fewest sites and the best grid pass that fit, as (sites, pass).
+
+        With a bound, only a fit that sorts before it is looked for, and
+        None is returned where there is none.
+        """
         for sites in range(1, MAX_SITES + 1):
             width = sites * SITE
 
             # pins on the Metal1 grid where they fit
-            for track in range(1, sites * 2 + 1):
-                shift = track * SITE - self.output_x
-                for pads in self._pad_choices(shift, width):
-                    left, right = self._extent(shift, pads)
-                    if left >= 0 and right <= width:
-                        self.width, self.shift, self.pads = width, shift, pads
-                        return
+            for grid_pass in (GRID_PADS, REACHED_PADS):
+                if bound and (sites, grid_pass) >= bound:
+                    return None
+                for track in range(1, sites * 2 + 1):
+                    shift = track * SITE - self.output_x
+                    for pins, contacts in self._pad_choices(shift, width, grid_pass == REACHED_PADS):
+                        left, right = self._extent(shift, pins, contacts)
+                        if left >= 0 and right <= width:
+                            self.width, self.shift = width, shift
+                            self.pads, self.contacts = pins, contacts
+                            return sites, grid_pass
 
             # otherwise centred
-            for pads in self._pad_choices(0, None):
-                left, right = self._extent(0, pads)
+            if bound and (sites, CENTRED_PADS) >= bound:
+                return None
+            for pins, contacts in self._pad_choices(0, None):
+                left, right = self._extent(0, pins, contacts)
                 if right - left <= width:
                     shift = down((width - (right - left)) // 2) - left
                     self.width, self.shift = width, shift
-                    self.pads = {net: x + shift for net, x in pads.items()}
-                    return
+                    self.pads = {net: x + shift for net, x in pins.items()}
+                    self.contacts = dict(self.pads)
+                    return sites, CENTRED_PADS
+        if bound:
+            return None
         raise LayoutError(f"{self.subckt.name}: does not fit {MAX_SITES} sites")
 
     # -------------------------------------------------------------- drawing
@@ -660,11 +806,12 @@ class CellBuilder:
         # input contacts, straps and pads
         pad_bottom, pad_top = self.pad_span
         for net, pad_x in self.pads.items():
-            low, high = self._strap(net, pad_x - x0)
+            contact_x = self.contacts[net]
+            low, high = self._strap(net, contact_x - x0)
             poly.insert(db.Box(x0 + low, strap[0], x0 + high, strap[1]))
-            shapes["Cont"].insert(db.Box(pad_x - half, y - half, pad_x + half, y + half))
-            metal.insert(db.Box(pad_x - self.pad_x_half, pad_bottom,
-                                pad_x + self.pad_x_half, pad_top))
+            shapes["Cont"].insert(db.Box(contact_x - half, y - half, contact_x + half, y + half))
+            left, right = self._pad_metal(pad_x, contact_x)
+            metal.insert(db.Box(left, pad_bottom, right, pad_top))
         shapes["GatPoly"].insert(poly.merged())
         shapes["Metal1"].insert(metal.merged())
 

@@ -209,6 +209,21 @@ invh_4_pd_1_ua = 246.0
 invh_4_pu_0_ua = 960.0
 invl_4_pd_1_ua = 1140.0
 invl_4_pu_0_ua = 300.0
+a21oil_1_pd_001_ua = 290.0
+a21oil_1_pd_011_ua = 290.0
+a21oil_1_pd_101_ua = 291.0
+a21oil_1_pd_110_ua = 152.0
+a21oil_1_pd_111_ua = 444.0
+a21oil_1_pu_000_ua = 52.0
+a21oil_1_pu_010_ua = 38.0
+a21oil_1_pu_100_ua = 38.5
+a21oilc_1_pd_001_ua = 290.0
+a21oilc_1_pd_011_ua = 290.0
+a21oilc_1_pd_101_ua = 291.0
+a21oilc_1_pd_110_ua = 168.0
+a21oilc_1_pd_111_ua = 444.0
+a21oilc_1_pu_000_ua = 44.0
+a21oilc_1_pu_010_ua = 40.0
 """
 
 EDGES_LOG = """\
@@ -228,6 +243,22 @@ invh_4_a_fall_ps = 120.0
 invh_4_a_rise_ps = 45.5
 invl_4_a_fall_ps = 42.0
 invl_4_a_rise_ps = 118.0
+a21oil_1_a1_10_fall_ps = 92.1
+a21oil_1_a1_10_rise_ps = 245.7
+a21oil_1_a2_10_fall_ps = 95.4
+a21oil_1_a2_10_rise_ps = 271.4
+a21oil_1_b1_00_fall_ps = 70.8
+a21oil_1_b1_00_rise_ps = 188.0
+a21oil_1_b1_01_fall_ps = 70.9
+a21oil_1_b1_01_rise_ps = 237.5
+a21oil_1_b1_10_fall_ps = 71.2
+a21oil_1_b1_10_rise_ps = 269.5
+a21oilc_1_a1_10_fall_ps = 91.4
+a21oilc_1_a1_10_rise_ps = 242.5
+a21oilc_1_b1_00_fall_ps = 70.9
+a21oilc_1_b1_00_rise_ps = 238.1
+a21oilc_1_b1_01_fall_ps = 70.9
+a21oilc_1_b1_01_rise_ps = 229.0
 """
 
 POSTS = {"skew_post": SKEW_LOG, "edges_post": EDGES_LOG}
@@ -250,28 +281,46 @@ def write_log(tmp_path, text):
 
 
 # The drive-4 inverters sit off their declared skew: 246 / 960 = 0.25625 is
-# 2.5% above 0.25, and 1140 / 300 = 3.8 is 5% below 4.
+# 2.5% above 0.25, and 1140 / 300 = 3.8 is 5% below 4. The AND-NOR cells take
+# the A1-A2 stack and the weakest pull-up vector: 152 / 38 = 4 for
+# tiskew_a21oil_1, and 168 / 40 = 4.2, 5% above 4, for tiskew_a21oilc_1.
 def test_skew_post_hand_figures(tmp_path, cells_dir):
     result = run_script("skew_post", write_log(tmp_path, SKEW_LOG), cells_dir)
     assert result.returncode == 0, result.stderr
     names = ["invh_1_skew", "invh_1_error_pct", "invl_1_skew", "invl_1_error_pct",
              "nand2h_1_pu_ua", "nand2h_1_skew", "nor2l_1_pd_ua", "nor2l_1_error_pct",
-             "invh_4_skew", "invh_4_error_pct", "invl_4_pu_ua", "invl_4_skew", "invl_4_error_pct"]
+             "invh_4_skew", "invh_4_error_pct", "invl_4_pu_ua", "invl_4_skew", "invl_4_error_pct",
+             "a21oil_1_pd_ua", "a21oil_1_pu_ua", "a21oil_1_skew", "a21oil_1_error_pct",
+             "a21oilc_1_pd_ua", "a21oilc_1_pu_ua", "a21oilc_1_skew", "a21oilc_1_error_pct"]
     assert parse_figures(result.stdout, names) == pytest.approx(
         {"invh_1_skew": 0.25, "invh_1_error_pct": 0.0, "invl_1_skew": 4.0, "invl_1_error_pct": 0.0,
          "nand2h_1_pu_ua": 244.0, "nand2h_1_skew": 0.25, "nor2l_1_pd_ua": 290.0, "nor2l_1_error_pct": 0.0,
          "invh_4_skew": 0.25625, "invh_4_error_pct": 2.5, "invl_4_pu_ua": 300.0, "invl_4_skew": 3.8,
-         "invl_4_error_pct": 5.0})
+         "invl_4_error_pct": 5.0,
+         "a21oil_1_pd_ua": 152.0, "a21oil_1_pu_ua": 38.0, "a21oil_1_skew": 4.0, "a21oil_1_error_pct": 0.0,
+         "a21oilc_1_pd_ua": 168.0, "a21oilc_1_pu_ua": 40.0, "a21oilc_1_skew": 4.2,
+         "a21oilc_1_error_pct": 5.0})
+
+
+# Nothing drives tiskew_a21oilc_1 in state 100, so a current printed for it
+# must neither be asked for nor taken as the weakest pull-up.
+def test_skew_post_leaves_out_the_undriven_state(tmp_path, cells_dir):
+    result = run_script("skew_post", write_log(tmp_path, SKEW_LOG + "a21oilc_1_pu_100_ua = 0.0\n"), cells_dir)
+    assert result.returncode == 0, result.stderr
+    assert parse_figures(result.stdout, ["a21oilc_1_pu_ua"]) == {"a21oilc_1_pu_ua": 40.0}
 
 
 def test_edges_post_hand_figures(tmp_path, cells_dir):
     result = run_script("edges_post", write_log(tmp_path, EDGES_LOG), cells_dir)
     assert result.returncode == 0, result.stderr
     names = ["invh_1_margin_ps", "invl_1_margin_ps", "nand2h_1_margin_ps", "nor2l_1_margin_ps",
-             "invh_4_margin_ps", "invl_4_margin_ps"]
+             "invh_4_margin_ps", "invl_4_margin_ps", "a21oil_1_margin_ps", "a21oil_1_a2_10_margin_ps",
+             "a21oilc_1_margin_ps", "a21oilc_1_b1_00_margin_ps"]
     assert parse_figures(result.stdout, names) == pytest.approx(
         {"invh_1_margin_ps": 83.9, "invl_1_margin_ps": 76.3, "nand2h_1_margin_ps": 110.0,
-         "nor2l_1_margin_ps": 91.6, "invh_4_margin_ps": 74.5, "invl_4_margin_ps": 76.0})
+         "nor2l_1_margin_ps": 91.6, "invh_4_margin_ps": 74.5, "invl_4_margin_ps": 76.0,
+         "a21oil_1_margin_ps": 117.2, "a21oil_1_a2_10_margin_ps": 176.0,
+         "a21oilc_1_margin_ps": 151.1, "a21oilc_1_b1_00_margin_ps": 167.2})
 
 
 def test_edges_post_reads_the_fast_edge_from_the_skew_line(tmp_path, cells_dir):
@@ -291,6 +340,20 @@ def test_edges_post_reads_the_fast_edge_from_the_skew_line(tmp_path, cells_dir):
 def test_post_bad_figure_line(tmp_path, cells_dir, script, change, words):
     result = run_script(script, write_log(tmp_path, change(POSTS[script])), cells_dir)
     assert result.returncode != 0 and words in result.stderr, result.stderr
+    assert result.stdout == ""
+
+
+# One figure of each AND-NOR cell left out of the log
+MISSING = {"skew_post": ("a21oil_1_pu_100_ua", "a21oilc_1_pd_110_ua"),
+           "edges_post": ("a21oil_1_b1_10_rise_ps", "a21oilc_1_a1_10_fall_ps")}
+
+
+@pytest.mark.parametrize("script, name", [(script, name) for script in sorted(MISSING) for name in MISSING[script]])
+def test_post_without_a_figure_of_a_new_cell(tmp_path, cells_dir, script, name):
+    text = re.sub(rf"^{name} = .*\n", "", POSTS[script], flags=re.M)
+    assert text != POSTS[script]
+    result = run_script(script, write_log(tmp_path, text), cells_dir)
+    assert result.returncode != 0 and f"no line '{name} = number'" in result.stderr, result.stderr
     assert result.stdout == ""
 
 
@@ -590,8 +653,17 @@ CIN_FALLING_MISS = pytest.mark.xfail(strict=True, reason=(
     "because tiskew_invh_1's stack node is left below VSS"))
 
 
-@pytest.mark.parametrize("cell", [pytest.param(cell, marks=CIN_FALLING_MISS, id=cell.short)
-                                  if cell.short == "invh_1" else pytest.param(cell, id=cell.short)
+# The same holds for the node between the A1 and A2 NMOS of tiskew_a21oil_1
+# on its A2 arc.
+STACK_FALLING_MISS = pytest.mark.xfail(strict=True, reason=(
+    "listed miss plan:miss:a21oil_1_cin_falling_swing in signoff/pending: the charge returned on "
+    "A2's falling swing gives 2.141 fF against 2.198 fF drawn on the rising swing (2.6%), because "
+    "the node between the A1 and A2 NMOS is left short of its starting level"))
+CIN_MISSES = {"invh_1": CIN_FALLING_MISS, "a21oil_1": STACK_FALLING_MISS}
+
+
+@pytest.mark.parametrize("cell", [pytest.param(cell, marks=CIN_MISSES[cell.short], id=cell.short)
+                                  if cell.short in CIN_MISSES else pytest.param(cell, id=cell.short)
                                   for cell in CELLS])
 def test_input_capacitance_against_a_second_transient(tmp_path, edges_bench, cell):
     vdd = spice.TT.vdd
@@ -641,13 +713,18 @@ REFERENCE_SLEW_NS = 0.0966
 REFERENCE_LOAD_PF = 0.0234
 
 
+# A table holds the slowest side state of its pin, so where a pin switches Y in
+# several side states the slowest of them is held to the table and none of
+# them may be slower.
 @pytest.mark.parametrize("cell", CELLS, ids=lambda cell: cell.short)
 def test_reference_delays_against_the_tt_liberty(edges_bench, cell):
     library = read_liberty(ROOT / "lib" / "tiskew_tt.lib")
-    for arc in arcs(cell):
+    for pin in dict.fromkeys(arc.pin for arc in arcs(cell)):
         for edge in ("rise", "fall"):
-            name = f"{cell.short}_{arc.label}_ref_{edge}_ps"
-            bench = parse_figures(edges_bench, [name])[name]
-            table = timing_table(library, cell.name, "Y", arc.pin, f"cell_{edge}")
+            names = [f"{cell.short}_{arc.label}_ref_{edge}_ps" for arc in arcs(cell) if arc.pin == pin]
+            bench = parse_figures(edges_bench, names)
+            table = timing_table(library, cell.name, "Y", pin, f"cell_{edge}")
             expected = table.at(REFERENCE_SLEW_NS, REFERENCE_LOAD_PF) * 1e3
-            assert bench == pytest.approx(expected, rel=0.02, abs=1.0), f"{name}: Liberty {expected:.1f} ps"
+            slowest = max(bench, key=bench.get)
+            assert bench[slowest] == pytest.approx(expected, rel=0.02, abs=1.0), \
+                f"{slowest}: Liberty {expected:.1f} ps"

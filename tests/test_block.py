@@ -13,6 +13,7 @@ import pytest
 from block import checks, flowlog, pipeline, study
 from char.cells import CELLS as LOGIC_CELLS
 from char.liberty import read_liberty, timing_table
+from char.netlist import read_netlist
 
 ROOT    = Path(__file__).resolve().parents[1]
 BLOCK   = ROOT / "build" / "block"
@@ -42,26 +43,36 @@ def test_committed_netlist_is_generated():
     assert (ROOT / "block" / "pipeline.v").read_text() == pipeline.netlist()
 
 
+def stage_of(block, lane, net):
+    if net == f"Y[{lane}]" and block == pipeline.BLOCKS[-1]["name"]:
+        return pipeline.CHAIN_END
+    match = re.fullmatch(rf"{block}_l{lane}_n(\d+)", net)
+    return int(match.group(1)) if match else None
+
+
 def test_chain_alternates_skew():
+    # Stage 1 (the opening NAND) falls on evaluation, so every even stage
+    # rises and must be HI-skew, and every odd stage falls and must be LO-skew.
     cells = instances(pipeline.netlist())
-    drivers = {pins["Y"]: name for name, (master, pins) in cells.items() if "Y" in pins}
     for block in ("b1", "b2"):
         for lane in range(pipeline.LANES):
-            name = f"{block}_l{lane}_open"
-            assert cells[name][0] == "sg13g2_nand2_1"
-            net, expected, stages = cells[name][1]["Y"], "h", 0
-            while True:
-                loads = [other for other, (master, pins) in cells.items()
-                         if master.startswith("tiskew_") and pins.get("A") == net]
-                if not loads:
-                    break
-                master = cells[loads[0]][0]
-                assert re.search(rf"{expected}_\d+$", master), f"{loads[0]} is {master}"
-                net = cells[loads[0]][1]["Y"]
-                expected = "l" if expected == "h" else "h"
-                stages += 1
-            assert stages == len(pipeline.CHAIN)
-            assert drivers.get(net, "") == f"{block}_l{lane}_inv_b"
+            assert cells[f"{block}_l{lane}_open"][0] == "sg13g2_nand2_1"
+            stages = {}
+            for name, (master, pins) in cells.items():
+                if name.startswith(f"{block}_l{lane}_") and master.startswith("tiskew_"):
+                    stages[stage_of(block, lane, pins["Y"])] = master
+            assert sorted(stages) == list(range(2, pipeline.CHAIN_END + 1)), stages
+            for stage, master in stages.items():
+                skew = read_netlist(ROOT / "cells" / f"{master}.spice", cell=master).skew
+                assert (skew < 1) == (stage % 2 == 0), f"{block} lane {lane} stage {stage} is {master}"
+
+
+def test_and_nor_lane():
+    cells = instances(pipeline.netlist())
+    assert cells["b1_l0_aoi"] == ("tiskew_a21oil_1", {"A1": "b1_l0_n2", "A2": "b1_l1_n2", "B1": "b1_l2_n2",
+                                                      "Y": "b1_l0_n3"})
+    assert cells["b2_l0_aoi"][0] == "tiskew_a21oilc_1"
+    assert cells["b2_l1_nor"][0] == "tiskew_nor2l_1"
 
 
 def test_every_row_cell_is_used():

@@ -150,10 +150,18 @@ def test_netlists_refused(kit, instances, words):
 # Pipeline
 # ============================================================================
 
-# In evaluation each opening NAND gives !q, so the chain gives q(l) | q(l+1),
-# then !(q(l) | q(l+1) | q(l+2)), then the OR of all four lanes, which the two
-# inverters pass on. Both logic blocks thus hand every lane the OR of the
-# four inputs that latch A took one cycle before.
+# In evaluation each opening NAND gives !q, so stage 2 gives q(l) | q(l+1).
+# Stage 3 is the NOR of two stage 2 nets, or in lane 0 the AND-NOR
+# !((n2(0) & n2(1)) | n2(2)). Stage 4 is the NAND of two stage 3 nets, and
+# the two inverters pass it on. Block 2 does the same to latch B's outputs.
+def logic_block(q):
+    lanes = len(q)
+    n2 = [q[lane] | q[(lane + 1) % lanes] for lane in range(lanes)]
+    n3 = [1 - ((n2[0] & n2[1]) | n2[2]) if lane == 0 else 1 - (n2[lane] | n2[(lane + 1) % lanes])
+          for lane in range(lanes)]
+    return [1 - (n3[lane] & n3[(lane + 1) % lanes]) for lane in range(lanes)]
+
+
 @pytest.fixture(scope="module", params=["tiskew", "kit"])
 def pipeline_run(request):
     netlist, cells = study.reference(study.BLOCKS[request.param]["netlist"])
@@ -168,7 +176,12 @@ def test_pipeline_by_hand(pipeline_run):
         cycle = int(name.rsplit("_c", 1)[1]) + warm
         vector = schedule.vectors[cycle - 1]
         lane = int(name.split("_")[1])
-        want = vector[lane] if name.startswith("qa_") else int(any(vector))
+        if name.startswith("qa_"):
+            want = vector[lane]
+        elif name.startswith("qb_"):
+            want = logic_block(vector)[lane]
+        else:
+            want = logic_block(logic_block(vector))[lane]
         assert states[index - 1][net] == want, name
 
 
@@ -179,3 +192,25 @@ def test_pipeline_precharges_while_its_clock_is_low(pipeline_run):
         for lane in range(study.LANES):
             assert states[index][f"b1_l{lane}_n1"] == 1
             assert states[index][f"b1_l{lane}_n6"] == 0
+
+
+THREE_STATE = """library (case) {
+  cell (case_aoi) {
+    pin (A1) { direction : "input"; }
+    pin (A2) { direction : "input"; }
+    pin (B1) { direction : "input"; }
+    pin (Y) { direction : "output"; function : "!((A1&A2)|B1)"; three_state : "A1&!A2&!B1"; }
+  }
+}
+"""
+
+
+def test_undriven_output_keeps_its_level(tmp_path):
+    path = tmp_path / "case.lib"
+    path.write_text(THREE_STATE)
+    cells = model.behaviours([path], ["case_aoi"])
+    gate = netlist({"A1": "input", "A2": "input", "B1": "input"},
+                   {"u1": ("case_aoi", {"A1": "A1", "A2": "A2", "B1": "B1", "Y": "Y"})})
+    steps = [{"A1": 0, "A2": 0, "B1": 0}, {"A1": 1}, {"B1": 1}, {"B1": 0}, {"A1": 0}]
+    # high, held high, driven low, held low, driven high
+    assert [state["Y"] for state in Model(gate, cells).run(steps)] == [1, 1, 0, 0, 1]

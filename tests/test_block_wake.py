@@ -195,7 +195,7 @@ def masters(text):
 # Second figure: each master on VDD_SW charged alone from its own rail source,
 # with its inputs low and its outputs open, times its count in the netlist.
 # The headers are off, as in the block's run. Signal wires are left out.
-INPUT_PINS  = {"A", "B", "D", "GATE", "GATE_N", "RESET_B", "EN"}
+INPUT_PINS  = {"A", "B", "A1", "A2", "B1", "D", "GATE", "GATE_N", "RESET_B", "EN"}
 OUTPUT_PINS = {"X", "Y", "Q", "ENO"}
 
 

@@ -10,8 +10,10 @@ from pathlib import Path
 import pytest
 
 from char import characterise as ch
+from char import logic as logic_module
 from char import spice
 from char.cells import CELLS as LOGIC_CELLS
+from char.liberty import library_of
 from char.logic import LogicError, cell_logic, check_netlist, parse_function
 from char.netlist import parse_netlist, read_netlist
 
@@ -28,7 +30,8 @@ def cells():
 
 def small_plan(cells, search=False):
     fixtures, leakage = ch.fixtures_of(cells)
-    return ch.Plan(TT, (0.0186,), (0.001,), tuple(fixtures), tuple(leakage), search, (0, 0))
+    return ch.Plan(TT, (0.0186,), (0.001,), tuple(fixtures), tuple(leakage), search, (0, 0),
+                   tuple(ch.output_fixtures(cells)))
 
 
 def complete_values(plan):
@@ -99,8 +102,8 @@ def test_missing_search_step(cells):
 
 def test_unexpected_measurement(cells):
     plan = small_plan(cells)
-    values = dict(complete_values(plan), **{"s0:l0:f9:delay1": 1e-12})
-    with pytest.raises(ch.CharacterisationError, match="unexpected measurement s0:l0:f9:delay1"):
+    values = dict(complete_values(plan), **{"s0:l0:f999:delay1": 1e-12})
+    with pytest.raises(ch.CharacterisationError, match="unexpected measurement s0:l0:f999:delay1"):
         ch.check_complete(plan, values)
 
 
@@ -142,9 +145,18 @@ def settle_values(plan, level_fall, level_rise):
     values = complete_values(plan)
     for fixture in plan.fixtures:
         for window in (1, 2):
+            if fixture.disables(window):
+                values |= released_values(fixture, window)
+                continue
             edge = fixture.output_edge(window)
             values[f"s0:l0:{fixture.name}:vend{window}"] = level_rise if edge == "rise" else level_fall
     return values
+
+
+def released_values(fixture, window, on=20e-6, end=0.0, point="s0:l0"):
+    """A driver that pushes on toward its level before the disable and carries end at the end."""
+    sign = 1 if fixture.driven_level else -1
+    return {f"{point}:{fixture.name}:ion{window}": sign * on, f"{point}:{fixture.name}:iend{window}": end}
 
 
 @pytest.mark.parametrize("offset, settled", [(0.0099, True), (0.0101, False)])
@@ -188,7 +200,8 @@ def search_section(deck, name):
 
 def test_search_in_the_deck(cells):
     deck = ch.deck_text(cells, TT, (0.0186,), (0.001,), 5, search=True)
-    assert deck.count(f"while n < {ch.SEARCH_STEPS}") == len(ch.fixtures_of(cells)[0])
+    searched = [fixture for fixture in ch.fixtures_of(cells)[0] if fixture.search_windows]
+    assert deck.count(f"while n < {ch.SEARCH_STEPS}") == len(searched)
     search = search_section(deck, "f1")
     assert "alterparam slew = 2.5074e-09" in search and "if slew_f1 > 2.5074e-09" in search
     assert "alterparam load = $&mid_f1" in search
@@ -258,10 +271,11 @@ def test_deck_fixtures_and_loop(cells):
     assert deck.count("foreach slew 1.86e-11 9.66e-11 1.74e-10 3.294e-10 6.408e-10 1.263e-09 2.5074e-09") \
         == len(fixtures)
     assert "foreach load 1e-15 2.34e-14 3.9e-14 6.48e-14 1.08e-13 1.8e-13 3e-13" in deck
-    # each fixture's circuit is sourced, run in both windows and dropped
+    # each fixture's circuit is sourced, run in both windows and dropped, the driver-off outputs first
+    outputs = ch.output_fixtures(cells)
     assert [line.split()[1] for line in deck.splitlines() if line.startswith("source ")] == \
-        [fixture.circuit for fixture in fixtures]
-    assert deck.count("\nremcirc\n") == len(fixtures)
+        [fixture.circuit for fixture in outputs + fixtures]
+    assert deck.count("\nremcirc\n") == len(outputs) + len(fixtures)
     for fixture in fixtures:
         section = fixture_section(deck, fixture.name)
         assert section.count("alterparam load = $load") == 2 and section.count("\n    reset\n") == 2
@@ -299,7 +313,7 @@ def test_window_stops_when_settled(cells, name, window, words):
     deck = ch.deck_text(cells, TT, (0.0186,), (0.001,), 5, search=False)
     stops = [line.strip() for line in fixture_section(deck, name).splitlines() if "stop when" in line]
     assert len(stops) == 2 and stops[window - 1] == words
-    assert "let tstop = edge_end + 1.5e-09 + $load * 80000" in deck
+    assert "let tstop = edge_end + 1.5e-09 + $load * 130000" in deck
 
 
 def test_measurement_thresholds(cells):
@@ -357,7 +371,8 @@ def test_missing_ngspice(monkeypatch, tmp_path):
 
 @pytest.mark.parametrize("printed, words", [
     (0, "tiskew_invh_1 leakage at A=0"),
-    ("leak", "tiskew_invh_1 A->Y at slew 0.0186 ns, load 0.001 pF"),
+    ("leak", "tiskew_a21oilc_1 Y with the driver off at A1=1 A2=0 B1=0"),
+    ("cap", "tiskew_invh_1 A->Y at slew 0.0186 ns, load 0.001 pF"),
     ("f0", "tiskew_invl_1 A->Y at slew 0.0186 ns, load 0.001 pF"),
 ])
 def test_failed_run_names_cell_arc_and_corner(cells, monkeypatch, tmp_path, printed, words):
@@ -366,8 +381,10 @@ def test_failed_run_names_cell_arc_and_corner(cells, monkeypatch, tmp_path, prin
     names = list(plan.expected())
     if printed == "leak":
         names = [name for name in names if name.startswith("leak:")]
+    elif printed == "cap":
+        names = [name for name in names if name.startswith(("leak:", "cap:"))]
     elif printed == "f0":
-        names = [name for name in names if name.startswith("leak:") or ":f0:" in name]
+        names = [name for name in names if name.startswith(("leak:", "cap:")) or ":f0:" in name]
     else:
         names = names[:printed]
     lines = "".join(f"{name} = 1e-12\\n" for name in names)
@@ -652,10 +669,7 @@ def test_energy_sums_both_supplies():
 
 def header_values(plan, vdd):
     """Settled outputs and a leakage current from every source, 1 pA from VDD and 10 pA from TVDD."""
-    values = complete_values(plan)
-    for fixture in plan.fixtures:
-        for window in (1, 2):
-            values[f"s0:l0:{fixture.name}:vend{window}"] = vdd if fixture.output_edge(window) == "rise" else 0.0
+    values = settle_values(plan, 0.0, vdd)
     for fixture in plan.leakage:
         for source in fixture.sources():
             values[f"leak:{fixture.name}:{source}"] = {"vdd": -1e-12, "vtvdd": -10e-12}.get(source, -100e-12)
@@ -722,3 +736,354 @@ def test_end_time_of_the_faster_fixture_cuts_the_slower(session, monkeypatch, tm
     with pytest.raises(ch.CharacterisationError, match="tiskew_invh_1 A->Y"):
         plan, cut = session_run(tmp_path)
         ch.reduce(plan, cut)
+
+
+# ============================================================================
+# Three-state output
+# ============================================================================
+# tiskew_a21oilc_1 leaves Y undriven at A1=1 A2=0 B1=0. Its fixtures, in
+# order: f0 A1 driven, f1 A1 three-state, f2 A2 three-state, f3 and f4 B1
+# driven, f5 B1 three-state.
+
+COLLAPSED = "tiskew_a21oilc_1"
+
+
+@pytest.fixture(scope="module")
+def collapsed():
+    return ch.load_cell(COLLAPSED, ROOT / "cells", ROOT / "cells")
+
+
+def collapsed_plan(collapsed, search=False, slews=(0.0186,), loads=(0.001,)):
+    fixtures, leakage = ch.fixtures_of([collapsed])
+    return ch.Plan(TT, slews, loads, tuple(fixtures), tuple(leakage), search, (0, 0),
+                   tuple(ch.output_fixtures([collapsed])))
+
+
+def named(plan, name):
+    (fixture,) = [fixture for fixture in plan.fixtures if fixture.name == name]
+    return fixture
+
+
+def window_section(deck, name, window):
+    """Control lines of one window of a fixture's first grid point."""
+    return fixture_section(deck, name).split("\n    destroy all\n")[window - 1]
+
+
+# ---------------------------------------------------------------- arcs and windows
+def test_collapsed_cell_arcs(collapsed):
+    arcs = {(arc.pin, arc.kind): arc for arc in collapsed.logic.arcs()}
+    assert sorted(arcs) == [("A1", "combinational"), ("A1", "three_state"), ("A2", "three_state"),
+                            ("B1", "combinational"), ("B1", "three_state")]
+    assert arcs["A1", "three_state"].states == ((("A2", 0), ("B1", 0)),)
+    assert arcs["A1", "three_state"].sense == "negative_unate"
+    assert arcs["A2", "three_state"].sense == arcs["B1", "three_state"].sense == "positive_unate"
+    assert arcs["B1", "combinational"].states == ((("A1", 0), ("A2", 0)), (("A1", 0), ("A2", 1)))
+    assert [collapsed.logic.when(levels) for levels in collapsed.logic.vectors()][4] == "A1&!A2&!B1"
+
+
+@pytest.mark.parametrize("name, enable, level, searched", [
+    ("f1", 2, 1, (2,)),
+    ("f2", 1, 0, ()),
+    ("f5", 1, 0, ()),
+])
+def test_three_state_windows(collapsed, name, enable, level, searched):
+    fixture = named(collapsed_plan(collapsed), name)
+    assert (fixture.enable_window, fixture.driven_level, fixture.search_windows) == (enable, level, searched)
+    # Z to 1 and 1 to Z, or Z to 0 and 0 to Z, the disable named by the level that it leaves
+    edges = {enable: "rise" if level else "fall", 3 - enable: "fall" if level else "rise"}
+    assert {window: fixture.output_edge(window) for window in (1, 2)} == edges
+    assert "ion" in fixture.quantities(3 - enable) and "vend" not in fixture.quantities(3 - enable)
+    assert "vend" in fixture.quantities(enable) and "ion" not in fixture.quantities(enable)
+
+
+def test_driven_fixtures_keep_their_windows(collapsed):
+    fixture = named(collapsed_plan(collapsed), "f0")
+    assert not fixture.three_state and fixture.enable_window is None
+    assert [fixture.output_edge(window) for window in (1, 2)] == ["fall", "rise"]
+    assert fixture.search_windows == (2,) and not fixture.disables(1) and not fixture.disables(2)
+
+
+# ---------------------------------------------------------------- enable and disable decks
+@pytest.mark.parametrize("name, window, opposite", [("f2", 1, "1.2"), ("f5", 1, "1.2"), ("f1", 2, "0")])
+def test_enable_starts_at_the_opposite_rail_and_lets_go_as_the_input_moves(collapsed, name, window, opposite):
+    plan = collapsed_plan(collapsed)
+    text = ch.circuit_text(named(plan, name), TT, (0.0186,), (0.001,))
+    assert f"vhold_{name} hold_{name} 0 pwl(0 {{ghold}} {{release - 1e-12}} {{ghold}} {{release}} 0)\n" in text
+    assert f"vheld_{name} held_{name} 0 {{vheld}}\n" in text
+    assert f"bhold_{name} out_{name} held_{name} i=v(hold_{name})*v(out_{name},held_{name})\n" in text
+    assert ".param ghold = 0\n.param vheld = 0\n.param release = 1\n" in text
+    deck = ch.deck_text([collapsed], TT, (0.0186,), (0.001,), 5, search=False)
+    section = window_section(deck, name, window)
+    assert ("    let release = t1 + ramp * 0\n    alterparam ghold = 0.01\n"
+            f"    alterparam vheld = {opposite}\n    alterparam release = $&release\n    reset\n") in section
+    final = "fall" if opposite == "1.2" else "rise"
+    edge = "rise" if window == 1 else "fall"
+    assert f"meas tran {name}_delay{window} trig v(in_{name}) val=0.6 {edge}=1 targ v(out_{name}) val=0.6 {final}=1\n" \
+        in section
+    assert f"stop when time > $&edge_end when v(out_{name})" in section
+
+
+@pytest.mark.parametrize("name, window, held, toward", [("f2", 2, "0.12", "rise"), ("f1", 1, "1.08", "fall")])
+def test_disable_holds_the_output_off_its_rail_and_times_the_driver(collapsed, name, window, held, toward):
+    deck = ch.deck_text([collapsed], TT, (0.0186,), (0.001,), 5, search=False)
+    section = window_section(deck, name, window)
+    assert f"    alterparam ghold = 0.01\n    alterparam vheld = {held}\n    alterparam release = 1\n" in section
+    assert "let tstop = edge_end + 2e-10\n" in section and "stop when" not in section
+    current = f"{name}_idrive{window}"
+    edge = "rise" if window == 1 else "fall"
+    assert f"let {current} = i(vheld_{name}) + i(vld_{name})\n" in section
+    assert f"meas tran {name}_ion{window} find {current} at=1e-10\n" in section
+    assert f"let {name}_ioff{window} = 0.1 * {name}_ion{window}\n" in section
+    assert (f"meas tran {name}_delay{window} trig v(in_{name}) val=0.6 {edge}=1 "
+            f"targ {current} val=$&{name}_ioff{window} {toward}=1\n") in section
+    assert (f"meas tran {name}_slew{window} trig {current} val=$&{name}_ihigh{window} {toward}=1 "
+            f"targ {current} val=$&{name}_ilow{window} {toward}=1\n") in section
+    assert f"let {name}_iend{window} = {current}[length(time) - 1]\n" in section
+    assert f'echo "s$&i:l$&j:{name}:ion{window} = $&{name}_ion{window}" >> measurements.txt' in section
+
+
+def test_driven_fixtures_have_no_hold(collapsed):
+    plan = collapsed_plan(collapsed)
+    for name in ("f0", "f3", "f4"):
+        text = ch.circuit_text(named(plan, name), TT, (0.0186,), (0.001,))
+        assert "hold" not in text and "release" not in text
+    assert "vheld" not in fixture_section(ch.deck_text([collapsed], TT, (0.0186,), (0.001,), 5, False), "f0")
+
+
+def test_output_capacitance_fixture(collapsed):
+    (fixture,) = ch.output_fixtures([collapsed])
+    text = ch.output_circuit_text(fixture, TT, 0.0966)
+    assert text.startswith("* z0   tiskew_a21oilc_1 Y with the driver off at A1=1 A2=0 B1=0, corner tt\n")
+    assert "vout_z0 out_z0 0 pwl(0 {vstart} {t1} {vstart} {t1+ramp} {vfinal})\n" in text
+    assert "vin_A1_z0 in_A1_z0 0 {vdd}\nvin_A2_z0 in_A2_z0 0 0\nvin_B1_z0 in_B1_z0 0 0\n" in text
+    assert ".param slew = 9.66e-11\n" in text
+    deck = ch.deck_text([collapsed], TT, ch.SLEWS_NS, ch.LOADS_PF, 5, search=False)
+    section = deck.split("\nsource z0.cir\n")[1].split("\nremcirc\n")[0]
+    assert section.count("meas tran z0_q") == 2 and "alterparam vstart = 1.2\n" in section
+    assert 'echo "cap:z0:q2 = $&z0_q2" >> measurements.txt' in section
+    assert deck.index("\nop\n") < deck.index("\nsource z0.cir\n") < deck.index("\nsource f0.cir\n")
+
+
+def test_plan_counts_the_driver_off_windows(collapsed):
+    plan = collapsed_plan(collapsed, search=True)
+    # f0, f3 and f4 rise slowly when their input falls, and f1 is the slow enable
+    assert plan.transients == 2 * 6 + 4 * ch.SEARCH_STEPS + 2
+    assert [name for name in plan.expected() if name.startswith("search:n0:")] == \
+        ["search:n0:f0:load", "search:n0:f0:slew2", "search:n0:f1:load", "search:n0:f1:slew2",
+         "search:n0:f3:load", "search:n0:f3:slew2", "search:n0:f4:load", "search:n0:f4:slew2"]
+
+
+# ---------------------------------------------------------------- refused cells
+def test_driver_on_in_the_three_state_is_refused(tmp_path):
+    case = ROOT / "tests" / "cases" / "netlists" / "three_state" / "a21oilc_driver_on.spice"
+    (tmp_path / f"{COLLAPSED}.spice").write_text(case.read_text())
+    with pytest.raises(ch.CharacterisationError, match="Y is driven to 1 at A1=1 A2=0 B1=0, where its three_state"):
+        ch.load_cell(COLLAPSED, tmp_path, ROOT / "cells")
+
+
+def test_inverted_condition_is_refused(monkeypatch):
+    monkeypatch.setitem(logic_module.THREE_STATE, COLLAPSED, {"Y": "!(A1&!A2&!B1)"})
+    with pytest.raises(ch.CharacterisationError, match="Y is driven to 1 at A1=0 A2=0 B1=0, where its three_state"):
+        ch.load_cell(COLLAPSED, ROOT / "cells", ROOT / "cells")
+
+
+def test_kit_three_state_conditions():
+    text = """library (kit) {
+  cell (kit_ebufn) {
+    pin (Z) { direction : "output"; function : "A"; three_state : "TE_B"; }
+    pin (A) { direction : "input"; }
+    pin (TE_B) { direction : "input"; }
+  }
+  cell (kit_buf) {
+    pin (X) { direction : "output"; function : "A"; }
+    pin (A) { direction : "input"; }
+  }
+}
+"""
+    library = library_of(text)
+    assert ch.kit_three_state(library, "kit_ebufn") == {"Z": "TE_B"}
+    assert ch.kit_three_state(library, "kit_buf") == {}
+    logic = cell_logic("kit_ebufn", ("Z", "A", "TE_B", "VDD", "VSS"), {"kit_ebufn": ch.kit_functions(library, "kit_ebufn")},
+                       {"kit_ebufn": ch.kit_three_state(library, "kit_ebufn")})
+    (arc_a,) = [arc for arc in logic.arcs() if arc.pin == "A"]
+    (arc_enable,) = [arc for arc in logic.arcs() if arc.pin == "TE_B"]
+    assert (arc_a.kind, arc_a.states) == ("combinational", ((("TE_B", 0),),))
+    assert (arc_enable.kind, arc_enable.sense, arc_enable.states) == \
+        ("three_state", "negative_unate", ((("A", 0),), (("A", 1),)))
+
+
+# ---------------------------------------------------------------- missing and garbled measurements
+@pytest.mark.parametrize("name, words", [
+    ("s0:l0:f2:ion2",  "tiskew_a21oilc_1 A2->Y with A1=1 B1=0 at slew 0.0186 ns, load 0.001 pF: no measurement"),
+    ("s0:l0:f1:iend1", "tiskew_a21oilc_1 A1->Y with A2=0 B1=0 at slew 0.0186 ns, load 0.001 pF: no measurement"),
+    ("s0:l0:f1:vend2", "tiskew_a21oilc_1 A1->Y with A2=0 B1=0 at slew 0.0186 ns, load 0.001 pF: no measurement"),
+    ("cap:z0:q2",      "tiskew_a21oilc_1 Y with the driver off at A1=1 A2=0 B1=0: no measurement cap:z0:q2"),
+])
+def test_missing_three_state_measurement(collapsed, name, words):
+    plan = collapsed_plan(collapsed)
+    values = complete_values(plan)
+    del values[name]
+    with pytest.raises(ch.CharacterisationError, match=re.escape(words)):
+        ch.check_complete(plan, values)
+
+
+def test_disable_windows_print_no_end_level(collapsed):
+    plan = collapsed_plan(collapsed)
+    values = dict(complete_values(plan), **{"s0:l0:f2:vend2": 0.0})
+    with pytest.raises(ch.CharacterisationError, match="unexpected measurement s0:l0:f2:vend2"):
+        ch.check_complete(plan, values)
+
+
+@pytest.mark.parametrize("text, words", [
+    ("cap:z0:q1 = -3.6e-15\ncap:z0:q2 = 3.6e-1.5\n",
+     "run/measurements.txt:2: tiskew_a21oilc_1 Y with the driver off at A1=1 A2=0 B1=0: garbled value '3.6e-1.5'"),
+    ("s0:l0:f2:ion2 = -2e-5\nError: measure f2_delay2 failed\n",
+     "cannot parse 'Error: measure f2_delay2 failed' after the measurements of tiskew_a21oilc_1 A2->Y"),
+    ("s0:l0:f2:delay2 = inf\n", "garbled value 'inf' for s0:l0:f2:delay2"),
+])
+def test_garbled_three_state_lines(collapsed, text, words):
+    with pytest.raises(ch.CharacterisationError, match=re.escape(words)):
+        ch.parse_measurements(text, "run/measurements.txt", collapsed_plan(collapsed).expected())
+
+
+def test_failed_disable_delay(collapsed):
+    plan = collapsed_plan(collapsed)
+    values = complete_values(plan)
+    values["s0:l0:f2:delay2"] = ch.parse_measurements("s0:l0:f2:delay2 =\n")["s0:l0:f2:delay2"]
+    with pytest.raises(ch.CharacterisationError, match=r"tiskew_a21oilc_1 A2->Y.*s0:l0:f2:delay2 failed"):
+        ch.check_complete(plan, values)
+
+
+# ---------------------------------------------------------------- release limit
+@pytest.mark.parametrize("end, released", [(1.99e-6, True), (2.01e-6, False), (-2.01e-6, False)])
+def test_disable_must_let_go(collapsed, end, released):
+    plan = collapsed_plan(collapsed)
+    values = settle_values(plan, 0.0, TT.vdd) | released_values(named(plan, "f2"), 2, on=20e-6, end=end)
+    if released:
+        ch.check_settled(plan, values)
+    else:
+        with pytest.raises(ch.CharacterisationError, match="A2->Y .*still carries .* more than 10% of"):
+            ch.check_settled(plan, values)
+
+
+@pytest.mark.parametrize("name, window", [("f2", 2), ("f1", 1)])
+def test_disable_driver_pushing_the_wrong_way(collapsed, name, window):
+    plan = collapsed_plan(collapsed)
+    fixture = named(plan, name)
+    values = settle_values(plan, 0.0, TT.vdd) | released_values(fixture, window, on=-20e-6)
+    with pytest.raises(ch.CharacterisationError, match=f"not toward its level {fixture.driven_level}"):
+        ch.check_settled(plan, values)
+
+
+def test_enable_must_settle_at_its_level(collapsed):
+    plan = collapsed_plan(collapsed)
+    values = settle_values(plan, 0.0, TT.vdd) | {"s0:l0:f2:vend1": 0.0121 * TT.vdd}
+    with pytest.raises(ch.CharacterisationError, match="A2->Y with A1=1 B1=0 .* not settled within 1% of 0 V"):
+        ch.check_settled(plan, values)
+
+
+# ---------------------------------------------------------------- reduction
+def collapsed_values(plan):
+    """Every window settled, with delays that pick one side state, and the driver-off charges."""
+    values = settle_values(plan, 0.0, TT.vdd)
+    for fixture in plan.leakage:
+        for source in fixture.sources():
+            values[f"leak:{fixture.name}:{source}"] = -1e-11
+    for fixture in plan.fixtures:
+        for window in (1, 2):
+            values[f"s0:l0:{fixture.name}:delay{window}"] = (10 + int(fixture.name[1:]) + window / 10) * 1e-12
+            values[f"s0:l0:{fixture.name}:slew{window}"] = 30e-12
+    values |= {"cap:z0:q1": -4.8e-15, "cap:z0:q2": 3.6e-15}
+    return values
+
+
+def test_collapsed_cell_reduces_to_enable_and_disable_groups(collapsed):
+    plan = collapsed_plan(collapsed)
+    entry = ch.reduce(plan, collapsed_values(plan))[COLLAPSED]
+    assert [(arc["pin"], "timing_type" in arc) for arc in entry["arcs"]] == [("A1", False), ("B1", False)]
+    groups = {(arc["pin"], arc.get("timing_type", "combinational")): arc
+              for arc in entry["arcs"] + entry["three_state_arcs"]}
+    assert sorted(groups) == [("A1", "combinational"), ("A1", "three_state_disable"), ("A1", "three_state_enable"),
+                              ("A2", "three_state_disable"), ("A2", "three_state_enable"),
+                              ("B1", "combinational"), ("B1", "three_state_disable"), ("B1", "three_state_enable")]
+    senses = {key: arc["sense"] for key, arc in groups.items()}
+    assert senses["A1", "three_state_enable"] == senses["A2", "three_state_disable"] == "negative_unate"
+    assert senses["A1", "three_state_disable"] == senses["A2", "three_state_enable"] == "positive_unate"
+    # A1 falling lets Y rise from Z, A1 rising lets go of a high Y (a fall in Liberty)
+    enable, disable = groups["A1", "three_state_enable"], groups["A1", "three_state_disable"]
+    assert set(enable) - {"pin", "output", "sense", "timing_type"} == {"cell_rise", "rise_transition"}
+    assert set(disable) - {"pin", "output", "sense", "timing_type"} == {"cell_fall", "fall_transition"}
+    assert enable["cell_rise"] == [[pytest.approx(0.0112)]] and disable["cell_fall"] == [[pytest.approx(0.0111)]]
+    assert groups["A2", "three_state_enable"]["cell_fall"] == [[pytest.approx(0.0121)]]
+    assert groups["A2", "three_state_disable"]["cell_rise"] == [[pytest.approx(0.0122)]]
+    # the slower side state of B1's driven arc is f4, A2=1
+    assert groups["B1", "combinational"]["cell_rise"] == [[pytest.approx(0.0142)]]
+    assert "rise_power" not in enable and "fall_power" in groups["B1", "combinational"]
+    assert entry["three_state"] == {"Y": "A1&!A2&!B1"}
+    assert entry["outputs"]["Y"] == {"rise_capacitance": pytest.approx(0.004), "fall_capacitance": pytest.approx(0.003),
+                                     "capacitance": pytest.approx(0.0035)}
+    assert set(entry["pins"]) == {"A1", "A2", "B1"}
+    assert "A1&!A2&!B1" in [item["when"] for item in entry["leakage"]]
+
+
+def test_search_follows_the_slow_enable_only(collapsed):
+    plan = collapsed_plan(collapsed, search=True)
+    values = collapsed_values(plan) | {f"search:f{n}:{bound}": value * 1e-12 for n in (0, 1, 3, 4)
+                                       for bound, value in (("lo", 0.1 + n / 100), ("hi", 0.11 + n / 100))}
+    entry = ch.reduce(plan, values)[COLLAPSED]
+    assert entry["max_capacitance"] == {"Y": pytest.approx(0.1)}
+
+
+def test_reduction_needs_the_driver_off_fixture(collapsed):
+    plan = collapsed_plan(collapsed)
+    bare = ch.Plan(*[getattr(plan, field) for field in ("corner", "slews", "loads", "fixtures", "leakage",
+                                                         "search", "reference")])
+    with pytest.raises(ch.CharacterisationError, match="tiskew_a21oilc_1 Y: no fixture with the driver off"):
+        ch.reduce(bare, collapsed_values(plan))
+
+
+# ---------------------------------------------------------------- in ngspice
+# The schematic stands in for the extracted netlist. At the largest slew the
+# NMOS stack conducts well before the input's midpoint, so once the hold has
+# let go as the input starts to move, the output is already falling there.
+HOLD_SLEW_NS = 2.5074
+
+
+def test_hold_keeps_the_opposite_rail_until_the_input_moves(collapsed, tmp_path):
+    plan = collapsed_plan(collapsed, slews=(HOLD_SLEW_NS,))
+    fixture = named(plan, "f2")
+    (tmp_path / fixture.circuit).write_text(ch.circuit_text(fixture, TT, (HOLD_SLEW_NS,), (0.001,)))
+    first = ch.FIRST_EDGE_NS * 1e-9
+    middle = first + HOLD_SLEW_NS * 1e-9 / 0.6 / 2
+    lines = ["* hold probe", ".control", "set num_threads=1", f"source {fixture.circuit}",
+             f"let t1 = {first:.6g}",
+             *ch.transient_lines(fixture, TT.vdd, 1, f"{HOLD_SLEW_NS * 1e-9:.6g}", "1e-15", "5e-12"),
+             "meas tran start find v(out_f2) at=0",
+             f"meas tran held find v(out_f2) at={first - 2e-12:.6g}",
+             f"meas tran free find v(out_f2) at={middle:.6g}",
+             'echo "start = $&start" > hold.txt',
+             'echo "held = $&held" >> hold.txt',
+             'echo "free = $&free" >> hold.txt',
+             ".endc", ".end", ""]
+    spice.run("\n".join(lines), tmp_path, "hold")
+    values = ch.parse_measurements((tmp_path / "hold.txt").read_text())
+    assert values["start"] == pytest.approx(TT.vdd, abs=0.01 * TT.vdd)
+    assert values["held"] >= 0.99 * TT.vdd
+    assert values["free"] < 0.95 * TT.vdd
+
+
+def test_three_state_session(collapsed, tmp_path):
+    plan = collapsed_plan(collapsed, slews=(0.0966,), loads=(0.0234,))
+    values = ch.run_session(plan, [collapsed], tmp_path)
+    entry = ch.reduce(plan, values)[COLLAPSED]
+    groups = {(arc["pin"], arc.get("timing_type", "combinational")): arc
+              for arc in entry["arcs"] + entry["three_state_arcs"]}
+    # the enable to a high Y climbs through the same two PMOS as the driven A1 arc
+    enable, driven = groups["A1", "three_state_enable"]["cell_rise"][0][0], groups["A1", "combinational"]["cell_rise"][0][0]
+    assert enable == pytest.approx(driven, rel=0.1)
+    for key, arc in groups.items():
+        if key[1] == "three_state_disable":
+            (edge,) = [name for name in ("cell_rise", "cell_fall") if name in arc]
+            assert 0 < arc[edge][0][0] < 0.1, key
+    assert 0.002 < entry["outputs"]["Y"]["capacitance"] < 0.006
+    assert 1.0 < entry["pins"]["A2"]["capacitance"] / 0.001 < 2.5

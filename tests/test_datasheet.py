@@ -18,7 +18,7 @@ CASE  = ROOT / "tests" / "cases" / "datasheet"
 PAGES = ROOT / "doc" / "datasheets"
 BUILD = ROOT / "build" / "datasheets"
 
-CASE_CELLS = ("tiskew_invh_1", "tiskew_invl_1", "tiskew_hdr_1")
+CASE_CELLS = ("tiskew_invh_1", "tiskew_invl_1", "tiskew_hdr_1", "tiskew_a21oilc_1")
 
 
 # ---------------------------------------------------------------- helpers
@@ -260,6 +260,126 @@ def test_pages_name_their_runs_and_no_date_or_host(case_pages, tmp_path):
 
 
 # ============================================================================
+# Three-input cell with an undriven state, tiskew_a21oilc_1
+# ============================================================================
+
+def test_truth_table_marks_the_undriven_state(case_pages):
+    text = case_pages["tiskew_a21oilc_1.rst"]
+    rows = table(text, "Truth table")
+    assert rows[0] == ["A1", "A2", "B1", "Y"]
+    assert rows[1:] == [["0", "0", "0", "1"], ["0", "0", "1", "0"], ["0", "1", "0", "1"], ["0", "1", "1", "0"],
+                        ["1", "0", "0", "Z"], ["1", "0", "1", "0"], ["1", "1", "0", "0"], ["1", "1", "1", "0"]]
+    assert "nothing drives Y while A1 is high and A2 and B1 are low" in text
+    assert "holds its last level by the charge on the net" in text
+
+
+# Capacitances in pF, printed in fF. The kit cell always drives Y, so the
+# capacitance with the driver off has no kit figure.
+def test_three_input_pins_by_hand(case_pages):
+    rows = table(case_pages["tiskew_a21oilc_1.rst"], "Pins")
+    assert [item[0] for item in rows[1:]] == ["A1", "A2", "B1", "Y", "Y"]
+    assert row(rows, "A2")[1:] == ["input", "capacitance", "2.400", "3.050", "3.200"]
+    assert row(rows, "B1")[1:] == ["input", "capacitance", "2.700", "2.880", "3.000"]
+    assert row(rows, "Y", "output", "capacitance, driver off")[3:] == ["1.900", "none", "none"]
+    assert row(rows, "Y", "output", "max_capacitance")[3:] == ["140.0", "300.0", "210.0"]
+
+
+# A2 has only three-state arcs, so only A1 and B1 stand beside the kit. The
+# kit's B1 arc is split by the state of A1 and A2, and its default group holds
+# 65 ps and 1.3 fJ where the state groups hold 300 ps and 9 fJ and more.
+def test_three_input_delay_and_energy_by_hand(case_pages):
+    text = case_pages["tiskew_a21oilc_1.rst"]
+    rows = table(text, "Delay and transition at the reference point")
+    assert sorted({item[0] for item in rows[1:]}) == ["A1", "B1"]
+    assert row(rows, "A1", "cell_fall")[2:] == ["fast", "62.00", "75.00", "80.00"]
+    assert row(rows, "B1", "cell_fall")[2:] == ["fast", "55.00", "65.00", "64.00"]
+    assert row(rows, "B1", "rise_transition")[2:] == ["slow", "250.0", "200.0", "190.0"]
+    assert "A2 of tiskew_a21oilc_1 has no combinational arc" in text
+    assert "gives the B1 arc once for each state of the other inputs" in text
+    rows = table(text, "Switching energy at the reference point")
+    assert [item[:2] for item in rows[1:]] == [["A1", "rise_power"], ["A1", "fall_power"],
+                                               ["B1", "rise_power"], ["B1", "fall_power"]]
+    assert row(rows, "B1", "fall_power")[3:] == ["0.1000", "1.300", "0.3000"]
+
+
+# Liberty names a disable by the level that the output leaves, so 1 to Z is a
+# fall. A1 enables Y to 1 as it falls, A2 and B1 enable Y to 0 as they rise.
+def test_three_state_arcs_by_hand(case_pages):
+    text = case_pages["tiskew_a21oilc_1.rst"]
+    rows = table(text, "Three-state arcs at the reference point")
+    assert rows[0] == ["Input", "Timing type", "Table", "Output", "Tiskew (ps)"]
+    assert rows[1:] == [
+        ["A1", "three_state_enable", "cell_rise", "Z to 1", "180.0"],
+        ["A1", "three_state_enable", "rise_transition", "Z to 1", "240.0"],
+        ["A1", "three_state_disable", "cell_fall", "1 to Z", "30.00"],
+        ["A1", "three_state_disable", "fall_transition", "1 to Z", "12.00"],
+        ["A2", "three_state_enable", "cell_fall", "Z to 0", "70.00"],
+        ["A2", "three_state_enable", "fall_transition", "Z to 0", "52.00"],
+        ["A2", "three_state_disable", "cell_rise", "0 to Z", "28.00"],
+        ["A2", "three_state_disable", "rise_transition", "0 to Z", "11.00"],
+        ["B1", "three_state_enable", "cell_fall", "Z to 0", "50.00"],
+        ["B1", "three_state_enable", "fall_transition", "Z to 0", "44.00"],
+        ["B1", "three_state_disable", "cell_rise", "0 to Z", "26.00"],
+        ["B1", "three_state_disable", "rise_transition", "0 to Z", "10.00"]]
+    assert "sg13g2_a21oi_1 always drives its output, so no kit figure stands beside these" in text
+
+
+def test_three_input_leakage_states(case_pages):
+    text = case_pages["tiskew_a21oilc_1.rst"]
+    rows = table(text, "Leakage current at ff, 1.32 V, 125 C")
+    assert [item[0] for item in rows[1:]] == ["000", "001", "010", "011", "100", "101", "110", "111", "worst"]
+    assert row(rows, "100")[1:] == ["3.300", "14.80"]
+    assert row(rows, "worst")[1:] == ["9.400", "16.90"]
+    assert "In state 100 nothing drives Y of tiskew_a21oilc_1" in text
+    rows = table(text, "Leakage power")
+    assert row(rows, "ss, 1.08 V, 125 C")[1:] == ["310.0", "520.0", "480.0"]
+
+
+# The shortest hold, 0.0375 us from 0 V at ff and 125 C, bounds the half
+# period, so the clock runs at 1 / (2 x 0.0375 us) = 13.33 MHz or faster.
+def test_hold_section_by_hand(case_pages):
+    text = case_pages["tiskew_a21oilc_1.rst"]
+    rows = table(text, "Hold time of the undriven output")
+    assert rows[0] == ["Corner", "From VDD, Y high (us)", "From 0 V, Y low (us)"]
+    assert rows[1:] == [["tt, 1.20 V, 25 C", "2.410", "3.870"], ["ss, 1.08 V, 125 C", "0.3520", "0.4880"],
+                        ["ff, 1.32 V, -40 C", "19.10", "27.60"], ["ff, 1.32 V, 125 C", "0.04120", "0.03750"]]
+    assert "The cell alone loads Y." in text and "so wire and added load lengthen it" in text
+    assert "the shortest hold, 0.03750 us from 0 V at ff, 1.32 V, 125 C" in text
+    assert f"lowest clock frequency of {1 / (2 * 0.0375):.2f} MHz" in text
+    rows = table(text, "Sources")
+    assert row(rows, "hold time")[1] == ("``signoff sim tiskew.toml hold --out runs/hold`` at tt, ss and ff, "
+                                         "on the extracted netlists")
+    assert row(rows, "hold time at ff, 1.32 V, 125 C")[1] == (
+        "``signoff sim tiskew.toml hold --corner ff --at temp=125 --out runs/hold_hot`` at ff, "
+        "on the extracted netlists")
+
+
+def test_pages_of_always_driven_cells_have_no_hold_or_three_state_section(case_pages):
+    for name in ("tiskew_invh_1.rst", "tiskew_invl_1.rst"):
+        assert "Hold time" not in case_pages[name] and "three-state" not in case_pages[name].lower()
+
+
+# Fall delays at the reference point: 62 ps (A1) and 55 ps (B1) against the
+# extracted kit's 80 ps and 64 ps. Its A2 arc, 100 ps, is left out with the
+# Tiskew cell's. Peak: 8 uA against 10 uA on the falling edge at tt.
+def test_index_ratio_of_a_three_state_cell(case_pages):
+    text = case_pages["index.rst"]
+    rows = table(text, "Ratios to the nearest kit cell")
+    assert row(rows, "`tiskew_a21oilc_1 <tiskew_a21oilc_1.rst>`_")[1:] == [
+        "sg13g2_a21oi_1", "1.00", f"{62 / 80:.3f}", f"{8 / 10:.3f}"]
+    assert "(A2 of tiskew_a21oilc_1) is left out of the delay" in text
+
+
+def test_no_blank_entry_or_loose_sentence(case_pages):
+    for name, text in case_pages.items():
+        for line in text.splitlines():
+            if line.startswith(("   * - ", "     - ")):
+                assert line.split("- ", 1)[1].strip(), f"{name}: blank table entry"
+            elif not line.startswith((" ", "..")):
+                assert " ," not in line and " ." not in line and "  " not in line, f"{name}: {line}"
+
+
+# ============================================================================
 # Missing and garbled inputs
 # ============================================================================
 
@@ -332,6 +452,52 @@ def test_missing_run_fails(tmp_path):
     fails(tmp_path, root, "no run of bench header at ff_temp_125.0")
 
 
+def test_missing_hold_figure_fails(tmp_path):
+    root = case_copy(tmp_path)
+    edit(root / "runs" / "hold" / "spec" / "hold" / "ss" / "run.log", "a21oilc_1_hold_low_us = 0.488\n", "")
+    fails(tmp_path, root, "bench hold", "'a21oilc_1_hold_low_us = number'")
+
+
+def test_blank_hold_figure_fails(tmp_path):
+    root = case_copy(tmp_path)
+    edit(root / "runs" / "hold" / "spec" / "hold" / "tt" / "run.log", "a21oilc_1_hold_high_us = 2.41",
+         "a21oilc_1_hold_high_us = ")
+    fails(tmp_path, root, "bench hold", "garbled figure line")
+
+
+def test_missing_hot_hold_run_fails(tmp_path):
+    root = case_copy(tmp_path)
+    shutil.rmtree(root / "runs" / "hold_hot")
+    fails(tmp_path, root, "no run of bench hold at ff_temp_125.0")
+
+
+def test_missing_three_state_group_fails(tmp_path):
+    root = case_copy(tmp_path)
+    path = root / "lib" / "tiskew_tt.lib"
+    text, count = re.subn(r'      timing \(\) \{\n        related_pin : "A2";\n        timing_sense : negative_unate;\n'
+                          r'        timing_type : three_state_disable;\n.*?\n      \}\n', "", path.read_text(), flags=re.S)
+    assert count == 1
+    path.write_text(text)
+    fails(tmp_path, root, "lib/tiskew_tt.lib", "tiskew_a21oilc_1 A2->Y three_state_disable: no such group")
+
+
+def test_kit_arc_split_by_state_without_default_fails(tmp_path):
+    root = case_copy(tmp_path)
+    path = root / "kit" / "lib" / "sg13g2_stdcell_typ_1p20V_25C.lib"
+    text, count = re.subn(r'      timing \(\) \{\n        related_pin : "B1";\n        timing_sense : negative_unate;\n'
+                          r'        timing_type : combinational;\n        cell_rise.*?\n      \}\n', "", path.read_text(),
+                          flags=re.S)
+    assert count == 1
+    path.write_text(text)
+    fails(tmp_path, root, "sg13g2_stdcell_typ_1p20V_25C.lib", "sg13g2_a21oi_1 B1->Y combinational",
+          "3 groups, of which 0 without a when condition")
+
+
+def test_three_input_cell_without_its_supply_arc_fails(tmp_path, monkeypatch):
+    monkeypatch.delitem(ds.SUPPLY_ARCS, "tiskew_a21oilc_1")
+    fails(tmp_path, case_copy(tmp_path), "tiskew_a21oilc_1: the arc of the supply testbench is not named")
+
+
 def test_missing_picture_fails(tmp_path):
     sources = case_sources(tmp_path)
     (Path(sources.pictures) / "tiskew_invl_1.png").unlink()
@@ -365,7 +531,8 @@ def test_command_line_reports_the_error(tmp_path, capsys, monkeypatch):
 
 @pytest.fixture(scope="module")
 def built_pages():
-    runs = [BUILD / f"{name}.txt" for name in ("skew", "trip", "header", "wake", "supply", "supply_hot", "header_hot")]
+    runs = [BUILD / f"{name}.txt" for name in ("skew", "trip", "header", "wake", "supply", "hold", "supply_hot",
+                                               "header_hot", "hold_hot")]
     missing = [str(path.relative_to(ROOT)) for path in runs if not path.is_file()]
     assert not missing, f"no bench runs {', '.join(missing)}: run make datasheets"
     try:
@@ -406,6 +573,18 @@ def test_committed_peak_ratio_by_hand(built_pages, cell, kit, fast):
 def test_committed_energy_by_hand():
     rows = table((PAGES / "tiskew_invh_1.rst").read_text(), "Switching energy at the reference point")
     assert row(rows, "A", "fall_power")[3] == f"{-0.000353573 * 1e3:.4f}"
+
+
+# The hold table of tiskew_a21oilc_1 holds the hold runs' figures, each rail in
+# its own column, to four figures.
+def test_committed_hold_by_hand(built_pages):
+    names = ["a21oilc_1_hold_high_us", "a21oilc_1_hold_low_us"]
+    runs = [("tt, 1.20 V, 25 C", "hold", "tt", None), ("ss, 1.08 V, 125 C", "hold", "ss", None),
+            ("ff, 1.32 V, -40 C", "hold", "ff", None), ("ff, 1.32 V, 125 C", "hold_hot", "ff", 125)]
+    rows = table((PAGES / "tiskew_a21oilc_1.rst").read_text(), "Hold time of the undriven output")
+    for corner, folder, name, temp in runs:
+        figures = sim_figures(BUILD / folder, "hold", name, names, temp=temp)
+        assert row(rows, corner)[1:] == [ds.fixed(figures[figure]) for figure in names], corner
 
 
 def test_committed_pictures_reach_the_build():

@@ -216,6 +216,14 @@ UNEQUAL_ROWS = [
     (COLUMNS / "pair_over_four.spice",  2.88, {"nmos": 0, "pmos": 1}, (4, 2)),
 ]
 
+# A gate column at the end of the shorter row drives one device type only.
+ONE_ROW_GATES = [
+    (CELLS / "tiskew_a21oilc_1.spice",  2.40, ("A2", "A1", "B1"), {"nmos": 0, "pmos": 1}),
+    (COLUMNS / "nmos_only_gate.spice",  1.92, ("A", "B"),         {"nmos": 0, "pmos": 0}),
+    (COLUMNS / "pmos_only_gate.spice",  1.92, ("A", "B"),         {"nmos": 0, "pmos": 0}),
+]
+EVERY_FINGER = [row[0] for row in UNEQUAL_ROWS + ONE_ROW_GATES] + [CELLS / "tiskew_a21oil_1.spice"]
+
 
 @pytest.mark.parametrize("netlist, width, offsets, counts", UNEQUAL_ROWS,
                          ids=[row[0].stem for row in UNEQUAL_ROWS])
@@ -230,8 +238,7 @@ def test_rows_of_unequal_length(netlist, width, offsets, counts):
     assert edges["pins"] == {"A": True, "VDD": True, "VSS": True, "Y": True}
 
 
-@pytest.mark.parametrize("netlist", [row[0] for row in UNEQUAL_ROWS],
-                         ids=[row[0].stem for row in UNEQUAL_ROWS])
+@pytest.mark.parametrize("netlist", EVERY_FINGER, ids=[path.stem for path in EVERY_FINGER])
 def test_one_gate_for_each_finger(netlist):
     """Poly over diffusion, ties included, forms exactly the netlist's fingers."""
     subckt = load(netlist)
@@ -260,9 +267,110 @@ def test_unequal_lengths_in_a_column_fail(case):
 
 
 def test_every_column_case_used():
-    used = {row[0].name for row in UNEQUAL_ROWS if row[0].parent == COLUMNS}
-    used |= {"long_nmos.spice", "long_stack.spice"}
+    used = {row[0].name for row in UNEQUAL_ROWS + ONE_ROW_GATES if row[0].parent == COLUMNS}
+    used |= {"long_nmos.spice", "long_stack.spice", "gate_inside_row.spice"}
     assert sorted(path.name for path in COLUMNS.glob("*.spice")) == sorted(used)
+
+
+# ---------------------------------------------------------------- gates in one row
+@pytest.mark.parametrize("netlist, width, order, offsets", ONE_ROW_GATES,
+                         ids=[row[0].stem for row in ONE_ROW_GATES])
+def test_gate_in_one_row(netlist, width, order, offsets):
+    subckt = load(netlist)
+    layout, cell, builder = fallback.build(subckt)
+    assert to_um(builder.width) == width
+    assert builder.order == order
+    assert builder.offsets == offsets
+    edges = template.measure_edges(layout, cell)
+    for key, value in template.expected_edges(width).items():
+        assert edges[key] == value, key
+    assert edges["pins"] == {port: True for port in subckt.ports}
+
+
+@pytest.mark.parametrize("netlist", [row[0] for row in ONE_ROW_GATES],
+                         ids=[row[0].stem for row in ONE_ROW_GATES])
+def test_one_row_gate_stops_short_of_the_other_row(netlist):
+    layout, cell, builder = fallback.build(load(netlist))
+    r = builder.rules
+    poly = db.Region(cell.shapes(layer_index(layout, "GatPoly")))
+    n_activ = max(top for _, top in builder.activ["nmos"])
+    p_activ = min(bottom for bottom, _ in builder.activ["pmos"])
+    one_row = 0
+    for position in range(len(builder.order)):
+        kinds = [kind for kind, row in builder.rows.items()
+                 if 0 <= position - builder.offsets[kind] < len(row)]
+        if len(kinds) == 2:
+            continue
+        one_row += 1
+        left = builder.shift + builder.gate_lefts[position]
+        column = poly & db.Region(db.Box(left, 0, left + builder.lengths[position], 10 ** 6))
+        if kinds == ["nmos"]:
+            assert column.bbox().top <= p_activ - r.poly_activ
+        else:
+            assert column.bbox().bottom >= n_activ + r.poly_activ
+    assert one_row == 1
+
+
+def test_gate_inside_the_other_row_fails():
+    with pytest.raises(LayoutError, match="no gate order is common to the NMOS and PMOS rows"):
+        fallback.build(load(COLUMNS / "gate_inside_row.spice"))
+
+
+def test_pins_over_their_contacts_outrank_a_cheaper_order(monkeypatch):
+    subckt = load(COLUMNS / "nmos_only_gate.spice")
+    chosen = fallback.CellBuilder(subckt)
+    monkeypatch.setattr(fallback, "ORDER_TRIES", 1)
+    cheapest = fallback.CellBuilder(subckt)
+    assert cheapest.width == chosen.width
+    assert cheapest.order != chosen.order
+    assert cheapest.contacts != cheapest.pads
+    assert chosen.contacts == chosen.pads
+
+
+# ---------------------------------------------------------------- AND-NOR cells
+AND_NOR = [
+    ("tiskew_a21oil_1",  {"nmos": 0, "pmos": 0}, {"Y": "high", "p1": "high"}),
+    ("tiskew_a21oilc_1", {"nmos": 0, "pmos": 1}, {"Y": "high"}),
+]
+
+
+@pytest.mark.parametrize("cell, offsets, levels", AND_NOR)
+def test_and_nor_cells_as_wide_as_the_kit(cell, offsets, levels):
+    kit = read_gds(KIT_GDS)
+    kit_width = template.boundary_width(kit, find_cell(kit, "sg13g2_a21oi_1", str(KIT_GDS)))
+    layout, drawn, builder = fallback.build(load(CELLS / f"{cell}.spice"))
+    assert to_um(builder.width) == kit_width == 2.40
+    assert builder.order == ("A2", "A1", "B1")
+    assert builder.offsets == offsets
+    assert builder.levels == levels
+    edges = template.measure_edges(layout, drawn)
+    for key, value in template.expected_edges(kit_width).items():
+        assert edges[key] == value, key
+    assert edges["pins"] == {"A1": True, "A2": True, "B1": True, "VDD": True, "VSS": True,
+                             "Y": True}
+
+
+@pytest.mark.parametrize("cell", [row[0] for row in AND_NOR])
+def test_and_nor_pins_on_the_grid_a_site_apart(cell):
+    builder = fallback.CellBuilder(load(CELLS / f"{cell}.spice"))
+    pins = sorted(list(builder.pads.values()) + [builder.shift + builder.output_x])
+    assert all(x % fallback.SITE == 0 for x in pins)
+    assert all(second - first >= fallback.SITE for first, second in zip(pins, pins[1:]))
+
+
+def test_pad_reaches_the_grid_beside_its_contact():
+    layout, cell, builder = fallback.build(load(CELLS / "tiskew_a21oil_1.spice"))
+    assert builder.contacts["A1"] % fallback.SITE != 0
+    metal = db.Region(cell.shapes(layer_index(layout, "Metal1")))
+    y = builder.contact_y
+    for x in (builder.pads["A1"], builder.contacts["A1"]):
+        assert not (metal & db.Region(db.Box(x - 1, y - 1, x + 1, y + 1))).is_empty()
+
+
+def test_output_leaves_its_bar_on_a_thin_vertical():
+    builder = fallback.CellBuilder(load(CELLS / "tiskew_a21oil_1.spice"))
+    widths = {box.width() for box in builder.metal["Y"]}
+    assert builder.rules.metal_width in widths
 
 
 # ---------------------------------------------------------------- bad netlists

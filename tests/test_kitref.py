@@ -12,7 +12,7 @@ import pytest
 from char import characterise as ch
 from char import spice
 from char.cells import CELLS
-from char.liberty import attribute, floats, group, groups, plain, power_table, read_liberty, timing_table
+from char.liberty import attribute, floats, group, groups, plain, power_table, read_liberty, table_of, timing_table
 from char.netlist import NetlistError, parse_netlist, read_netlist
 
 ROOT      = Path(__file__).resolve().parents[1]
@@ -75,12 +75,15 @@ def test_tiskew_grid_is_the_kit_grid(kit_library):
 def test_tiskew_tables_keep_the_kit_grid(corner):
     library = read_liberty(ROOT / "lib" / f"tiskew_{corner}.lib")
     assert [plain(item.args)[0] for item in groups(library, "lu_table_template")] == ["TIMING_DELAY_7x7ds1"]
+    # A three-state group holds one output edge, so each group's own tables are read.
     for cell in groups(library, "cell"):
         for pin in groups(cell, "pin"):
             for timing in groups(pin, "timing"):
-                table = timing_table(library, plain(cell.args)[0], plain(pin.args)[0],
-                                     attribute(timing, "related_pin"), "cell_rise")
-                assert (table.index_1, table.index_2) == (ch.SLEWS_NS, ch.LOADS_PF)
+                kinds = [kind for kind in ("cell_rise", "cell_fall") if groups(timing, kind)]
+                assert kinds, f"{plain(cell.args)[0]} {plain(pin.args)[0]}: a timing group without a delay table"
+                for kind in kinds:
+                    table = table_of(group(timing, kind), f"{plain(cell.args)[0]} {kind}")
+                    assert (table.index_1, table.index_2) == (ch.SLEWS_NS, ch.LOADS_PF)
 
 
 def test_kit_deck_steps_the_kit_cell_grid(case_library):

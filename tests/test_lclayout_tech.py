@@ -16,7 +16,7 @@ from tech import gen_sg13g2_lclayout as gen
 ROOT = Path(__file__).resolve().parents[1]
 TECH = ROOT / "tech" / "sg13g2_lclayout.py"
 CELLS = ("tiskew_invh_1", "tiskew_invl_1", "tiskew_nand2h_1", "tiskew_nor2l_1",
-         "tiskew_invh_4", "tiskew_invl_4")
+         "tiskew_invh_4", "tiskew_invl_4", "tiskew_a21oil_1", "tiskew_a21oilc_1")
 
 
 def rules(**changes):

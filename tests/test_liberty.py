@@ -5,6 +5,7 @@
 import json
 import os
 import re
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -14,7 +15,7 @@ from char import edges
 from char.cells import CELLS as LOGIC_CELLS
 from char import liberty
 from char.liberty import (LibertyError, attribute, attributes, edge_violations, group, groups, lef_area,
-                          library_of, library_text, plain, read_liberty, timing_table)
+                          library_of, library_text, plain, read_liberty, timing_table, timing_type)
 from char.netlist import read_netlist
 
 ROOT    = Path(__file__).resolve().parents[1]
@@ -47,9 +48,15 @@ def fast_edge(cell):
 
 
 # ---------------------------------------------------------------- fast edge before slow edge
+def combinational_arcs(library, cell):
+    """(output, related pin) of each combinational timing group; three-state groups hold one edge each."""
+    return [(plain(pin.args[0]), attribute(timing, "related_pin"))
+            for pin in groups(group(library, "cell", cell), "pin") for timing in groups(pin, "timing")
+            if timing_type(timing) == "combinational"]
+
+
 def assert_fast_edge_shorter(library, corner, cell, kind):
-    arcs = [(plain(pin.args[0]), attribute(timing, "related_pin"))
-            for pin in groups(group(library, "cell", cell), "pin") for timing in groups(pin, "timing")]
+    arcs = combinational_arcs(library, cell)
     assert arcs, f"{cell} has no timing arc at {corner}"
     for output, related in arcs:
         bad = edge_violations(library, cell, output, related, fast_edge(cell), kind)
@@ -67,7 +74,8 @@ def test_fast_edge_shorter_at_every_point(libraries, corner, cell):
 # output transition follows the input ramp and the fast edge is not shorter.
 TRANSITION_MISSES = {("ff", "tiskew_invh_1"), ("ff", "tiskew_invl_1"), ("tt", "tiskew_nand2h_1"),
                      ("ff", "tiskew_nand2h_1"), ("ff", "tiskew_nor2l_1"), ("tt", "tiskew_invh_4"),
-                     ("ff", "tiskew_invh_4"), ("ff", "tiskew_invl_4")}
+                     ("ff", "tiskew_invh_4"), ("ff", "tiskew_invl_4"), ("ff", "tiskew_a21oil_1"),
+                     ("ff", "tiskew_a21oilc_1")}
 
 
 @pytest.mark.parametrize("corner, cell", [
@@ -198,7 +206,8 @@ def test_max_capacitance_keeps_the_ss_slew_in_the_grid(libraries, cell):
     """The slow edge's slew at ss crosses the largest index slew near max_capacitance."""
     limit = attribute(pin_of(libraries["ss"], cell, "Y"), "max_capacitance")
     slow = "fall" if fast_edge(cell) == "rise" else "rise"
-    table = timing_table(libraries["ss"], cell, "Y", "A", f"{slow}_transition")
+    related = combinational_arcs(libraries["ss"], cell)[0][1]
+    table = timing_table(libraries["ss"], cell, "Y", related, f"{slow}_transition")
     row = table.values[-1]
     below = max(j for j, load in enumerate(table.index_2) if load <= limit)
     assert row[below] <= ch.MAX_SLEW_NS < row[below + 1]
@@ -249,6 +258,139 @@ def test_writer_needs_max_capacitance():
 def test_writer_needs_an_area():
     with pytest.raises(LibertyError, match="no LEF size"):
         library_text(measurement_data(), {"tiskew_invh_1": {"Y": 0.19}}, {}, "tiskew_tt.lib")
+
+
+# ---------------------------------------------------------------- three-state output
+COLLAPSED = "tiskew_a21oilc_1"
+ONE_EDGE  = {"three_state_enable": {"A1": "rise", "A2": "fall", "B1": "fall"},
+             "three_state_disable": {"A1": "fall", "A2": "rise", "B1": "rise"}}
+SENSES    = {"three_state_enable": {"A1": "negative_unate", "A2": "positive_unate", "B1": "positive_unate"},
+             "three_state_disable": {"A1": "positive_unate", "A2": "negative_unate", "B1": "negative_unate"}}
+
+
+def three_state_data():
+    """tiskew_a21oilc_1 as the characteriser reduces it, each table filled with its own number."""
+    data = measurement_data()
+    entry = data["cells"].pop("tiskew_invh_1")
+    table = [[0.01, 0.02], [0.03, 0.04]]
+    arcs = [{"pin": pin, "output": "Y", "sense": "negative_unate",
+             **{name: table for name in ("cell_rise", "rise_transition", "rise_power",
+                                         "cell_fall", "fall_transition", "fall_power")}} for pin in ("A1", "B1")]
+    three_state = [{"pin": pin, "output": "Y", "sense": SENSES[kind][pin], "timing_type": kind,
+                    f"cell_{edge}": [[0.05, 0.06], [0.07, 0.08]], f"{edge}_transition": table}
+                   for kind, edges in ONE_EDGE.items() for pin, edge in edges.items()]
+    entry |= {"functions": {"Y": "!((A1&A2)|B1)"}, "three_state": {"Y": "A1&!A2&!B1"},
+              "outputs": {"Y": {"capacitance": 0.0036, "rise_capacitance": 0.0035, "fall_capacitance": 0.0037}},
+              "arcs": arcs, "three_state_arcs": three_state,
+              "pins": {pin: entry["pins"]["A"] for pin in ("A1", "A2", "B1")},
+              "leakage": [{"when": "A1&!A2&!B1", "value": 17.5}, {"when": "A1&A2&!B1&!Y", "value": 66.8}]}
+    data["cells"][COLLAPSED] = entry
+    return data
+
+
+def three_state_text(data=None):
+    return library_text(data or three_state_data(), {COLLAPSED: {"Y": 0.1}}, {COLLAPSED: 9.0720}, "tiskew_tt.lib")
+
+
+def test_writer_three_state_pin():
+    library = library_of(three_state_text())
+    output = pin_of(library, COLLAPSED, "Y")
+    assert attribute(output, "three_state") == "A1&!A2&!B1"
+    assert attribute(output, "capacitance") == 0.0036
+    assert attribute(output, "function") == "!((A1&A2)|B1)"
+    found = {(attribute(timing, "related_pin"), timing_type(timing)): timing for timing in groups(output, "timing")}
+    assert len(found) == 8
+    for kind, edges in ONE_EDGE.items():
+        for pin, edge in edges.items():
+            timing = found[pin, kind]
+            assert attribute(timing, "timing_sense") == SENSES[kind][pin]
+            assert {table.group_name for table in timing.groups} == {f"cell_{edge}", f"{edge}_transition"}
+            assert timing_table(library, COLLAPSED, "Y", pin, f"cell_{edge}", kind).at(0.0966, 0.0234) == 0.08
+    assert [attribute(power, "related_pin") for power in groups(output, "internal_power")] == ["A1", "B1"]
+    assert timing_table(library, COLLAPSED, "Y", "A1", "cell_rise").at(0.0966, 0.0234) == 0.04
+    leakage = {attribute(item, "when"): attribute(item, "value") for item in groups(group(library, "cell", COLLAPSED),
+                                                                                    "leakage_power")}
+    assert leakage["A1&!A2&!B1"] == 17.5
+
+
+def test_three_state_pin_text():
+    text = three_state_text()
+    pin = text.split("    pin (Y) {\n")[1]
+    assert pin.startswith('      direction : "output";\n      function : "!((A1&A2)|B1)";\n'
+                          '      three_state : "A1&!A2&!B1";\n      capacitance : 0.0036;\n')
+    assert '        related_pin : "A2";\n        timing_sense : positive_unate;\n' \
+           "        timing_type : three_state_enable;\n        cell_fall (" in pin
+
+
+def test_reader_picks_the_timing_type():
+    library = library_of(three_state_text())
+    with pytest.raises(LibertyError, match="A2->Y cell_fall: expected one combinational timing group, found 0"):
+        timing_table(library, COLLAPSED, "Y", "A2", "cell_fall")
+    with pytest.raises(LibertyError, match="no cell_rise"):
+        timing_table(library, COLLAPSED, "Y", "A2", "cell_rise", "three_state_enable")
+
+
+def edit_arc(data, pin, kind, change):
+    entry = data["cells"][COLLAPSED]
+    for arc in entry["arcs"] + entry["three_state_arcs"]:
+        if (arc["pin"], arc.get("timing_type")) == (pin, kind):
+            change(arc)
+    return data
+
+
+@pytest.mark.parametrize("change, words", [
+    (lambda data: edit_arc(data, "A2", "three_state_enable", lambda arc: arc.pop("fall_transition")),
+     "tiskew_a21oilc_1 A2->Y three_state_enable: cell_fall without fall_transition"),
+    (lambda data: edit_arc(data, "A2", "three_state_enable", lambda arc: arc.pop("cell_fall")),
+     "tiskew_a21oilc_1 A2->Y three_state_enable: no delay table"),
+    (lambda data: data["cells"][COLLAPSED].pop("three_state") and data,
+     "tiskew_a21oilc_1 A1->Y three_state_enable: pin Y has no three_state condition"),
+    (lambda data: data["cells"][COLLAPSED].pop("outputs") and data,
+     "tiskew_a21oilc_1: no capacitance for the three-state pin Y"),
+])
+def test_writer_refuses_a_broken_three_state_cell(change, words):
+    with pytest.raises(LibertyError, match=re.escape(words)):
+        three_state_text(change(three_state_data()))
+
+
+def test_driven_arc_still_needs_every_table():
+    data = edit_arc(three_state_data(), "B1", None, lambda arc: arc.pop("rise_transition"))
+    with pytest.raises(KeyError, match="rise_transition"):
+        three_state_text(data)
+
+
+# OpenSTA and Yosys read the whole library, so the test writes the kit's grid.
+def tool_library(tmp_path):
+    data = three_state_data()
+    data["slews"], data["loads"] = list(ch.SLEWS_NS), list(ch.LOADS_PF)
+    grid = [[round(0.01 + 0.1 * slew + load, 6) for load in ch.LOADS_PF] for slew in ch.SLEWS_NS]
+    entry = data["cells"][COLLAPSED]
+    for arc in entry["arcs"] + entry["three_state_arcs"]:
+        arc |= {name: grid for name in arc if name.startswith(("cell_", "rise_", "fall_"))}
+    path = tmp_path / "tiskew_tt.lib"
+    path.write_text(library_text(data, {COLLAPSED: {"Y": 0.1}}, {COLLAPSED: 9.0720}, path.name))
+    return path
+
+
+def test_opensta_reads_the_three_state_cell_without_a_warning(tmp_path):
+    path = tool_library(tmp_path)
+    script = tmp_path / "read.tcl"
+    script.write_text(f"read_liberty {path}\n"
+                      f"puts \"direction [get_property [get_lib_pins tiskew_tt/{COLLAPSED}/Y] direction]\"\n")
+    result = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)],
+                            capture_output=True, text=True, timeout=120)
+    output = result.stdout + result.stderr
+    assert result.returncode == 0, output
+    assert "direction tristate" in output
+    assert not re.search(r"warning|error", output, re.I), output
+
+
+def test_yosys_reads_the_three_state_cell(tmp_path):
+    path = tool_library(tmp_path)
+    result = subprocess.run(["yosys", "-q", "-p", f"read_liberty -lib {path}"], capture_output=True, text=True,
+                            timeout=120)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert not re.search(r"warning|error", result.stdout + result.stderr, re.I), result.stdout + result.stderr
 
 
 # ---------------------------------------------------------------- templates of the grid

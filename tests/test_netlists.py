@@ -11,7 +11,7 @@ import pytest
 
 from char import spice
 from char.cells import CELLS as BENCH_CELLS, Cell, cell_named, vectors
-from char.logic import HEADERS as LOGIC_HEADERS
+from char.logic import HEADERS as LOGIC_HEADERS, THREE_STATE, LogicError, cell_logic, check_netlist
 from char.figures import parse_figures
 from char.netlist import (NetlistError, parse_netlist, parse_ports, parse_value, read_netlist,
                           read_ports)
@@ -418,21 +418,22 @@ def drive_name(cell, network, bits):
     return f"{cell.short}_{network}_{''.join(map(str, bits))}_ua"
 
 
-def stack_widths(path, kind):
-    """Widths (um) of the two devices of a stack, in netlist order."""
-    widths = tuple(round(device.w * 1e6, 3) for device in read_netlist(path).devices if device.kind == kind)
+def stack_widths(path, kind, gates=None):
+    """Widths (um) of the two devices of a stack, in netlist order, of the given gates where named."""
+    widths = tuple(round(device.w * 1e6, 3) for device in read_netlist(path).devices
+                   if device.kind == kind and (gates is None or device.gate in gates))
     if len(widths) != 2:
         raise ValueError(f"{path.name}: {len(widths)} {kind} devices, a two-high stack has 2")
     return widths
 
 
-def stack_width(path, kind):
+def stack_width(path, kind, gates=None):
     """Width (um) of the equal pair that carries the stack's current.
 
     Series devices of one length add as 1/W, so the pair stands for two
     devices of the harmonic mean width.
     """
-    widths = stack_widths(path, kind)
+    widths = stack_widths(path, kind, gates)
     return round(len(widths) / sum(1 / width for width in widths), 3)
 
 
@@ -488,8 +489,8 @@ def drive_figures(cells, singles, work, folder=ROOT / "cells"):
 @pytest.fixture(scope="module")
 def drive(tmp_path_factory):
     # stacks of one width share their single device
-    singles = sorted({(kind, stack_width(ROOT / "cells" / f"{cell}.spice", kind))
-                      for cell, kind in STACKS.values()})
+    singles = sorted({(kind, stack_width(ROOT / "cells" / f"{cell}.spice", kind, gates))
+                      for cell, kind, gates in STACKS})
     return drive_figures(BENCH_CELLS, singles, tmp_path_factory.mktemp("drive"))
 
 
@@ -528,19 +529,70 @@ def test_drive_pmos_hand_figure(drive, cell):
 
 
 # Two equal devices in series carry about half of one, a little more because
-# the lower device's drain voltage stays small.
-STACKS      = {"invh_1": ("tiskew_invh_1", "nmos"), "nand2h_1": ("tiskew_nand2h_1", "nmos"),
-               "nor2l_1": ("tiskew_nor2l_1", "pmos")}
+# the lower device's drain voltage stays small. Each row is a cell's worst
+# network, with the gates of its stack where the cell has more devices of
+# that kind. The AND-NOR cells' worst pull-up is B1 behind one A PMOS.
+STACKS = [("tiskew_invh_1",    "nmos", None),
+          ("tiskew_nand2h_1",  "nmos", None),
+          ("tiskew_nor2l_1",   "pmos", None),
+          ("tiskew_a21oil_1",  "nmos", ("A1", "A2")),
+          ("tiskew_a21oil_1",  "pmos", ("A1", "B1")),
+          ("tiskew_a21oilc_1", "nmos", ("A1", "A2")),
+          ("tiskew_a21oilc_1", "pmos", ("A1", "B1"))]
 STACK_SHARE = (0.45, 0.62)
 
 
-@pytest.mark.parametrize("short", sorted(STACKS))
-def test_drive_stack_hand_figure(drive, short):
-    cell, kind = STACKS[short]
+@pytest.mark.parametrize("cell, kind, gates", STACKS, ids=lambda value: value if isinstance(value, str) else None)
+def test_drive_stack_hand_figure(drive, cell, kind, gates):
     network = "pd" if kind == "nmos" else "pu"
-    one = drive[f"{single_name(kind, stack_width(ROOT / 'cells' / f'{cell}.spice', kind))}_ua"]
-    share = drive[f"{short}_{network}_ua"] / one
-    assert STACK_SHARE[0] <= share <= STACK_SHARE[1], f"{cell}: stack carries {share:.2f} of one device"
+    one = drive[f"{single_name(kind, stack_width(ROOT / 'cells' / f'{cell}.spice', kind, gates))}_ua"]
+    share = drive[f"{cell.removeprefix('tiskew_')}_{network}_ua"] / one
+    assert STACK_SHARE[0] <= share <= STACK_SHARE[1], f"{cell}: {kind} stack carries {share:.2f} of one device"
+
+
+def test_every_two_high_network_has_a_stack_row():
+    rows = {(cell, kind) for cell, kind, _ in STACKS}
+    assert {("tiskew_a21oil_1", "nmos"), ("tiskew_a21oil_1", "pmos"),
+            ("tiskew_a21oilc_1", "nmos"), ("tiskew_a21oilc_1", "pmos")} <= rows
+
+
+# ---------------------------------------------------------------- stated drive currents
+# The figures that the AND-NOR netlists state for their worst networks at tt,
+# from the sizing deck, against this file's own drive fixture.
+STATED_DRIVE = {"tiskew_a21oil_1": (153.6, 38.0), "tiskew_a21oilc_1": (153.6, 38.0)}
+STATED_BAND  = 0.02
+STATED_LINE  = re.compile(r"([\d.]+) uA through the NMOS stack and\s*\*?\s*([\d.]+) uA through", re.S)
+
+
+@pytest.mark.parametrize("cell", sorted(STATED_DRIVE))
+def test_stated_drive_currents(drive, cell):
+    text = (ROOT / "cells" / f"{cell}.spice").read_text()
+    match = STATED_LINE.search(re.sub(r"\n\*\s*", " ", text))
+    assert match, f"{cell}: the netlist states no drive currents"
+    assert tuple(map(float, match.groups())) == STATED_DRIVE[cell]
+    short = cell.removeprefix("tiskew_")
+    for network, stated in zip(("pd", "pu"), STATED_DRIVE[cell]):
+        found = drive[f"{short}_{network}_ua"]
+        assert abs(found / stated - 1) <= STATED_BAND, f"{cell} {network}: {found:.1f} uA, stated {stated} uA"
+
+
+# The LO-skew AND-NOR cells keep the NMOS of sg13g2_a21oi_1 and reach skew 4
+# with narrower PMOS.
+@pytest.mark.parametrize("cell", sorted(STATED_DRIVE))
+def test_and_nor_keeps_the_kit_nmos(cell):
+    def networks(netlist, kind):
+        widths = {}
+        for device in netlist.devices:
+            if device.kind == kind:
+                widths.setdefault(device.gate, []).append(round(device.w * 1e9) * device.m)
+        return {gate: sorted(found) for gate, found in widths.items()}
+
+    own = read_netlist(ROOT / "cells" / f"{cell}.spice")
+    kit = read_netlist(KIT_CDL, cell=cell_named(cell).kit, require_skew=False, cdl=True)
+    assert networks(own, "nmos") == networks(kit, "nmos") == {"A1": [740], "A2": [740], "B1": [740]}
+    kit_pmos = {gate: max(widths) for gate, widths in networks(kit, "pmos").items()}
+    for gate, widths in networks(own, "pmos").items():
+        assert max(widths) < kit_pmos[gate], f"{cell}: PMOS on {gate}"
 
 
 # ---------------------------------------------------------------- unequal stack
@@ -567,6 +619,14 @@ def test_stack_widths_refuse_a_single_device():
         stack_widths(ROOT / "cells" / "tiskew_invl_1.spice", "pmos")
 
 
+def test_stack_widths_of_named_gates():
+    path = ROOT / "cells" / "tiskew_a21oil_1.spice"
+    assert stack_widths(path, "nmos", ("A1", "A2")) == (0.74, 0.74)
+    assert stack_widths(path, "pmos", ("A1", "B1")) == (0.38, 0.38)
+    with pytest.raises(ValueError, match="3 nmos devices"):
+        stack_widths(path, "nmos")
+
+
 def test_unequal_stack_hand_figure(unequal_drive):
     one = unequal_drive[f"{single_name('pmos', stack_width(UNEQUAL_PATH, 'pmos'))}_ua"]
     share = unequal_drive[f"{UNEQUAL.short}_pu_ua"] / one
@@ -584,3 +644,81 @@ def test_netlist_reader_imports_no_layout_module():
     assert "layout" not in {line.split()[1].split(".")[0] for line in source.splitlines()
                             if line.startswith(("import ", "from "))}
     assert "import layout" not in source and "from layout" not in source
+
+
+# ---------------------------------------------------------------- three-state outputs
+# tiskew_a21oilc_1 leaves Y undriven exactly where its three_state condition
+# holds. The cases put a driver back into that state, or leave Y undriven
+# where the function drives it.
+THREE_STATE_CASES = CASES / "three_state"
+COLLAPSED = "tiskew_a21oilc_1"
+
+# case file: words of the expected error
+THREE_STATE_EXPECTED = {
+    "a21oilc_driver_on.spice":  "Y is driven to 1 at A1=1 A2=0 B1=0, where its three_state A1&!A2&!B1 holds",
+    "a21oilc_wide_float.spice": "Y is undriven at A1=0 A2=0 B1=1, the function !((A1&A2)|B1) gives 0",
+}
+
+
+@pytest.mark.parametrize("cell", ["tiskew_a21oil_1", COLLAPSED])
+def test_and_nor_cells_switch_as_their_function(cell):
+    netlist = read_netlist(ROOT / "cells" / f"{cell}.spice")
+    check_netlist(cell_logic(cell, netlist.ports), netlist)
+
+
+def test_collapsed_cell_floats_only_in_its_three_state():
+    netlist = read_netlist(ROOT / "cells" / f"{COLLAPSED}.spice")
+    logic = cell_logic(COLLAPSED, netlist.ports)
+    floating = [levels for levels in logic.vectors() if logic.outputs_at(levels)["Y"] is None]
+    assert floating == [{"A1": 1, "A2": 0, "B1": 0}]
+    assert logic.conditions == THREE_STATE[COLLAPSED] == {"Y": "A1&!A2&!B1"}
+
+
+def test_every_three_state_case_listed():
+    assert sorted(path.name for path in THREE_STATE_CASES.glob("*.spice")) == sorted(THREE_STATE_EXPECTED)
+
+
+@pytest.mark.parametrize("name", sorted(THREE_STATE_EXPECTED))
+def test_three_state_case(name):
+    netlist = read_netlist(THREE_STATE_CASES / name)
+    assert size_problems(netlist) == []
+    with pytest.raises(LogicError, match=re.escape(THREE_STATE_EXPECTED[name])):
+        check_netlist(cell_logic(COLLAPSED, netlist.ports), netlist)
+
+
+def test_collapsed_cell_against_the_inverted_condition():
+    netlist = read_netlist(ROOT / "cells" / f"{COLLAPSED}.spice")
+    logic = cell_logic(COLLAPSED, netlist.ports, three_state={COLLAPSED: {"Y": "!(A1&!A2&!B1)"}})
+    with pytest.raises(LogicError, match="Y is driven to 1 at A1=0 A2=0 B1=0, where its three_state "
+                                         r"!\(A1&!A2&!B1\) holds"):
+        check_netlist(logic, netlist)
+
+
+def test_collapsed_netlist_fails_the_driven_cell():
+    netlist = read_netlist(ROOT / "cells" / f"{COLLAPSED}.spice")
+    assert "tiskew_a21oil_1" not in THREE_STATE
+    logic = cell_logic("tiskew_a21oil_1", netlist.ports)
+    with pytest.raises(LogicError, match=re.escape("tiskew_a21oil_1: Y is undriven at A1=1 A2=0 B1=0")):
+        check_netlist(logic, netlist)
+
+
+def test_driven_netlist_fails_the_collapsed_cell():
+    netlist = read_netlist(ROOT / "cells" / "tiskew_a21oil_1.spice")
+    with pytest.raises(LogicError, match="where its three_state A1&!A2&!B1 holds"):
+        check_netlist(cell_logic(COLLAPSED, netlist.ports), netlist)
+
+
+@pytest.mark.parametrize("condition, words", [
+    ("A1&!A2&", "pin Y: three_state: garbled function"),
+    ("A1&C",    "pin C is not a port"),
+])
+def test_garbled_three_state_condition(condition, words):
+    ports = read_netlist(ROOT / "cells" / f"{COLLAPSED}.spice").ports
+    with pytest.raises(LogicError, match=re.escape(words)):
+        cell_logic(COLLAPSED, ports, three_state={COLLAPSED: {"Y": condition}})
+
+
+def test_three_state_of_a_pin_without_a_function():
+    ports = read_netlist(ROOT / "cells" / f"{COLLAPSED}.spice").ports
+    with pytest.raises(LogicError, match="three_state of pin X, which has no function"):
+        cell_logic(COLLAPSED, ports, three_state={COLLAPSED: {"X": "A1"}})

@@ -16,6 +16,7 @@ from char import spice
 from char.cells import CELLS, arcs, cell_named
 from char.characterise import read_corners, slowest
 from char.figures import FigureError, parse_figures, sim_figures
+from char.logic import THREE_STATE
 from char.liberty import attribute, group, groups, power_table, read_liberty, timing_table
 from char.logic import switch_level
 from char.netlist import logical_lines, parse_device, parse_value
@@ -104,12 +105,14 @@ def write_log(tmp_path, text):
 
 def test_bench_cells_are_each_tiskew_cell_and_its_kit_cell():
     assert BENCH_CELLS == {"invh_1": 1, "inv_1": 1, "invl_1": 1, "nand2h_1": 2, "nand2_1": 2,
-                           "nor2l_1": 2, "nor2_1": 2, "invh_4": 1, "inv_4": 1, "invl_4": 1}
+                           "nor2l_1": 2, "nor2_1": 2, "invh_4": 1, "inv_4": 1, "invl_4": 1,
+                           "a21oil_1": 3, "a21oi_1": 3, "a21oilc_1": 3}
 
 
 def test_states_in_port_order():
     assert post.states(1) == ["0", "1"]
     assert post.states(2) == ["00", "01", "10", "11"]
+    assert post.states(3) == ["000", "001", "010", "011", "100", "101", "110", "111"]
 
 
 def test_post_prints_the_worst_state(tmp_path):
@@ -121,6 +124,14 @@ def test_post_prints_the_worst_state(tmp_path):
     for short, inputs in BENCH_CELLS.items():
         states = [figures[f"{short}_leak_{bits}_na"] for bits in post.states(inputs)]
         assert printed[f"{short}_leak_na"] == pytest.approx(max(states))
+
+
+# Nothing drives tiskew_a21oilc_1's output in state 100, and its leakage there
+# counts like that of any other state.
+def test_undriven_state_can_be_the_worst(tmp_path):
+    result = run_post(write_log(tmp_path, log_text(hand_figures(a21oilc_1_leak_100_na=0.5))))
+    assert result.returncode == 0, result.stderr
+    assert parse_figures(result.stdout, ["a21oilc_1_leak_na"]) == {"a21oilc_1_leak_na": 0.5}
 
 
 @pytest.mark.parametrize("values, worst", [((0.04, 0.09), "10"), ((0.09, 0.04), "01")])
@@ -175,6 +186,9 @@ def test_falling_edge_may_return_charge():
     (lambda text: re.sub(r"(invh_1_rise_end_pct = )\S+", r"\g<1>99.9x", text), "garbled figure line"),
     (lambda text: re.sub(r"(nor2_1_leak_11_na = )\S+", r"\g<1>nan", text), "garbled figure line"),
     (lambda text: text + "inv_1_leak_1_na = 7\n", "inv_1_leak_1_na printed twice"),
+    (lambda text: re.sub(r"a21oilc_1_leak_100_na = .*\n", "", text), "no line 'a21oilc_1_leak_100_na"),
+    (lambda text: re.sub(r"a21oil_1_rise_peak_ua = .*\n", "", text), "no line 'a21oil_1_rise_peak_ua"),
+    (lambda text: re.sub(r"a21oi_1_leak_111_na = .*\n", "", text), "no line 'a21oi_1_leak_111_na"),
 ])
 def test_post_bad_figure_line(tmp_path, change, words):
     result = run_post(write_log(tmp_path, change(log_text(hand_figures()))))
@@ -263,20 +277,32 @@ def test_each_cell_on_its_own_source_with_four_loads(deck_text, short):
 
 @pytest.mark.parametrize("short", [cell.short for cell in CELLS if len(cell.inputs) > 1])
 def test_arc_is_the_slowest_of_the_tt_liberty(deck_text, short):
+    # An input whose arcs only enable and disable a three-state output has no
+    # combinational table, so it is not a candidate.
     cell = cell_named(short)
     pin, side = switched_arc(deck_text, short)
-    assert (pin, side) in [(arc.pin, arc.side) for arc in arcs(cell)]
+    candidates = [(arc.pin, arc.side) for arc in arcs(cell)]
+    assert (pin, side) in candidates
     library = read_liberty(TT_LIB, [cell.name])
     for edge in ("rise", "fall"):
         delays = {other: timing_table(library, cell.name, "Y", other, f"cell_{edge}")
-                  .at(REFERENCE_SLEW_NS, REFERENCE_LOAD_PF) for other in cell.inputs}
+                  .at(REFERENCE_SLEW_NS, REFERENCE_LOAD_PF) for other in dict(candidates)}
         assert slowest(delays) == pin, f"{short} {edge}: {delays}"
 
 
-@pytest.mark.parametrize("cell", CELLS, ids=lambda cell: cell.short)
+# A kit cell stands beside a Tiskew cell with a three-state output and one
+# without (sg13g2_a21oi_1), and keeps the arc of the one without.
+@pytest.mark.parametrize("cell", [cell for cell in CELLS if cell.name not in THREE_STATE],
+                         ids=lambda cell: cell.short)
 def test_kit_cell_takes_the_same_arc(deck_text, cell):
     kit = cell.kit.removeprefix(post.KIT_PREFIX)
     assert switched_arc(deck_text, kit) == switched_arc(deck_text, cell.short)
+
+
+def test_every_three_state_cell_has_a_kit_twin_without():
+    for cell in CELLS:
+        if cell.name in THREE_STATE:
+            assert any(other.kit == cell.kit and other.name not in THREE_STATE for other in CELLS), cell.name
 
 
 def test_deck_prints_what_the_post_script_reads(deck_text):
@@ -430,8 +456,17 @@ PEAK_MISS = pytest.mark.xfail(strict=True, reason=(
     "peak is 410.9 uA against 277.0 uA of the load's C dV/dt at tt, 1.48 times, above the band's 1.35"))
 
 
-@pytest.mark.parametrize("short", [pytest.param(short, marks=PEAK_MISS) if short == "inv_4" else short
-                                   for short in BENCH_CELLS])
+# On the A2 arc of tiskew_a21oil_1 and sg13g2_a21oi_1 the rising output also
+# charges the node between the two parallel A PMOS and the B1 PMOS.
+AOI_PEAK_MISS = pytest.mark.xfail(strict=True, reason=(
+    "listed miss plan:miss:supply_peak_hand_a21oi in signoff/pending: the rising-edge peak is 40.0 uA "
+    "against 29.0 uA of the load's C dV/dt for tiskew_a21oil_1 and 109.6 uA against 79.7 uA for "
+    "sg13g2_a21oi_1 at tt, 1.38 times both, above the band's 1.35"))
+PEAK_MISSES = {"inv_4": PEAK_MISS, "a21oil_1": AOI_PEAK_MISS, "a21oi_1": AOI_PEAK_MISS}
+
+
+@pytest.mark.parametrize("short", [pytest.param(short, marks=PEAK_MISSES[short]) if short in PEAK_MISSES
+                                   else short for short in BENCH_CELLS])
 def test_peak_against_the_load_slope(tmp_path, figures, deck_text, short):
     params = bench_params(deck_text)
     start = parse_value(params["up"])

@@ -5,7 +5,7 @@
 Tiskew cell datasheets
 ======================
 
-Each cell of the library has a datasheet of one page. The table gives each cell's area, fast-edge delay and fast-edge peak supply current as ratios to its nearest kit cell. The delay is that of the slower arc at the reference point of the tt Liberty files, against the kit cell extracted and characterised like the Tiskew cells, and the peak current is that of the supply testbench at tt. The kit has no switch cell, so a header has no ratios.
+Each cell of the library has a datasheet of one page. The table gives each cell's area, fast-edge delay and fast-edge peak supply current as ratios to its nearest kit cell. The delay is that of the slowest arc at the reference point of the tt Liberty files, against the kit cell extracted and characterised like the Tiskew cells, and the peak current is that of the supply testbench at tt. An input with only three-state arcs (A2 of tiskew_a21oilc_1) is left out of the delay, and so is the kit cell's arc from it. The kit has no switch cell, so a header has no ratios.
 
 .. list-table:: Table 1. Ratios to the nearest kit cell
    :header-rows: 1
@@ -45,6 +45,16 @@ Each cell of the library has a datasheet of one page. The table gives each cell'
      - 1.00
      - 0.955
      - 0.697
+   * - `tiskew_a21oil_1 <tiskew_a21oil_1.rst>`_
+     - sg13g2_a21oi_1
+     - 1.00
+     - 0.943
+     - 0.519
+   * - `tiskew_a21oilc_1 <tiskew_a21oilc_1.rst>`_
+     - sg13g2_a21oi_1
+     - 1.00
+     - 0.934
+     - 0.313
    * - `tiskew_hdr_1 <tiskew_hdr_1.rst>`_
      - none
      - none

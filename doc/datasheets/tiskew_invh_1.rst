@@ -236,9 +236,9 @@ The supply testbench drives tiskew_invh_1 and sg13g2_inv_1 in one run at the ref
      - fall (slow)
      - 4.942
      - 8.737
-     - 0.3820
+     - 0.3828
      - 0.5241
-     - -0.6172
+     - -0.6171
      - -0.4620
 
 9. Leakage

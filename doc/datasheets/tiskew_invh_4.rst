@@ -236,8 +236,8 @@ The supply testbench drives tiskew_invh_4 and sg13g2_inv_4 in one run at the ref
      - fall (slow)
      - 19.48
      - 36.39
-     - 2.638
-     - 3.745
+     - 2.642
+     - 3.751
      - -2.930
      - -2.342
 

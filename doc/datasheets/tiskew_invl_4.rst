@@ -222,7 +222,7 @@ The supply testbench drives tiskew_invl_4 and sg13g2_inv_4 in one run at the ref
      - 19.28
      - 1.015
      - 1.817
-     - -0.5525
+     - -0.5526
      - -2.257
    * - ff, 1.32 V, -40 C
      - rise (slow)
@@ -237,8 +237,8 @@ The supply testbench drives tiskew_invl_4 and sg13g2_inv_4 in one run at the ref
      - 19.42
      - 36.39
      - 1.687
-     - 3.745
-     - -0.6550
+     - 3.751
+     - -0.6548
      - -2.342
 
 9. Leakage

@@ -230,7 +230,7 @@ The supply testbench drives tiskew_nand2h_1 and sg13g2_nand2_1 in one run at the
      - fall (slow)
      - 4.155
      - 9.015
-     - 0.2261
+     - 0.2262
      - 0.4303
      - -0.1746
      - -0.1543
@@ -248,8 +248,8 @@ The supply testbench drives tiskew_nand2h_1 and sg13g2_nand2_1 in one run at the
      - 6.166
      - 0.1359
      - 0.2497
-     - 0.003514
-     - 0.01293
+     - 0.003451
+     - 0.01286
    * - ff, 1.32 V, -40 C
      - rise (fast)
      - 279.6

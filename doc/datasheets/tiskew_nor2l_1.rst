@@ -248,8 +248,8 @@ The supply testbench drives tiskew_nor2l_1 and sg13g2_nor2_1 in one run at the r
      - 9.874
      - 0.1684
      - 0.1964
-     - 0.06087
-     - -0.04236
+     - 0.06086
+     - -0.04238
    * - ff, 1.32 V, -40 C
      - rise (slow)
      - 121.4
@@ -264,8 +264,8 @@ The supply testbench drives tiskew_nor2l_1 and sg13g2_nor2_1 in one run at the r
      - 8.463
      - 0.4065
      - 0.5382
-     - -0.1170
-     - -0.2936
+     - -0.1169
+     - -0.2935
 
 8. Leakage
 ----------

@@ -97,6 +97,10 @@ module pipeline (CLK,
     .ENO(PSW_ROW_16_1_ENO));
  tiskew_hdr_1 PSW_ROW_17_0 (.EN(PSW_ROW_16_0_ENO));
  tiskew_hdr_1 PSW_ROW_17_1 (.EN(PSW_ROW_16_1_ENO));
+ tiskew_a21oil_1 b1_l0_aoi (.Y(b1_l0_n3),
+    .A1(b1_l0_n2),
+    .A2(b1_l1_n2),
+    .B1(b1_l2_n2));
  tiskew_invl_1 b1_l0_inv_a (.Y(b1_l0_n5),
     .A(b1_l0_n4));
  tiskew_invh_1 b1_l0_inv_b (.Y(b1_l0_n6),
@@ -111,9 +115,6 @@ module pipeline (CLK,
  tiskew_nand2h_1 b1_l0_nand_b (.Y(b1_l0_n4),
     .A(b1_l0_n3),
     .B(b1_l1_n3));
- tiskew_nor2l_1 b1_l0_nor (.Y(b1_l0_n3),
-    .A(b1_l0_n2),
-    .B(b1_l1_n2));
  sg13g2_nand2_1 b1_l0_open (.Y(b1_l0_n1),
     .A(b1_l0_q),
     .B(CLK_A));
@@ -177,6 +178,10 @@ module pipeline (CLK,
  sg13g2_nand2_1 b1_l3_open (.Y(b1_l3_n1),
     .A(b1_l3_q),
     .B(CLK_A));
+ tiskew_a21oilc_1 b2_l0_aoi (.Y(b2_l0_n3),
+    .A1(b2_l0_n2),
+    .A2(b2_l1_n2),
+    .B1(b2_l2_n2));
  tiskew_invl_4 b2_l0_inv_a (.Y(b2_l0_n5),
     .A(b2_l0_n4));
  tiskew_invh_4 b2_l0_inv_b (.Y(Y[0]),
@@ -190,9 +195,6 @@ module pipeline (CLK,
  tiskew_nand2h_1 b2_l0_nand_b (.Y(b2_l0_n4),
     .A(b2_l0_n3),
     .B(b2_l1_n3));
- tiskew_nor2l_1 b2_l0_nor (.Y(b2_l0_n3),
-    .A(b2_l0_n2),
-    .B(b2_l1_n2));
  sg13g2_nand2_1 b2_l0_open (.Y(b2_l0_n1),
     .A(b2_l0_q),
     .B(CLK_N));

@@ -24,4 +24,25 @@ library (kitref_ff) {
       capacitance : 0.0028;
     }
   }
+  cell (sg13g2_a21oi_1) {
+    area : 9.072;
+    cell_leakage_power : 210;
+    pin (Y) {
+      direction : "output";
+      function : "!((A1&A2)|B1)";
+      max_capacitance : 0.3;
+    }
+    pin (A1) {
+      direction : "input";
+      capacitance : 0.0026;
+    }
+    pin (A2) {
+      direction : "input";
+      capacitance : 0.0024;
+    }
+    pin (B1) {
+      direction : "input";
+      capacitance : 0.0027;
+    }
+  }
 }

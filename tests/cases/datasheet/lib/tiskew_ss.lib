@@ -50,4 +50,27 @@ library (tiskew_ss) {
       capacitance : 0.0022;
     }
   }
+  cell (tiskew_a21oilc_1) {
+    area : 9.072;
+    cell_leakage_power : 310;
+    pin (Y) {
+      direction : "output";
+      function : "!((A1&A2)|B1)";
+      three_state : "A1&!A2&!B1";
+      capacitance : 0.0018;
+      max_capacitance : 0.3;
+    }
+    pin (A1) {
+      direction : "input";
+      capacitance : 0.0026;
+    }
+    pin (A2) {
+      direction : "input";
+      capacitance : 0.0024;
+    }
+    pin (B1) {
+      direction : "input";
+      capacitance : 0.0027;
+    }
+  }
 }

@@ -1,0 +1,10 @@
+* ============================================================================
+* a21oilc_wide_float.spice   tiskew_a21oilc_1 with its B1 NMOS left out
+* ============================================================================
+.subckt tiskew_a21oilc_1 Y A1 A2 B1 VDD VSS
+* skew 4
+XN1 Y A1 n1 VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+XN2 n1 A2 VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+XP0 p1 A1 VDD VDD sg13_lv_pmos w=0.38u l=0.13u ng=1 m=1
+XP2 Y B1 p1 VDD sg13_lv_pmos w=0.38u l=0.13u ng=1 m=1
+.ends

@@ -4,7 +4,7 @@ The block is the two-half-cycle pipeline of "Skewed CMOS: Noise-Immune High-Perf
 
 ## 1. Logic
 
-Latch A (sg13g2_dllrq_1, transparent while CLK is low) feeds logic block 1, which evaluates while CLK is high. Latch B (sg13g2_dlhq_1, transparent while CLK is high) feeds logic block 2, which evaluates while CLK is low. Each logic block opens with a kit sg13g2_nand2_1 on its half-phase clock, whose output is held high while that clock is low, and goes on with the chain tiskew_nand2h_1, tiskew_nor2l_1, tiskew_nand2h_1, tiskew_invl_1, tiskew_invh_1. In block 2 the last two stages are the drive-4 tiskew_invl_4 and tiskew_invh_4, so that each Y port is driven by a drive-4 HI-skew inverter on its fast rising edge, and the drive-4 LO-skew inverter before it drives that inverter's larger input on its fast falling edge. Every gate of the chain flips the precharge level of the one before, so a HI-skew cell stands wherever the evaluating edge rises and a LO-skew cell wherever it falls. The two-input gates of each lane take their second input from the next lane, which ties the four lanes into one logic block.
+Latch A (sg13g2_dllrq_1, transparent while CLK is low) feeds logic block 1, which evaluates while CLK is high. Latch B (sg13g2_dlhq_1, transparent while CLK is high) feeds logic block 2, which evaluates while CLK is low. Each logic block opens with a kit sg13g2_nand2_1 on its half-phase clock, whose output is held high while that clock is low, and goes on with the chain tiskew_nand2h_1, tiskew_nor2l_1, tiskew_nand2h_1, tiskew_invl_1, tiskew_invh_1. In block 2 the last two stages are the drive-4 tiskew_invl_4 and tiskew_invh_4, so that each Y port is driven by a drive-4 HI-skew inverter on its fast rising edge, and the drive-4 LO-skew inverter before it drives that inverter's larger input on its fast falling edge. Lane 0 of each block takes an AND-NOR in place of the NOR (instance aoi), whose inputs A1 and A2 are the same two stage 2 nets and whose B1 is the stage 2 net of the lane after next. It evaluates on a falling edge, as the NOR does. Block 1 uses tiskew_a21oil_1 and block 2 the collapsed tiskew_a21oilc_1, whose Y is undriven for A1 & !A2 & !B1. Y is precharged high, and in that state it holds the high level, which is also the value of the function, for the rest of the half cycle (the cell's datasheet gives the hold time, 45.7 ns at ff and 125 C). Every gate of the chain flips the precharge level of the one before, so a HI-skew cell stands wherever the evaluating edge rises and a LO-skew cell wherever it falls. The two-input gates of each lane take their second input from the next lane, which ties the four lanes into one logic block.
 
 block/pipeline.v is structural, with no synthesis, and is written by block/pipeline.py. The block has the following ports.
 
@@ -64,7 +64,9 @@ The routed block holds the cells in the following table, counted on build/block/
 | Master | Count | Use |
 |---|---|---|
 | tiskew_nand2h_1 | 16 | chain |
-| tiskew_nor2l_1 | 8 | chain |
+| tiskew_nor2l_1 | 6 | chain |
+| tiskew_a21oil_1 | 1 | block 1 chain, lane 0 |
+| tiskew_a21oilc_1 | 1 | block 2 chain, lane 0 |
 | tiskew_invl_1 | 4 | block 1 chain |
 | tiskew_invh_1 | 4 | block 1 chain, drives latch B |
 | tiskew_invl_4 | 4 | block 2 chain, drives tiskew_invh_4 |
@@ -75,16 +77,16 @@ The routed block holds the cells in the following table, counted on build/block/
 | sg13g2_dlhq_1 | 4 | latch B |
 | sg13g2_buf_2 | 2 | clock buffers |
 | sg13g2_inv_1 | 1 | CLK_N |
-| sg13g2_decap_8, sg13g2_decap_4 | 31, 32 | filler on VDD_SW |
-| sg13g2_fill_2, sg13g2_fill_1 | 21, 32 | filler |
+| sg13g2_decap_8, sg13g2_decap_4 | 30, 28 | filler on VDD_SW |
+| sg13g2_fill_2, sg13g2_fill_1 | 31, 33 | filler |
 
-The shortest clock period without a setup violation at tt is 1.541 ns (`make block-period`, block/period.tcl in OpenSTA with the kit's typical Liberty, lib/tiskew_tt.lib and the routed parasitics, bisected to 0.3 ps, 1.5408 ns on the block of the table above). It was 1.553 ns with drive-1 inverters at block 2's outputs (1.5533 ns in the clean-clone .ci/run of commit e15627a), and 1.554 ns with the Liberty views of commit f5d97fd, whose second input edges started from the state that the first one left (doc/design_review.rst, D16). The limiting path leaves on the falling clock edge through clk_buf_b and clk_inv, evaluates block 2 and ends at Y with the SDC's 0.3 ns output delay and 0.05 ns uncertainty, so half the period must hold 0.43 ns of evaluation and 0.35 ns of margin. block/pipeline.sdc states the inputs and outputs at 0.3 ns from CLK, as from and to kit flip-flops on the same clock. The flow reported no hold violation and no slew, capacitance or fanout violation at the 2 ns period of the SDC.
+The shortest clock period without a setup violation at tt is 1.637 ns (`make block-period`, block/period.tcl in OpenSTA with the kit's typical Liberty, lib/tiskew_tt.lib and the routed parasitics, bisected to 0.3 ps, 1.6371 ns on the block of the table above). The limiting path now runs through tiskew_a21oilc_1 in lane 0 of block 2, whose fall through the A1-A2 NMOS stack takes 71 ps where the NOR's took 41 ps. It was 1.5408 ns with NOR gates in every lane (commit 44c2053), 1.553 ns with drive-1 inverters at block 2's outputs (1.5533 ns in the clean-clone .ci/run of commit e15627a), and 1.554 ns with the Liberty views of commit f5d97fd, whose second input edges started from the state that the first one left (doc/design_review.rst, D16). The limiting path leaves on the falling clock edge through clk_buf_b and clk_inv, evaluates block 2 and ends at Y with the SDC's 0.3 ns output delay and 0.05 ns uncertainty, so half the period must hold 0.47 ns of evaluation and 0.35 ns of margin. block/pipeline.sdc states the inputs and outputs at 0.3 ns from CLK, as from and to kit flip-flops on the same clock. The flow reported no hold violation and no slew, capacitance or fanout violation at the 2 ns period of the SDC.
 
 ## 6. Flow
 
 `make block` runs the flow in build/block/flow with block/config.mk and copies the final database, GDS, netlist, SDC and parasitics to build/block/. The Tiskew LEF, GDS and Liberty go in through ADDITIONAL_LEFS, ADDITIONAL_GDS and ADDITIONAL_TYP_LIBS, ADDITIONAL_SLOW_LIBS and ADDITIONAL_FAST_LIBS, and the header site through ADDITIONAL_SITES. The flow uses OR_SEED = 7 and NUM_CORES from `nproc`. block/flowlog.py stops the build when any log holds ORD-2011 (a LEF master without a Liberty cell), once after placement and once at the end, and prints each stage's time. The flow's own `make lvs` is not used.
 
-`make block` also builds the kit-cell twin of the pipeline study (doc/pipeline.rst) into build/block_kit/ with block/config_kit.mk, which includes block/config.mk and takes block/pipeline_kit.v as its netlist. block/pipeline.py writes that netlist with every Tiskew logic cell replaced by the kit cell of its function and drive, and `make test` runs the enable-chain and masters checks on both blocks. Its shortest period at tt is 1.6677 ns (build/block_kit/period.txt).
+`make block` also builds the kit-cell twin of the pipeline study (doc/pipeline.rst) into build/block_kit/ with block/config_kit.mk, which includes block/config.mk and takes block/pipeline_kit.v as its netlist. block/pipeline.py writes that netlist with every Tiskew logic cell replaced by the kit cell of its function and drive, and `make test` runs the enable-chain and masters checks on both blocks. The twin takes sg13g2_a21oi_1 for both AND-NOR gates, and its shortest period at tt is 1.7594 ns (build/block_kit/period.txt).
 
 No metal fill is drawn, and the kit's density rules were not run on the block, because signoff's routed check leaves density out. Metal fill is left to the chip that holds the block. Clock tree synthesis is not run. Every clock load is dont_touch, and the flow's clock_tree_synthesis stopped with ODB-0370 when it tried to disconnect them, so the placed database stands in for its result, and pipeline.v carries the clock buffers instead.
 
