@@ -238,6 +238,7 @@ class Charge:
     internal: float         # Liberty internal energies over V
     rising:   int           # rising toggles of nets driven by a cell
     toggles:  int           # toggles of nets driven by a cell
+    unpriced: int = 0       # three-state output toggles whose arc has no internal_power
 
     @property
     def total(self):
@@ -336,14 +337,22 @@ class Block:
             raise EnergyError(f"instance {name} ({cell.name}): {output} toggles with no input that could cause it")
 
         # Inputs that change in one step have no order in a zero-delay model,
-        # so the arc of the larger energy is taken.
+        # so the arc of the larger energy is taken. A three-state output's
+        # enable arcs carry no internal_power, so such a toggle is counted
+        # as unpriced rather than taken as free.
+        three_state = output in (cell.behaviour.undriven or {})
         energies = []
         for pin in causes:
             where = f"{cell.where(output)} from {pin}"
             if (output, pin) not in cell.arcs:
+                if three_state:
+                    continue
                 raise EnergyError(f"{where}: no internal_power")
             group = chosen(cell.arcs[output, pin], levels, where)
             energies.append(group.energy(edge, self.slew, self.loads[net] / PICO))
+        if not energies:
+            self.unpriced += 1
+            return 0.0
         return max(energies)
 
     def input(self, instance, pin, edge, after):
@@ -355,6 +364,7 @@ class Block:
 
     def run(self, states):
         self.check(states)
+        self.unpriced = 0
         load = energy = 0.0
         rising = outputs = 0
         for before, after in zip(states, states[1:]):
@@ -369,7 +379,7 @@ class Block:
                         load += self.loads[net] * self.vdd
                 for instance, pin in self.receivers.get(net, ()):
                     energy += self.input(instance, pin, edge, after)
-        return Charge(load, energy * PICO / self.vdd, rising, outputs)
+        return Charge(load, energy * PICO / self.vdd, rising, outputs, self.unpriced)
 
 
 def levels_of(instance, state):

@@ -502,7 +502,7 @@ def judge(run, output, corner, peaks):
         "charge_estimate_pc": per_cycle * 1e12,
         "charge_load_pc": charge.load / run.schedule.bench.cycles * 1e12,
         "charge_internal_pc": charge.internal / run.schedule.bench.cycles * 1e12,
-        "rising_toggles": charge.rising, "toggles": charge.toggles,
+        "rising_toggles": charge.rising, "toggles": charge.toggles, "unpriced": charge.unpriced,
         "charge_ratio": readings["charge_pc"] / (per_cycle * 1e12),
         "charge_within": within(CHARGE_BAND, readings["charge_pc"], per_cycle * 1e12),
         "peak_estimate_ma": peak.current * 1e3, "peak_stage": peak.stage, "peak_edge": peak.edge,
@@ -557,6 +557,8 @@ def report(periods, common, results, blocks):
                                                   "peak_ratio")}
         lines += format_figures(figures).splitlines()
         lines.append(f"peak at {result['peak_at']}, largest dI/dt at {result['didt_at']}")
+        lines.append(f"{result['toggles']} output toggles in the model, {result['unpriced']} of them "
+                     f"three-state enables without a Liberty energy")
         lines.append(f"charge within {CHARGE_BAND[0]:g} to {CHARGE_BAND[1]:g} of the estimate: "
                      f"{'yes' if result['charge_within'] else 'NO'}")
         lines.append(f"peak within {PEAK_BAND[0]:g} to {PEAK_BAND[1]:g} of the estimate "

@@ -272,3 +272,42 @@ def test_unknown_net(case):
 def test_net_without_capacitance(kit):
     with pytest.raises(EnergyError, match=r"net n1 \(driven by u1 pin Y\) has no wire capacitance"):
         run(chain(), kit, [{"A": 0}, {"A": 1}], {"Y": 1e-15}, 0.0966)
+
+
+# ============================================================================
+# Three-state outputs
+# ============================================================================
+# three_state.lib gives internal energies for A1 and B1 only. With A1 high
+# and A2 and B1 low Y floats at its last level (high), and A2 rising then
+# drives it low through an arc with no energy.
+THREE_STATE_LIB = ROOT / "tests" / "cases" / "block_energy" / "three_state.lib"
+
+
+def aoi():
+    return netlist({"A1": "input", "A2": "input", "B1": "input", "Y": "output"},
+                   {"u1": ("case_aoi", {"A1": "A1", "A2": "A2", "B1": "B1", "Y": "Y"})})
+
+
+def test_enable_without_energy_is_counted_unpriced():
+    cells = read_cells([THREE_STATE_LIB], ["case_aoi"])
+    steps = [{"A1": 0, "A2": 0, "B1": 0}, {"A1": 1}, {"A2": 1}]
+    charge = run(aoi(), cells, steps, {"Y": 1e-15}, 0.02)
+    assert (charge.toggles, charge.unpriced, charge.rising) == (1, 1, 0)
+    assert charge.internal == 0.0
+
+
+def test_priced_arc_is_taken_beside_an_unpriced_one():
+    cells = read_cells([THREE_STATE_LIB], ["case_aoi"])
+    steps = [{"A1": 0, "A2": 0, "B1": 0}, {"A1": 1, "A2": 1}]
+    charge = run(aoi(), cells, steps, {"Y": 1e-15}, 0.02)
+    assert (charge.toggles, charge.unpriced) == (1, 0)
+    assert charge.internal == near(0.002 * PICO / VDD)
+
+
+def test_missing_energy_of_a_driven_output_fails(tmp_path):
+    path = tmp_path / "driven.lib"
+    path.write_text(THREE_STATE_LIB.read_text().replace('      three_state : "A1&!A2&!B1";\n', ""))
+    cells = read_cells([path], ["case_aoi"])
+    steps = [{"A1": 1, "A2": 0, "B1": 0}, {"A2": 1}]
+    with pytest.raises(EnergyError, match="from A2: no internal_power"):
+        run(aoi(), cells, steps, {"Y": 1e-15}, 0.02)
