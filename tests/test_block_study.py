@@ -310,8 +310,8 @@ def test_summary_of_a_block():
 DOC_REPORT = ROOT / "doc" / "pipeline_study.txt"
 
 # Table 5 columns of doc/pipeline.rst and the report's run headings
-RUNS = {"Tiskew at 1.5408 ns": "tiskew_own", "Tiskew at 1.6677 ns": "tiskew_common",
-        "Twin at 1.6677 ns": "kit_own"}
+RUNS = {"Tiskew at 1.6371 ns": "tiskew_own", "Tiskew at 1.7594 ns": "tiskew_common",
+        "Twin at 1.7594 ns": "kit_own"}
 
 
 def report_runs(text):
@@ -330,12 +330,12 @@ def test_doc_tables_match_the_report():
     from test_studies import list_tables
     tables = list_tables((ROOT / "doc" / "pipeline.rst").read_text())
     runs = report_runs(DOC_REPORT.read_text())
-    supply = next(table for table in tables if table and "Ratio at 1.6677 ns" in table[0])
+    supply = next(table for table in tables if table and "Ratio at 1.7594 ns" in table[0])
     for row in supply:
         for column, run in RUNS.items():
             printed = runs[run][row["Figure"]]
             assert float(row[column]) == pytest.approx(printed, rel=6e-4), (row["Figure"], column)
-        assert float(row["Ratio at 1.6677 ns"]) == pytest.approx(
+        assert float(row["Ratio at 1.7594 ns"]) == pytest.approx(
             runs["tiskew_common"][row["Figure"]] / runs["kit_own"][row["Figure"]], abs=6e-4)
         assert float(row["Ratio, each at its own period"]) == pytest.approx(
             runs["tiskew_own"][row["Figure"]] / runs["kit_own"][row["Figure"]], abs=6e-4)
