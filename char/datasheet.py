@@ -56,6 +56,14 @@ SUPPLY_ARCS = {"tiskew_a21oil_1":  "Both switch A2 with A1 high and B1 low.",
                                    "only enables and disables Y, and sg13g2_a21oi_1 switches A2 with A1 "
                                    "high and B1 low, its slowest arc."}
 
+# The cells whose output use leaves undriven at its high level in another way
+# than the hold testbench does: the input that the testbench holds high, the
+# edge that leaves the output high in use, and the net that the edge joins it
+# to. The column From VDD is then an upper bound, and the page gives no lowest
+# clock frequency.
+HOLD_HIGH_ENTRY = {"tiskew_a21oilc_1": ("A1", "A1 rising from 000",
+                                        "the discharged node between the A1 and A2 NMOS")}
+
 HEADER_PINS = {"VSS":  ("ground", "ground, on both outer rails"),
                "VDD":  ("power", "switched supply on the middle rail, the output of the switch"),
                "TVDD": ("power", "true supply, a Metal2 pin inside the cell"),
@@ -486,6 +494,18 @@ class Logic:
         if len(self.floating) == 1:
             return f"while {levels_words(self.inputs, self.floating[0])}"
         return f"while {self.undriven} holds"
+
+
+def hold_entry_words(cell):
+    """How use leaves the output high, where the hold testbench lets it go otherwise, in words."""
+    if cell.name not in HOLD_HIGH_ENTRY:
+        return []
+    held, entry, node = HOLD_HIGH_ENTRY[cell.name]
+    out = cell.output
+    return [f"The testbench lets go of {out} with {held} already high.",
+            f"In use {out} is left high only by {entry}, which joins it to {node}, and {out} then falls",
+            f"by {HOLD_DROOP:.0%} of VDD sooner than the column From VDD gives, at every corner, so that column",
+            "is an upper bound."]
 
 
 def listed(items):
@@ -939,6 +959,7 @@ def logic_page(sources, library, cell):
                   "the charge on the net, which the leakage of the two networks drains.",
                   f"The hold testbench lets go of {cell.output} at each rail in that state and gives the time",
                   f"for it to move by {HOLD_DROOP:.0%} of VDD, in us.",
+                  *hold_entry_words(cell),
                   f"The cell alone loads {cell.output}. The hold grows in proportion to the capacitance on the",
                   f"net, so wire and added load lengthen it, but the inputs that {cell.output} drives also draw",
                   "gate leakage from it, which shortens the hold and weighs most at ff and -40 C.")
@@ -950,7 +971,8 @@ def logic_page(sources, library, cell):
         page.text(f"{cell.output} must be driven again within the hold time once it is left undriven.",
                   "In a precharged pipeline it is driven every half cycle, so the half period must stay",
                   f"below the shortest hold, {fixed(hold)} us from {rail} at {corner}.",
-                  f"That sets a lowest clock frequency of {fixed(1 / (2 * hold))} MHz at an even duty cycle.")
+                  f"No lowest clock frequency is given for {cell.output} left high." if cell.name in HOLD_HIGH_ENTRY
+                  else f"That sets a lowest clock frequency of {fixed(1 / (2 * hold))} MHz at an even duty cycle.")
 
     # Layout
     page.section("Layout")

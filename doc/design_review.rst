@@ -285,3 +285,6 @@ Characterising tiskew_a21oil_1 and tiskew_a21oilc_1 and running signoff's models
    * - D21
      - The delay of an enable out of the undriven state depends on how long the output was held before the edge, because the A1-A2 stack node charges through the A1 NMOS from the held output. From the settled hold the node starts at 0.91 V and the A2 enable at ss, 1263 ps and 1 fF takes 189.0 ps in ngspice, and after holds of 1 ns to 5.6 ns it takes 178.8 ps to 182.3 ps. signoff's arcs check holds for a time that it sets from the slew and reads 179.3 ps, 5.4% off the table.
      - No fix. The table keeps the settled start, which gives the slower edge, and tests/test_three_state.py holds it to an ngspice run from that start. The two arcs items stand in signoff/pending with a reason starting 'tool:'. signoff does not simulate three_state_disable tables at all, and the same test holds the A2 disable at the reference point to a run of its own.
+   * - D22
+     - The hold testbench releases Y with A1 high; in use A1 rises from 000, joining Y to the discharged stack node, so Y droops sooner.
+     - The datasheet gives the From VDD column as an upper bound and no lowest clock frequency.

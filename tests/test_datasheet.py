@@ -336,7 +336,8 @@ def test_three_input_leakage_states(case_pages):
 
 
 # The shortest hold, 0.0375 us from 0 V at ff and 125 C, bounds the half
-# period, so the clock runs at 1 / (2 x 0.0375 us) = 13.33 MHz or faster.
+# period. The column From VDD of tiskew_a21oilc_1 is an upper bound, so no
+# lowest clock frequency is given.
 def test_hold_section_by_hand(case_pages):
     text = case_pages["tiskew_a21oilc_1.rst"]
     rows = table(text, "Hold time of the undriven output")
@@ -345,13 +346,27 @@ def test_hold_section_by_hand(case_pages):
                         ["ff, 1.32 V, -40 C", "19.10", "27.60"], ["ff, 1.32 V, 125 C", "0.04120", "0.03750"]]
     assert "The cell alone loads Y." in text and "so wire and added load lengthen it" in text
     assert "the shortest hold, 0.03750 us from 0 V at ff, 1.32 V, 125 C" in text
-    assert f"lowest clock frequency of {1 / (2 * 0.0375):.2f} MHz" in text
+    assert ("The testbench lets go of Y with A1 already high. In use Y is left high only by A1 rising from 000, "
+            "which joins it to the discharged node between the A1 and A2 NMOS, and Y then falls by 10% of VDD "
+            "sooner than the column From VDD gives, at every corner, so that column is an upper bound. "
+            "The cell alone loads Y.") in text
+    assert "No lowest clock frequency is given for Y left high." in text
+    assert "lowest clock frequency of" not in text
     rows = table(text, "Sources")
     assert row(rows, "hold time")[1] == ("``signoff sim tiskew.toml hold --out runs/hold`` at tt, ss and ff, "
                                          "on the extracted netlists")
     assert row(rows, "hold time at ff, 1.32 V, 125 C")[1] == (
         "``signoff sim tiskew.toml hold --corner ff --at temp=125 --out runs/hold_hot`` at ff, "
         "on the extracted netlists")
+
+
+# A cell whose hold testbench enters the undriven state as use does keeps
+# both columns as they are, and its lowest clock is 1 / (2 x 0.0375 us).
+def test_hold_without_an_entry_gives_the_lowest_clock(tmp_path, monkeypatch):
+    monkeypatch.delitem(ds.HOLD_HIGH_ENTRY, "tiskew_a21oilc_1")
+    text = ds.generate(case_sources(tmp_path))["tiskew_a21oilc_1.rst"]
+    assert f"That sets a lowest clock frequency of {1 / (2 * 0.0375):.2f} MHz at an even duty cycle." in text
+    assert "upper bound" not in text and "No lowest clock frequency" not in text
 
 
 def test_pages_of_always_driven_cells_have_no_hold_or_three_state_section(case_pages):

@@ -438,7 +438,7 @@ Leakage is highest on fast silicon when hot, which no shipped corner covers, so 
 10. Hold time
 -------------
 
-Nothing drives Y while A1 is high and A2 and B1 are low, so it keeps its last level only by the charge on the net, which the leakage of the two networks drains. The hold testbench lets go of Y at each rail in that state and gives the time for it to move by 10% of VDD, in us. The cell alone loads Y. The hold grows in proportion to the capacitance on the net, so wire and added load lengthen it, but the inputs that Y drives also draw gate leakage from it, which shortens the hold and weighs most at ff and -40 C.
+Nothing drives Y while A1 is high and A2 and B1 are low, so it keeps its last level only by the charge on the net, which the leakage of the two networks drains. The hold testbench lets go of Y at each rail in that state and gives the time for it to move by 10% of VDD, in us. The testbench lets go of Y with A1 already high. In use Y is left high only by A1 rising from 000, which joins it to the discharged node between the A1 and A2 NMOS, and Y then falls by 10% of VDD sooner than the column From VDD gives, at every corner, so that column is an upper bound. The cell alone loads Y. The hold grows in proportion to the capacitance on the net, so wire and added load lengthen it, but the inputs that Y drives also draw gate leakage from it, which shortens the hold and weighs most at ff and -40 C.
 
 .. list-table:: Table 11. Hold time of the undriven output
    :header-rows: 1
@@ -459,7 +459,7 @@ Nothing drives Y while A1 is high and A2 and B1 are low, so it keeps its last le
      - 0.04573
      - 0.1190
 
-Y must be driven again within the hold time once it is left undriven. In a precharged pipeline it is driven every half cycle, so the half period must stay below the shortest hold, 0.04573 us from VDD at ff, 1.32 V, 125 C. That sets a lowest clock frequency of 10.93 MHz at an even duty cycle.
+Y must be driven again within the hold time once it is left undriven. In a precharged pipeline it is driven every half cycle, so the half period must stay below the shortest hold, 0.04573 us from VDD at ff, 1.32 V, 125 C. No lowest clock frequency is given for Y left high.
 
 11. Layout
 ----------

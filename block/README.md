@@ -4,7 +4,7 @@ The block is the two-half-cycle pipeline of "Skewed CMOS: Noise-Immune High-Perf
 
 ## 1. Logic
 
-Latch A (sg13g2_dllrq_1, transparent while CLK is low) feeds logic block 1, which evaluates while CLK is high. Latch B (sg13g2_dlhq_1, transparent while CLK is high) feeds logic block 2, which evaluates while CLK is low. Each logic block opens with a kit sg13g2_nand2_1 on its half-phase clock, whose output is held high while that clock is low, and goes on with the chain tiskew_nand2h_1, tiskew_nor2l_1, tiskew_nand2h_1, tiskew_invl_1, tiskew_invh_1. In block 2 the last two stages are the drive-4 tiskew_invl_4 and tiskew_invh_4, so that each Y port is driven by a drive-4 HI-skew inverter on its fast rising edge, and the drive-4 LO-skew inverter before it drives that inverter's larger input on its fast falling edge. Lane 0 of each block takes an AND-NOR in place of the NOR (instance aoi), whose inputs A1 and A2 are the same two stage 2 nets and whose B1 is the stage 2 net of the lane after next. It evaluates on a falling edge, as the NOR does. Block 1 uses tiskew_a21oil_1 and block 2 the collapsed tiskew_a21oilc_1, whose Y is undriven for A1 & !A2 & !B1. Y is precharged high, and in that state it holds the high level, which is also the value of the function, for the rest of the half cycle (the cell's datasheet gives the hold time, 45.7 ns at ff and 125 C). Every gate of the chain flips the precharge level of the one before, so a HI-skew cell stands wherever the evaluating edge rises and a LO-skew cell wherever it falls. The two-input gates of each lane take their second input from the next lane, which ties the four lanes into one logic block.
+Latch A (sg13g2_dllrq_1, transparent while CLK is low) feeds logic block 1, which evaluates while CLK is high. Latch B (sg13g2_dlhq_1, transparent while CLK is high) feeds logic block 2, which evaluates while CLK is low. Each logic block opens with a kit sg13g2_nand2_1 on its half-phase clock, whose output is held high while that clock is low, and goes on with the chain tiskew_nand2h_1, tiskew_nor2l_1, tiskew_nand2h_1, tiskew_invl_1, tiskew_invh_1. In block 2 the last two stages are the drive-4 tiskew_invl_4 and tiskew_invh_4, so that each Y port is driven by a drive-4 HI-skew inverter on its fast rising edge, and the drive-4 LO-skew inverter before it drives that inverter's larger input on its fast falling edge. Lane 0 of each block takes an AND-NOR in place of the NOR (instance aoi), whose inputs A1 and A2 are the same two stage 2 nets and whose B1 is the stage 2 net of the lane after next. It evaluates on a falling edge, as the NOR does. Block 1 uses tiskew_a21oil_1 and block 2 the collapsed tiskew_a21oilc_1, whose Y is undriven for A1 & !A2 & !B1. Y is precharged high, and in that state it holds the high level, which is also the value of the function, for the rest of the half cycle (the cell's datasheet, section 10, gives an upper bound on the hold time). Every gate of the chain flips the precharge level of the one before, so a HI-skew cell stands wherever the evaluating edge rises and a LO-skew cell wherever it falls. The two-input gates of each lane take their second input from the next lane, which ties the four lanes into one logic block.
 
 block/pipeline.v is structural, with no synthesis, and is written by block/pipeline.py. The block has the following ports.
 
@@ -49,7 +49,7 @@ pdngen joins the headers in a DAISY network from WAKE. The headers form one colu
 | PSW_ROW_17_0 | PSW_ROW_16_0 | 6 |
 | PSW_ROW_17_1 | PSW_ROW_16_1 | 7 |
 
-The longest chain is seven headers, so the last switch turns on about 1.2 ns after WAKE rises (seven EN to ENO delays of about 173 ps from lib/tiskew_tt.lib, without the wires). The wake bench's figures for eight headers on one rail are in doc/wake_shared_rail.rst, section 6.
+The longest chain is seven headers, so the enable passes six ENO stages and reaches the deepest header about 0.54 ns after WAKE rises at tt (Wake of the routed block, section 4). The wake bench's figures for eight headers on one rail are in doc/wake_shared_rail.rst, section 6.
 
 The enable path must stay on the true supply, because a buffer on VDD_SW has no supply while the block is off. The block sets DONT_BUFFER_PORTS = 1, and WAKE and every EN and ENO net are dont_touch once pdngen has joined them (block/enable_dont_touch.tcl). The enable-chain check fails unless every header's EN comes from WAKE or from another header's ENO with no other cell between, and every header is reached from WAKE.
 
